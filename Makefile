@@ -1,0 +1,54 @@
+# partrack-lna
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/partrack_lna.toml
+LEAVES := lna_core lna_load
+SUBCELLS := lna_gm lna_bias lna_startup lna_trim
+BENCHES := sparam noise tone2 amplify powerup
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+
+SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
+LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
+
+.PHONY: all netlists sim test pytest signoff pending clean
+.NOTPARALLEL:
+
+all: netlists
+
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
+
+# xschem needs its own folder in HOME, and two runs in one second can clash
+build/sim/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+	@sleep 1
+
+build/lvs/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_ignore 1' -o $(@D) $<
+	@test -s $@
+	@sleep 1
+
+# every bench at the typical corner
+sim: netlists
+	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Post-processing of the LNA testbench results written by ngspice."""

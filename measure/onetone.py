@@ -1,0 +1,35 @@
+"""Large-signal gain of the LNA from a one-tone transient."""
+
+import os
+import sys
+
+from .cli import Parser, result_dir, run
+from .dft import Window, dbm
+from .wrdata import MeasureError
+
+PROG = "measure.onetone"
+
+
+def measure(argv=None):
+    parser = Parser(PROG, "one-tone gain of the LNA")
+    parser.add_argument("--file", default="amplify.txt", help="record in the result folder")
+    parser.add_argument("--pin-dbm", type=float, default=-30.0, help="available input power")
+    parser.add_argument("--freq-ghz", type=float, default=2.44)
+    parser.add_argument("--start-ns", type=float, required=True)
+    parser.add_argument("--window-ns", type=float, required=True)
+    args = parser.parse_args(argv)
+    folder = result_dir(args)
+
+    if args.window_ns <= 0:
+        raise MeasureError("window must be longer than zero")
+    window = Window(os.path.join(folder, args.file), args.start_ns * 1e-9, args.window_ns * 1e-9)
+    gain = dbm(window.amplitude(args.freq_ghz * 1e9)) - args.pin_dbm
+    return [("gain_db", gain)]
+
+
+def main(argv=None):
+    return run(PROG, measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

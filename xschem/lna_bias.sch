@@ -1,0 +1,197 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Constant-gm bias: beta multiplier on replicas of one M1 finger} 0 -420 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=nbias}
+C {iopin.sym} -300 -260 0 0 {name=p2 lab=pbias}
+C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
+C {ipin.sym} -300 -140 0 0 {name=p5 lab=bias_trim0}
+C {ipin.sym} -300 -100 0 0 {name=p6 lab=bias_trim1}
+C {ipin.sym} -300 -60 0 0 {name=p7 lab=bias_trim2}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+L=0.5
+W=48
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=nbias}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {mirror into the diode, L 0.5 keeps 0.65 V of headroom at 1.7 V} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2
+L=0.5
+W=48
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pbias}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=pbias}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
+T {mirror diode, same as MP1} 460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MA
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l9 lab=nbias}
+C {lab_pin.sym} -20 200 0 0 {name=l10 lab=nbias}
+C {lab_pin.sym} 20 230 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vss}
+T {replica of one finger of M1, so M1 mirrors it 20 to 1} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MB
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l13 lab=pbias}
+C {lab_pin.sym} 380 200 0 0 {name=l14 lab=nbias}
+C {lab_pin.sym} 420 230 0 0 {name=l15 lab=rb}
+C {lab_pin.sym} 420 200 0 0 {name=l16 lab=vss}
+T {K = 4 replica fingers, gm of MA = 2 (1 - 1/sqrt K) / Rb in square law} 460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=Rmain W=5.73 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 370 0 0 {name=l17 lab=rb}
+C {lab_pin.sym} 400 430 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 380 400 0 0 {name=l19 lab=vss}
+T {Rb body, about 560 ohm, wide to keep its head resistance small} 420 390 0 0 0.2 0.2 {}
+T {Rb trim: each code step adds about 5% of Rb's conductance, code 4 by default} 0 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R2 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 610 0 0 {name=l20 lab=rb}
+C {lab_pin.sym} 0 670 0 0 {name=l21 lab=tap2}
+C {lab_pin.sym} -20 640 0 0 {name=l22 lab=vss}
+T {bit 2, one 2.3 kohm unit} 20 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MS2
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l23 lab=tap2}
+C {lab_pin.sym} -20 780 0 0 {name=l24 lab=bias_trim2}
+C {lab_pin.sym} 20 810 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 20 780 0 0 {name=l26 lab=vss}
+T {switch, on resistance near 3% of its arm} 60 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 640 0 0 {name=R1A W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 610 0 0 {name=l27 lab=rb}
+C {lab_pin.sym} 400 670 0 0 {name=l28 lab=mid1}
+C {lab_pin.sym} 380 640 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 760 0 0 {name=R1B W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 730 0 0 {name=l30 lab=mid1}
+C {lab_pin.sym} 400 790 0 0 {name=l31 lab=tap1}
+C {lab_pin.sym} 380 760 0 0 {name=l32 lab=vss}
+T {bit 1, two units in series} 420 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS1
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l33 lab=tap1}
+C {lab_pin.sym} 380 900 0 0 {name=l34 lab=bias_trim1}
+C {lab_pin.sym} 420 930 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 420 900 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 640 0 0 {name=R0A W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 610 0 0 {name=l37 lab=rb}
+C {lab_pin.sym} 800 670 0 0 {name=l38 lab=mid0a}
+C {lab_pin.sym} 780 640 0 0 {name=l39 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 760 0 0 {name=R0B W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 730 0 0 {name=l40 lab=mid0a}
+C {lab_pin.sym} 800 790 0 0 {name=l41 lab=mid0b}
+C {lab_pin.sym} 780 760 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 880 0 0 {name=R0C W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 850 0 0 {name=l43 lab=mid0b}
+C {lab_pin.sym} 800 910 0 0 {name=l44 lab=mid0c}
+C {lab_pin.sym} 780 880 0 0 {name=l45 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=R0D W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 970 0 0 {name=l46 lab=mid0c}
+C {lab_pin.sym} 800 1030 0 0 {name=l47 lab=tap0}
+C {lab_pin.sym} 780 1000 0 0 {name=l48 lab=vss}
+T {bit 0, four units in series} 820 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1140 0 0 {name=MS0
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 820 1110 0 0 {name=l49 lab=tap0}
+C {lab_pin.sym} 780 1140 0 0 {name=l50 lab=bias_trim0}
+C {lab_pin.sym} 820 1170 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 820 1140 0 0 {name=l52 lab=vss}
+T {Decoupling} 1200 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
+C {lab_pin.sym} 1200 -30 0 0 {name=l53 lab=nbias}
+C {lab_pin.sym} 1200 30 0 0 {name=l54 lab=vss}
+T {1.8 pF on nbias: the RF return of the gate feed, and it holds the dead state at power-up} 1220 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
+C {lab_pin.sym} 1200 170 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1200 230 0 0 {name=l56 lab=pbias}
+T {0.8 pF from vdd, so pbias follows the supply ramp and the mirror stays off} 1220 180 0 0 0.2 0.2 {}
+T {Wire loads, simulation only} 1200 400 0 0 0.3 0.3 {}
+C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1200 470 0 0 {name=l57 lab=nbias}
+C {lab_pin.sym} 1200 530 0 0 {name=l58 lab=vss}
+T {nbias run to the gate feed} 1220 490 0 0 0.2 0.2 {}
+C {capa.sym} 1500 500 0 0 {name=Cw2 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1500 470 0 0 {name=l59 lab=pbias}
+C {lab_pin.sym} 1500 530 0 0 {name=l60 lab=vss}
+C {capa.sym} 1800 500 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1800 470 0 0 {name=l61 lab=rb}
+C {lab_pin.sym} 1800 530 0 0 {name=l62 lab=vss}

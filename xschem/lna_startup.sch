@@ -1,0 +1,69 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Start-up of the beta multiplier} 0 -420 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=nbias}
+C {iopin.sym} -300 -260 0 0 {name=p2 lab=pbias}
+C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPU
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=kick}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {weak pull-up, about 1 uA, long so it costs little once the bias runs} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSENSE
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=kick}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=nbias}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
+T {senses the running bias and pulls kick low, sinking far more than the pull-up} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MKICK
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l9 lab=pbias}
+C {lab_pin.sym} 380 200 0 0 {name=l10 lab=kick}
+C {lab_pin.sym} 420 230 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l12 lab=vss}
+T {start-up device: pulls pbias down while the bias is dead, off once kick falls} 460 190 0 0 0.2 0.2 {}
+T {Wire loads, simulation only} 0 400 0 0 0.3 0.3 {}
+C {capa.sym} 0 500 0 0 {name=Cw1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 470 0 0 {name=l13 lab=kick}
+C {lab_pin.sym} 0 530 0 0 {name=l14 lab=vss}
