@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists sim test pytest signoff pending clean
+.PHONY: all netlists symbols sim test pytest signoff pending clean
 .NOTPARALLEL:
 
 all: netlists
@@ -30,6 +30,13 @@ build/lvs/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_ignore 1' -o $(@D) $<
 	@test -s $@
 	@sleep 1
+
+# the committed box symbols of the subcells, pins in port order
+symbols:
+	cd xschem && tclsh make_symbol.tcl lna_gm in src tank nbias vdd vss
+	cd xschem && tclsh make_symbol.tcl lna_bias nbias pbias vdd vss bias_trim0:in bias_trim1:in bias_trim2:in
+	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vdd vss
+	cd xschem && tclsh make_symbol.tcl lna_trim tank vss tank_trim0:in tank_trim1:in tank_trim2:in
 
 # every bench at the typical corner
 sim: netlists

@@ -24,13 +24,13 @@ L 7 -100 80 -80 80 {}
 B 5 -102.5 77 -97.5 83 {name=vss dir=inout}
 T {vss} -75 74 0 0 0.15 0.15 {}
 L 7 -100 100 -80 100 {}
-B 5 -102.5 97 -97.5 103 {name=bias_trim0 dir=inout}
+B 5 -102.5 97 -97.5 103 {name=bias_trim0 dir=in}
 T {bias_trim0} -75 94 0 0 0.15 0.15 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117 -97.5 123 {name=bias_trim1 dir=inout}
+B 5 -102.5 117 -97.5 123 {name=bias_trim1 dir=in}
 T {bias_trim1} -75 114 0 0 0.15 0.15 {}
 L 7 -100 140 -80 140 {}
-B 5 -102.5 137 -97.5 143 {name=bias_trim2 dir=inout}
+B 5 -102.5 137 -97.5 143 {name=bias_trim2 dir=in}
 T {bias_trim2} -75 134 0 0 0.15 0.15 {}
 T {@symname} -60 165 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -18,13 +18,13 @@ L 7 -100 40 -80 40 {}
 B 5 -102.5 37 -97.5 43 {name=vss dir=inout}
 T {vss} -75 34 0 0 0.15 0.15 {}
 L 7 -100 60 -80 60 {}
-B 5 -102.5 57 -97.5 63 {name=tank_trim0 dir=inout}
+B 5 -102.5 57 -97.5 63 {name=tank_trim0 dir=in}
 T {tank_trim0} -75 54 0 0 0.15 0.15 {}
 L 7 -100 80 -80 80 {}
-B 5 -102.5 77 -97.5 83 {name=tank_trim1 dir=inout}
+B 5 -102.5 77 -97.5 83 {name=tank_trim1 dir=in}
 T {tank_trim1} -75 74 0 0 0.15 0.15 {}
 L 7 -100 100 -80 100 {}
-B 5 -102.5 97 -97.5 103 {name=tank_trim2 dir=inout}
+B 5 -102.5 97 -97.5 103 {name=tank_trim2 dir=in}
 T {tank_trim2} -75 94 0 0 0.15 0.15 {}
 T {@symname} -60 125 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}
