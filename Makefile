@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists symbols sim test pytest signoff pending clean
+.PHONY: all deps netlists symbols sim test pytest signoff pending clean
 .NOTPARALLEL:
 
 all: netlists
@@ -38,11 +38,15 @@ symbols:
 	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vdd vss
 	cd xschem && tclsh make_symbol.tcl lna_trim tank vss tank_trim0:in tank_trim1:in tank_trim2:in
 
+# Python packages that the measurements and tests import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+
 # every bench at the typical corner
-sim: netlists
+sim: deps netlists
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-test: pytest signoff pending
+test: deps pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
