@@ -19,7 +19,7 @@ Symptom: with M1 120 um wide and a 0.19 pF gate-source MIM, Q_s read 1.86 and co
 
 Cause: an AC run at the gate shows about 2.0 fF/um of input capacitance at V_GS 0.87 V (the BSIM cgg of the operating point gives only 1.08 fF/um), and the 50 fF wire load and the pads lower the effective Q_s further.
 
-Fix: M1 and M2 are 100 um wide (20 fingers of 5 um) and the added MIM is 89 fF. g_m is then 31 mS at 3.4 mA, close to the plan's 30 mS at 3 mA.
+Fix: M1 and M2 are 100 um wide (20 fingers of 5 um) and the added MIM is 83 fF. g_m is then 31 mS at 3.4 mA, close to the plan's 30 mS at 3 mA.
 
 Beta multiplier could not reach the wanted current
 --------------------------------------------------
@@ -56,3 +56,12 @@ Symptom: netlisting lna_trim and lna_core wrote the netlist but returned 10, whi
 Cause: the subcell symbols declared every pin inout while the schematics have ipin for the trim codes, and xschem reports the mismatch as an error.
 
 Fix: xschem/make_symbol.tcl takes a direction for each pin.
+
+Gain peak below the band
+------------------------
+
+Symptom: S21 peaks at 2.35 GHz at tt and 2.30 GHz at ss_cold, where the plan wanted the tank centred about 3% above 2.44 GHz.
+
+Cause: with a loaded Q near 2 the gain curve is set as much by the input match as by the tank, and the tank loads the input through M1's gate-drain capacitance, so Q_s moves with the tank. Moving the peak up with a smaller L_d (1.35 to 1.4 nH) and a retuned tap took Q_s to 2.43 to 2.50 at ff_hot and S11 to -9.1 dB at ss_cold.
+
+Fix: none needed for the rows. We kept L_d at 1.5 nH and instead centred Q_s with the gate-source MIM (83 fF) and L_g (15.3 nH), which gives 2.12 to 2.40 across the corners, S11 of -11.6 dB or better and a gain spread of 1.6 dB.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases was found later by reading the plan and the specification, and the change of the ground return that answers them was reviewed again, on the specification and the changed plan only, before it was built. Each review worked concrete cases by hand or with idealised small-signal models and reported only faults that could be shown. The tables keep the failing case, its severity, what was done and what now covers it. No limit was eased for any of them.
+Before design work the plan went to reviewers who had only the requirements and the plan. A second set of cases was found later by reading the plan and the specification, and the change of the ground return that answers them went to a fresh reviewer, with the specification and the changed plan only, before it was built. Each review worked concrete cases by hand or with idealised small-signal models and reported only faults that could be shown. The tables keep the failing case, its severity, what was done and the test or run that now shows it. No limit was eased for any of them.
 
 First review of the plan
 ------------------------
@@ -14,16 +14,16 @@ First review of the plan
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by
+     - Test or run
    * - 1
      - S21 was budgeted at 10.05 dB at tt. The default bias code and the high passives at ss_cold cut g_m by 10% and detune input and tank, so S21 landed at 8.2 to 9.5 dB there.
      - blocks s21
-     - Gain sized from ss_cold. The first cut gives 14.1 dB at tt and 12.5 dB at ss_cold.
+     - Gain sized from ss_cold. The first cut gives 14.4 dB at tt and 12.8 dB at ss_cold.
      - rows s21, s21_mismatch and amplify at every corner in CI
    * - 2
      - The gain spread had no term-by-term budget, and the cap corners move the tank by more than the band.
      - costs margin
-     - Loaded tank Q near 2 with the tap matched, so tuning costs little gain. The first cut spreads 1.7 dB.
+     - Loaded tank Q near 2 with the tap matched, so tuning costs little gain. The first cut spreads 1.6 dB.
      - goal gain_spread_db
    * - 3
      - With a 0.7 V overdrive at tt, constant g_m pushes M1 out of saturation at ff_hot.
@@ -33,12 +33,12 @@ First review of the plan
    * - 4
      - High overdrive needs a MIM share of C_t above 0.79, and low overdrive leaves the core under 1 mA at ss_cold.
      - costs margin
-     - The gate capacitance of sky130's nfet_01v8 in this bias is about 2 fF/um with its Miller share, so M1 is 100 um wide (not 120 to 180) and the added MIM is 89 fF, a small share of C_t. The core draws 2.4 mA at ss_cold.
+     - The gate capacitance of sky130's nfet_01v8 in this bias is about 2 fF/um with its Miller share, so M1 is 100 um wide (not 120 to 180) and the added MIM is 83 fF, a small share of C_t. The core draws 2.4 mA at ss_cold.
      - the project's qs row; rows startup and startup_mismatch
    * - 5
      - The NF bench counted the 50 ohm load, and NF was budgeted at 290 K.
      - costs margin
-     - Source and load are noiseless in the noise bench, F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K. NF is 2.65 dB at ff_hot.
+     - Source and load are noiseless in the noise bench, F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K. NF is 2.63 dB at ff_hot.
      - row nf; tests/test_noise.py runs a 2x T pad in ngspice and reads 3.01 dB
    * - 6
      - A two-tone window opened at once catches the build-up of input loop and tank.
@@ -64,7 +64,7 @@ First review of the plan
      - The C_t window of 0.26 to 0.33 pF does not hold Q_s between 2.0 and 2.5, and nothing checked Q_s.
      - cosmetic
      - The project's own row qs, measured as the gate-source swing over the source's open-circuit voltage at 2.44 GHz.
-     - row qs at every corner (2.05 to 2.35)
+     - row qs at every corner (2.12 to 2.40)
    * - 11
      - signoff simulates the extracted core in the corner two-tone runs, while the specification asks for the schematic there.
      - decision
@@ -87,7 +87,7 @@ Cases from the second review of the plan
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by
+     - Test or run
    * - 1
      - The on-chip decoupling closes M1's drain current on chip, so a ground bondwire does not act as L_s. With 1 nH in vdd and vss the supply loop resonates below the band and adds a negative input resistance. This held: with one shared ground wire the first cut had abs(S11) of 1.004 at 0.83 GHz and mu of -0.84 at 0.63 GHz.
      - blocks mu
@@ -97,7 +97,7 @@ Cases from the second review of the plan
      - Wires from the core to the coils and the load have no capacitance once the core is drawn, and 50 fF on the L_g wire at ss_cold takes S11 to about -6.5 dB. This held for the plan.
      - blocks s11
      - spice/lna.spice carries 50 fF on the wires to L_g, L_s and the tank, and keeps them after the core is drawn. The input network was sized with them in place.
-     - row s11 at every corner (-9.8 dB at ss_cold)
+     - row s11 at every corner (-11.6 dB at ss_cold)
 
 Review of the ground return and supply damping
 ----------------------------------------------
@@ -110,7 +110,7 @@ Review of the ground return and supply damping
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by
+     - Test or run
    * - 1
      - One shared 1 nH ground wire makes the amplifier potentially unstable at every corner, whatever the decoupling: at 700 MHz the vss bounce adds about -59 ohm to the input against 52 ohm of positive terms. Only 0.05 nH of common ground passes.
      - blocks mu

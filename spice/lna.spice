@@ -9,7 +9,7 @@
 .subckt lna rfin rfout vdd vss vss_rf tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 
 * coils, Q 10
-xlg rfin in coil l=15.5n
+xlg rfin in coil l=15.3n
 xls src vss_rf coil l=0.35n
 xld vdd tank coil l=1.5n
 

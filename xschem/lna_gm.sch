@@ -21,11 +21,11 @@ C {lab_pin.sym} 0 130 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 0 190 0 0 {name=l4 lab=gate}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=vss}
 T {gate feed, about 51 kohm, so its noise current at the gate stays small} 20 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=Cgs model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=Cgs model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 0 290 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 0 350 0 0 {name=l7 lab=src}
-T {added C_gs, 89 fF, brings Q_s to 2.3 with the input wire load} 20 300 0 0 0.2 0.2 {}
+T {added C_gs, 83 fF, centres Q_s in its window across the corners with the input wire load} 20 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M1
 L=0.15
 W=100

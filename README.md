@@ -7,14 +7,14 @@ What sets it apart is the bias. A fixed gate bias lets the input device lose ove
 ## Block diagram
 
 ```
- rfin --- Lg 15.5 nH (Q 10, off core)             vdd (1 nH bondwire on the board)
+ rfin --- Lg 15.3 nH (Q 10, off core)             vdd (1 nH bondwire on the board)
            |                                        |
            | 50 fF wire                             Ld 1.5 nH (Q 10, off core)
    +-------|------------- lna_core -----------------|---+
    |      Cblk 3.9 pF                         tank -+---|---- lna_load
    |       |                                        |   |     Rdeq 240 ohm to vdd
    |     gate --- M1 100/0.15 --- M2 cascode -------+   |     Ca 4.3 pF --- rfout
-   |       |      + 89 fF MIM     trim bank on tank     |     Cb 2.9 pF to vss_rf
+   |       |      + 83 fF MIM     trim bank on tank     |     Cb 2.9 pF to vss_rf
    |     Rfeed 51 k                                     |
    |       |                                            |
    |     beta multiplier on replicas of one M1 finger,  |
@@ -36,18 +36,19 @@ Every figure below is from the schematics with estimated wire loads (no layout e
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 10 or more | 14.11 | 12.53 | 14.23 |
-| Gain spread across corners (dB) | 3 or less | 1.71 | | |
-| S21 over 16 mismatch samples, lowest (dB) | 10 or more | 13.61 | | |
-| Highest S11, 2.400 to 2.4835 GHz (dB) | -8 or less | -11.35 | -9.76 | -13.89 |
+| S21 at 2.44 GHz (dB) | 10 or more | 14.35 | 12.82 | 14.41 |
+| Gain spread across corners (dB) | 3 or less | 1.59 | | |
+| S21 over 16 mismatch samples, lowest (dB) | 10 or more | 13.85 | | |
+| Highest S11, 2.400 to 2.4835 GHz (dB) | -8 or less | -13.52 | -11.59 | -14.75 |
 | Lowest mu, 10 MHz to 20 GHz | above 1 | 1.000017 | 1.000022 | 1.000013 |
-| Lowest mu', 10 MHz to 20 GHz | above 1 | 1.00048 | 1.00047 | 1.00049 |
-| NF at 2.44 GHz, 290 K source (dB) | 4 or less (stretch 3) | 2.23 | 1.94 | 2.65 |
-| IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -5.55 | -5.90 | -3.44 |
-| Gain of a tone after power-up (dB) | 10 or more | 14.02 | 12.19 | 14.21 |
+| Lowest mu', 10 MHz to 20 GHz | above 1 | 1.00048 | 1.00047 | 1.00050 |
+| NF at 2.44 GHz, 290 K source (dB) | 4 or less (stretch 3) | 2.21 | 1.91 | 2.63 |
+| IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -5.88 | -6.24 | -3.74 |
+| Gain of a tone after power-up (dB) | 10 or more | 14.26 | 12.48 | 14.38 |
 | Supply current after a 10 us ramp (mA) | 1 or more | 3.96 | 2.38 | 6.92 |
 | Supply power (mW) | 30 or less, tt | 7.12 | 4.05 | 13.14 |
-| Q_s (project row) | 2.0 to 2.5 | 2.16 | 2.05 | 2.35 |
+| Q_s (project row) | 2.0 to 2.5 | 2.22 | 2.12 | 2.40 |
+| M1 drain-source voltage (V), for information | | 0.83 | 0.72 | 0.92 |
 
 mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz. The model rows (model_gain, model_iip3) are not measured yet, because the real-number model is not built. Those rows and every part not built yet are listed in signoff/pending, which `make test` prints.
 
