@@ -2,23 +2,15 @@
 
 .include spice/coil.spice
 .include spice/lna.spice
+.include benches/package.spice
 
-* supply ramp and bondwires
+* supply ramp
 vsupply supply 0 pwl(0 0 200n {vdd})
-lbond_vdd supply bond_vdd 1n
-rbond_vdd bond_vdd vdd 0.1
-lbond_vss vss bond_vss 1n
-rbond_vss bond_vss 0 0.1
 
 * tone from 1.5 us, once the gate feed (51 kohm into the DC block, about 0.2 us) has settled
 vtone tone 0 dc 0 sin(0 0.02 2.44e9 1.5u)
 rsource tone rfin 50
-cpad_in rfin 0 100f
 rload rfout 0 50
-cpad_out rfout 0 100f
-
-* default trim codes, 4 and 4
-xdut rfin rfout vdd vss 0 vss vss vdd vss vss vdd lna
 
 .control
 * every node starts at zero

@@ -2,22 +2,14 @@
 
 .include spice/coil.spice
 .include spice/lna.spice
+.include benches/package.spice
 
-* supply and ground bondwires
+* supply
 vsupply supply 0 {vdd}
-lbond_vdd supply bond_vdd 1n
-rbond_vdd bond_vdd vdd 0.1
-lbond_vss vss bond_vss 1n
-rbond_vss bond_vss 0 0.1
 
-* ports with pad and ESD estimates
+* ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-cpad_in rfin 0 100f
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-cpad_out rfout 0 100f
-
-* default trim codes, 4 and 4
-xdut rfin rfout vdd vss 0 vss vss vdd vss vss vdd lna
 
 .control
 op

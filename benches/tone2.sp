@@ -2,24 +2,16 @@
 
 .include spice/coil.spice
 .include spice/lna.spice
+.include benches/package.spice
 
-* supply and ground bondwires
+* supply
 vsupply supply 0 {vdd}
-lbond_vdd supply bond_vdd 1n
-rbond_vdd bond_vdd vdd 0.1
-lbond_vss vss bond_vss 1n
-rbond_vss bond_vss 0 0.1
 
 * two tones of 20 mV open circuit each behind 50 ohm, -30 dBm available
 vtone1 tone1 0 dc 0 sin(0 0.02 2.44e9)
 vtone2 tone2 tone1 dc 0 sin(0 0.02 2.46e9)
 rsource tone2 rfin 50
-cpad_in rfin 0 100f
 rload rfout 0 50
-cpad_out rfout 0 100f
-
-* default trim codes, 4 and 4
-xdut rfin rfout vdd vss 0 vss vss vdd vss vss vdd lna
 
 .control
 * from the operating point; the measurement skips the first 10 ns, where the tones build up

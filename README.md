@@ -50,7 +50,7 @@ Every figure below is from the schematics with estimated wire loads (no layout e
 | Q_s (project row) | 2.0 to 2.5 | 2.22 | 2.12 | 2.40 |
 | M1 drain-source voltage (V), for information | | 0.83 | 0.72 | 0.92 |
 
-mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz. The model rows (model_gain, model_iip3) are not measured yet, because the real-number model is not built. Those rows and every part not built yet are listed in signoff/pending, which `make test` prints.
+mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz. A noise summary of the noise bench at tt (run by hand, not in CI) lists the res_high_po gate feed and the res_generic_po de-Q resistor among the contributors, so the poly resistors do make noise in .noise. The largest contributor is the series resistance of L_g. The model rows (model_gain, model_iip3) are not measured yet, because the real-number model is not built. Those rows and every part not built yet are listed in signoff/pending, which `make test` prints.
 
 ## Sign-off
 
@@ -85,7 +85,7 @@ Both install NumPy and pytest from PyPI where they are missing. `.ci/run` instal
 |---|---|
 | xschem/ | leaf schematics lna_core (with lna_gm, lna_bias, lna_startup, lna_trim) and lna_load; the subcell symbols come from xschem/make_symbol.tcl (`make symbols`) |
 | spice/ | hand-written lna and coil levels |
-| benches/ | ngspice decks sparam, noise, tone2, amplify, powerup |
+| benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, and package.spice with the bondwires, pads and trim ties that they share |
 | measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, noise figure |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted fault patches in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
