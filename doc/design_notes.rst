@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while designing, each with its symptom, cause and fix. Figures are from ngspice at tt on the schematics unless a note says otherwise.
+Failures met while designing, each with its symptom, cause and fix. Figures are from the schematics, at tt unless a note names another corner, from runs of the project's benches made by hand during the design with `signoff sim signoff/partrack_lna.toml BENCH --corner C` on the circuit as the note describes it before its fix. Those runs are not recorded in runs/. Figures after a fix are those of the signoff run that `make test` makes (build/signoff/partrack_lna/spec/values.csv).
 
 MIM capacitors would not simulate
 ---------------------------------

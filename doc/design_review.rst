@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went to reviewers who had only the requirements and the plan. A second set of cases was found later by reading the plan and the specification, and the change of the ground return that answers them went to a fresh reviewer, with the specification and the changed plan only, before it was built. Each review worked concrete cases by hand or with idealised small-signal models and reported only faults that could be shown. The tables keep the failing case, its severity, what was done and the test or run that now shows it. No limit was eased for any of them.
+Before design work the plan went to reviewers who had only the requirements and the plan. A second set of cases was found later by reading the plan and the specification, and the change of the ground return that answers them went to a fresh reviewer, with the specification and the changed plan only, before it was built. Each review worked concrete cases by hand or with idealised small-signal models and reported only faults that could be shown. The tables keep the failing case, its severity, what was done and the test or run that now shows it. No limit was eased for any of them. Figures in the Failing case column are the reviewers' own hand estimates, except where a case says that it held, which gives a figure of a bench run made by hand at tt on the schematic before the fix (not recorded). Circuit figures in the Fix column are from the schematic, from the signoff run that `make test` makes (build/signoff/partrack_lna/spec/values.csv), except the gate capacitance per micrometre, from an AC run at the gate made by hand at tt (doc/design_notes.rst, Q_s stuck near 2.0).
 
 First review of the plan
 ------------------------

@@ -46,7 +46,7 @@ Every figure below is from the schematics with estimated wire loads (no layout e
 | IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -5.88 | -6.24 | -3.74 |
 | Gain of a tone after power-up (dB) | 10 or more | 14.26 | 12.48 | 14.38 |
 | Supply current after a 10 us ramp (mA) | 1 or more | 3.96 | 2.38 | 6.92 |
-| Supply power (mW) | 30 or less, tt | 7.12 | 4.05 | 13.14 |
+| Supply power (mW) | 30 or less, tt | 7.12 | 4.05 (printed, not judged) | 13.14 (printed, not judged) |
 | Q_s (project row) | 2.0 to 2.5 | 2.22 | 2.12 | 2.40 |
 | M1 drain-source voltage (V), for information | | 0.83 | 0.72 | 0.92 |
 
