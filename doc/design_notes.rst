@@ -64,4 +64,4 @@ Symptom: S21 peaks at 2.35 GHz at tt and 2.30 GHz at ss_cold, where the plan wan
 
 Cause: with a loaded Q near 2 the gain curve is set as much by the input match as by the tank, and the tank loads the input through M1's gate-drain capacitance, so Q_s moves with the tank. Moving the peak up with a smaller L_d (1.35 to 1.4 nH) and a retuned tap took Q_s to 2.43 to 2.50 at ff_hot and S11 to -9.1 dB at ss_cold.
 
-Fix: none needed for the rows. We kept L_d at 1.5 nH and instead centred Q_s with the gate-source MIM (83 fF) and L_g (15.3 nH), which gives 2.12 to 2.40 across the corners, S11 of -11.6 dB or better and a gain spread of 1.6 dB.
+Fix: none needed for the rows. L_d stays at 1.5 nH, and Q_s is centred instead with the gate-source MIM (83 fF) and L_g (15.3 nH), which gives 2.12 to 2.40 across the corners, S11 of -11.6 dB or better and a gain spread of 1.6 dB.

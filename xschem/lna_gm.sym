@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="written by xschem/make_symbol.tcl (make symbols), edit that, not this file"
 }
 V {}
 S {}

@@ -9,7 +9,7 @@ set height [expr {([llength $pins] + 1) * 20}]
 set out [open $name.sym w]
 puts $out "v {xschem version=3.4.5 file_version=1.2}"
 puts $out "G {}"
-puts $out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
+puts $out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\ngenerator=\"written by xschem/make_symbol.tcl (make symbols), edit that, not this file\"\n}"
 puts $out "V {}\nS {}\nE {}"
 puts $out "L 4 -80 -20 80 -20 {}\nL 4 -80 $height 80 $height {}"
 puts $out "L 4 -80 -20 -80 $height {}\nL 4 80 -20 80 $height {}"

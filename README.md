@@ -50,7 +50,7 @@ Every figure below is from the schematics with estimated wire loads (no layout e
 | Q_s (project row) | 2.0 to 2.5 | 2.22 | 2.12 | 2.40 |
 | M1 drain-source voltage (V), for information | | 0.83 | 0.72 | 0.92 |
 
-mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz. A noise summary of the noise bench at tt (run by hand, not in CI) lists the res_high_po gate feed and the res_generic_po de-Q resistor among the contributors, so the poly resistors do make noise in .noise. The largest contributor is the series resistance of L_g. The model rows (model_gain, model_iip3) are not measured yet, because the real-number model is not built. Those rows and every part not built yet are listed in signoff/pending, which `make test` prints.
+The supply power at ss_cold and ff_hot and M1's drain-source voltage are not judged by any row; they are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw) and sparam/CORNER/run.log (vds_m1). mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz, as the sparam measurement prints in sparam/CORNER/post.log (mu_min_ghz, mu_prime_min_ghz). A noise summary of the noise bench at tt (run by hand, not in CI) lists the res_high_po gate feed and the res_generic_po de-Q resistor among the contributors, so the poly resistors do make noise in .noise. The largest contributor is the series resistance of L_g. The model rows (model_gain, model_iip3) are not measured yet, because the real-number model is not built. Those rows and every part not built yet are listed in signoff/pending, which `make test` prints.
 
 ## Sign-off
 
