@@ -11,7 +11,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all deps netlists symbols sim test pytest signoff pending clean
+.PHONY: all deps netlists symbols sim test pytest signoff pending clean \
+	crossings supply-sweep iip3-mismatch
 .NOTPARALLEL:
 
 all: netlists
@@ -33,9 +34,9 @@ build/lvs/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%
 
 # the committed box symbols of the subcells, pins in port order
 symbols:
-	cd xschem && tclsh make_symbol.tcl lna_gm in src tank nbias vdd vss
-	cd xschem && tclsh make_symbol.tcl lna_bias nbias pbias vdd vss bias_trim0:in bias_trim1:in bias_trim2:in
-	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vdd vss
+	cd xschem && tclsh make_symbol.tcl lna_gm in src tank nbias vcas vdd vss
+	cd xschem && tclsh make_symbol.tcl lna_bias nbias pbias vcas vdd vss bias_trim0:in bias_trim1:in bias_trim2:in
+	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vcas vdd vss
 	cd xschem && tclsh make_symbol.tcl lna_trim tank vss tank_trim0:in tank_trim1:in tank_trim2:in
 
 # Python packages that the measurements and tests import
@@ -63,3 +64,14 @@ pending:
 
 clean:
 	rm -rf build
+
+# records kept in runs/, made outside CI
+crossings: deps netlists
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/crossings.py
+
+supply-sweep: deps netlists
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_sweep.py
+
+iip3-mismatch: deps netlists
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner ff_cold --samples 16 \
+	  --target iip3-mismatch --output runs/iip3_mismatch.md --title "IIP3 over mismatch at ff_cold"

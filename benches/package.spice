@@ -7,9 +7,17 @@ rbond_vdd bond_vdd vdd 0.1
 lbond_vss vss bond_vss 1n
 rbond_vss bond_vss 0 0.1
 
-* pad and ESD estimates
-cpad_in rfin 0 100f
-cpad_out rfout 0 100f
+* vss_rf's two downbonds to the exposed paddle, the last 0.65 nH of L_s: 1 nH each at Q 10,
+* coupled by k 0.3 as two bonds side by side
+lbond_rf1 vss_rf bond_rf1 1n
+rbond_rf1 bond_rf1 0 1.53
+lbond_rf2 vss_rf bond_rf2 1n
+rbond_rf2 bond_rf2 0 1.53
+kbond_rf lbond_rf1 lbond_rf2 0.3
+
+* the tap's ground bond
+lbond_tap vss_tap bond_tap 1n
+rbond_tap bond_tap 0 0.1
 
 * default trim codes, 4 and 4
-xdut rfin rfout vdd vss 0 vss vss vdd vss vss vdd lna
+xdut rfin rfout vdd vss vss_rf vss_tap vss vss vdd vss vss vdd lna

@@ -65,3 +65,52 @@ Symptom: S21 peaks at 2.35 GHz at tt and 2.30 GHz at ss_cold, where the plan wan
 Cause: with a loaded Q near 2 the gain curve is set as much by the input match as by the tank, and the tank loads the input through M1's gate-drain capacitance, so Q_s moves with the tank. Moving the peak up with a smaller L_d (1.35 to 1.4 nH) and a retuned tap took Q_s to 2.43 to 2.50 at ff_hot and S11 to -9.1 dB at ss_cold.
 
 Fix: none needed for the rows. L_d stays at 1.5 nH, and Q_s is centred instead with the gate-source MIM (83 fF) and L_g (15.3 nH), which gives 2.12 to 2.40 across the corners, S11 of -11.6 dB or better and a gain spread of 1.6 dB.
+
+Input match lost to the pad
+---------------------------
+
+Symptom: with the package of the architecture's table in every bench (100 fF of pad and ESD at ``in``, the DC block's bottom plate on the gate), the first cut read S11 -2.3 dB, S21 8.8 dB and Q_s 1.16 at tt, and no value of L_g alone brought S11 under -7.2 dB.
+
+Cause: the pad capacitance sits in shunt between L_g and the core. Together with L_g it forms an L-section that divides the core's real part by about 2.7, so g_m L_s / C_t of about 37 ohm could no longer reach 50 ohm. The DC block's met3 plate added about 25 fF to the gate, which lowered Q_s further.
+
+Fix: a redesign of the input loop with the pad inside it. The DC block's top plate is now on the gate, so its bottom plate loads the pad. M1 has 10 fingers of 5 um and no added gate-source MIM, so C_t is M1's own, and L_s grew to 1.05 nH (0.4 nH on chip and two downbonds). L_g is 19 nH. At tt S11 is -14.1 dB and Q_s 2.26.
+
+Input pad returned to vss made the amplifier potentially unstable
+-----------------------------------------------------------------
+
+Symptom: after the redesign, mu fell to 0.80 at 1.78 GHz at tt (0.84 to 0.88 at the other corners) and abs(S12) was -19.6 dB at 2.44 GHz.
+
+Cause: the 140 fF of pad, ESD and wire at ``in`` returned to vss, whose 1 nH bond also carries the output current through the decoupling. The bond couples output to input. A bench run with the vss bond shortened to 10 pH gave mu of 1 everywhere.
+
+Fix: the input pad's ESD and its wire return to vss_rf, the ground of the input loop. mu is above 1 from 10 MHz to 20 GHz at every corner. The match was sized again after it (L_g from 14.75 to 19 nH).
+
+Bias followed the supply
+------------------------
+
+Symptom: the first cut drew 3.44, 3.96 and 4.48 mA at 1.7, 1.8 and 1.9 V (tt), 30% over the range, and S21 moved 0.78 dB.
+
+Cause: M2's gate sat on vdd, so M1's drain-source voltage followed vdd and DIBL (L 0.15 um) moved M1's current. Inside the beta multiplier, MB's drain sat on pbias, which follows vdd too, while the diode MA did not.
+
+Fix, in three attempts:
+
+1. A cascode bias vcas for M2 with MB cascoded from it. vcas near 1.64 V left the PMOS branch feeding it in triode and MB's cascode with 0.03 V across it, and the current still moved 15% at tt.
+2. M2's gate back on vdd with a replica cascode above MA. That cascode went into triode when vdd was high and V_GS low, so at ff_cold the current moved 30% (2.10 to 2.83 mA).
+3. vcas about 1.5 V from a half M2 finger on a res_high_po of about 8 kohm (same poly as Rb, so M1's drain-source voltage follows its overdrive), M2 twice M1's width for a lower V_GS, replica cascodes MAC and MBC on vcas, and a low-threshold PMOS mirror 2 um long. From 1.7 to 1.9 V the core current now changes by 4.0% of its 1.8 V value at tt and by 5.8% at ff_cold (runs/supply_sweep.md), so the 5% aim is met at tt and missed at ff_cold. There the PMOS feeding vcas is left with about 0.1 V at 1.7 V, so vcas still follows vdd a little; a fourth attempt with that PMOS twice as wide raised vcas and gave no better figure.
+
+Bias stayed dead with the cascodes
+----------------------------------
+
+Symptom: with the cascodes on vcas the powerup bench read 2 uA at tt, ss_cold and ff_cold.
+
+Cause: the start-up sensed nbias alone. While vcas was still low, MAC was off, so the kick charged nbias at once, MSENSE ended the kick, and the cascodes never turned on.
+
+Fix: MSENSE2 in series with MSENSE, gated by vcas, so the kick lasts until both nbias and vcas are up.
+
+NF aim missed at the hot corners
+--------------------------------
+
+Symptom: NF is 3.13 dB at ff_hot and 3.22 dB at ff_hot_rchigh, over the 3 dB aim (the limit is 4 dB).
+
+Cause: L_g grew from 15.3 to 19 nH to resonate the pad-loaded input, and its Q-10 loss (29 ohm in series with the 50 ohm source) costs about 2 dB at 105 C.
+
+Fix: none yet. The aim is recorded as missed with these figures. A higher-Q input coil or a smaller pad capacitance would recover it.

@@ -10,6 +10,7 @@ from .wrdata import MeasureError, read_real
 LOAD_OHM = 50.0
 SPACING_TOLERANCE = 1e-6
 CYCLE_TOLERANCE = 1e-6
+FIT_CONDITION_LIMIT = 1000.0
 
 
 class Window:
@@ -58,6 +59,34 @@ class Window:
                 f"window, not a whole number")
         phase = 2 * np.pi * round(cycles) * np.arange(self.count) / self.count
         return 2 * abs(np.dot(self.samples, np.exp(-1j * phase))) / self.count
+
+    def halves(self):
+        """The first and second half of the window, less the middle sample of an odd count."""
+        size = self.count // 2
+        return self.samples[:size], self.samples[self.count - size:]
+
+    def fitted_amplitudes(self, samples, freqs):
+        """Peak amplitudes of the lines at freqs, fitted together with a constant by least squares.
+
+        The samples need not hold whole cycles of the lines. The rows are weighted by
+        a sine window, so lines far from freqs leak little into the fit, but every
+        strong line near them must be among freqs.
+        """
+        count = samples.size
+        time = (np.arange(count) - (count - 1) / 2) * self.step
+        columns = [np.ones(count)]
+        for freq in freqs:
+            columns += [np.cos(2 * np.pi * freq * time), np.sin(2 * np.pi * freq * time)]
+        weight = np.sin(np.pi * (np.arange(count) + 0.5) / count)
+        matrix = np.stack(columns, axis=1) * weight[:, None]
+
+        solution, _, _, singular = np.linalg.lstsq(matrix, samples * weight, rcond=None)
+        if singular[-1] * FIT_CONDITION_LIMIT < singular[0]:
+            raise MeasureError(
+                f"{self.name}: lines {', '.join(f'{freq / 1e9:.10g}' for freq in freqs)} GHz "
+                f"are too close to be fitted apart over {count * self.step * 1e9:g} ns")
+        pairs = solution[1:].reshape(-1, 2)
+        return np.hypot(pairs[:, 0], pairs[:, 1])
 
 
 def dbm(amplitude, load=LOAD_OHM):

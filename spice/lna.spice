@@ -1,28 +1,33 @@
-* partrack-lna: the core, the tuned load and the three off-core coils
+* partrack-lna: the core, the tuned load, the coils outside the core and the pads
 
-* vss is the chip ground (substrate, decoupling, bias, trim switches) and reaches
-* the board through the package. vss_rf is a separate ground pin for L_s and the
-* tap's shunt capacitor, whose own bond inductance is counted in L_s. Sharing one
-* ground wire between the input and output loops makes the amplifier potentially
-* unstable.
+* vss is the chip ground (substrate, decoupling, bias, trim switches). vss_rf is the
+* ground pad of L_s, whose downbond is the last part of L_s. vss_tap is the ground pad
+* of the tap's shunt capacitor. The input and output loops share no ground wire.
 
-.subckt lna rfin rfout vdd vss vss_rf tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
+.subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 
-* coils, Q 10
-* L_g: with L_s it resonates C_t at 2.44 GHz; with the 83 fF gate-source MIM it centres Q_s in 2.0 to 2.5 at every corner
-xlg rfin in coil l=15.3n
-* L_s, vss_rf's bond included: g_m L_s / C_t adds about 37 ohm to the input, and L_g's own loss (about 23 ohm at Q 10) brings it near 50 ohm
-xls src vss_rf coil l=0.35n
-* L_d: tunes the tank (M2's drain, the trim bank at code 4, the tap) just below the band; its loaded Q near 2 keeps the band's gain flat
-xld vdd tank coil l=1.5n
+* L_g, off chip, Q 10, the input bond counted in it
+xlg rfin in coil l=19n
 
-* wires from the core to the coils and the load, 50 fF each as estimated for a pad-to-coil run;
-* they stay here after the core is drawn, since an extraction of the core ends at its edge
-cwire_in in vss_rf 50f
-cwire_src src vss_rf 50f
-cwire_tank tank vss 50f
+* RF pads, pad and ESD estimate
+cpad_in in vss_rf 100f
+cpad_out rfout vss 100f
+cpad_rf vss_rf vss 100f
+
+* L_s: 0.6 nH on chip (Q 10) from the core to the vss_rf pad; the pad's 1 nH downbond is in the package
+xls src vss_rf coil l=0.4n
+
+* L_d: on-chip spiral, Q 10, 200 fF to substrate split between its ends
+xld vdd tank coil l=3.5n
+cld_tank tank vss 100f
+cld_vdd vdd vss 100f
+
+* wires from the core's edge to the pad and the coils, 150 um of met4 each
+cwire_in in vss_rf 40f
+cwire_src src vss 40f
+cwire_tank tank vss 40f
 
 xcore in src tank vdd vss tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2 lna_core
-xload tank rfout vdd vss_rf lna_load
+xload tank rfout vdd vss_tap lna_load
 
 .ends lna

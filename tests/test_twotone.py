@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import write_columns
+from measure.dft import Window
+from measure.wrdata import MeasureError
 
 F1 = 2.44e9
 F2 = 2.46e9
@@ -75,9 +77,70 @@ def test_switch_on_transient_excluded(run_cli, tmp_path):
     assert settled.returncode == 0, settled.stderr
     assert settled.figures["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=0.1)
 
-    early = run_cli("twotone", "--dir", folder, "--start-ns", 0)
-    assert early.returncode == 0, early.stderr
-    assert abs(early.figures["iip3_dbm"] - IIP3_DBM) > 1
+    run_cli("twotone", "--dir", folder, "--start-ns", 0).expect_failure("not settled")
+
+
+def enveloped_cubic(envelope_f1, envelope_f2):
+    def signal(t):
+        x = AMPLITUDE * (envelope_f1(t) * np.cos(2 * np.pi * F1 * t)
+                         + envelope_f2(t) * np.cos(2 * np.pi * F2 * t))
+        return A1 * x + A3 * x ** 3
+    return signal
+
+
+def rising(t):
+    return 1 - np.exp(-t / 3e-9)
+
+
+def falling(t):
+    return 1 + np.exp(-t / 3e-9)
+
+
+def steady(t):
+    return np.ones_like(t)
+
+
+# from a 2 ns start a 3 ns switch-on puts IIP3 about 16 dB low, so no figure may come out
+@pytest.mark.parametrize("envelope_f1, envelope_f2", [
+    (rising, rising), (falling, falling), (rising, steady), (steady, rising)])
+def test_switch_on_envelope_fails(run_cli, tmp_path, envelope_f1, envelope_f2):
+    folder = write_record(tmp_path, enveloped_cubic(envelope_f1, envelope_f2))
+    run_cli("twotone", "--dir", folder, "--start-ns", 2).expect_failure("not settled")
+
+
+# a ramp of the tones by 0.03 dB between the centres of the halves passes, 0.06 dB fails
+@pytest.mark.parametrize("change_db, settled", [
+    (0.03, True), (-0.03, True), (0.06, False), (-0.06, False)])
+def test_settling_tolerance(run_cli, tmp_path, change_db, settled):
+    ratio = 10 ** (change_db / 20)
+    slope = 2 * (ratio - 1) / (ratio + 1) / 25e-9
+
+    def ramp(t):
+        return 1 + slope * (t - 35e-9)
+
+    result = run_cli("twotone", "--dir", write_record(tmp_path, enveloped_cubic(ramp, ramp)))
+    if settled:
+        assert result.returncode == 0, result.stderr
+    else:
+        result.expect_failure("not settled")
+
+
+def test_fit_reads_lines_off_whole_cycles(tmp_path):
+    # 20 MHz apart, closer than the 40 MHz resolution of a 25 ns half
+    freqs = [2.40e9 + 20e6 * index for index in range(6)]
+    amplitudes = [1e-4, 3e-3, 0.2, 0.1, 2e-3, 5e-5]
+
+    def signal(t):
+        return 0.3 + sum(amplitude * np.cos(2 * np.pi * freq * t + index)
+                         for index, (freq, amplitude) in enumerate(zip(freqs, amplitudes)))
+
+    window = Window(str(write_record(tmp_path, signal) / "tone2.txt"), 10e-9, 50e-9)
+    for half in window.halves():
+        assert half.size == 2500
+        assert window.fitted_amplitudes(half, freqs) == pytest.approx(amplitudes, rel=1e-6)
+
+    with pytest.raises(MeasureError, match="too close"):
+        window.fitted_amplitudes(window.samples[:200], freqs)
 
 
 @pytest.mark.parametrize("low, high", [(1e-4, 4e-4), (4e-4, 1e-4)])

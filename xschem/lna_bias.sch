@@ -4,18 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {Constant-gm bias: beta multiplier on replicas of one M1 finger} 0 -420 0 0 0.4 0.4 {}
+T {Constant-gm bias: beta multiplier on replicas of one M1 finger, and the cascode bias} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=nbias}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=pbias}
-C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
-C {ipin.sym} -300 -140 0 0 {name=p5 lab=bias_trim0}
-C {ipin.sym} -300 -100 0 0 {name=p6 lab=bias_trim1}
-C {ipin.sym} -300 -60 0 0 {name=p7 lab=bias_trim2}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
-L=0.5
-W=48
-nf=8
+C {iopin.sym} -300 -220 0 0 {name=p9 lab=vcas}
+C {iopin.sym} -300 -180 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -140 0 0 {name=p5 lab=vss}
+C {ipin.sym} -300 -100 0 0 {name=p6 lab=bias_trim0}
+C {ipin.sym} -300 -60 0 0 {name=p7 lab=bias_trim1}
+C {ipin.sym} -300 -20 0 0 {name=p8 lab=bias_trim2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
+L=2
+W=384
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,17 +24,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=nbias}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {mirror into the diode, L 0.5 keeps 0.65 V of headroom at 1.7 V} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2
-L=0.5
-W=48
-nf=8
+C {lab_pin.sym} 20 -30 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l102 lab=pbias}
+C {lab_pin.sym} 20 30 0 0 {name=l103 lab=nbias}
+C {lab_pin.sym} 20 0 0 0 {name=l104 lab=vdd}
+T {mirror into the replica stack, low threshold for headroom at 1.7 V} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP2
+L=2
+W=384
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -41,14 +42,50 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=pbias}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 420 -30 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l106 lab=pbias}
+C {lab_pin.sym} 420 30 0 0 {name=l107 lab=pbias}
+C {lab_pin.sym} 420 0 0 0 {name=l108 lab=vdd}
 T {mirror diode, same as MP1} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP3
+L=2
+W=96
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l110 lab=pbias}
+C {lab_pin.sym} 820 30 0 0 {name=l111 lab=vcas}
+C {lab_pin.sym} 820 0 0 0 {name=l112 lab=vdd}
+T {a quarter of the unit current into the cascode bias} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MAC
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 130 0 0 {name=l113 lab=nbias}
+C {lab_pin.sym} -20 160 0 0 {name=l114 lab=vcas}
+C {lab_pin.sym} 20 190 0 0 {name=l115 lab=ad}
+C {lab_pin.sym} 20 160 0 0 {name=l116 lab=vss}
+T {replica of two M2 fingers, so MA sees M1's drain-source voltage} 60 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MA
 L=0.15
 W=5
 nf=1
@@ -61,12 +98,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l9 lab=nbias}
-C {lab_pin.sym} -20 200 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 20 230 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vss}
-T {replica of one finger of M1, so M1 mirrors it 20 to 1} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MB
+C {lab_pin.sym} 20 270 0 0 {name=l117 lab=ad}
+C {lab_pin.sym} -20 300 0 0 {name=l118 lab=nbias}
+C {lab_pin.sym} 20 330 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l120 lab=vss}
+T {replica of one finger of M1, which mirrors it 10 to 1} 60 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MBC
 L=0.15
 W=20
 nf=4
@@ -79,16 +116,57 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l13 lab=pbias}
-C {lab_pin.sym} 380 200 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 420 230 0 0 {name=l15 lab=rb}
-C {lab_pin.sym} 420 200 0 0 {name=l16 lab=vss}
-T {K = 4 replica fingers, gm of MA = 2 (1 - 1/sqrt K) / Rb in square law} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=Rmain W=5.73 L=9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 370 0 0 {name=l17 lab=rb}
-C {lab_pin.sym} 400 430 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 380 400 0 0 {name=l19 lab=vss}
-T {Rb body, about 560 ohm, wide to keep its head resistance small} 420 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 130 0 0 {name=l121 lab=pbias}
+C {lab_pin.sym} 380 160 0 0 {name=l122 lab=vcas}
+C {lab_pin.sym} 420 190 0 0 {name=l123 lab=bc}
+C {lab_pin.sym} 420 160 0 0 {name=l124 lab=vss}
+T {cascode, so MB's drain no longer follows vdd} 460 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l125 lab=bc}
+C {lab_pin.sym} 380 300 0 0 {name=l126 lab=nbias}
+C {lab_pin.sym} 420 330 0 0 {name=l127 lab=rb}
+C {lab_pin.sym} 420 300 0 0 {name=l128 lab=vss}
+T {K = 4 replica fingers, gm of MA = 2 (1 - 1/sqrt K) / Rb in square law} 460 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MCC
+L=0.15
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l129 lab=vcas}
+C {lab_pin.sym} 780 200 0 0 {name=l130 lab=vcas}
+C {lab_pin.sym} 820 230 0 0 {name=l131 lab=cx}
+C {lab_pin.sym} 820 200 0 0 {name=l132 lab=vss}
+T {half an M2 finger at M2's current density} 860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RC W=0.5 L=12 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 370 0 0 {name=l133 lab=cx}
+C {lab_pin.sym} 800 430 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 780 400 0 0 {name=l135 lab=vss}
+T {the same poly as Rb, so M1's drain-source voltage follows its overdrive} 820 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=Rmain W=5.73 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 430 0 0 {name=l136 lab=rb}
+C {lab_pin.sym} 400 490 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 380 460 0 0 {name=l138 lab=vss}
+T {Rb body, about 560 ohm, wide to keep its head resistance small} 420 450 0 0 0.2 0.2 {}
 T {Rb trim: each code step adds about 5% of Rb's conductance, code 4 by default} 0 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R2 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l20 lab=rb}
@@ -195,3 +273,8 @@ C {lab_pin.sym} 1500 530 0 0 {name=l60 lab=vss}
 C {capa.sym} 1800 500 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1800 470 0 0 {name=l61 lab=rb}
 C {lab_pin.sym} 1800 530 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
+C {lab_pin.sym} 1600 -30 0 0 {name=l139 lab=vcas}
+C {lab_pin.sym} 1600 30 0 0 {name=l140 lab=vss}
+T {3.6 pF, the RF ground of the cascode gate} 1620 -20 0 0 0.2 0.2 {}

@@ -21,21 +21,24 @@ C {lab_pin.sym} 100 20 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 100 40 0 0 {name=l2 lab=src}
 C {lab_pin.sym} 100 60 0 0 {name=l3 lab=tank}
 C {lab_pin.sym} 100 80 0 0 {name=l4 lab=nbias}
-C {lab_pin.sym} 100 100 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 100 120 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 100 100 0 0 {name=l5 lab=vcas}
+C {lab_pin.sym} 100 120 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 100 140 0 0 {name=l29 lab=vss}
 C {lna_bias.sym} 600 0 0 0 {name=x2}
 C {lab_pin.sym} 500 20 0 0 {name=l7 lab=nbias}
 C {lab_pin.sym} 500 40 0 0 {name=l8 lab=pbias}
-C {lab_pin.sym} 500 60 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 500 80 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 500 100 0 0 {name=l11 lab=bias_trim0}
-C {lab_pin.sym} 500 120 0 0 {name=l12 lab=bias_trim1}
-C {lab_pin.sym} 500 140 0 0 {name=l13 lab=bias_trim2}
+C {lab_pin.sym} 500 60 0 0 {name=l9 lab=vcas}
+C {lab_pin.sym} 500 80 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 500 100 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 500 120 0 0 {name=l12 lab=bias_trim0}
+C {lab_pin.sym} 500 140 0 0 {name=l13 lab=bias_trim1}
+C {lab_pin.sym} 500 160 0 0 {name=l30 lab=bias_trim2}
 C {lna_startup.sym} 1000 0 0 0 {name=x3}
 C {lab_pin.sym} 900 20 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 900 40 0 0 {name=l15 lab=pbias}
-C {lab_pin.sym} 900 60 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 900 80 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 900 60 0 0 {name=l16 lab=vcas}
+C {lab_pin.sym} 900 80 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 900 100 0 0 {name=l31 lab=vss}
 C {lna_trim.sym} 1400 0 0 0 {name=x4}
 C {lab_pin.sym} 1300 20 0 0 {name=l18 lab=tank}
 C {lab_pin.sym} 1300 40 0 0 {name=l19 lab=vss}
@@ -47,7 +50,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Crf model=cap_mim_m3_1 W=30 
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 100 370 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 100 430 0 0 {name=l24 lab=vss}
-T {20 pF undamped, the RF return of the tank and of the cascode gate} 120 380 0 0 0.2 0.2 {}
+T {20 pF undamped, the RF return of the tank} 120 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=Cbulk model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 600 370 0 0 {name=l25 lab=vdd}

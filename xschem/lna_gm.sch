@@ -9,27 +9,23 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=src}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=tank}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=nbias}
-C {iopin.sym} -300 -140 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 -100 0 0 {name=p6 lab=vss}
+C {iopin.sym} -300 -140 0 0 {name=p5 lab=vcas}
+C {iopin.sym} -300 -100 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 -60 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cblk model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
-T {DC block, 3.9 pF, -j17 ohm at 2.44 GHz} 20 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gate}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
+T {DC block, 3.9 pF, -j17 ohm at 2.44 GHz, top plate on the gate so that the bottom plate's 25 fF to substrate loads the pad} 20 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=Rfeed W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 130 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 0 190 0 0 {name=l4 lab=gate}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=vss}
 T {gate feed, about 51 kohm, so its noise current at the gate stays small} 20 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=Cgs model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
-C {lab_pin.sym} 0 290 0 0 {name=l6 lab=gate}
-C {lab_pin.sym} 0 350 0 0 {name=l7 lab=src}
-T {added C_gs, 83 fF, centres Q_s in its window across the corners with the input wire load} 20 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M1
 L=0.15
-W=100
-nf=20
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,7 +39,7 @@ C {lab_pin.sym} 620 130 0 0 {name=l8 lab=d1}
 C {lab_pin.sym} 580 160 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 620 190 0 0 {name=l10 lab=src}
 C {lab_pin.sym} 620 160 0 0 {name=l11 lab=vss}
-T {M1, 20 fingers of 5 um: 31 mS at 3.4 mA, VGS 0.87 V, just above the gm3 null} 660 170 0 0 0.2 0.2 {}
+T {M1, 10 fingers of 5 um: C_gs alone sets Q_s, and 0.35 mA a finger keeps the overdrive up for IIP3} 660 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
 L=0.15
 W=100
@@ -58,15 +54,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l12 lab=tank}
-C {lab_pin.sym} 580 0 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=vcas}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 620 0 0 0 {name=l15 lab=vss}
-T {cascode as wide as M1, gate on the decoupled supply, leaves M1 0.84 V} 660 10 0 0 0.2 0.2 {}
+T {cascode, twice M1's width for a low V_GS; its gate on vcas holds M1's drain-source voltage whatever vdd} 660 10 0 0 0.2 0.2 {}
 T {Wire loads, simulation only} 0 440 0 0 0.3 0.3 {}
 C {capa.sym} 0 540 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 510 0 0 {name=l16 lab=gate}
 C {lab_pin.sym} 0 570 0 0 {name=l17 lab=vss}
-T {gate bus over 20 fingers, 60 um of met1} 20 530 0 0 0.2 0.2 {}
+T {gate bus over 10 fingers, 30 um of met1} 20 530 0 0 0.2 0.2 {}
 C {capa.sym} 300 540 0 0 {name=Cw2 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 300 510 0 0 {name=l18 lab=src}
 C {lab_pin.sym} 300 570 0 0 {name=l19 lab=vss}

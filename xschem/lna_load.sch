@@ -9,20 +9,20 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=tank}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=rfout}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=4 L=20 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=31 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tank}
-T {de-Q, 240 ohm: sets the tank's own R near 125 ohm and its loaded Q near 2} 20 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=23 L=23 MF=4 spiceprefix=X
+T {de-Q, 1.5 kohm: with L_d's own loss it sets the tank near 300 ohm and its loaded Q near 3} 20 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=tank}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=rfout}
-T {series tap, 4.3 pF, also the output DC block} 420 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cb model=cap_mim_m3_1 W=19 L=19 MF=4 spiceprefix=X
+T {series tap, 1.0 pF, also the output DC block} 420 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cb model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 170 0 0 {name=l5 lab=rfout}
 C {lab_pin.sym} 400 230 0 0 {name=l6 lab=vss}
-T {shunt tap, 2.9 pF with the pad, matches 50 ohm to the tank} 420 180 0 0 0.2 0.2 {}
+T {shunt tap, 0.8 pF with the pad and its own ground bond, matches 50 ohm to the tank} 420 180 0 0 0.2 0.2 {}
 T {Wire loads, simulation only} 0 300 0 0 0.3 0.3 {}
 C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 0 {name=l7 lab=rfout}

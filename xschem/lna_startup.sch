@@ -7,8 +7,9 @@ E {}
 T {Start-up of the beta multiplier} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=nbias}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=pbias}
-C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
+C {iopin.sym} -300 -220 0 0 {name=p5 lab=vcas}
+C {iopin.sym} -300 -180 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 -140 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPU
 L=8
 W=0.42
@@ -42,9 +43,9 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=kick}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=nbias}
-C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=sense}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {senses the running bias and pulls kick low, sinking far more than the pull-up} 60 190 0 0 0.2 0.2 {}
+T {with MSENSE2, pulls kick low only once both nbias and vcas are up, sinking far more than the pull-up} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MKICK
 L=0.5
 W=1
@@ -63,6 +64,24 @@ C {lab_pin.sym} 380 200 0 0 {name=l10 lab=kick}
 C {lab_pin.sym} 420 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l12 lab=vss}
 T {start-up device: pulls pbias down while the bias is dead, off once kick falls} 460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSENSE2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l101 lab=sense}
+C {lab_pin.sym} -20 300 0 0 {name=l102 lab=vcas}
+C {lab_pin.sym} 20 330 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l104 lab=vss}
+T {vcas must be up too: a kick ended by nbias alone left the cascodes off and the bias dead} 60 290 0 0 0.2 0.2 {}
 T {Wire loads, simulation only} 0 400 0 0 0.3 0.3 {}
 C {capa.sym} 0 500 0 0 {name=Cw1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=kick}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -20 -80 120 {}
+L 4 80 -20 80 120 {}
 L 7 -100 20 -80 20 {}
 B 5 -102.5 17 -97.5 23 {name=nbias dir=inout}
 T {nbias} -75 14 0 0 0.15 0.15 {}
@@ -19,10 +19,13 @@ L 7 -100 40 -80 40 {}
 B 5 -102.5 37 -97.5 43 {name=pbias dir=inout}
 T {pbias} -75 34 0 0 0.15 0.15 {}
 L 7 -100 60 -80 60 {}
-B 5 -102.5 57 -97.5 63 {name=vdd dir=inout}
-T {vdd} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 57 -97.5 63 {name=vcas dir=inout}
+T {vcas} -75 54 0 0 0.15 0.15 {}
 L 7 -100 80 -80 80 {}
-B 5 -102.5 77 -97.5 83 {name=vss dir=inout}
-T {vss} -75 74 0 0 0.15 0.15 {}
-T {@symname} -60 105 0 0 0.25 0.25 {}
+B 5 -102.5 77 -97.5 83 {name=vdd dir=inout}
+T {vdd} -75 74 0 0 0.15 0.15 {}
+L 7 -100 100 -80 100 {}
+B 5 -102.5 97 -97.5 103 {name=vss dir=inout}
+T {vss} -75 94 0 0 0.15 0.15 {}
+T {@symname} -60 125 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

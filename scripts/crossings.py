@@ -1,0 +1,279 @@
+"""Writes runs/crossings.md (`make crossings`): the shortest benches at every crossing."""
+
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+
+from records import AIMS, CONFIG, ROOT, SIGNOFF, Job, Record, RecordError, bound_text, misses
+
+COPIED = ("vars", "spice", "library", "cell", "bench")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# only fast and slow transistors are set against both extremes of the passives
+PASSIVES = {"ss": ("high", "low"), "ff": ("high", "low")}
+
+BENCHES = ("sparam", "powerup", "tone2")
+COLUMNS = [
+    ("sparam.s21_db", "S21 (dB)", ".2f"),
+    ("sparam.s11_db", "S11 (dB)", ".2f"),
+    ("sparam.mu_min", "mu", ".6f"),
+    ("sparam.mu_prime_min", "mu'", ".6f"),
+    ("sparam.qs", "Q_s", ".3f"),
+    ("sparam.vds_m1", "V_DS of M1 (V)", ".3f"),
+    ("powerup.idd_ma", "I_DD (mA)", "#.4g"),
+    ("powerup.power_mw", "Power (mW)", "#.3g"),
+    ("tone2.iip3_dbm", "IIP3 (dBm)", ".2f"),
+]
+
+LIMIT_MARK = "✗"
+AIM_MARK = "○"
+
+# a summary names every crossing up to this many misses, else only the worst
+LISTED = 6
+
+
+@dataclass
+class Crossing:
+    process: str
+    temp: float
+    vdd: float
+    passives: str = None
+
+    @property
+    def name(self):
+        side = "cold" if self.temp < 25 else "hot"
+        name = f"{self.process}_{side}_{self.vdd:.1f}".replace(".", "v")
+        return name + (f"_rc{self.passives}" if self.passives else "")
+
+    def entry(self):
+        entry = {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+        if self.passives:
+            entry.update(res=self.passives, cap=self.passives)
+        return entry
+
+
+def crossings(record):
+    """Every process at both ends of the temperature and supply ranges of the locked corners."""
+    entries = [entry for document in record.documents() for entry in document.get("corner", [])]
+    temps = sorted({entry["temp"] for entry in entries})
+    supplies = sorted({entry["vdd"] for entry in entries})
+    found = []
+    for process in PROCESSES:
+        for temp in (temps[0], temps[-1]):
+            for vdd in (supplies[0], supplies[-1]):
+                for passives in PASSIVES.get(process, (None,)):
+                    found.append(Crossing(process, temp, vdd, passives))
+    return found
+
+
+# scratch configuration
+def toml_key(key):
+    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}"
+                               for key, item in value.items()) + "}"
+    raise RecordError(f"{CONFIG}: cannot copy {value!r}")
+
+
+def toml_table(header, table):
+    entries = [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items()]
+    return [header] + entries + [""]
+
+
+def write_scratch(record, points):
+    """The scratch configuration: the library and benches of the project's, at every crossing."""
+    config = record.read_toml(CONFIG)
+    kit = next((document["kit"] for document in record.documents() if "kit" in document), None)
+    if kit is None:
+        raise RecordError(f"{CONFIG}: no kit")
+
+    lines = [
+        "# Crossings of the ranges, written by scripts/crossings.py and kept out of CI",
+        'kind = "models"',
+        f"kit = {toml_value(kit)}",
+        "",
+    ]
+    lines += toml_table("[models]", {"no_liberty": "a scratch run of the benches, with no Liberty"})
+    for key in COPIED:
+        value = config.get(key)
+        if isinstance(value, dict):
+            lines += toml_table(f"[{key}]", value)
+        elif isinstance(value, list):
+            for table in value:
+                lines += toml_table(f"[[{key}]]", table)
+        elif value is not None:
+            raise RecordError(f"{CONFIG}: {key} is neither a table nor a list of tables")
+    for point in points:
+        lines += toml_table("[[corner]]", point.entry())
+    text = "\n".join(lines)
+
+    scratch = record.folder / "crossings.toml"
+    copied = tomllib.loads(text)
+    for key in COPIED:
+        if copied.get(key) != config.get(key):
+            raise RecordError(f"{scratch}: [{key}] does not read back as in {CONFIG}")
+
+    scratch.write_text(text)
+    completed = subprocess.run([SIGNOFF, "validate", str(scratch)], cwd=record.tree,
+                               capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise RecordError(f"{scratch}: {(completed.stdout + completed.stderr).strip()}")
+    return scratch
+
+
+# figures and marks
+def shortfall(value, low, high):
+    return max(low - value if low is not None else -math.inf,
+               value - high if high is not None else -math.inf)
+
+
+def summary(heading, bound, found, form, total, row=None):
+    """One line on the crossings where a figure misses a bound, worst first."""
+    found = sorted(found, key=lambda miss: -shortfall(miss[0], *bound))
+    text = f"{heading} misses {bound_text(*bound)}" + (f" (row {row})" if row else "")
+    text += f" at {len(found)} of {total} crossings"
+    if len(found) > LISTED:
+        value, name = found[0]
+        return f"{text}, worst {format(value, form)} at {name}."
+    return f"{text}: " + ", ".join(f"{name} ({format(value, form)})" for value, name in found) + "."
+
+
+def cell(value, form, bounds, aim):
+    text = format(value, form)
+    if any(misses(value, low, high) for _, low, high in bounds):
+        return f"{text} {LIMIT_MARK}"
+    if aim and misses(value, *aim):
+        return f"{text} {AIM_MARK}"
+    return text
+
+
+def main():
+    started = time.monotonic()
+    record = Record("crossings")
+    points = crossings(record)
+    scratch = write_scratch(record, points)
+
+    jobs = [Job(bench, point.name, scratch) for point in points for bench in BENCHES]
+    results = dict(zip(((job.bench, job.corner) for job in jobs), record.simulate_all(jobs)))
+
+    bounds = record.limits()
+    failures = []
+    limit_misses = {}
+    aim_misses = {}
+    rows = []
+    for point in points:
+        figures = {}
+        for bench in BENCHES:
+            names = [figure.split(".")[1] for figure, _, _ in COLUMNS
+                     if figure.startswith(bench + ".")]
+            try:
+                result = results[bench, point.name]
+                if isinstance(result, RecordError):
+                    raise result
+                logged = result.full_precision(point.name, names)
+            except RecordError as error:
+                failures.append(str(error))
+                continue
+            figures.update({f"{bench}.{name}": value for name, value in logged.items()})
+
+        cells = [point.name]
+        for figure, heading, form in COLUMNS:
+            if figure not in figures:
+                cells.append("failed")
+                continue
+            value = figures[figure]
+            rows_here = bounds.get(figure, [])
+            aim = AIMS.get(figure)
+            cells.append(cell(value, form, rows_here, aim))
+            for bound in rows_here:
+                if misses(value, *bound[1:]):
+                    limit_misses.setdefault((figure, bound), []).append((value, point.name))
+            if aim and misses(value, *aim):
+                aim_misses.setdefault(figure, []).append((value, point.name))
+        rows.append("| " + " | ".join(cells) + " |")
+
+    netlists = {result.netlists for result in results.values()
+                if not isinstance(result, RecordError)}
+    temps = sorted({point.temp for point in points})
+    supplies = sorted({point.vdd for point in points})
+    lines = [
+        "# Crossings",
+        "",
+        f"The sparam, powerup and tone2 benches were run once at each of {len(points)} crossings "
+        f"of the ranges, on {record.source}. Every process ({', '.join(PROCESSES)}) is run "
+        f"at {temps[0]:g} and {temps[-1]:g} C and at {supplies[0]:g} and {supplies[-1]:g} V. "
+        "The resistors and capacitors are set high and low against ff and ss, and nominal "
+        "against the others. Netlists, as signoff reports them: "
+        + ", ".join(sorted(netlists) or ["none"]) + ".",
+        "",
+        f"The runs use the scratch configuration {scratch.relative_to(ROOT)}, which "
+        f"scripts/crossings.py writes with the library and benches of {CONFIG} and which CI "
+        "never reads. The figures are those that each run logged, without mismatch samples.",
+        "",
+        "A name such as ff_cold_1v7_rchigh stands for ff transistors at the cold end and 1.7 V "
+        f"with high resistors and capacitors. {LIMIT_MARK} marks a figure that misses a limit, "
+        f"and {AIM_MARK} one that meets its limit but misses the design aim. A run that failed "
+        "reads failed.",
+        "",
+        "| Crossing | " + " | ".join(heading for _, heading, _ in COLUMNS) + " |",
+        "|---" * (len(COLUMNS) + 1) + "|",
+    ] + rows + [
+        "",
+        "## Limits and aims",
+        "",
+        "| Figure | Limit | Design aim |",
+        "|---|---|---|",
+    ]
+    for figure, heading, _ in COLUMNS:
+        limit = "; ".join(f"{bound_text(low, high)} (row {row})"
+                          for row, low, high in bounds.get(figure, []))
+        aim = bound_text(*AIMS[figure]) if figure in AIMS else ""
+        lines.append(f"| {heading} | {limit or 'none at these crossings'} | {aim} |")
+
+    headings = {figure: (heading, form) for figure, heading, form in COLUMNS}
+    lines += ["", "## Misses", ""]
+    for (figure, (row, low, high)), found in limit_misses.items():
+        heading, form = headings[figure]
+        lines.append("- " + summary(heading, (low, high), found, form, len(points), row))
+    if not limit_misses:
+        lines.append("No figure misses a limit.")
+
+    lines += ["", "## Missed aims", ""]
+    for figure, found in aim_misses.items():
+        heading, form = headings[figure]
+        lines.append("- " + summary(heading, AIMS[figure], found, form, len(points)))
+    if not aim_misses:
+        lines.append("Every figure meets its design aim.")
+
+    lines += ["", "## Failed runs", ""]
+    lines += [f"- {failure}" for failure in failures] or ["None."]
+
+    record.write("crossings.py", "crossings", lines)
+    count = sum(len(found) for found in limit_misses.values())
+    print(f"runs/crossings.md: {len(points)} crossings, {count} limit misses, "
+          f"{len(failures)} failed runs, {time.monotonic() - started:.0f} s")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        sys.stderr.write(f"crossings: error: {error}\n")
+        sys.exit(1)
