@@ -7,12 +7,14 @@ LEAVES := lna_core lna_load
 SUBCELLS := lna_gm lna_bias lna_startup lna_trim
 BENCHES := sparam noise tone2 amplify powerup
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
-	crossings supply-sweep iip3-mismatch
+	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png
 .NOTPARALLEL:
 
 all: netlists
@@ -32,9 +34,21 @@ build/lvs/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%
 	@test -s $@
 	@sleep 1
 
+# the drawn core; Magic's errors go to its log
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/lna_core.tcl < /dev/null > $(@D)/magic.log 2>&1 && test -s $@ \
+	  || { tail -20 $(@D)/magic.log; exit 1; }
+
+layout-png: build/layout/lna_core.gds
+	$(PYTHON) layout/lna_core_png.py $< doc/lna_core_layout.png
+
 # the committed box symbols of the subcells, pins in port order
 symbols:
-	cd xschem && tclsh make_symbol.tcl lna_gm in src tank nbias vcas vdd vss
+	cd xschem && tclsh make_symbol.tcl lna_gm in src tank nbias vcas vdd vss gate d1
 	cd xschem && tclsh make_symbol.tcl lna_bias nbias pbias vcas vdd vss bias_trim0:in bias_trim1:in bias_trim2:in
 	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vcas vdd vss
 	cd xschem && tclsh make_symbol.tcl lna_trim tank vss tank_trim0:in tank_trim1:in tank_trim2:in
@@ -44,7 +58,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 
 # every bench at the typical corner
-sim: deps netlists
+sim: deps netlists build/layout/lna_core.gds
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: deps pytest signoff pending
@@ -52,7 +66,7 @@ test: deps pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists build/layout/lna_core.gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -66,12 +80,19 @@ clean:
 	rm -rf build
 
 # records kept in runs/, made outside CI
-crossings: deps netlists
+crossings: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/crossings.py
 
-supply-sweep: deps netlists
+supply-sweep: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_sweep.py
 
-iip3-mismatch: deps netlists
+pad-sweep: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/pad_sweep.py
+
+iip3-extracted: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner tt \
+	  --target iip3-extracted --output runs/iip3_extracted.md --title "IIP3 of the extracted core at tt"
+
+iip3-mismatch: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner ff_cold --samples 16 \
 	  --target iip3-mismatch --output runs/iip3_mismatch.md --title "IIP3 over mismatch at ff_cold"

@@ -13,13 +13,13 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 op
-let vds_m1 = v(xdut.xcore.x1.d1) - v(xdut.src)
-let vgs_m1 = v(xdut.xcore.x1.gate) - v(xdut.src)
+let vds_m1 = v(xdut.xcore.d1) - v(xdut.src)
+let vgs_m1 = v(xdut.xcore.gate) - v(xdut.src)
 print vds_m1 vgs_m1
 
 * the port's source has 50 ohm inside it, so its open-circuit voltage is the ac magnitude of 1
 ac lin 1 2.44e9 2.44e9
-let qs = mag(v(xdut.xcore.x1.gate) - v(xdut.src))
+let qs = mag(v(xdut.xcore.gate) - v(xdut.src))
 print qs
 
 set numdgt=15

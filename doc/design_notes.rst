@@ -73,7 +73,7 @@ Symptom: with the package of the architecture's table in every bench (100 fF of 
 
 Cause: the pad capacitance sits in shunt between L_g and the core. Together with L_g it forms an L-section that divides the core's real part by about 2.7, so g_m L_s / C_t of about 37 ohm could no longer reach 50 ohm. The DC block's met3 plate added about 25 fF to the gate, which lowered Q_s further.
 
-Fix: a redesign of the input loop with the pad inside it. The DC block's top plate is now on the gate, so its bottom plate loads the pad. M1 has 10 fingers of 5 um and no added gate-source MIM, so C_t is M1's own, and L_s grew to 1.05 nH (0.4 nH on chip and two downbonds). L_g is 19 nH. At tt S11 is -14.1 dB and Q_s 2.26.
+Fix: a redesign of the input loop with the pad inside it. The DC block's top plate is now on the gate, so its bottom plate loads the pad. M1 has 10 fingers of 5 um and no added gate-source MIM, so C_t is M1's own, and L_s grew to 0.95 nH (0.3 nH on chip and two downbonds). L_g is 15 nH (see Match moved on the extracted core).
 
 Input pad returned to vss made the amplifier potentially unstable
 -----------------------------------------------------------------
@@ -82,7 +82,7 @@ Symptom: after the redesign, mu fell to 0.80 at 1.78 GHz at tt (0.84 to 0.88 at 
 
 Cause: the 140 fF of pad, ESD and wire at ``in`` returned to vss, whose 1 nH bond also carries the output current through the decoupling. The bond couples output to input. A bench run with the vss bond shortened to 10 pH gave mu of 1 everywhere.
 
-Fix: the input pad's ESD and its wire return to vss_rf, the ground of the input loop. mu is above 1 from 10 MHz to 20 GHz at every corner. The match was sized again after it (L_g from 14.75 to 19 nH).
+Fix: the input pad's ESD and its wire return to vss_rf, the ground of the input loop. mu is above 1 from 10 MHz to 20 GHz at every corner. The match was sized again after it.
 
 Bias followed the supply
 ------------------------
@@ -95,7 +95,7 @@ Fix, in three attempts:
 
 1. A cascode bias vcas for M2 with MB cascoded from it. vcas near 1.64 V left the PMOS branch feeding it in triode and MB's cascode with 0.03 V across it, and the current still moved 15% at tt.
 2. M2's gate back on vdd with a replica cascode above MA. That cascode went into triode when vdd was high and V_GS low, so at ff_cold the current moved 30% (2.10 to 2.83 mA).
-3. vcas about 1.5 V from a half M2 finger on a res_high_po of about 8 kohm (same poly as Rb, so M1's drain-source voltage follows its overdrive), M2 twice M1's width for a lower V_GS, replica cascodes MAC and MBC on vcas, and a low-threshold PMOS mirror 2 um long. From 1.7 to 1.9 V the core current now changes by 4.0% of its 1.8 V value at tt and by 5.8% at ff_cold (runs/supply_sweep.md), so the 5% aim is met at tt and missed at ff_cold. There the PMOS feeding vcas is left with about 0.1 V at 1.7 V, so vcas still follows vdd a little; a fourth attempt with that PMOS twice as wide raised vcas and gave no better figure.
+3. vcas about 1.5 V from a half M2 finger on a res_high_po of about 8 kohm (same poly as Rb, so M1's drain-source voltage follows its overdrive), M2 twice M1's width for a lower V_GS, replica cascodes MAC and MBC on vcas, and a low-threshold PMOS mirror 2 um long. From 1.7 to 1.9 V the core current now changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), so the 5% aim is met at tt and missed at ff_cold. There the PMOS feeding vcas is left with about 0.1 V at 1.7 V, so vcas still follows vdd a little; a fourth attempt with that PMOS twice as wide raised vcas and gave no better figure.
 
 Bias stayed dead with the cascodes
 ----------------------------------
@@ -104,13 +104,27 @@ Symptom: with the cascodes on vcas the powerup bench read 2 uA at tt, ss_cold an
 
 Cause: the start-up sensed nbias alone. While vcas was still low, MAC was off, so the kick charged nbias at once, MSENSE ended the kick, and the cascodes never turned on.
 
-Fix: MSENSE2 in series with MSENSE, gated by vcas, so the kick lasts until both nbias and vcas are up.
+
+Match moved on the extracted core
+---------------------------------
+
+Symptom: once the benches simulated the extracted core, S11 read -5.2 dB and Q_s 1.79 at tt with L_g at 19 nH, where the schematic gave -14.1 dB and 2.26.
+
+Cause: the extraction puts 38 fF from ``in`` to the substrate, the DC block's bottom plate and its edges, which the schematic had left out. The pad's L-section is steep in that capacitance (runs/pad_sweep.md).
+
+Fix: a 38 fF capacitor on the schematic budgets the bottom plate (and 8 fF for C_a's at rfout), marked like the wire loads so that LVS drops it. L_g is 15 nH and the on-chip part of L_s 0.3 nH, sized on the extracted core. The smaller L_g also brought NF under its aim (next note).
 
 NF aim missed at the hot corners
 --------------------------------
 
-Symptom: NF is 3.13 dB at ff_hot and 3.22 dB at ff_hot_rchigh, over the 3 dB aim (the limit is 4 dB).
+Symptom: with L_g at 19 nH, NF was 3.13 dB at ff_hot and 3.22 dB at ff_hot_rchigh on the schematic, over the 3 dB aim (the limit is 4 dB).
 
-Cause: L_g grew from 15.3 to 19 nH to resonate the pad-loaded input, and its Q-10 loss (29 ohm in series with the 50 ohm source) costs about 2 dB at 105 C.
+Cause: L_g's Q-10 loss (29 ohm in series with the 50 ohm source) costs about 2.4 dB at 105 C alone. A noise summary of the noise bench at ff_hot_rchigh (run by hand) put 88% of the resistors' output noise in L_g's series resistance, 4% in L_d's and 4% in the gate feed.
 
-Fix: none yet. The aim is recorded as missed with these figures. A higher-Q input coil or a smaller pad capacitance would recover it.
+Attempts, on the schematic without the bottom-plate budget:
+
+1. M1 10 fingers, L_g 19 nH: 3.22 dB at ff_hot_rchigh.
+2. M1 12 fingers, L_g 18 nH, L_s on chip 0.1 nH: 3.05 dB at ff_hot_rchigh and 2.97 dB at ff_hot, with Q_s down to 2.16 at tt.
+3. M1 14 fingers: L_g falls only to 17 nH, and Q_s drops under 2.0 at tt wherever S11 is under -10 dB.
+
+Fix: the match sized again with the DC block's bottom plate in place needs only 15 nH of L_g (previous note), and NF is under 3 dB at every corner on the extracted core.

@@ -144,7 +144,7 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - 1
      - The input pad sat at rfin, outside the loop, though L_g is off chip. With 100 fF at ``in``: S11 -2.3 dB, S21 8.8 dB and Q_s 1.16 at tt; retuning L_g alone gave S11 -7.2 dB at best with mu 0.81.
      - blocks s11, s21
-     - ``in`` carries the pad and ESD (100 fF) and a 40 fF wire. The input loop was sized again with them: M1 10 fingers of 5 um, no gate-source MIM, L_s 1.05 nH, L_g 19 nH (doc/design_notes.rst, Input match lost to the pad).
+     - ``in`` carries the pad and ESD (100 fF) and a 40 fF wire. The input loop was sized again with them: M1 10 fingers of 5 um, no gate-source MIM, L_s 0.95 nH, L_g 15 nH (doc/design_notes.rst, Input match lost to the pad, and Match moved on the extracted core).
      - rows s11, s21 and qs at every corner
    * - 2
      - The tap's shunt capacitor C_b returned to an ideal ground. With a 0.5 nH bond of its own S21 fell to 9.73 dB at ss_cold and S22 to -2.7 dB; sharing L_s's path gave mu 0.84 at 3.35 GHz.
@@ -154,12 +154,12 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - 3
      - L_s of 0.35 nH with the package was less than one bondwire. With 0.6 nH Q_s fell to 1.93 and S21 to 13.1 dB.
      - blocks qs
-     - L_s is 0.4 nH on chip (Q 10) from the core to the vss_rf pad, then two 1 nH downbonds to the paddle at Q 10, coupled by k 0.3 (0.65 nH), all in the benches.
+     - L_s is 0.3 nH on chip (Q 10) from the core to the vss_rf pad, then two 1 nH downbonds to the paddle at Q 10, coupled by k 0.3 (0.65 nH), all in the benches.
      - rows qs and s11 at every corner
    * - 4
      - C_blk's met3 bottom plate sat on the gate, about 38 fF to substrate, giving S11 -5.7 dB and Q_s 1.81.
      - blocks s11
-     - C_blk's top plate is on the gate, so the bottom plate loads the pad, where the match counts it. The extraction of the drawn core carries it.
+     - C_blk's top plate is on the gate, so the bottom plate loads the pad, where the match counts it. The schematic budgets it as 38 fF to substrate, the figure that the extraction of the drawn core gives, and C_a's bottom plate as 8 fF at rfout.
      - rows s11 and qs on the extracted core
    * - 5
      - A tank pad would swing 0.46 V above vdd at -15 dBm and be clamped.
@@ -169,7 +169,7 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - 6
      - IIP3 read -9.74 dBm at ff_cold, 0.26 dB of margin.
      - costs margin
-     - M1's drain-source voltage no longer falls with vdd, and M1 runs at 0.3 mA a finger. IIP3 is -6.5 dBm at ss_cold, the worst corner, and -2.8 dBm at ff_cold.
+     - M1's drain-source voltage no longer falls with vdd, and M1 runs at 0.3 mA a finger. On the extracted core IIP3 is -6.94 dBm at ss_cold, the worst corner, and -3.31 dBm at ff_cold.
      - rows iip3 and iip3_stretch; runs/iip3_mismatch.md at ff_cold
    * - 7
      - The bias followed the supply: 3.44 to 4.48 mA over 1.7 to 1.9 V at tt.
@@ -179,12 +179,12 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - 8
      - Q_s left 2.0 to 2.5 at crossings: 1.947 at ff, 1.9 V, -40 C, passives high, and 2.476 to 2.496 at ff, 1.7 V, 105 C, passives low.
      - blocks qs
-     - Without the gate-source MIM, Q_s no longer moves with the MIM corners.
+     - Without the gate-source MIM, Q_s no longer moves with the MIM corners. It is 2.17 to 2.34 over the 28 crossings on the extracted core.
      - row qs at every corner; make crossings, runs/crossings.md
    * - 9
      - S21 spread 3.08 dB over the crossings.
      - blocks gain_spread_db
-     - The gain spread over the five corners is about 1 dB.
+     - The gain spread is 0.93 dB over the five corners and 1.44 dB over the 28 crossings, on the extracted core.
      - goal gain_spread_db; runs/crossings.md
    * - 10
      - A two-tone record that had not settled gave a figure 2 dB low with no error.
@@ -199,7 +199,7 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - R2
      - A standard-threshold mirror 2 um long needs 1.13 to 1.21 V of V_SG, so MB's cascode cannot saturate at 1.7 V, and the current still rose 9 to 21% over the supply range.
      - costs margin
-     - Low-threshold mirror, 384/2 um. From 1.7 to 1.9 V the core current changes by 4.0% (tt) and 5.8% (ff_cold) of its 1.8 V value, so the 5% aim is still missed at ff_cold.
+     - Low-threshold mirror, 384/2 um. From 1.7 to 1.9 V the core current changes by 4.0% (tt) and 5.7% (ff_cold) of its 1.8 V value, so the 5% aim is still missed at ff_cold.
      - runs/supply_sweep.md
    * - R3
      - vcas of 1.5 V gives M1 only 0.48 V, and the PMOS feeding vcas had 0.07 V at ss_cold, 1.7 V.
@@ -214,15 +214,15 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - R5
      - C_t is now M1's own gate capacitance, so the architecture's C_t window (0.261 to 0.326 pF) no longer sets Q_s, and a pad 55% larger than estimated moves S11 from -11.7 to -4.3 dB.
      - costs margin
-     - The qs row is measured as the gate-source swing over the source's open-circuit voltage, which holds with the pad in the loop. The sensitivity to the pad estimate stays; there is no input trim.
-     - row qs at every corner; a pad sweep is not run yet
+     - The qs row is measured as the gate-source swing over the source's open-circuit voltage, which holds with the pad in the loop. The sensitivity stays, since there is no input trim: with L_g fixed, 30% less pad capacitance takes S11 to -7.93 dB at ff_hot, and 30% more takes Q_s to 1.99 (runs/pad_sweep.md). L_g, a board part, must be chosen again once the pad cell is extracted.
+     - row qs at every corner; make pad-sweep, runs/pad_sweep.md (pending pad_estimate)
    * - R6
      - The bias branches draw (1 + 1 + 0.25) / 10 = 22.5% of the core current, against the aim of 10%.
      - cosmetic
-     - None. The replica must run at M1's current density, and the supply power at tt is 6.2 mW.
+     - None. The replica must run at M1's current density, and the supply power at tt is 5.9 mW.
      - row power
    * - R7
      - The tap's bond was modelled at 0.1 ohm but the downbonds at Q 10, and at the tap's resonance with its bond (5.6 GHz) mu is 1.004 only through that 0.1 ohm, in a dip narrower than the sweep's step.
      - costs margin
-     - None yet. The bond models follow the architecture's table (Q 10 for the coils and L_s, 0.1 ohm for the other bonds).
-     - rows mu and mu_prime; a finer sweep near the tap's resonance is not run yet
+     - None yet. The bond models follow the architecture's table (Q 10 for the coils and L_s, 0.1 ohm for the other bonds). A sweep from 4.5 to 7.5 GHz in 1 MHz steps, run by hand on the schematic at the five corners, gives mu of at least 1.00396 (at 5.20 to 5.85 GHz), so the margin holds on that bond loss alone.
+     - rows mu and mu_prime; no recorded fine sweep yet (pending tap_resonance)

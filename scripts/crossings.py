@@ -220,7 +220,7 @@ def main():
         f"at {temps[0]:g} and {temps[-1]:g} C and at {supplies[0]:g} and {supplies[-1]:g} V. "
         "The resistors and capacitors are set high and low against ff and ss, and nominal "
         "against the others. Netlists, as signoff reports them: "
-        + ", ".join(sorted(netlists) or ["none"]) + ".",
+        + ", ".join(sorted(netlists) or ["none"]) + ". " + record.drawn(),
         "",
         f"The runs use the scratch configuration {scratch.relative_to(ROOT)}, which "
         f"scripts/crossings.py writes with the library and benches of {CONFIG} and which CI "

@@ -58,7 +58,8 @@ def main(argv=None):
                if args.samples else "no mismatch samples")
     lines += [
         f"The tone2 bench of {args.config} was run at {args.corner} ({where}) with {samples}, "
-        f"on {record.source}. Netlists, as signoff reports them: {result.netlists}.",
+        f"on {record.source}. Netlists, as signoff reports them: {result.netlists}. "
+        f"{record.drawn(args.config)}",
         "",
     ]
     if args.samples:

@@ -269,6 +269,16 @@ class Record:
                     found.setdefault(row["figure"], []).append(bounds)
         return found
 
+    def drawn(self, config=CONFIG):
+        """A sentence naming the cells that the runs simulate from their extracted layout."""
+        cells = sorted(entry["name"] for document in self.documents(config)
+                       for entry in document.get("cell", []) if entry.get("layout"))
+        if not cells:
+            return "Every cell is simulated from its schematic."
+        return (f"{', '.join(cells)} {'is' if len(cells) == 1 else 'are'} simulated from the "
+                f"extraction of {'its' if len(cells) == 1 else 'their'} layout, by the layout "
+                f"key of {config}.")
+
     def write(self, script, target, lines):
         """Write runs/NAME.md with the line that names its generator on top."""
         RUNS.mkdir(exist_ok=True)

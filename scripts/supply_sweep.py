@@ -50,7 +50,7 @@ def main():
         f"The powerup bench was run at {' and '.join(CORNERS)} with vdd swept over "
         f"{', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V and no mismatch samples, on "
         f"{record.source}. Netlists, as signoff reports them: "
-        f"{', '.join(sorted(netlists)) or 'none'}. The current is the bench's idd_ma. The "
+        f"{', '.join(sorted(netlists)) or 'none'}. {record.drawn()} The current is the bench's idd_ma. The "
         f"change is taken from {min(SUPPLIES):g} to {max(SUPPLIES):g} V as a share of the "
         f"current at {NOMINAL:g} V, against a design aim of {AIM_PCT:g} % or less.",
         "",

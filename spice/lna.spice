@@ -1,23 +1,28 @@
 * partrack-lna: the core, the tuned load, the coils outside the core and the pads
 
 * vss is the chip ground (substrate, decoupling, bias, trim switches). vss_rf is the
-* ground pad of L_s, whose downbond is the last part of L_s. vss_tap is the ground pad
-* of the tap's shunt capacitor. The input and output loops share no ground wire.
+* ground pad of the input loop (L_s and the input pad's ESD), whose downbonds are the
+* last part of L_s. vss_tap is the ground pad of the tap's shunt capacitor. The input
+* and output loops share no ground wire: with the input pad's ESD on vss, mu fell to 0.8.
+
+* the input pad's estimate, swept by make pad-sweep
+.param pad_in=100f
 
 .subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 
-* L_g, off chip, Q 10, the input bond counted in it
-xlg rfin in coil l=19n
+* L_g, off chip, Q 10, the input bond counted in it; 15 nH resonates the pad-loaded input
+xlg rfin in coil l=15n
 
-* RF pads, pad and ESD estimate
-cpad_in in vss_rf 100f
+* pads, pad and ESD estimate; the input's ESD returns to the input loop's ground
+cpad_in in vss_rf {pad_in}
 cpad_out rfout vss 100f
 cpad_rf vss_rf vss 100f
 
-* L_s: 0.6 nH on chip (Q 10) from the core to the vss_rf pad; the pad's 1 nH downbond is in the package
-xls src vss_rf coil l=0.4n
+* L_s: 0.3 nH on chip (Q 10) from the core to the vss_rf pad, then the pad's two downbonds in the package (0.65 nH)
+xls src vss_rf coil l=0.3n
 
-* L_d: on-chip spiral, Q 10, 200 fF to substrate split between its ends
+* L_d: on-chip spiral outside the core, Q 10, 200 fF to substrate split between its ends;
+* 3.5 nH keeps the tank near 300 ohm with the de-Q resistor, so the gain holds at the hot corners
 xld vdd tank coil l=3.5n
 cld_tank tank vss 100f
 cld_vdd vdd vss 100f

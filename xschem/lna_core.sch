@@ -24,6 +24,9 @@ C {lab_pin.sym} 100 80 0 0 {name=l4 lab=nbias}
 C {lab_pin.sym} 100 100 0 0 {name=l5 lab=vcas}
 C {lab_pin.sym} 100 120 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 100 140 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 100 160 0 0 {name=l32 lab=gate}
+C {lab_pin.sym} 100 180 0 0 {name=l33 lab=d1}
+T {gate and d1 come up to this level so that the benches probe them by the same name on the extraction} 120 200 0 0 0.2 0.2 {}
 C {lna_bias.sym} 600 0 0 0 {name=x2}
 C {lab_pin.sym} 500 20 0 0 {name=l7 lab=nbias}
 C {lab_pin.sym} 500 40 0 0 {name=l8 lab=pbias}

@@ -12,6 +12,8 @@ C {iopin.sym} -300 -180 0 0 {name=p4 lab=nbias}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=vcas}
 C {iopin.sym} -300 -100 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p6 lab=vss}
+C {iopin.sym} -300 -20 0 0 {name=p8 lab=gate}
+C {iopin.sym} -300 20 0 0 {name=p9 lab=d1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cblk model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gate}
@@ -75,3 +77,7 @@ C {capa.sym} 900 540 0 0 {name=Cw4 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 900 510 0 0 {name=l22 lab=tank}
 C {lab_pin.sym} 900 570 0 0 {name=l23 lab=vss}
 T {drain strap of M2 to the tank bus} 920 530 0 0 0.2 0.2 {}
+C {capa.sym} 1200 540 0 0 {name=Cw5 m=1 value=38f lvs_ignore=open}
+C {lab_pin.sym} 1200 510 0 0 {name=l24 lab=in}
+C {lab_pin.sym} 1200 570 0 0 {name=l25 lab=vss}
+T {Cblk's bottom plate to substrate, 12 aF/um2 over 1936 um2 and its edges} 1220 530 0 0 0.2 0.2 {}

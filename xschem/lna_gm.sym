@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -20 -80 160 {}
-L 4 80 -20 80 160 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 L 7 -100 20 -80 20 {}
 B 5 -102.5 17 -97.5 23 {name=in dir=inout}
 T {in} -75 14 0 0 0.15 0.15 {}
@@ -33,5 +33,11 @@ T {vdd} -75 114 0 0 0.15 0.15 {}
 L 7 -100 140 -80 140 {}
 B 5 -102.5 137 -97.5 143 {name=vss dir=inout}
 T {vss} -75 134 0 0 0.15 0.15 {}
-T {@symname} -60 165 0 0 0.25 0.25 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157 -97.5 163 {name=gate dir=inout}
+T {gate} -75 154 0 0 0.15 0.15 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177 -97.5 183 {name=d1 dir=inout}
+T {d1} -75 174 0 0 0.15 0.15 {}
+T {@symname} -60 205 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -28,3 +28,7 @@ C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 0 {name=l7 lab=rfout}
 C {lab_pin.sym} 0 430 0 0 {name=l8 lab=vss}
 T {tap node to the output pad} 20 390 0 0 0.2 0.2 {}
+C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=8f lvs_ignore=open}
+C {lab_pin.sym} 300 370 0 0 {name=l30 lab=rfout}
+C {lab_pin.sym} 300 430 0 0 {name=l31 lab=vss}
+T {Ca's bottom plate to substrate, 12 aF/um2 over 484 um2 and its edges} 320 390 0 0 0.2 0.2 {}

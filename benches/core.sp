@@ -1,0 +1,30 @@
+* lna_core alone: slow supply ramp from zero, trims at code 4
+
+* supply and ground bondwires
+vsupply supply 0 pwl(0 0 10u {vdd})
+lbond_vdd supply bond_vdd 1n
+rbond_vdd bond_vdd vdd 0.1
+lbond_vss vss bond_vss 1n
+rbond_vss bond_vss 0 0.1
+
+* L_d with its Q-10 loss, and the de-Q resistor
+ld vdd ld_mid 3.5n
+rld ld_mid tank 5.4
+rtank vdd tank 1.5k
+
+* L_s with its downbonds, and the source resistance at the input
+ls src ls_mid 0.95n
+rls ls_mid 0 1.5
+rsource in 0 50
+
+xcore in src tank vdd vss vss vss vdd vss vss vdd lna_core
+
+.control
+* every node starts at zero
+tran 10n 20u 0 20n uic
+meas tran isupply avg i(vsupply) from=19u to=20u
+let core_ma = -isupply * 1e3
+print core_ma
+.endc
+
+.end
