@@ -4,12 +4,11 @@ import json
 import math
 import re
 import subprocess
-import sys
 import time
 import tomllib
 from dataclasses import dataclass
 
-from records import AIMS, CONFIG, ROOT, SIGNOFF, Job, Record, RecordError, bound_text, misses
+from records import AIMS, CONFIG, ROOT, SIGNOFF, Job, Record, RecordError, bound_text, failed_runs, misses, start
 
 COPIED = ("vars", "spice", "library", "cell", "bench")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -261,8 +260,7 @@ def main():
     if not aim_misses:
         lines.append("Every figure meets its design aim.")
 
-    lines += ["", "## Failed runs", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
+    lines += [""] + failed_runs(failures)
 
     record.write("crossings.py", "crossings", lines)
     count = sum(len(found) for found in limit_misses.values())
@@ -272,8 +270,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        sys.stderr.write(f"crossings: error: {error}\n")
-        sys.exit(1)
+    start(main, "crossings")

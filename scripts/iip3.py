@@ -2,10 +2,9 @@
 
 import argparse
 import re
-import sys
 import time
 
-from records import AIMS, CONFIG, WORKERS, Job, Record, RecordError, bound_text, describe, misses
+from records import AIMS, CONFIG, WORKERS, Job, Record, RecordError, bound_text, describe, failed_runs, misses, start
 
 FIGURE = "tone2.iip3_dbm"
 ROWS = [
@@ -49,7 +48,7 @@ def main(argv=None):
         spread = result.spread(args.corner, names) if args.samples else {}
     except RecordError as error:
         lines += [f"The tone2 run at {args.corner} failed, on {record.source}.", "",
-                  "## Failed runs", "", f"- {error}"]
+                  *failed_runs([str(error)])]
         record.write("iip3.py", args.target, lines)
         raise
 
@@ -92,8 +91,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        sys.stderr.write(f"iip3: error: {error}\n")
-        sys.exit(1)
+    start(main, "iip3")

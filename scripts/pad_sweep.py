@@ -1,9 +1,8 @@
 """Writes runs/pad_sweep.md (`make pad-sweep`): the match against the input pad's estimate."""
 
-import sys
 import time
 
-from records import Job, Record, RecordError, describe, misses
+from records import Job, Record, RecordError, describe, failed_runs, misses, start
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
 PADS_FF = (70, 100, 130)
@@ -56,8 +55,7 @@ def main():
         "|---" * (len(FIGURES) + 2) + "|",
     ] + rows + ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in found] or ["No figure misses a row."]
-    lines += ["", "## Failed runs", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
+    lines += [""] + failed_runs(failures)
 
     record.write("pad_sweep.py", "pad-sweep", lines)
     print(f"runs/pad_sweep.md: {len(CORNERS)} corners, {len(found)} misses, "
@@ -66,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        sys.stderr.write(f"pad_sweep: error: {error}\n")
-        sys.exit(1)
+    start(main, "pad_sweep")

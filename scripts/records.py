@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -315,3 +316,17 @@ def revision():
     if completed.returncode != 0:
         raise RecordError(f"git describe failed: {completed.stderr.strip()}")
     return completed.stdout.strip()
+
+
+def failed_runs(failures):
+    """The closing section of a record: every run that gave no figures, or None."""
+    return ["## Failed runs", ""] + ([f"- {failure}" for failure in failures] or ["None."])
+
+
+def start(main, name):
+    """Run a record's main; a RecordError ends it with its message and exit code 1."""
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        sys.stderr.write(f"{name}: error: {error}\n")
+        sys.exit(1)

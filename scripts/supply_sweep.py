@@ -1,9 +1,8 @@
 """Writes runs/supply_sweep.md (`make supply-sweep`): supply current of the core against vdd."""
 
-import sys
 import time
 
-from records import Job, Record, RecordError, bound_text, describe, misses
+from records import Job, Record, RecordError, bound_text, describe, failed_runs, misses, start
 
 CORNERS = ("tt", "ff_cold")
 SUPPLIES = (1.7, 1.8, 1.9)
@@ -63,8 +62,7 @@ def main():
         lines += [f"✗ marks a current below the start-up limit of {limit}, so the core did "
                   f"not start there: {', '.join(dead)}. The change of such a row says nothing "
                   "about the regulation of a running core.", ""]
-    lines += ["## Failed runs", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
+    lines += failed_runs(failures)
 
     record.write("supply_sweep.py", "supply-sweep", lines)
     print(f"runs/supply_sweep.md: {len(CORNERS)} corners, {len(failures)} failed runs, "
@@ -73,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        sys.stderr.write(f"supply_sweep: error: {error}\n")
-        sys.exit(1)
+    start(main, "supply_sweep")

@@ -54,3 +54,9 @@ def test_garbled_output_fails(mangle):
     lines = text("powerup_tt.txt").splitlines()
     with pytest.raises(RecordError):
         parse("powerup", "tt", ROOT, 0, "\n".join(mangle(lines)) + "\n", "")
+
+
+def test_failed_runs_listed_or_none():
+    from records import failed_runs
+    assert failed_runs([])[-1] == "None."
+    assert failed_runs(["tone2 tt: no figures"])[-1] == "- tone2 tt: no figures"
