@@ -1,11 +1,9 @@
 * lna_core alone: slow supply ramp from zero, trims at code 4
 
-* supply and ground bondwires
+.include benches/supply_bonds.spice
+
+* 10 us supply ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
-lbond_vdd supply bond_vdd 1n
-rbond_vdd bond_vdd vdd 0.1
-lbond_vss vss bond_vss 1n
-rbond_vss bond_vss 0 0.1
 
 * L_d with its Q-10 loss, and the de-Q resistor
 ld vdd ld_mid 3.5n

@@ -2,10 +2,7 @@
 * The bench defines the supply node's source, drives rfin and loads rfout.
 
 * supply and ground bondwires
-lbond_vdd supply bond_vdd 1n
-rbond_vdd bond_vdd vdd 0.1
-lbond_vss vss bond_vss 1n
-rbond_vss bond_vss 0 0.1
+.include benches/supply_bonds.spice
 
 * vss_rf's two downbonds to the exposed paddle, the last 0.65 nH of L_s: 1 nH each at Q 10,
 * coupled by k 0.3 as two bonds side by side

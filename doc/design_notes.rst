@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while designing, each with its symptom, cause and fix. Figures are from the schematics, at tt unless a note names another corner, from runs of the project's benches made by hand during the design with `signoff sim signoff/partrack_lna.toml BENCH --corner C` on the circuit as the note describes it before its fix. Those runs are not recorded in runs/. Figures after a fix are those of the signoff run that `make test` makes (build/signoff/partrack_lna/spec/values.csv).
+Failures met while designing, each with its symptom, cause and fix. Figures are from the schematics, at tt unless a note names another corner, from runs of the project's benches made by hand during the design with `signoff sim signoff/partrack_lna.toml BENCH --corner C` on the circuit as the note describes it before its fix. Those runs are not recorded in runs/. Figures after a fix are those of the signoff run that `make test` made on the design of that time (build/signoff/partrack_lna/spec/values.csv), or of the record in runs/ that the note names. From "Input match lost to the pad" on, the notes describe the present design, whose benches simulate the extracted core, and the figures before a fix come from the schematic unless a note says extracted.
 
 MIM capacitors would not simulate
 ---------------------------------
@@ -69,7 +69,7 @@ Fix: none needed for the rows. L_d stays at 1.5 nH, and Q_s is centred instead w
 Input match lost to the pad
 ---------------------------
 
-Symptom: with the package of the architecture's table in every bench (100 fF of pad and ESD at ``in``, the DC block's bottom plate on the gate), the first cut read S11 -2.3 dB, S21 8.8 dB and Q_s 1.16 at tt, and no value of L_g alone brought S11 under -7.2 dB.
+Symptom: with the package of the architecture's table in every bench (100 fF of pad and ESD at ``in``, the DC block's bottom plate on the gate), the first cut read S11 -2.3 dB, S21 8.8 dB and Q_s 1.16 at tt, and no value of L_g alone brought S11 under -7.2 dB (the runs behind case 1 of the last table of doc/design_review.rst).
 
 Cause: the pad capacitance sits in shunt between L_g and the core. Together with L_g it forms an L-section that divides the core's real part by about 2.7, so g_m L_s / C_t of about 37 ohm could no longer reach 50 ohm. The DC block's met3 plate added about 25 fF to the gate, which lowered Q_s further.
 
@@ -87,7 +87,7 @@ Fix: the input pad's ESD and its wire return to vss_rf, the ground of the input 
 Bias followed the supply
 ------------------------
 
-Symptom: the first cut drew 3.44, 3.96 and 4.48 mA at 1.7, 1.8 and 1.9 V (tt), 30% over the range, and S21 moved 0.78 dB.
+Symptom: the first cut drew 3.44, 3.96 and 4.48 mA at 1.7, 1.8 and 1.9 V (tt), 30% over the range (a powerup run made by hand with `--at vdd=1.7,1.8,1.9`), and S21 moved 0.78 dB (case 7 of the design review).
 
 Cause: M2's gate sat on vdd, so M1's drain-source voltage followed vdd and DIBL (L 0.15 um) moved M1's current. Inside the beta multiplier, MB's drain sat on pbias, which follows vdd too, while the diode MA did not.
 
@@ -128,3 +128,39 @@ Attempts, on the schematic without the bottom-plate budget:
 3. M1 14 fingers: L_g falls only to 17 nH, and Q_s drops under 2.0 at tt wherever S11 is under -10 dB.
 
 Fix: the match sized again with the DC block's bottom plate in place needs only 15 nH of L_g (previous note), and NF is under 3 dB at every corner on the extracted core.
+
+Cascode bias PMOS drawn upside down on the schematic
+----------------------------------------------------
+
+Symptom: the netlist of the new bias read ``XMP1 vdd pbias nbias vdd``, the drain on vdd and the source on nbias. The simulation gave the right currents, since the model is symmetric.
+
+Cause: the device labels of the new PMOS were placed where the NMOS symbol has its drain and source, and the PMOS symbol has them the other way up.
+
+Fix: drain and source labels moved to the PMOS symbol's own pins, so MP1, MP2 and MP3 read drain, gate, source, bulk as drawn.
+
+Benches lost their probes on the extracted core
+-----------------------------------------------
+
+Symptom: with the core's layout key in place, every sparam run failed with ngspice's "RHS v(xdut.xcore.x1.d1) - v(xdut.src) invalid".
+
+Cause: the extraction is flat, so nets inside lna_gm (gate, d1) have no hierarchical name in it.
+
+Fix: lna_gm brings gate and d1 out as ports, and the benches probe v(xdut.xcore.gate) and v(xdut.xcore.d1), which name the same nets on the schematic and on the extraction.
+
+Records read netlists that changed under them
+---------------------------------------------
+
+Symptom: a first crossings run gave 56 runs on one set of netlists and 28 on another, because the schematics were netlisted again while it ran.
+
+Cause: every run read build/ of the working tree.
+
+Fix: each record copies the project at its start and runs there, and states the revision and a fingerprint of the files it ran on.
+
+Layout generator limits
+-----------------------
+
+Symptom: while drawing the core, Magic stretched Rdamp from 1 um to its generator's 1.65 um minimum, had no generator for a 0.5 um wide res_high_po (RC), and its DRC of the unflattened cell reported overlaps where a via lands on a capacitor's own top-plate via.
+
+Cause: the generators' parameter checks and cell hierarchy, not the drawn shapes. The flattened cell, which signoff checks, is clean in both DRC decks.
+
+Fix: Rdamp is drawn with the parameter check bypassed, RC with the narrowest high-resistance generator widened to 0.5 um, both DRC clean and matched by LVS. The script says so where it does it.

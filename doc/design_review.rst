@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went to reviewers who had only the requirements and the plan. A second set of cases was found later by reading the plan and the specification, and the change of the ground return that answers them went to a fresh reviewer, with the specification and the changed plan only, before it was built. Each review worked concrete cases by hand or with idealised small-signal models and reported only faults that could be shown. The tables keep the failing case, its severity, what was done and the test or run that now shows it. No limit was eased for any of them. Figures in the Failing case column are the reviewers' own hand estimates, except where a case says that it held, which gives a figure of a bench run made by hand at tt on the schematic before the fix (not recorded). Circuit figures in the Fix column are from the schematic, from the signoff run that `make test` makes (build/signoff/partrack_lna/spec/values.csv), except the gate capacitance per micrometre, from an AC run at the gate made by hand at tt (doc/design_notes.rst, Q_s stuck near 2.0).
+Before design work the plan went to reviewers who had only the requirements and the plan. A second set of cases was found later by reading the plan and the specification, and the change of the ground return that answers them went to a fresh reviewer, with the specification and the changed plan only, before it was built. Each review worked concrete cases by hand or with idealised small-signal models and reported only faults that could be shown. The tables keep the failing case, its severity, what was done and the test or run that now shows it. No limit was eased for any of them. Figures in the Failing case column are the reviewers' own hand estimates, except where a case says that it held, which gives a figure of a bench run made by hand at tt on the schematic before the fix (not recorded). Circuit figures in the Fix column of the first three tables are from the schematic of the first cut, from the signoff run that `make test` made on it (build/signoff/partrack_lna/spec/values.csv), except the gate capacitance per micrometre, from an AC run at the gate made by hand at tt (doc/design_notes.rst, Q_s stuck near 2.0). The design has changed since, so those figures describe the first cut; the last table gives the present one.
 
 First review of the plan
 ------------------------
@@ -130,7 +130,7 @@ Review of the ground return and supply damping
 Review of the package, the corners and the bias
 -----------------------------------------------
 
-Runs of the first cut with the project's own decks at the kit's settings found the cases below. The lock then gained two corners (ff_cold and ff_hot_rchigh), and the architecture a table of the package, pads and returns. The change that answers them (pads and bonds in every bench, input and output networks sized again, M2's gate on a cascode bias, a new port vss_tap for the tap's ground bond) went to a fresh reviewer with the specification and the changed plan only, whose faults follow as R1 to R7. Figures in the Failing case column are from those runs, or from the reviewer's own hand calculations and decks (R1 to R7). Figures in the Fix column are from bench runs made by hand with `signoff sim` on the schematic at the corner named, unless they name a record in runs/.
+Runs of the first cut with the project's own decks at the kit's settings found the cases below. The lock then gained two corners (ff_cold and ff_hot_rchigh), and the architecture a table of the package, pads and returns. The change that answers them (pads and bonds in every bench, input and output networks sized again, M2's gate on a cascode bias, a new port vss_tap for the tap's ground bond) went to a fresh reviewer with the specification and the changed plan only, whose faults follow as R1 to R7. Figures in the Failing case column are from those runs, or from the reviewer's own hand calculations and decks (R1 to R7). Figures in the Fix column are from the signoff run that `make test` makes on the extracted core (build/signoff/partrack_lna/spec/values.csv and the logs beside it) or from the record in runs/ that they name, unless they say that they come from a run made by hand. The 38 fF of case 4 is the extraction's, from `signoff run signoff/lna_core.toml`.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ Runs of the first cut with the project's own decks at the kit's settings found t
    * - R3
      - vcas of 1.5 V gives M1 only 0.48 V, and the PMOS feeding vcas had 0.07 V at ss_cold, 1.7 V.
      - costs margin
-     - M1's drain-source voltage is aimed at 0.45 to 0.75 V over the corners (0.45 V at ss_cold, where V_dsat is 0.13 V), and M2 is twice as wide for a lower V_GS.
+     - M1's drain-source voltage is 0.42 to 0.76 V over the corners (vds_m1 of the sparam bench), against a V_dsat of 0.13 V at ss_cold in an operating-point run made by hand on the schematic, and M2 is twice as wide for a lower V_GS.
      - sparam prints vds_m1 at every corner
    * - R4
      - MA at V_DS 0.84 to 1.0 V against M1 at 0.51 to 0.62 V: the replica ratio moved 0.81 to 0.93 over the corners.

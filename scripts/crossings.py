@@ -8,7 +8,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from records import AIMS, CONFIG, ROOT, SIGNOFF, Job, Record, RecordError, bound_text, failed_runs, misses, start
+from records import AIMS, CONFIG, ROOT, SIGNOFF, Job, Record, RecordError, bound_text, failed_runs, misses, start, table_head
 
 COPIED = ("vars", "spice", "library", "cell", "bench")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -230,8 +230,7 @@ def main():
         f"and {AIM_MARK} one that meets its limit but misses the design aim. A run that failed "
         "reads failed.",
         "",
-        "| Crossing | " + " | ".join(heading for _, heading, _ in COLUMNS) + " |",
-        "|---" * (len(COLUMNS) + 1) + "|",
+        *table_head(["Crossing"] + [heading for _, heading, _ in COLUMNS]),
     ] + rows + [
         "",
         "## Limits and aims",

@@ -2,7 +2,7 @@
 
 import time
 
-from records import Job, Record, RecordError, describe, failed_runs, misses, start
+from records import Job, Record, RecordError, describe, failed_runs, misses, start, table_head
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
 PADS_FF = (70, 100, 130)
@@ -51,8 +51,7 @@ def main():
         f"signoff reports them: {', '.join(sorted(netlists)) or 'none'}. {record.drawn()} ✗ marks a figure "
         "that misses a row of signoff/partrack_lna.toml.",
         "",
-        "| Corner | Pad (fF) | " + " | ".join(title for _, title, _ in FIGURES) + " |",
-        "|---" * (len(FIGURES) + 2) + "|",
+        *table_head(["Corner", "Pad (fF)"] + [title for _, title, _ in FIGURES]),
     ] + rows + ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in found] or ["No figure misses a row."]
     lines += [""] + failed_runs(failures)

@@ -53,24 +53,19 @@ class Run:
 
     def point(self, where, names):
         """Figures of one point (such as "tt" or "tt vdd=1.7"), every one of names present."""
-        if where not in self.points:
-            raise RecordError(f"{self.bench} {where}: no figures printed")
-        figures = self.points[where]
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise RecordError(f"{self.bench} {where}: {', '.join(missing)} not printed")
-        return {name: figures[name] for name in names}
+        return self.pick(self.points, where, names, "figures")
 
     def spread(self, where, names):
         """Lowest, highest and sigma over the mismatch samples at one point."""
-        key = f"{where} mismatch"
-        if key not in self.spreads:
-            raise RecordError(f"{self.bench} {where}: no mismatch spread printed")
-        figures = self.spreads[key]
-        missing = [name for name in names if name not in figures]
+        return self.pick(self.spreads, f"{where} mismatch", names, "mismatch spread")
+
+    def pick(self, table, key, names, what):
+        if key not in table:
+            raise RecordError(f"{self.bench} {key}: no {what} printed")
+        missing = [name for name in names if name not in table[key]]
         if missing:
             raise RecordError(f"{self.bench} {key}: {', '.join(missing)} not printed")
-        return {name: figures[name] for name in names}
+        return {name: table[key][name] for name in names}
 
     def full_precision(self, where, names):
         """The figures of a point as its run folder logged them, beyond the five printed digits.
@@ -316,6 +311,11 @@ def revision():
     if completed.returncode != 0:
         raise RecordError(f"git describe failed: {completed.stderr.strip()}")
     return completed.stdout.strip()
+
+
+def table_head(headings):
+    """The heading and rule lines of a Markdown table."""
+    return ["| " + " | ".join(headings) + " |", "|---" * len(headings) + "|"]
 
 
 def failed_runs(failures):

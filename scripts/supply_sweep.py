@@ -2,7 +2,7 @@
 
 import time
 
-from records import Job, Record, RecordError, bound_text, describe, failed_runs, misses, start
+from records import Job, Record, RecordError, bound_text, describe, failed_runs, misses, start, table_head
 
 CORNERS = ("tt", "ff_cold")
 SUPPLIES = (1.7, 1.8, 1.9)
@@ -53,9 +53,8 @@ def main():
         f"change is taken from {min(SUPPLIES):g} to {max(SUPPLIES):g} V as a share of the "
         f"current at {NOMINAL:g} V, against a design aim of {AIM_PCT:g} % or less.",
         "",
-        "| Corner | " + " | ".join(f"I_DD at {vdd:g} V (mA)" for vdd in SUPPLIES)
-        + " | Change (%) | Aim |",
-        "|---" * (len(SUPPLIES) + 3) + "|",
+        *table_head(["Corner"] + [f"I_DD at {vdd:g} V (mA)" for vdd in SUPPLIES]
+                    + ["Change (%)", "Aim"]),
     ] + rows + [""]
     if dead:
         limit = "; ".join(f"{bound_text(low, high)} mA (row {row})" for row, low, high in startup)

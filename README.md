@@ -62,7 +62,7 @@ Every figure below comes from the extracted layout of lna_core (capacitance only
 
 The supply power away from tt and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw) and sparam/CORNER/run.log (vds_m1). mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz, as the sparam measurement prints in sparam/CORNER/post.log. The model rows (model_gain, model_iip3) are not measured yet, because the real-number model is not built. Those rows and every part not built yet are listed in signoff/pending, which `make test` prints.
 
-The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC errors (KLayout deck and Magic's full rules), an LVS match against the schematic without wire loads, the capacitance-only extraction, and the row core_current (supply current of lna_core after a ramp, benches/core.sp) at the five corners. The core is 362.5 by 158.2 um (doc/lna_core_layout.png), most of it the 60 pF of supply decoupling.
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC errors (KLayout deck and Magic's full rules), an LVS match against the schematic without wire loads, the capacitance-only extraction, and the row core_current (supply current of lna_core after a ramp, benches/core.sp) at the five corners. The core is 362.5 by 158.2 um (lna_core.area_um2 of that run, 57341 um^2; doc/lna_core_layout.png), most of it the 60 pF of supply decoupling.
 
 Records made outside CI are in runs/, each written by a script under scripts/ that its first line names:
 
@@ -108,7 +108,7 @@ Both install NumPy and pytest from PyPI where they are missing. `.ci/run` instal
 |---|---|
 | xschem/ | leaf schematics lna_core (with lna_gm, lna_bias, lna_startup, lna_trim) and lna_load; the subcell symbols come from xschem/make_symbol.tcl (`make symbols`) |
 | spice/ | hand-written lna and coil levels |
-| benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, package.spice with the bondwires and trim ties that they share, and core.sp, the bench of lna_core alone |
+| benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, package.spice with the pads' bonds and trim ties that they share, supply_bonds.spice with the supply bondwires, and core.sp, the bench of lna_core alone |
 | layout/ | lna_core.tcl, the Magic script that draws the core with the kit's device generators (`make layout`), and lna_core_png.py for its picture (`make layout-png`) |
 | scripts/ | the scripts behind the records in runs/ |
 | runs/ | records made outside CI, failures too |

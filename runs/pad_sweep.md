@@ -2,7 +2,7 @@ Written by scripts/pad_sweep.py (`make pad-sweep`). Do not edit by hand.
 
 # Match against the input pad's capacitance
 
-The sparam bench was run at the five corners with the pad and ESD estimate at the input pad swept over 70, 100, 130 fF (the design's estimate is 100 fF) and no mismatch samples, on revision 6083520-dirty of the project, copied at the start of the record (files fingerprint 09b6642086bc). Netlists, as signoff reports them: Schematic of lna_load. lna_core is simulated from the extraction of its layout, by the layout key of signoff/partrack_lna.toml. ✗ marks a figure that misses a row of signoff/partrack_lna.toml.
+The sparam bench was run at the five corners with the pad and ESD estimate at the input pad swept over 70, 100, 130 fF (the design's estimate is 100 fF) and no mismatch samples, on revision 613b270-dirty of the project, copied at the start of the record (files fingerprint 1e50313f50e7). Netlists, as signoff reports them: Schematic of lna_load. lna_core is simulated from the extraction of its layout, by the layout key of signoff/partrack_lna.toml. ✗ marks a figure that misses a row of signoff/partrack_lna.toml.
 
 | Corner | Pad (fF) | S11 (dB) | S21 (dB) | Q_s |
 |---|---|---|---|---|
