@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/partrack_lna.toml
 LEAVES := lna_core lna_load
 SUBCELLS := lna_gm lna_bias lna_startup lna_trim
-BENCHES := sparam noise tone2 amplify powerup
+BENCHES := sparam noise tone2 amplify powerup model
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,7 +14,9 @@ SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
-	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png
+	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
+	trim-sweep supply-impedance model-compression model-slope plots \
+	datasheet-table stability-fine
 .NOTPARALLEL:
 
 all: netlists
@@ -55,7 +57,7 @@ symbols:
 
 # Python packages that the measurements and tests import
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy matplotlib
 
 # every bench at the typical corner
 sim: deps netlists build/layout/lna_core.gds
@@ -96,3 +98,25 @@ iip3-extracted: deps netlists build/layout/lna_core.gds
 iip3-mismatch: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner ff_cold --samples 16 \
 	  --target iip3-mismatch --output runs/iip3_mismatch.md --title "IIP3 over mismatch at ff_cold"
+
+trim-sweep: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py
+
+supply-impedance: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_impedance.py
+
+model-compression: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py compression
+
+model-slope: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py slope
+
+plots: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/plots.py
+
+# the datasheet's corner table, from the last `make signoff`
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py
+
+stability-fine: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/stability_fine.py

@@ -13,7 +13,8 @@ rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 .control
-noise v(rfout) vsource lin 1 2.44e9 2.44e9
+* 1.64 to 3.24 GHz in 10 MHz steps, for the curve; the figure is read at 2.44 GHz
+noise v(rfout) vsource lin 161 1.64e9 3.24e9
 setplot noise1
 set numdgt=15
 wrdata noise.txt inoise_spectrum

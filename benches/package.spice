@@ -16,5 +16,14 @@ kbond_rf lbond_rf1 lbond_rf2 0.3
 lbond_tap vss_tap bond_tap 1n
 rbond_tap bond_tap 0 0.1
 
-* default trim codes, 4 and 4
-xdut rfin rfout vdd vss vss_rf vss_tap vss vss vdd vss vss vdd lna
+* trim pins, driven by logic on the chip's vss; codes 4 and 4 unless a sweep sets them
+.param tank_code=4 bias_code=4
+vtank_trim0 tank_trim0 vss {vdd * (tank_code - 2 * floor(tank_code / 2))}
+vtank_trim1 tank_trim1 vss {vdd * (floor(tank_code / 2) - 2 * floor(tank_code / 4))}
+vtank_trim2 tank_trim2 vss {vdd * floor(tank_code / 4)}
+vbias_trim0 bias_trim0 vss {vdd * (bias_code - 2 * floor(bias_code / 2))}
+vbias_trim1 bias_trim1 vss {vdd * (floor(bias_code / 2) - 2 * floor(bias_code / 4))}
+vbias_trim2 bias_trim2 vss {vdd * floor(bias_code / 4)}
+
+xdut rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2
++ bias_trim0 bias_trim1 bias_trim2 lna

@@ -1,5 +1,6 @@
 """Large-signal gain of the LNA from a one-tone transient."""
 
+import math
 import os
 import sys
 
@@ -8,6 +9,28 @@ from .dft import Window, dbm
 from .wrdata import MeasureError
 
 PROG = "measure.onetone"
+
+# as for the two tones: a settled record moves its tone by under 0.02 dB
+SETTLING_TOLERANCE_DB = 0.05
+
+
+def check_settled(window, freq):
+    """Fail unless the tone holds its level from the first half of the window to the second.
+
+    The halves hold no whole number of cycles, so the tone is fitted together with
+    its second and third harmonics.
+    """
+    early, late = (window.fitted_amplitudes(half, [freq, 2 * freq, 3 * freq])
+                   for half in window.halves())
+    if min(early[0], late[0]) <= 0:
+        raise MeasureError(f"{window.name}: record not settled, the tone is missing from one "
+                           "half of the window")
+    change = 20 * math.log10(late[0] / early[0])
+    if abs(change) > SETTLING_TOLERANCE_DB:
+        raise MeasureError(
+            f"{window.name}: record not settled, the tone changes by {change:+.3f} dB from the "
+            f"first half of the window to the second, more than {SETTLING_TOLERANCE_DB:g} dB")
+    return change
 
 
 def measure(argv=None):

@@ -1,6 +1,7 @@
 """Runs of `signoff sim` for the records in runs/, and the figures that they print."""
 
 import hashlib
+import json
 import math
 import os
 import re
@@ -75,7 +76,7 @@ class Run:
         printed = self.point(where, names)
         folder = self.out / "spec" / self.bench / where.replace(" ", "_").replace("=", "_")
         logged = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = folder / log
             if not path.is_file():
                 continue
@@ -159,7 +160,7 @@ class Job:
     corner: str
     config: str = CONFIG
     samples: int = 0
-    at: str = None
+    at: str | tuple = None
     cores: int = 1
 
 
@@ -204,8 +205,8 @@ class Record:
         out = self.folder / "runs" / job.bench / job.corner
         command = [SIGNOFF, "sim", str(job.config), job.bench, "--corner", job.corner,
                    "--samples", str(job.samples), "-j", str(job.cores), "--out", str(out)]
-        if job.at:
-            command += ["--at", job.at]
+        for sweep in [job.at] if isinstance(job.at, str) else job.at or ():
+            command += ["--at", sweep]
         try:
             completed = subprocess.run(command, cwd=self.tree, capture_output=True, text=True)
         except OSError as error:
@@ -275,11 +276,75 @@ class Record:
                 f"extraction of {'its' if len(cells) == 1 else 'their'} layout, by the layout "
                 f"key of {config}.")
 
+    def scratch(self, name, title, corners, benches=None):
+        """A configuration of kind models that CI never reads: the project's library and cells,
+        its benches or the given ones, at the given [[corner]] entries. Returns its path."""
+        config = self.read_toml(CONFIG)
+        kit = next((document["kit"] for document in self.documents() if "kit" in document), None)
+        if kit is None:
+            raise RecordError(f"{CONFIG}: no kit")
+        copied_keys = ["vars", "spice", "library", "cell"] + ([] if benches else ["bench"])
+
+        lines = [f"# {title}, written by a script of scripts/ and kept out of CI",
+                 'kind = "models"', f"kit = {toml_value(kit)}", ""]
+        lines += toml_table("[models]", {"no_liberty": "a scratch run of benches, with no Liberty"})
+        for key in copied_keys:
+            value = config.get(key)
+            if isinstance(value, dict):
+                lines += toml_table(f"[{key}]", value)
+            elif isinstance(value, list):
+                for table in value:
+                    lines += toml_table(f"[[{key}]]", table)
+            elif value is not None:
+                raise RecordError(f"{CONFIG}: {key} is neither a table nor a list of tables")
+        for bench in benches or ():
+            lines += toml_table("[[bench]]", bench)
+        for corner in corners:
+            lines += toml_table("[[corner]]", corner)
+        text = "\n".join(lines)
+
+        path = self.folder / f"{name}.toml"
+        copied = tomllib.loads(text)
+        for key in copied_keys:
+            if copied.get(key) != config.get(key):
+                raise RecordError(f"{path}: [{key}] does not read back as in {CONFIG}")
+
+        path.write_text(text)
+        completed = subprocess.run([SIGNOFF, "validate", str(path)], cwd=self.tree,
+                                   capture_output=True, text=True)
+        if completed.returncode != 0:
+            raise RecordError(f"{path}: {(completed.stdout + completed.stderr).strip()}")
+        return path
+
     def write(self, script, target, lines):
         """Write runs/NAME.md with the line that names its generator on top."""
         RUNS.mkdir(exist_ok=True)
         header = f"Written by scripts/{script} (`make {target}`). Do not edit by hand."
         (RUNS / f"{self.name}.md").write_text("\n".join([header, ""] + lines) + "\n")
+
+
+def toml_key(key):
+    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}"
+                               for key, item in value.items()) + "}"
+    raise RecordError(f"{CONFIG}: cannot copy {value!r}")
+
+
+def toml_table(header, table):
+    entries = [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items()]
+    return [header] + entries + [""]
 
 
 def describe(entry, supply=True):

@@ -5,13 +5,14 @@
 * last part of L_s. vss_tap is the ground pad of the tap's shunt capacitor. The input
 * and output loops share no ground wire: with the input pad's ESD on vss, mu fell to 0.8.
 
-* the input pad's estimate, swept by make pad-sweep
+* the input pad's estimate and the board's L_g, swept by make pad-sweep
 .param pad_in=100f
+.param lg=15n
 
 .subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 
 * L_g, off chip, Q 10, the input bond counted in it; 15 nH resonates the pad-loaded input
-xlg rfin in coil l=15n
+xlg rfin in coil l={lg}
 
 * pads, pad and ESD estimate; the input's ESD returns to the input loop's ground
 cpad_in in vss_rf {pad_in}
