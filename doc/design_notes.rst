@@ -164,3 +164,30 @@ Symptom: while drawing the core, Magic stretched Rdamp from 1 um to its generato
 Cause: the generators' parameter checks and cell hierarchy, not the drawn shapes. The flattened cell, which signoff checks, is clean in both DRC decks.
 
 Fix: Rdamp is drawn with the parameter check bypassed, RC with the narrowest high-resistance generator widened to 0.5 um, both DRC clean and matched by LVS. The script says so where it does it.
+
+The planted de-Q fault escapes the model's gain row
+---------------------------------------------------
+
+Symptom: with the de-Q resistor of lna_load at a quarter of its value (tests/faults/deq_quarter.patch, L 7.75 um instead of 31 um, 0.40 kohm instead of 1.58 kohm), the fault run of ``make signoff`` gave a model gain of 11.46 dB at tt and 10.72 dB at ff_hot_rchigh, the lowest of the five corners (build/signoff/partrack_lna/faults/deq_quarter). Every corner stays above the 10 dB of model_gain, so the fault is not caught. A first run on a patched copy, before the shunt tap was damped, read 11.58 dB at tt.
+
+Cause: the resistor is not what loads the tank most. It sits in parallel with L_d's own loss, about 0.54 kohm at Q 10 (Q w L_d), and with the 50 ohm load that the tap transforms up, so a quarter of Rdeq lowers the model gain by only 1.8 dB at tt (13.29 to 11.46 dB) and 1.5 dB at ff_hot_rchigh (12.25 to 10.72 dB). The design keeps 2.2 dB or more of margin on the 10 dB limit at every corner.
+
+Fix: none. Making the gain margin smaller or the resistor more dominant only so that the fault is caught would weaken the design. The fault stays in signoff/partrack_lna.toml and is listed as a miss in signoff/pending.
+
+The fitted soft limit turns on and off with one sweep point
+-----------------------------------------------------------
+
+Symptom: at tt the fit of the six lowest points of the one-tone sweep gave a5 = -1.4e3 V^-4 and a soft limit of 0.81 V, while the fit of the seven points below 1 dB of compression gave a5 = +3.6e3 V^-4 and no limit. The model's IIP3 moved by 0.05 dB between the two.
+
+Cause: below 1 dB of compression the fifth-order term moves the gain by a few hundredths of a dB, close to the floor of the transient measurement, so its sign is weakly determined where the curve is nearly cubic.
+
+Fix: the bench keeps every point within 1 dB of the small-signal gain, and a sweep whose fifth-order term does not compress gets no extra limit. The cubic is then held at its turning point, which saturates the output near 0 dBm, and runs/model_compression.md shows that this tracks the transistors to within 0.2 dB at 1.2 to 1.5 dB of compression at tt, ff_cold and ff_hot_rchigh, and to 0.74 dB at ss_cold, where the model compresses faster.
+
+Low tank codes potentially unstable near 7 GHz
+----------------------------------------------
+
+Symptom: the first run of ``make trim-sweep`` read mu below 1 at tank codes 0 and 1 at every corner and at code 2 at ff_cold, with the lowest mu (0.984 at tt, code 0) between 6.92 and 7.50 GHz. The rows, judged at code 4, all passed.
+
+Cause: the shunt tap Cb returned to vss_tap through its 1 nH bond with only the bond's 0.1 ohm of loss, so the output network stayed almost lossless above the band. With the least trim capacitance on the tank that was enough to take mu below 1. Damping that branch alone removed the dip, which points to it.
+
+Fix: Rtap, 3 ohm of res_generic_po (16 by 1 um) in series with Cb. Hand runs of the sparam bench at codes 0 and 4 at all five corners then gave mu above 1 from 10 MHz to 20 GHz, at a cost of 0.13 dB of S21 at tt (13.50 to 13.37 dB at code 4). The trim sweep in runs/trim_sweep.md was made again on the damped tap.

@@ -1,16 +1,11 @@
 """Writes runs/crossings.md (`make crossings`): the shortest benches at every crossing."""
 
-import json
 import math
-import re
-import subprocess
 import time
-import tomllib
 from dataclasses import dataclass
 
-from records import AIMS, CONFIG, ROOT, SIGNOFF, Job, Record, RecordError, bound_text, failed_runs, misses, start, table_head
+from records import AIMS, CONFIG, ROOT, Job, Record, RecordError, bound_text, failed_runs, misses, start, table_head
 
-COPIED = ("vars", "spice", "library", "cell", "bench")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # only fast and slow transistors are set against both extremes of the passives
@@ -70,72 +65,6 @@ def crossings(record):
     return found
 
 
-# scratch configuration
-def toml_key(key):
-    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}"
-                               for key, item in value.items()) + "}"
-    raise RecordError(f"{CONFIG}: cannot copy {value!r}")
-
-
-def toml_table(header, table):
-    entries = [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items()]
-    return [header] + entries + [""]
-
-
-def write_scratch(record, points):
-    """The scratch configuration: the library and benches of the project's, at every crossing."""
-    config = record.read_toml(CONFIG)
-    kit = next((document["kit"] for document in record.documents() if "kit" in document), None)
-    if kit is None:
-        raise RecordError(f"{CONFIG}: no kit")
-
-    lines = [
-        "# Crossings of the ranges, written by scripts/crossings.py and kept out of CI",
-        'kind = "models"',
-        f"kit = {toml_value(kit)}",
-        "",
-    ]
-    lines += toml_table("[models]", {"no_liberty": "a scratch run of the benches, with no Liberty"})
-    for key in COPIED:
-        value = config.get(key)
-        if isinstance(value, dict):
-            lines += toml_table(f"[{key}]", value)
-        elif isinstance(value, list):
-            for table in value:
-                lines += toml_table(f"[[{key}]]", table)
-        elif value is not None:
-            raise RecordError(f"{CONFIG}: {key} is neither a table nor a list of tables")
-    for point in points:
-        lines += toml_table("[[corner]]", point.entry())
-    text = "\n".join(lines)
-
-    scratch = record.folder / "crossings.toml"
-    copied = tomllib.loads(text)
-    for key in COPIED:
-        if copied.get(key) != config.get(key):
-            raise RecordError(f"{scratch}: [{key}] does not read back as in {CONFIG}")
-
-    scratch.write_text(text)
-    completed = subprocess.run([SIGNOFF, "validate", str(scratch)], cwd=record.tree,
-                               capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise RecordError(f"{scratch}: {(completed.stdout + completed.stderr).strip()}")
-    return scratch
-
-
 # figures and marks
 def shortfall(value, low, high):
     return max(low - value if low is not None else -math.inf,
@@ -166,7 +95,7 @@ def main():
     started = time.monotonic()
     record = Record("crossings")
     points = crossings(record)
-    scratch = write_scratch(record, points)
+    scratch = record.scratch("crossings", "Crossings of the ranges", [point.entry() for point in points])
 
     jobs = [Job(bench, point.name, scratch) for point in points for bench in BENCHES]
     results = dict(zip(((job.bench, job.corner) for job in jobs), record.simulate_all(jobs)))

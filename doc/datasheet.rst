@@ -1,0 +1,340 @@
+partrack-lna datasheet
+======================
+
+partrack-lna is a 2.4 GHz low-noise amplifier for the receiver of an industrial wireless sensor node on SKY130. It is a single-ended cascode with inductive source degeneration, from a 50 ohm antenna port to a 50 ohm mixer port. A beta-multiplier bias built on a replica of one finger of the input device holds its transconductance constant over process, supply and temperature, so gain and IIP3 do not sag together when the part is slow and cold. The input network is sized for Q_s between 2 and 2.5, which bounds the gate-source swing and so the third-order product.
+
+The IP is the drawn core lna_core, the tuned load lna_load (schematic, not drawn yet) and three coils: L_g on the board, L_d as an on-chip spiral outside the drawn core, and L_s on chip with the downbonds of vss_rf. The coils are lumped models of Q 10.
+
+Block diagram
+-------------
+
+::
+
+   rfin --- L_g 15 nH (board, Q 10)                      vdd (1 nH bond)
+             |                                             |
+            in (pad: 100 fF ESD, 40 fF wire, to vss_rf)    L_d 3.5 nH spiral (Q 10)
+             |                                             |
+     +-------|---------------- lna_core -------------------|----+
+     |      Cblk 3.9 pF                             tank --+----|---- lna_load
+     |       |                                             |    |     Rdeq 1.6 kohm to vdd
+     |     gate --- M1 50/0.15 --- M2 100/0.15 ------------+    |     Ca 1.0 pF --- rfout (pad, 100 fF)
+     |       |                      gate on vcas                |     Cb 0.8 pF + Rtap 3 ohm --- vss_tap
+     |     Rfeed 51 kohm           trim bank on tank            |
+     |       |                                                  |
+     |     beta multiplier on replicas of M1 and M2 fingers,    |
+     |     Rb trimmed by bias_trim, start-up, 60 pF decoupling  |
+     +--------------|-------------------------------|-----------+
+                   src                             vss (1 nH bond)
+                    |
+                    L_s 0.3 nH on chip (Q 10)
+                    |
+                  vss_rf (pad) --- two 1 nH downbonds, k 0.3, to the paddle
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Type
+     - Function
+   * - rfin
+     - RF input
+     - antenna side of L_g, 50 ohm
+   * - rfout
+     - RF output
+     - 50 ohm, AC-coupled by the tap Ca
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V, through a 1 nH bond
+   * - vss
+     - ground
+     - decoupling, bias, trim switches and substrate, through a 1 nH bond
+   * - vss_rf
+     - ground
+     - return of L_s and of the input pad's ESD, two 1 nH downbonds to the paddle
+   * - vss_tap
+     - ground
+     - return of the shunt tap Cb, its own 1 nH bond
+   * - tank_trim0..2
+     - static input
+     - tank capacitor code, binary, default 4 (100b)
+   * - bias_trim0..2
+     - static input
+     - bias resistor code, binary, default 4 (100b)
+
+The trim pins are CMOS levels referred to vss and must not change while the amplifier receives. Every figure below is at the default codes 4 and 4 unless it names another code.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.7 to 1.9 V
+     - 1.8 V typical
+   * - Junction temperature
+     - -40 to 105 C
+     -
+   * - Source and load
+     - 50 ohm
+     - both RF pins are AC-coupled on chip (Cblk, Ca)
+   * - Band
+     - 2.400 to 2.4835 GHz
+     - centred at 2.44 GHz
+   * - Package
+     - bonds of 1 nH, the vss_rf pair at Q 10 with k 0.3
+     - as every bench models them
+
+The corners of the sign-off are these. Resistors and capacitors follow the kit's res and cap corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 16 40
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.7
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.9
+     - 105
+     - low
+   * - ff_cold
+     - ff
+     - 1.7
+     - -40
+     - low
+   * - ff_hot_rchigh
+     - ff
+     - 1.7
+     - 105
+     - high
+
+Performance
+-----------
+
+The table holds every row of the specification at the five corners, from one run of ``make signoff`` (``signoff run signoff/partrack_lna.toml``, which CI makes too). "extracted" means the benches simulated the capacitance-only extraction of the drawn lna_core together with the schematic of lna_load (with its estimated wire loads) and the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice. signoff reports these rows as "met on the schematic" because lna_load is not drawn yet. "model" means the real-number model, fitted at that corner by the model bench from runs of the same extracted netlists. An empty cell is a corner that the row does not ask for: the mismatch rows run 16 samples at tt, and the supply power is budgeted at tt only. The table is written by scripts/datasheet_table.py from that run's values and logs.
+
+.. include:: datasheet_figures.rst
+
+The gain spread across the corners, the highest S21 less the lowest, is 1.12 dB against a limit of 3 dB (goal gain_spread_db of the same run). Every binding row is met. The stretch row on NF (3 dB or less) is met at every corner, with 2.95 dB at ff_hot_rchigh. The stretch row on IIP3 (-7 dBm or more) is missed at ss_cold by 0.01 dB (-7.01 dBm) and met at the other corners.
+
+.. image:: plots/sparam.png
+   :alt: S21, S11 and S22 against frequency at the five corners
+
+S-parameters from 1 to 4 GHz at the five corners, the sparam bench of ``make plots`` on the extracted core. The shaded band is 2.400 to 2.4835 GHz.
+
+.. image:: plots/noise.png
+   :alt: noise figure against frequency at the five corners
+
+Noise figure from 1.64 to 3.24 GHz, the noise bench of ``make plots`` on the extracted core, with a noiseless 50 ohm source and load and the 290 K reference of the noise figure.
+
+Linearity
+---------
+
+IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On the extracted core it ranges from -7.01 dBm at ss_cold to +2.69 dBm at ff_hot (table above). Over 16 mismatch samples at ff_cold the worst sample reads -4.83 dBm (runs/iip3_mismatch.md, extracted).
+
+.. image:: plots/twotone.png
+   :alt: two-tone output spectrum at ss_cold
+
+Output spectrum of the two-tone test at ss_cold, the corner with the lowest IIP3, the tone2 bench of ``make plots`` on the extracted core.
+
+The one-tone compression point comes from the model, which runs the long sweeps, and is compared with the transistors at the top of the model bench's own transistor sweep (runs/model_compression.md, ``make model-compression``). P1dB is the available input power at 1 dB of compression.
+
+.. list-table:: Compression, model and transistors
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Corner
+     - Model P1dB (dBm)
+     - Transistor P1dB (dBm)
+     - Model compression at -13 dBm (dB)
+     - Transistor compression at -13 dBm (dB)
+   * - tt
+     - -14.53
+     - -14.26
+     - -1.45
+     - -1.28
+   * - ss_cold
+     - -16.83
+     - -16.43
+     - -2.64
+     - -1.92
+   * - ff_hot
+     - -9.71
+     - not reached by -13 dBm
+     - -0.36
+     - -0.40
+   * - ff_cold
+     - -13.70
+     - -13.80
+     - -1.18
+     - -1.17
+   * - ff_hot_rchigh
+     - -13.04
+     - -13.02
+     - -1.01
+     - -1.00
+
+The transistor P1dB is interpolated between the points of the model bench's sweep (-40, -28, -24, -21, -19, -17, -15 and -13 dBm). At ff_hot the transistors are still 0.4 dB from compression at -13 dBm, so their P1dB there was not measured.
+
+.. image:: plots/compression.png
+   :alt: gain against input power, model and transistors
+
+Gain against available input power, the model (lines, Icarus) and the transistors of the extracted core (markers), from ``make model-compression``.
+
+A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.00 to 3.13 dB/dB for the third-order products and 0.96 to 0.995 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
+
+Stability
+---------
+
+mu and mu' (Edwards and Sinsky) stay above 1 from 10 MHz to 20 GHz at every corner, on the 10 MHz grid of the sparam bench. Their lowest values lie at the ends of the sweep. At low frequency mu tends to 1 over the magnitude of S22, and that magnitude tends to 1 because the output is AC-coupled. mu' falls towards 1 at 20 GHz.
+
+A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.086 and mu' no lower than 1.006 at any corner, and no dip between the 10 MHz points. The series resonance of the shunt tap with its bond (near 5.6 GHz) is damped by Rtap and shows no minimum of its own.
+
+.. image:: plots/stability.png
+   :alt: mu and mu' less 1 against frequency
+
+mu - 1 and mu' - 1 from 10 MHz to 20 GHz at the five corners, on a logarithmic axis that turns linear within 1e-6 of zero, the sparam bench of ``make plots`` on the extracted core.
+
+Trims
+-----
+
+Both trims are 3-bit binary codes on static pins. The figures come from runs/trim_sweep.md (``make trim-sweep``), which runs the sparam, noise and tone2 benches at every code of one trim with the other at 4, at the five corners, on the extracted core.
+
+The tank code switches MIM capacitors onto the drain tank. Each step lowers the S21 peak by about 11 MHz (at tt from 2.494 GHz at code 0 to 2.414 GHz at code 7), and S21 at 2.44 GHz moves by 0.64 dB at most over the codes at any corner. The codes that put the S21 peak nearest 2.44 GHz are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Peak at code 4 (GHz)
+     - Recentring code
+     - Its peak (GHz)
+   * - tt
+     - 2.449
+     - 5
+     - 2.438
+   * - ss_cold
+     - 2.407
+     - 2
+     - 2.435
+   * - ff_hot
+     - 2.487
+     - 7
+     - 2.460
+   * - ff_cold
+     - 2.488
+     - 7
+     - 2.462
+   * - ff_hot_rchigh
+     - 2.403
+     - 1
+     - 2.444
+
+At ff_hot and ff_cold, where the capacitors are low, code 7 still leaves the peak 20 to 22 MHz above 2.44 GHz, so the bank runs out of range there. The rows hold at code 4 regardless (Performance).
+
+The bias code trims the resistor of the beta multiplier. From code 0 to code 7 at tt, M1's V_GS rises from 0.904 to 0.980 V, S21 from 12.43 to 13.84 dB and IIP3 from -7.18 to -2.70 dBm, while NF falls from 2.49 to 2.30 dB. At ss_cold code 0 takes IIP3 to -9.54 dBm, 0.46 dB inside its limit, so codes below 4 should not be used to save current at the slow corner. No code of either trim takes mu to 1 or below at any corner.
+
+.. image:: plots/trim.png
+   :alt: S21 at 2.44 GHz against tank code and bias code
+
+S21 at 2.44 GHz against the tank code (left) and the bias code (right) at the five corners, from ``make trim-sweep``.
+
+Supply
+------
+
+The core draws 3.29 mA at tt (5.91 mW), 2.16 mA at ss_cold and 6.56 mA at ff_hot after a slow supply ramp from zero (powerup bench, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a limit at any of the 28 crossings of process, temperature, supply and passives (runs/crossings.md).
+
+The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 6 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 12.8 to 18.1 ohm at 468 to 502 MHz across the corners (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.4 to 2.7 ohm.
+
+.. image:: plots/supply_impedance.png
+   :alt: supply impedance against frequency
+
+Impedance between the chip's vdd and vss with the bonds and the whole LNA in place, from ``make supply-impedance``.
+
+Input pad and L_g
+-----------------
+
+The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 15 nH, a pad 30% lighter takes S11 to -7.97 dB at ff_hot and a pad 30% heavier takes Q_s to 1.99 at tt and ff_cold (runs/pad_sweep.md). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 15.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 14.5 nH, meets the rows of S21, S11 and Q_s at all five corners.
+
+Layout
+------
+
+lna_core is drawn by a Magic script with the kit's device generators. It measures 362.5 by 158.2 um (57341 um^2), most of it the decoupling, and ``signoff run signoff/lna_core.toml`` finds zero DRC errors (KLayout deck and Magic's full rules) and an LVS match against the schematic without wire loads. The coils, pads and lna_load are outside the drawn core.
+
+.. image:: lna_core_layout.png
+   :alt: layout of lna_core
+
+Real-number model
+-----------------
+
+model/lna_model.sv is a passband model in real numbers for system simulation. It is clocked at SAMPLE_HZ, takes the incident voltage wave x at rfin and gives the voltage y across a 50 ohm load at rfout, with one sample of delay. Each sample is
+
+.. math::
+
+   u = x + n, \qquad p = a_1 u + a_3 u^3, \qquad y = \frac{p}{\left(1 + (p/L)^4\right)^{1/4}}
+
+where n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 drawn from a fixed seed (the source's own noise belongs to the testbench), u is held at the cubic's turning point sqrt(-a1 / (3 a3)) when a3 is negative, and the soft limit L (Rapp's form with smoothness 2) adds nothing below fifth order, so a1 and a3 stay as fitted. L = 0 leaves the limit out.
+
+.. list-table:: Parameters, given at elaboration
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Parameter
+     - Meaning
+   * - A1
+     - small-signal gain, output volts per incident volt
+   * - A3
+     - third-order coefficient (1/V^2)
+   * - LIMIT_V
+     - soft limit of the output in volts peak, 0 for none
+   * - NF_DB
+     - noise figure at 290 K
+   * - R0_OHM
+     - port reference impedance
+   * - SAMPLE_HZ
+     - rate of the clock, the noise is white up to half of it
+   * - SEED
+     - seed of the noise
+
+The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters at each corner from its own runs of the extracted core: S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs its own two-tone test in Icarus with its noise off, like the transistor transient, and the same DFT measures it. Its IIP3 lies within 0.08 to 0.30 dB of the transistors' at every corner against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
+
+Open items
+----------
+
+- The planted fault of a de-Q resistor at a quarter of its value is not caught by model_gain: it lowers the model gain to 10.72 dB at ff_hot_rchigh, still above 10 dB, because L_d's loss and the tapped load dominate the tank (doc/design_notes.rst). It stays in the configuration as a listed miss.
+- The supply sensitivity of the bias misses its design aim at ff_cold (5.7% against 5%) after three attempts. It is no row of the specification.
+- The stretch row on IIP3 is missed at ss_cold by 0.01 dB.
+
+What was not run
+----------------
+
+- The coils are lumped inductors with a series resistor that gives Q 10 at 2.44 GHz. No EM simulation of L_d or of the bonds was made, and no coupling between the coils, or from the coils to the substrate beyond the 100 fF estimates, is modelled.
+- The extraction is capacitance only. Wire resistance inside the core is not extracted.
+- lna_load and the pads are not drawn. lna_load is simulated from its schematic with estimated wire loads, and the pads are 100 fF estimates without an ESD device model.
+- ngspice has no periodic steady-state analysis. The noise figure is a small-signal .noise at the operating point, devices are silent in transient, and no noise under a large signal or blocker was simulated.
+- The model is memoryless. It has no AM-to-PM conversion and no frequency response, and its compression beyond the transistor sweep (-13 dBm) is compared with the transistors at that one point only.
+- The model rows are judged at the five corners without mismatch samples. Mismatch was run on S21 and the start-up current at tt and on IIP3 at ff_cold (16 samples each).
+- No ESD, latch-up, electromigration or ageing check was made.

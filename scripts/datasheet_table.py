@@ -1,0 +1,175 @@
+"""Writes doc/datasheet_figures.rst (`make datasheet-table`) from the last `make signoff` run."""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "signoff" / "partrack_lna"
+VALUES = RUN / "spec" / "values.csv"
+CONFIG = ROOT / "signoff" / "partrack_lna.toml"
+LIMITS = ROOT / "signoff" / "partrack_lna.limits.toml"
+OUTPUT = ROOT / "doc" / "datasheet_figures.rst"
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
+LOGGED = re.compile(r"([A-Za-z_]\w*)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)")
+
+# rows of the limits and the project, in the order of the table
+ROWS = (
+    ("s21", "S21 at 2.44 GHz (dB)", ".2f"),
+    ("s21_mismatch", "S21 at 2.44 GHz, lowest of 16 mismatch samples (dB)", ".2f"),
+    ("s11", "Highest S11, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("mu", "Lowest mu, 10 MHz to 20 GHz", ".7f"),
+    ("mu_prime", "Lowest mu', 10 MHz to 20 GHz", ".5f"),
+    ("qs", "Q_s at 2.44 GHz", ".3f"),
+    ("nf", "NF at 2.44 GHz, 290 K source (dB)", ".2f"),
+    ("iip3", "IIP3, tones at 2.440 and 2.460 GHz (dBm)", ".2f"),
+    ("amplify", "Gain of a tone after power-up (dB)", ".2f"),
+    ("power", "Supply power (mW)", ".2f"),
+    ("startup", "Supply current after a slow ramp (mA)", ".2f"),
+    ("startup_mismatch", "Same, lowest of 16 mismatch samples (mA)", ".2f"),
+    ("model_gain", "Model gain (dB)", ".2f"),
+    ("model_iip3", "Model IIP3 against the transistors (dB)", ".2f"),
+)
+
+# figures that no row judges, from the run logs of the same run
+INFORMATION = (
+    ("sparam", "post.log", "s22_db", "S22 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "run.log", "vds_m1", "Drain-source voltage of M1 (V)", ".3f"),
+    ("powerup", "run.log", "power_mw", "Supply power (mW)", ".2f"),
+    ("model", "command.log", "transistor_iip3_dbm", "Transistor IIP3, model bench (dBm)", ".2f"),
+    ("model", "command.log", "model_iip3_dbm", "Model IIP3 (dBm)", ".2f"),
+    ("model", "command.log", "a1", "Model a1 (V/V)", ".4f"),
+    ("model", "command.log", "a3", "Model a3 (1/V^2)", ".1f"),
+    ("model", "command.log", "limit_v", "Model soft limit (V, 0 for none)", ".3f"),
+    ("model", "command.log", "nf_db", "Model NF, from .noise (dB)", ".2f"),
+)
+
+STRETCH = {"nf_stretch": "nf", "iip3_stretch": "iip3"}
+
+SOURCES = {
+    "model_gain": "model",
+    "model_iip3": "model and extracted",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+
+
+def bounds():
+    found = {}
+    stretch = {}
+    for document in (load_toml(LIMITS), load_toml(CONFIG)):
+        for row in document.get("spec", []):
+            text = []
+            if "min" in row:
+                text.append(f"{row['min']:g} or more")
+            if "max" in row:
+                text.append(f"{row['max']:g} or less")
+            if row.get("stretch"):
+                if row["name"] in STRETCH:
+                    stretch[STRETCH[row["name"]]] = text
+                continue
+            if "corners" in row:
+                text.append(f"at {', '.join(row['corners'])}")
+            found[row["name"]] = ", ".join(text)
+    for name, text in stretch.items():
+        found[name] += f" (stretch {', '.join(text)})"
+    return found
+
+
+def values():
+    if not VALUES.is_file():
+        raise TableError(f"{VALUES} is missing: run `make signoff` first")
+    table = {}
+    with open(VALUES, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{VALUES}: row {entry.get('row')} at {entry.get('where')} "
+                                 f"has no number: {entry.get('value')!r}") from None
+            table.setdefault(entry["row"], []).append((entry["where"], value))
+    return table
+
+
+def logged(bench, log, name, corner):
+    path = RUN / "spec" / bench / corner / log
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    found = [float(match[2]) for line in path.read_text(errors="replace").splitlines()
+             if (match := LOGGED.fullmatch(line.strip())) and match[1] == name]
+    if len(found) != 1:
+        raise TableError(f"{path}: {name} logged {len(found)} times")
+    return found[0]
+
+
+def row_cells(name, entries, form, lowest):
+    by_corner = {}
+    for where, value in entries:
+        corner = where.split()[0]
+        if corner not in CORNERS:
+            raise TableError(f"{VALUES}: row {name} at unknown place {where!r}")
+        if " sample " in where or corner not in by_corner:
+            previous = by_corner.get(corner)
+            by_corner[corner] = value if previous is None else (
+                min(previous, value) if lowest else max(previous, value))
+        else:
+            raise TableError(f"{VALUES}: row {name} twice at {corner}")
+    return [format(by_corner[corner], form) if corner in by_corner else "" for corner in CORNERS]
+
+
+def list_table(title, headings, rows, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for cells in [headings] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return lines + [""]
+
+
+def main():
+    limits = bounds()
+    table = values()
+    rows = []
+    for name, label, form in ROWS:
+        if name not in table:
+            raise TableError(f"{VALUES}: no row {name}")
+        # the mismatch and start-up rows hold a minimum, so their worst sample is the lowest
+        cells = row_cells(name, table[name], form, lowest=True)
+        rows.append([label, limits.get(name, ""), SOURCES.get(name, "extracted")] + cells)
+
+    information = []
+    for bench, log, name, label, form in INFORMATION:
+        information.append([label, bench] + [format(logged(bench, log, name, corner), form)
+                                             for corner in CORNERS])
+
+    lines = [
+        ".. Written by scripts/datasheet_table.py (`make datasheet-table`) from",
+        "   build/signoff/partrack_lna of the last `make signoff`. Do not edit by hand.",
+        "",
+        *list_table("Figures at the five corners", ["Figure", "Limit", "Source", *CORNERS],
+                    rows, "30 14 12 9 9 9 9 9"),
+        *list_table("Figures for information, same run", ["Figure", "Bench", *CORNERS],
+                    information, "34 10 11 11 11 11 11"),
+    ]
+    OUTPUT.write_text("\n".join(lines))
+    print(f"{OUTPUT.relative_to(ROOT)}: {len(rows)} rows, {len(information)} figures for information")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TableError as error:
+        sys.stderr.write(f"datasheet_table: error: {error}\n")
+        sys.exit(1)
