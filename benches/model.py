@@ -27,6 +27,9 @@ COMPRESS_START_NS = 10.0
 COMPRESS_WINDOW_NS = 25.0
 TONE2_ARGS = ["--pin-dbm", "-30", "--start-ns", "10", "--window-ns", "50"]
 
+# the small-signal gain is taken at the sweep's lowest power, where a3 costs 0.001 dB
+SMALL_SIGNAL_DBM = -40.0
+
 # the model runs on the transistor transients' 5 ps grid, 60 ns like tone2
 SAMPLE_HZ = 200e9
 TONE2_SAMPLES = 12001
@@ -164,6 +167,10 @@ def bench():
 
     # the model: its two-tone is noiseless like the transistor transient, its noise run has no tone
     parameters = {"A1": fit.a1, "A3": fit.a3, "LIMIT_V": fit.limit_v, "NF_DB": 0.0}
+    gain_record = run_model(folder, "model_gain", dict(parameters, PIN_DBM=SMALL_SIGNAL_DBM), 1,
+                            TONE2_SAMPLES)
+    window = Window(str(gain_record), COMPRESS_START_NS * 1e-9, COMPRESS_WINDOW_NS * 1e-9)
+    model_gain_db = dbm(window.amplitude(TONE_HZ)) - SMALL_SIGNAL_DBM
     tone2_record = run_model(folder, "model_tone2", parameters, 2, TONE2_SAMPLES)
     model = figures_of(twotone.measure, where + ["--file", tone2_record.name] + TONE2_ARGS)
     noise_record = run_model(folder, "model_noise", dict(parameters, NF_DB=nf_db), 0,
@@ -171,10 +178,11 @@ def bench():
     model_nf_db = model_noise_figure_db(noise_record, fit.a1)
 
     return [
-        ("gain_db", model["gain_db"]),
+        ("gain_db", model_gain_db),
         ("iip3_error_db", abs(model["iip3_dbm"] - transistor_iip3)),
         ("model_iip3_dbm", model["iip3_dbm"]),
         ("transistor_iip3_dbm", transistor_iip3),
+        ("model_tone2_gain_db", model["gain_db"]),
         ("fit_iip3_dbm", fit.iip3_dbm()),
         ("a1", fit.a1),
         ("a3", fit.a3),

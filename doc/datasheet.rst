@@ -265,7 +265,7 @@ S21 at 2.44 GHz against the tank code (left) and the bias code (right) at the fi
 Supply
 ------
 
-The core draws 3.29 mA at tt (5.91 mW), 2.16 mA at ss_cold and 6.56 mA at ff_hot after a slow supply ramp from zero (powerup bench, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a limit at any of the 28 crossings of process, temperature, supply and passives (runs/crossings.md).
+The core draws 3.29 mA at tt (5.91 mW), 2.16 mA at ss_cold and 6.56 mA at ff_hot after a slow supply ramp from zero (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a limit at any of the 28 crossings of process, temperature, supply and passives (runs/crossings.md).
 
 The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 6 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 12.8 to 18.1 ohm at 468 to 502 MHz across the corners (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.4 to 2.7 ohm.
 
@@ -282,7 +282,7 @@ The match depends on the capacitance of the input pad and its ESD, which is an e
 Layout
 ------
 
-lna_core is drawn by a Magic script with the kit's device generators. It measures 362.5 by 158.2 um (57341 um^2), most of it the decoupling, and ``signoff run signoff/lna_core.toml`` finds zero DRC errors (KLayout deck and Magic's full rules) and an LVS match against the schematic without wire loads. The coils, pads and lna_load are outside the drawn core.
+lna_core is drawn by a Magic script with the kit's device generators. It measures 362.5 by 158.2 um, most of it the decoupling, and ``signoff run signoff/lna_core.toml`` (part of ``make signoff``) reports an area of 57341 um^2 (lna_core.area_um2) and finds zero DRC errors (KLayout deck and Magic's full rules) and an LVS match against the schematic without wire loads. The coils, pads and lna_load are outside the drawn core.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core
@@ -319,12 +319,12 @@ where n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 drawn from a
    * - SEED
      - seed of the noise
 
-The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters at each corner from its own runs of the extracted core: S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs its own two-tone test in Icarus with its noise off, like the transistor transient, and the same DFT measures it. Its IIP3 lies within 0.08 to 0.30 dB of the transistors' at every corner against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
+The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters at each corner from its own runs of the extracted core: S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs in Icarus with its noise off, like the transistor transient. Its gain (the row model_gain) is taken from one tone at -40 dBm, and its two-tone test is measured by the same DFT as the transistors'. In ``make signoff`` its IIP3 lies within 0.08 to 0.30 dB of the transistors' at every corner against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
 
 Open items
 ----------
 
-- The planted fault of a de-Q resistor at a quarter of its value is not caught by model_gain: it lowers the model gain to 10.72 dB at ff_hot_rchigh, still above 10 dB, because L_d's loss and the tapped load dominate the tank (doc/design_notes.rst). It stays in the configuration as a listed miss.
+- The planted fault of a de-Q resistor at a quarter of its value is not caught by model_gain: it lowers the model gain to 10.78 dB at ff_hot_rchigh (the fault run of ``make signoff``), still above 10 dB, because L_d's loss and the tapped load dominate the tank (doc/design_notes.rst). It stays in the configuration as a listed miss.
 - The supply sensitivity of the bias misses its design aim at ff_cold (5.7% against 5%) after three attempts. It is no row of the specification.
 - The stretch row on IIP3 is missed at ss_cold by 0.01 dB.
 

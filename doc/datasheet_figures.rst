@@ -112,11 +112,11 @@
    * - Model gain (dB)
      - 10 or more
      - model
-     - 13.29
-     - 12.68
-     - 12.59
      - 13.37
-     - 12.25
+     - 12.81
+     - 12.61
+     - 13.43
+     - 12.30
    * - Model IIP3 against the transistors (dB)
      - 1.5 or less
      - model and extracted

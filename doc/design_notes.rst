@@ -168,9 +168,9 @@ Fix: Rdamp is drawn with the parameter check bypassed, RC with the narrowest hig
 The planted de-Q fault escapes the model's gain row
 ---------------------------------------------------
 
-Symptom: with the de-Q resistor of lna_load at a quarter of its value (tests/faults/deq_quarter.patch, L 7.75 um instead of 31 um, 0.40 kohm instead of 1.58 kohm), the fault run of ``make signoff`` gave a model gain of 11.46 dB at tt and 10.72 dB at ff_hot_rchigh, the lowest of the five corners (build/signoff/partrack_lna/faults/deq_quarter). Every corner stays above the 10 dB of model_gain, so the fault is not caught. A first run on a patched copy, before the shunt tap was damped, read 11.58 dB at tt.
+Symptom: with the de-Q resistor of lna_load at a quarter of its value (tests/faults/deq_quarter.patch, L 7.75 um instead of 31 um, 0.40 kohm instead of 1.58 kohm), the fault run of ``make signoff`` gave a model gain of 11.54 dB at tt and 10.78 dB at ff_hot_rchigh, the lowest of the five corners (build/signoff/partrack_lna/faults/deq_quarter). Every corner stays above the 10 dB of model_gain, so the fault is not caught. A first run on a patched copy, before the shunt tap was damped, read 11.58 dB at tt.
 
-Cause: the resistor is not what loads the tank most. It sits in parallel with L_d's own loss, about 0.54 kohm at Q 10 (Q w L_d), and with the 50 ohm load that the tap transforms up, so a quarter of Rdeq lowers the model gain by only 1.8 dB at tt (13.29 to 11.46 dB) and 1.5 dB at ff_hot_rchigh (12.25 to 10.72 dB). The design keeps 2.2 dB or more of margin on the 10 dB limit at every corner.
+Cause: the resistor is not what loads the tank most. It sits in parallel with L_d's own loss, about 0.54 kohm at Q 10 (Q w L_d), and with the 50 ohm load that the tap transforms up, so a quarter of Rdeq lowers the model gain by only 1.8 dB at tt (13.37 to 11.54 dB) and 1.5 dB at ff_hot_rchigh (12.30 to 10.78 dB). The design keeps 2.3 dB or more of margin on the 10 dB limit at every corner.
 
 Fix: none. Making the gain margin smaller or the resistor more dominant only so that the fault is caught would weaken the design. The fault stays in signoff/partrack_lna.toml and is listed as a miss in signoff/pending.
 
@@ -181,7 +181,7 @@ Symptom: at tt the fit of the six lowest points of the one-tone sweep gave a5 = 
 
 Cause: below 1 dB of compression the fifth-order term moves the gain by a few hundredths of a dB, close to the floor of the transient measurement, so its sign is weakly determined where the curve is nearly cubic.
 
-Fix: the bench keeps every point within 1 dB of the small-signal gain, and a sweep whose fifth-order term does not compress gets no extra limit. The cubic is then held at its turning point, which saturates the output near 0 dBm, and runs/model_compression.md shows that this tracks the transistors to within 0.2 dB at 1.2 to 1.5 dB of compression at tt, ff_cold and ff_hot_rchigh, and to 0.74 dB at ss_cold, where the model compresses faster.
+Fix: the bench keeps every point within 1 dB of the small-signal gain, and a sweep whose fifth-order term does not compress gets no extra limit. The cubic is then held at its turning point, which saturates the model's output between -2 and +5 dBm across the corners, and runs/model_compression.md shows that this tracks the transistors at -13 dBm to within 0.2 dB at tt, ff_cold and ff_hot_rchigh (1.0 to 1.5 dB of compression), and to 0.72 dB at ss_cold, where the model compresses faster.
 
 Low tank codes potentially unstable near 7 GHz
 ----------------------------------------------
@@ -191,3 +191,30 @@ Symptom: the first run of ``make trim-sweep`` read mu below 1 at tank codes 0 an
 Cause: the shunt tap Cb returned to vss_tap through its 1 nH bond with only the bond's 0.1 ohm of loss, so the output network stayed almost lossless above the band. With the least trim capacitance on the tank that was enough to take mu below 1. Damping that branch alone removed the dip, which points to it.
 
 Fix: Rtap, 3 ohm of res_generic_po (16 by 1 um) in series with Cb. Hand runs of the sparam bench at codes 0 and 4 at all five corners then gave mu above 1 from 10 MHz to 20 GHz, at a cost of 0.13 dB of S21 at tt (13.50 to 13.37 dB at code 4). The trim sweep in runs/trim_sweep.md was made again on the damped tap.
+
+Model two-tone sweep failed its settling check
+----------------------------------------------
+
+Symptom: the first ``make model-slope`` failed at every corner with "record not settled", the tone moving by 0.07 to 0.57 dB between the halves of the window.
+
+Cause: the sweep went up to -10 dBm per tone. There the two tones together drive the cubic past its turning point, where the model holds its output, and the products of seventh order and above fall outside the lines that the settling check fits, so they leak into the halves. The memoryless model has nothing to settle.
+
+Fix: the slope sweep stops at -20 dBm per tone, below the turning point at every corner, and the check stays as it is.
+
+Model records could not pass a power to Icarus
+----------------------------------------------
+
+Symptom: the first ``make model-compression`` failed at every corner with iverilog's "invalid value specified for defparam: lna_model_tb.PIN_DBM".
+
+Cause: the powers came from a NumPy array, and the repr of a NumPy float (``np.float64(-40.0)``) went onto the command line.
+
+Fix: benches/model.py writes every real parameter as a plain Python float.
+
+IIP3 stretch row lost at ss_cold
+--------------------------------
+
+Symptom: once the trim pins were driven from the codes of benches/package.spice instead of being tied to the chip's vdd and vss, IIP3 fell from -4.63 to -4.76 dBm at tt in a hand run of the tone2 bench, and ``make signoff`` then read -7.01 dBm at ss_cold against the stretch row's -7 dBm (-6.94 dBm before).
+
+Cause: the drivers alone made the change, since the hand run came before the shunt tap's damping resistor, which then moved IIP3 at tt back by 0.04 dB (-4.72 dBm in ``make signoff``). The trim bits that were tied high had sat on the chip's vdd node, which carries the supply's RF ripple, and now sit on a quiet source; how that ripple had helped IIP3 was not analysed.
+
+Fix: none. The stretch row gates nothing, and the binding row (-10 dBm) keeps 3 dB of margin.

@@ -57,7 +57,7 @@ Every figure below comes from the extracted layout of lna_core (capacitance only
 | Supply current after a 10 us ramp (mA) | 1 or more | 3.29 | 2.16 | 6.56 | 3.71 | 3.57 |
 | Same, 16 mismatch samples at tt, lowest (mA) | 1 or more | 2.66 | | | | |
 | Supply power (mW) | 30 or less, tt | 5.91 | 3.67 | 12.47 | 6.31 | 6.06 |
-| Model gain (dB), real-number model | 10 or more | 13.29 | 12.68 | 12.59 | 13.37 | 12.25 |
+| Model gain (dB), real-number model | 10 or more | 13.37 | 12.81 | 12.61 | 13.43 | 12.30 |
 | Model IIP3 against the transistors (dB) | 1.5 or less | 0.20 | 0.25 | 0.08 | 0.30 | 0.10 |
 | Q_s (project row) | 2.0 to 2.5 | 2.21 | 2.22 | 2.30 | 2.21 | 2.28 |
 | M1 drain-source voltage (V), for information | | 0.58 | 0.42 | 0.76 | 0.57 | 0.64 |
