@@ -218,3 +218,39 @@ Symptom: once the trim pins were driven from the codes of benches/package.spice 
 Cause: the drivers alone made the change, since the hand run came before the shunt tap's damping resistor, which then moved IIP3 at tt back by 0.04 dB (-4.72 dBm in ``make signoff``). The trim bits that were tied high had sat on the chip's vdd node, which carries the supply's RF ripple, and now sit on a quiet source; how that ripple had helped IIP3 was not analysed.
 
 Fix: none. The stretch row gates nothing, and the binding row (-10 dBm) keeps 3 dB of margin.
+
+Gate resistance counted nowhere
+-------------------------------
+
+Symptom: no figure counted the gate resistance of M1. The layout generator contacts the fingers of a device shorter than 0.26 um at alternate ends, so each 5 um finger of M1 was fed from one end only, which gives about 70 ohm for the ten fingers. The kit's model has rgatemod 0 and the extraction is capacitance only.
+
+Cause: with one contact a finger acts as a third of its poly resistance (48.2 ohm/sq over 33 squares), plus the 152 ohm poly contact.
+
+Fix: M1 and M2 are drawn with a contact at both ends of every finger. The generator is told not to interleave its contacts, and the rows of poly and li pads that then sit too close together are merged into one bar at each end (layout/lna_core.tcl, proc gate). A finger then acts as a twelfth of its poly, and the two contacts are in parallel. scripts/gate_resistance.py computes what remains from the drawn fingers and the kit's Magic tech file, 21.45 ohm for M1 and 10.73 ohm for M2, into spice/gate_resistance.spice. M1's value is a resistor at the core's input in spice/lna.spice, with its thermal noise, so every bench counts it. In hand runs at tt on the extracted core it took S21 from 13.35 to 12.88 dB, Q_s from 2.21 to 2.09 and NF from 2.36 to 2.71 dB. M2's gate sits on vcas inside the core, where no bench can reach it, so it was simulated once by hand on the schematic with 10.73 ohm between vcas and M2's gate: S21 moved by 0.013 dB, NF by 0.004 dB and Q_s by 0.002 at tt and ff_hot, and the inner minima of mu and mu' did not move. It is left out of the benches for that reason.
+
+Wire loads far from the drawn core
+----------------------------------
+
+Symptom: a schematic run at tt read S11 -14.2 dB where the extracted core gave -19.8 dB.
+
+Cause: the estimates were plain capacitors to vss. The extraction puts 36 fF on d1, 19 fF of it to tank and 10 fF to src, against 5 fF estimated, and 2 fF on src against 15 fF.
+
+Fix: the wire loads of lna_gm, lna_trim and lna_bias are now the extraction's own couplings, net to net, rounded. A schematic run at tt then reads S11 -19.4 dB against -20.6 dB extracted, and S21 12.80 against 12.92 dB.
+
+Supply resonance in mu'
+-----------------------
+
+Symptom: inside the sweep, mu' dipped to 1.004 near 0.47 GHz at every corner, at the peak of the supply impedance (runs/supply_impedance.md).
+
+Cause: the two 1 nH supply bonds resonate with the 60 pF of decoupling. Halving the bonds or putting 3 ohm in the vss bond removed the dip in hand runs at tt, which points to that loop.
+
+Fix: Rdamp, in series with the 40 pF bulk capacitor, went from 6 to 10 ohm (res_generic_po 4.8 by 1 um), near sqrt(2 nH / 20 pF). mu' inside the sweep is now lowest at 2.48 GHz, 3.55 or more at every corner. The sparam measurement prints the lowest minima inside the sweep (mu_inner_min, mu_prime_inner_min) beside the minima at the ends.
+
+Output match at the fast corners
+--------------------------------
+
+Symptom: S22 was -9.7 dB at ff_hot and -9.9 dB at ff_cold, where the tank sits highest.
+
+Cause: the tap was centred at tt, and the low-capacitance corners move the tank up.
+
+Fix: C_a went from 1.0 to 1.06 pF (23 by 23 um). S22 is -12.1 dB or better at every corner, and S21 at ff_hot_rchigh lost 0.08 dB.

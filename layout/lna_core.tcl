@@ -31,7 +31,7 @@ array set size {
 }
 
 # decoupling
-array set size {Crf {30 30 11 1}  Cbulk {30 30 11 2}  Rdamp {8 1}}
+array set size {Crf {30 30 11 1}  Cbulk {30 30 11 2}  Rdamp {4.8 1}}
 
 # Shapes, in um on the 5 nm grid
 
@@ -117,11 +117,17 @@ proc pitch {l nf} {
     expr {2 * $half + 0.29}
 }
 
+# M1 and M2 get a gate contact at both ends of every finger, which quarters the
+# distributed gate resistance; see proc gate for the bars that make it legal
+set both_ends {M1 M2}
+
 proc mos {name model x y} {
-    global size dev
+    global size dev both_ends
     lassign $size($name) w l nf
     set wf [expr {$w / double($nf)}]
-    place $model $x $y [list w $wf l $l nf $nf guard 0]
+    set params [list w $wf l $l nf $nf guard 0]
+    if {$name in $both_ends} { lappend params min_allc 0 }
+    place $model $x $y $params
     set pad [expr {[string match p* $model] ? 0.205 : 0.16}]
     set dev($name) [dict create x $x y $y wf $wf l $l nf $nf pitch [pitch $l $nf] pad $pad]
 }
@@ -171,6 +177,21 @@ proc gate {name} {
     foreach side $sides {
         set c [strap $name $side]
         rect m1 $x1 [expr {$c - 0.3}] $x2 [expr {$c + 0.3}]
+    }
+
+    # With a contact on both ends of every finger the neighbouring poly and li pads
+    # sit closer than their spacing rules, so each row of pads is merged into one bar.
+    if {$name in $::both_ends} {
+        set x1 [expr {[stripe $name 0] + 0.1}]
+        set x2 [expr {[stripe $name $nf] - 0.1}]
+        foreach sign {1 -1} {
+            set near [expr {$y + $sign * ($wf / 2 + 0.11)}]
+            set far [expr {$y + $sign * ($wf / 2 + 0.44)}]
+            rect poly $x1 [expr {min($near, $far)}] $x2 [expr {max($near, $far)}]
+            set near [expr {$y + $sign * ($wf / 2 + 0.19)}]
+            set far [expr {$y + $sign * ($wf / 2 + 0.36)}]
+            rect li $x1 [expr {min($near, $far)}] $x2 [expr {max($near, $far)}]
+        }
     }
 }
 
@@ -591,12 +612,12 @@ set xdamp [expr {$xright - 12}]
 set ydamp [expr {[dict get $dev(Crf) y2] + 3.6}]
 lassign $size(Rdamp) w l
 place res_generic_po $xdamp $ydamp [list w $w l $l guard 0]
-vias m1 m3 [expr {$xdamp - 3.5}] [expr {$ydamp - 2.0}] [expr {$xdamp + 3.5}] [expr {$ydamp - 1.4}]
-rect m3 [expr {$xdamp - 3.5}] [expr {[dict get $dev(Crf) y2] - 0.5}] [expr {$xdamp + 3.5}] [expr {$ydamp - 1.4}]
-vias m1 m3 [expr {$xdamp - 3.5}] [expr {$ydamp + 1.4}] [expr {$xdamp + 3.5}] [expr {$ydamp + 2.0}]
-rect m3 [expr {$xdamp - 3.5}] [expr {$ydamp + 1.4}] [expr {$xdamp + 3.5}] [expr {[dict get $dev(Cbulk) y] + 0.5}]
+vias m1 m3 [expr {$xdamp - 2.3}] [expr {$ydamp - 2.0}] [expr {$xdamp + 2.3}] [expr {$ydamp - 1.4}]
+rect m3 [expr {$xdamp - 2.3}] [expr {[dict get $dev(Crf) y2] - 0.5}] [expr {$xdamp + 2.3}] [expr {$ydamp - 1.4}]
+vias m1 m3 [expr {$xdamp - 2.3}] [expr {$ydamp + 1.4}] [expr {$xdamp + 2.3}] [expr {$ydamp + 2.0}]
+rect m3 [expr {$xdamp - 2.3}] [expr {$ydamp + 1.4}] [expr {$xdamp + 2.3}] [expr {[dict get $dev(Cbulk) y] + 0.5}]
 tap [expr {$xdamp + 5}] [expr {$ydamp - 2.5}] [expr {$xdamp + 5.3}] [expr {$ydamp - 0.6}]
-rect m1 [expr {$xdamp + 3.9}] [expr {$ydamp - 2.0}] [expr {$xdamp + 5.3}] [expr {$ydamp - 1.4}]
+rect m1 [expr {$xdamp + 2.2}] [expr {$ydamp - 2.0}] [expr {$xdamp + 5.3}] [expr {$ydamp - 1.4}]
 
 # Pins: RF on the bottom edge toward the coils, supplies on the right
 pin in m3 [expr {$xin - 5}] 0 [expr {$xin + 5}] 1

@@ -57,6 +57,15 @@ def stability(s11, s21, s12, s22):
     return Stability(k=k[()], delta=np.abs(delta)[()], mu=mu[()], mu_prime=mu_prime[()])
 
 
+def inner_minimum(values):
+    """Index of the lowest local minimum that is not at either end of the sweep."""
+    values = np.asarray(values)
+    inside = np.flatnonzero((values[1:-1] < values[:-2]) & (values[1:-1] <= values[2:])) + 1
+    if inside.size == 0:
+        raise MeasureError("no local minimum inside the sweep")
+    return int(inside[np.argmin(values[inside])])
+
+
 def db20(value):
     return 20 * np.log10(np.abs(value))
 
@@ -91,6 +100,11 @@ def measure(argv=None):
     worst_mu = int(np.argmin(figures.mu))
     worst_mu_prime = int(np.argmin(figures.mu_prime))
 
+    # the ends tend to 1 where the ports are nearly lossless, so the dips inside are printed too
+    order = np.argsort(freq, kind="stable")
+    inner_mu = int(order[inner_minimum(figures.mu[order])])
+    inner_mu_prime = int(order[inner_minimum(figures.mu_prime[order])])
+
     return [
         ("s21_db", float(db20(b21[center]))),
         ("s11_db", s11_db),
@@ -99,6 +113,10 @@ def measure(argv=None):
         ("mu_min_ghz", float(freq[worst_mu] / 1e9)),
         ("mu_prime_min", float(figures.mu_prime[worst_mu_prime])),
         ("mu_prime_min_ghz", float(freq[worst_mu_prime] / 1e9)),
+        ("mu_inner_min", float(figures.mu[inner_mu])),
+        ("mu_inner_min_ghz", float(freq[inner_mu] / 1e9)),
+        ("mu_prime_inner_min", float(figures.mu_prime[inner_mu_prime])),
+        ("mu_prime_inner_min_ghz", float(freq[inner_mu_prime] / 1e9)),
     ]
 
 

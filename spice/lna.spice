@@ -9,6 +9,8 @@
 .param pad_in=100f
 .param lg=15n
 
+.include spice/gate_resistance.spice
+
 .subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 
 * L_g, off chip, Q 10, the input bond counted in it; 15 nH resonates the pad-loaded input
@@ -33,7 +35,10 @@ cwire_in in vss_rf 40f
 cwire_src src vss 40f
 cwire_tank tank vss 40f
 
-xcore in src tank vdd vss tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2 lna_core
+* M1's gate resistance, lumped at the core's input with its thermal noise
+rg_m1 in gate_in {rg_m1}
+
+xcore gate_in src tank vdd vss tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2 lna_core
 xload tank rfout vdd vss_tap lna_load
 
 .ends lna

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from measure.sparam import stability
+from measure.sparam import inner_minimum, stability
+from measure.wrdata import MeasureError
 
 # Expected figures were worked out by hand from the definitions
 # (K, |Delta|, mu, mu') and are typed in, not computed by the module.
@@ -76,7 +77,8 @@ def test_cli_band_worst_both_orders(run_cli, case, mu_ghz):
     assert result.returncode == 0, result.stderr
     figures = result.figures
     assert list(figures) == ["s21_db", "s11_db", "s22_db", "mu_min", "mu_min_ghz",
-                             "mu_prime_min", "mu_prime_min_ghz"]
+                             "mu_prime_min", "mu_prime_min_ghz", "mu_inner_min",
+                             "mu_inner_min_ghz", "mu_prime_inner_min", "mu_prime_inner_min_ghz"]
     assert figures["s21_db"] == pytest.approx(6.020599913, abs=1e-8)
     assert figures["s11_db"] == pytest.approx(-1.938200260, abs=1e-8)
     assert figures["s22_db"] == pytest.approx(-10.45757491, abs=1e-7)
@@ -84,6 +86,23 @@ def test_cli_band_worst_both_orders(run_cli, case, mu_ghz):
     assert figures["mu_min_ghz"] == pytest.approx(mu_ghz, abs=1e-9)
     assert figures["mu_prime_min"] == pytest.approx(0.5699359797, rel=1e-9)
     assert figures["mu_prime_min_ghz"] == pytest.approx(mu_ghz, abs=1e-9)
+    # the worst point lies inside the sweep, so it is the inner minimum too
+    assert figures["mu_inner_min"] == figures["mu_min"]
+    assert figures["mu_inner_min_ghz"] == pytest.approx(mu_ghz, abs=1e-9)
+
+
+# mu falling towards the lossless ends, with two dips inside
+@pytest.mark.parametrize("values, index", [
+    ([1.0001, 1.3, 1.09, 1.2, 1.15, 1.4, 1.0005], 2),
+    ([1.0001, 1.3, 1.15, 1.2, 1.09, 1.4, 1.0005], 4),
+])
+def test_inner_minimum_skips_the_ends(values, index):
+    assert inner_minimum(values) == index
+
+
+def test_inner_minimum_of_a_monotonic_sweep_fails():
+    with pytest.raises(MeasureError, match="inside"):
+        inner_minimum([1.0001, 1.1, 1.2, 1.3])
 
 
 def test_cli_worst_mu_in_wide_sweep(run_cli):

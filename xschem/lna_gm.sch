@@ -60,24 +60,52 @@ C {lab_pin.sym} 580 0 0 0 {name=l13 lab=vcas}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 620 0 0 0 {name=l15 lab=vss}
 T {cascode, twice M1's width for a low V_GS; its gate on vcas holds M1's drain-source voltage whatever vdd} 660 10 0 0 0.2 0.2 {}
-T {Wire loads, simulation only} 0 440 0 0 0.3 0.3 {}
-C {capa.sym} 0 540 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 0 510 0 0 {name=l16 lab=gate}
-C {lab_pin.sym} 0 570 0 0 {name=l17 lab=vss}
-T {gate bus over 10 fingers, 30 um of met1} 20 530 0 0 0.2 0.2 {}
-C {capa.sym} 300 540 0 0 {name=Cw2 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 300 510 0 0 {name=l18 lab=src}
-C {lab_pin.sym} 300 570 0 0 {name=l19 lab=vss}
-T {source strap to the pad} 320 530 0 0 0.2 0.2 {}
-C {capa.sym} 600 540 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 600 510 0 0 {name=l20 lab=d1}
-C {lab_pin.sym} 600 570 0 0 {name=l21 lab=vss}
-T {M1 to M2 strap} 620 530 0 0 0.2 0.2 {}
-C {capa.sym} 900 540 0 0 {name=Cw4 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 900 510 0 0 {name=l22 lab=tank}
-C {lab_pin.sym} 900 570 0 0 {name=l23 lab=vss}
-T {drain strap of M2 to the tank bus} 920 530 0 0 0.2 0.2 {}
-C {capa.sym} 1200 540 0 0 {name=Cw5 m=1 value=38f lvs_ignore=open}
-C {lab_pin.sym} 1200 510 0 0 {name=l24 lab=in}
-C {lab_pin.sym} 1200 570 0 0 {name=l25 lab=vss}
-T {Cblk's bottom plate to substrate, 12 aF/um2 over 1936 um2 and its edges} 1220 530 0 0 0.2 0.2 {}
+T {Wire loads from the extracted core, simulation only} 0 440 0 0 0.3 0.3 {}
+C {capa.sym} 0 540 0 0 {name=Cw1 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 0 510 0 0 {name=lw0a lab=gate}
+C {lab_pin.sym} 0 570 0 0 {name=lw0b lab=vss}
+T {gate plate and straps} 20 530 0 0 0.2 0.2 {}
+C {capa.sym} 300 540 0 0 {name=Cw2 m=1 value=190f lvs_ignore=open}
+C {lab_pin.sym} 300 510 0 0 {name=lw1a lab=gate}
+C {lab_pin.sym} 300 570 0 0 {name=lw1b lab=in}
+T {gate plate over the DC block bottom-plate strips} 320 530 0 0 0.2 0.2 {}
+C {capa.sym} 600 540 0 0 {name=Cw3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 600 510 0 0 {name=lw2a lab=gate}
+C {lab_pin.sym} 600 570 0 0 {name=lw2b lab=src}
+T {gate straps over the source bars} 620 530 0 0 0.2 0.2 {}
+C {capa.sym} 900 540 0 0 {name=Cw4 m=1 value=1.5f lvs_ignore=open}
+C {lab_pin.sym} 900 510 0 0 {name=lw3a lab=gate}
+C {lab_pin.sym} 900 570 0 0 {name=lw3b lab=d1}
+T {} 920 530 0 0 0.2 0.2 {}
+C {capa.sym} 0 740 0 0 {name=Cw5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 710 0 0 {name=lw4a lab=src}
+C {lab_pin.sym} 0 770 0 0 {name=lw4b lab=vss}
+T {source bar} 20 730 0 0 0.2 0.2 {}
+C {capa.sym} 300 740 0 0 {name=Cw6 m=1 value=19f lvs_ignore=open}
+C {lab_pin.sym} 300 710 0 0 {name=lw5a lab=d1}
+C {lab_pin.sym} 300 770 0 0 {name=lw5b lab=tank}
+T {M1 to M2 strap beside the tank bars} 320 730 0 0 0.2 0.2 {}
+C {capa.sym} 600 740 0 0 {name=Cw7 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 600 710 0 0 {name=lw6a lab=d1}
+C {lab_pin.sym} 600 770 0 0 {name=lw6b lab=src}
+T {M1 drain bars beside its source bars} 620 730 0 0 0.2 0.2 {}
+C {capa.sym} 900 740 0 0 {name=Cw8 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 900 710 0 0 {name=lw7a lab=d1}
+C {lab_pin.sym} 900 770 0 0 {name=lw7b lab=vcas}
+T {under the vcas plate} 920 730 0 0 0.2 0.2 {}
+C {capa.sym} 0 940 0 0 {name=Cw9 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 0 910 0 0 {name=lw8a lab=d1}
+C {lab_pin.sym} 0 970 0 0 {name=lw8b lab=vss}
+T {} 20 930 0 0 0.2 0.2 {}
+C {capa.sym} 300 940 0 0 {name=Cw10 m=1 value=6f lvs_ignore=open}
+C {lab_pin.sym} 300 910 0 0 {name=lw9a lab=tank}
+C {lab_pin.sym} 300 970 0 0 {name=lw9b lab=vss}
+T {tank riser} 320 930 0 0 0.2 0.2 {}
+C {capa.sym} 600 940 0 0 {name=Cw11 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 600 910 0 0 {name=lw10a lab=tank}
+C {lab_pin.sym} 600 970 0 0 {name=lw10b lab=vcas}
+T {} 620 930 0 0 0.2 0.2 {}
+C {capa.sym} 900 940 0 0 {name=Cw12 m=1 value=38f lvs_ignore=open}
+C {lab_pin.sym} 900 910 0 0 {name=lw11a lab=in}
+C {lab_pin.sym} 900 970 0 0 {name=lw11b lab=vss}
+T {Cblk's bottom plate to substrate, 12 aF/um2 over 1936 um2 and its edges} 920 930 0 0 0.2 0.2 {}

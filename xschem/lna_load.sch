@@ -13,11 +13,11 @@ C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=31 model=res_generi
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tank}
 T {de-Q, 1.6 kohm: with L_d's own loss it sets the tank near 300 ohm and its loaded Q near 3} 20 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=tank}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=rfout}
-T {series tap, 1.0 pF, also the output DC block} 420 -20 0 0 0.2 0.2 {}
+T {series tap, 1.06 pF, also the output DC block; sized for S22 at the low-capacitance corners} 420 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cb model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 170 0 0 {name=l5 lab=rfout}
@@ -32,10 +32,10 @@ C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 0 {name=l7 lab=rfout}
 C {lab_pin.sym} 0 430 0 0 {name=l8 lab=vss}
 T {tap node to the output pad} 20 390 0 0 0.2 0.2 {}
-C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=8f lvs_ignore=open}
+C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=8.5f lvs_ignore=open}
 C {lab_pin.sym} 300 370 0 0 {name=l30 lab=rfout}
 C {lab_pin.sym} 300 430 0 0 {name=l31 lab=vss}
-T {Ca's bottom plate to substrate, 12 aF/um2 over 484 um2 and its edges} 320 390 0 0 0.2 0.2 {}
+T {Ca's bottom plate to substrate, 12 aF/um2 over 529 um2 and its edges} 320 390 0 0 0.2 0.2 {}
 C {capa.sym} 600 400 0 0 {name=Cw3 m=1 value=6f lvs_ignore=open}
 C {lab_pin.sym} 600 370 0 0 {name=l11 lab=tapr}
 C {lab_pin.sym} 600 430 0 0 {name=l12 lab=vss}
