@@ -51,8 +51,8 @@ layout-png: build/layout/lna_core.gds
 # the committed box symbols of the subcells, pins in port order
 symbols:
 	cd xschem && tclsh make_symbol.tcl lna_gm in src tank nbias vcas vdd vss gate d1
-	cd xschem && tclsh make_symbol.tcl lna_bias nbias pbias vcas vdd vss bias_trim0:in bias_trim1:in bias_trim2:in
-	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vcas vdd vss
+	cd xschem && tclsh make_symbol.tcl lna_bias nbias pbias vcas vdd vss bias_trim0:in bias_trim1:in bias_trim2:in hg:in en:in en_b:in
+	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vcas vdd vss en:in en_b
 	cd xschem && tclsh make_symbol.tcl lna_trim tank vss tank_trim0:in tank_trim1:in tank_trim2:in
 
 # Python packages that the measurements and tests import

@@ -15,7 +15,10 @@ ls src ls_mid 0.95n
 rls ls_mid 0 1.5
 rsource in 0 50
 
-xcore in src tank vdd vss vss vss vdd vss vss vdd lna_core
+* trims at code 4, enabled, in the mode that hg gives
+.param hg=0
+vhg hg vss {vdd * hg}
+xcore in src tank vdd vss vss vss vdd vss vss vdd hg vdd lna_core
 
 .control
 * every node starts at zero

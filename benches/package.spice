@@ -25,5 +25,12 @@ vbias_trim0 bias_trim0 vss {vdd * (bias_code - 2 * floor(bias_code / 2))}
 vbias_trim1 bias_trim1 vss {vdd * (floor(bias_code / 2) - 2 * floor(bias_code / 4))}
 vbias_trim2 bias_trim2 vss {vdd * floor(bias_code / 4)}
 
+* mode pins, static at hg and en; a mode bench moves hg at hg_at and back at hg_back,
+* or en at en_at, with 1 ns edges
+.param hg=0 en=1 hg_at=1 hg_back=2 en_at=1
+vhg hg vss pwl(0 {vdd * hg} {hg_at} {vdd * hg} {hg_at + 1n} {vdd * (1 - hg)}
++ {hg_back} {vdd * (1 - hg)} {hg_back + 1n} {vdd * hg})
+ven en vss pwl(0 {vdd * en} {en_at} {vdd * en} {en_at + 1n} {vdd * (1 - en)})
+
 xdut rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2
-+ bias_trim0 bias_trim1 bias_trim2 lna
++ bias_trim0 bias_trim1 bias_trim2 hg en lna

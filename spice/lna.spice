@@ -12,6 +12,7 @@
 .include spice/gate_resistance.spice
 
 .subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
++ hg en
 
 * L_g, off chip, Q 10, the input bond counted in it; 15 nH resonates the pad-loaded input
 xlg rfin in coil l={lg}
@@ -38,7 +39,8 @@ cwire_tank tank vss 40f
 * M1's gate resistance, lumped at the core's input with its thermal noise
 rg_m1 in gate_in {rg_m1}
 
-xcore gate_in src tank vdd vss tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2 lna_core
-xload tank rfout vdd vss_tap lna_load
+xcore gate_in src tank vdd vss tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2 hg en
++ lna_core
+xload tank rfout vdd vss_tap hg lna_load
 
 .ends lna

@@ -13,6 +13,9 @@ C {iopin.sym} -300 -140 0 0 {name=p5 lab=vss}
 C {ipin.sym} -300 -100 0 0 {name=p6 lab=bias_trim0}
 C {ipin.sym} -300 -60 0 0 {name=p7 lab=bias_trim1}
 C {ipin.sym} -300 -20 0 0 {name=p8 lab=bias_trim2}
+C {ipin.sym} -300 20 0 0 {name=p10 lab=hg}
+C {ipin.sym} -300 60 0 0 {name=p11 lab=en}
+C {ipin.sym} -300 100 0 0 {name=p12 lab=en_b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
 L=2
 W=384
@@ -262,6 +265,108 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 1200 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1200 230 0 0 {name=l56 lab=pbias}
 T {0.8 pF from vdd, so pbias follows the supply ramp and the mirror stays off} 1220 180 0 0 0.2 0.2 {}
+T {High gain: one more 2.3 kohm arm on Rb, and RC halved so that M1 keeps its drain-source voltage} 0 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1420 0 0 {name=RH W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1390 0 0 {name=lha lab=rb}
+C {lab_pin.sym} 0 1450 0 0 {name=lhb lab=taph}
+C {lab_pin.sym} -20 1420 0 0 {name=lhc lab=vss}
+T {fourth arm, the unit of bit 2: Rb falls by a sixth and M1's current rises about 1.5 times} 20 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MSH
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=lsht lab=taph}
+C {lab_pin.sym} -20 1560 0 0 {name=lshg lab=hg}
+C {lab_pin.sym} 20 1590 0 0 {name=lshs lab=vss}
+C {lab_pin.sym} 20 1560 0 0 {name=lshb lab=vss}
+T {switch as bit 2's} 60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1420 0 0 {name=RCH W=0.5 L=12 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1390 0 0 {name=lrcha lab=cx}
+C {lab_pin.sym} 400 1450 0 0 {name=lrchb lab=cxh}
+C {lab_pin.sym} 380 1420 0 0 {name=lrchc lab=vss}
+T {same as RC, in parallel in high gain, so cx stays near M1's V_dsat plus 0.3 V} 420 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MSC
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 0 {name=lsct lab=cxh}
+C {lab_pin.sym} 380 1560 0 0 {name=lscg lab=hg}
+C {lab_pin.sym} 420 1590 0 0 {name=lscs lab=vss}
+C {lab_pin.sym} 420 1560 0 0 {name=lscb lab=vss}
+T {about 4% of its arm} 460 1550 0 0 0.2 0.2 {}
+T {Power-down: pbias to vdd, nbias and vcas to vss} 0 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MPOFF
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=lpot lab=vdd}
+C {lab_pin.sym} -20 1820 0 0 {name=lpog lab=en}
+C {lab_pin.sym} 20 1850 0 0 {name=lpos lab=pbias}
+C {lab_pin.sym} 20 1820 0 0 {name=lpob lab=vdd}
+T {turns the whole PMOS mirror off} 60 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1820 0 0 {name=MNOFF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 1790 0 0 {name=lnot lab=nbias}
+C {lab_pin.sym} 380 1820 0 0 {name=lnog lab=en_b}
+C {lab_pin.sym} 420 1850 0 0 {name=lnos lab=vss}
+C {lab_pin.sym} 420 1820 0 0 {name=lnob lab=vss}
+T {M1, MA and MB off; the gate follows through Rfeed} 460 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=MCOFF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 820 1790 0 0 {name=lcot lab=vcas}
+C {lab_pin.sym} 780 1820 0 0 {name=lcog lab=en_b}
+C {lab_pin.sym} 820 1850 0 0 {name=lcos lab=vss}
+C {lab_pin.sym} 820 1820 0 0 {name=lcob lab=vss}
+T {cascodes off} 860 1810 0 0 0.2 0.2 {}
 T {Wire loads from the extracted core, simulation only} 1200 400 0 0 0.3 0.3 {}
 C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=105f lvs_ignore=open}
 C {lab_pin.sym} 1200 470 0 0 {name=lw0a lab=nbias}

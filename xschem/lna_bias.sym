@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -20 -80 240 {}
+L 4 80 -20 80 240 {}
 L 7 -100 20 -80 20 {}
 B 5 -102.5 17 -97.5 23 {name=nbias dir=inout}
 T {nbias} -75 14 0 0 0.15 0.15 {}
@@ -36,5 +36,14 @@ T {bias_trim1} -75 134 0 0 0.15 0.15 {}
 L 7 -100 160 -80 160 {}
 B 5 -102.5 157 -97.5 163 {name=bias_trim2 dir=in}
 T {bias_trim2} -75 154 0 0 0.15 0.15 {}
-T {@symname} -60 185 0 0 0.25 0.25 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177 -97.5 183 {name=hg dir=in}
+T {hg} -75 174 0 0 0.15 0.15 {}
+L 7 -100 200 -80 200 {}
+B 5 -102.5 197 -97.5 203 {name=en dir=in}
+T {en} -75 194 0 0 0.15 0.15 {}
+L 7 -100 220 -80 220 {}
+B 5 -102.5 217 -97.5 223 {name=en_b dir=in}
+T {en_b} -75 214 0 0 0.15 0.15 {}
+T {@symname} -60 245 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

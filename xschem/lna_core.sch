@@ -16,6 +16,8 @@ C {ipin.sym} -300 -120 0 0 {name=p8 lab=tank_trim2}
 C {ipin.sym} -300 -80 0 0 {name=p9 lab=bias_trim0}
 C {ipin.sym} -300 -40 0 0 {name=p10 lab=bias_trim1}
 C {ipin.sym} -300 0 0 0 {name=p11 lab=bias_trim2}
+C {ipin.sym} -300 40 0 0 {name=p12 lab=hg}
+C {ipin.sym} -300 80 0 0 {name=p13 lab=en}
 C {lna_gm.sym} 200 0 0 0 {name=x1}
 C {lab_pin.sym} 100 20 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 100 40 0 0 {name=l2 lab=src}
@@ -36,12 +38,17 @@ C {lab_pin.sym} 500 100 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 500 120 0 0 {name=l12 lab=bias_trim0}
 C {lab_pin.sym} 500 140 0 0 {name=l13 lab=bias_trim1}
 C {lab_pin.sym} 500 160 0 0 {name=l30 lab=bias_trim2}
+C {lab_pin.sym} 500 180 0 0 {name=l34 lab=hg}
+C {lab_pin.sym} 500 200 0 0 {name=l35 lab=en}
+C {lab_pin.sym} 500 220 0 0 {name=l36 lab=en_b}
 C {lna_startup.sym} 1000 0 0 0 {name=x3}
 C {lab_pin.sym} 900 20 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 900 40 0 0 {name=l15 lab=pbias}
 C {lab_pin.sym} 900 60 0 0 {name=l16 lab=vcas}
 C {lab_pin.sym} 900 80 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 900 100 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 900 120 0 0 {name=l37 lab=en}
+C {lab_pin.sym} 900 140 0 0 {name=l38 lab=en_b}
 C {lna_trim.sym} 1400 0 0 0 {name=x4}
 C {lab_pin.sym} 1300 20 0 0 {name=l18 lab=tank}
 C {lab_pin.sym} 1300 40 0 0 {name=l19 lab=vss}

@@ -9,10 +9,29 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=tank}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=rfout}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=31 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {ipin.sym} -300 -140 0 0 {name=p5 lab=hg}
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=29.5 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=dq}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tank}
-T {de-Q, 1.6 kohm: with L_d's own loss it sets the tank near 300 ohm and its loaded Q near 3} 20 -20 0 0 0.2 0.2 {}
+T {de-Q, 1.5 kohm, 1.67 kohm with its switch: with L_d's own loss it sets the tank near 300 ohm and its loaded Q near 3} 20 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MDQ
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 0 {name=ldqt lab=vdd}
+C {lab_pin.sym} -20 -150 0 0 {name=ldqg lab=hg}
+C {lab_pin.sym} 20 -120 0 0 {name=ldqs lab=dq}
+C {lab_pin.sym} 20 -150 0 0 {name=ldqb lab=vdd}
+T {de-Q switch, about 160 ohm on, open in high gain; off, its 10 fF stays on the tank through Rdeq} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=tank}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 L 7 -100 20 -80 20 {}
 B 5 -102.5 17 -97.5 23 {name=nbias dir=inout}
 T {nbias} -75 14 0 0 0.15 0.15 {}
@@ -27,5 +27,11 @@ T {vdd} -75 74 0 0 0.15 0.15 {}
 L 7 -100 100 -80 100 {}
 B 5 -102.5 97 -97.5 103 {name=vss dir=inout}
 T {vss} -75 94 0 0 0.15 0.15 {}
-T {@symname} -60 125 0 0 0.25 0.25 {}
+L 7 -100 120 -80 120 {}
+B 5 -102.5 117 -97.5 123 {name=en dir=in}
+T {en} -75 114 0 0 0.15 0.15 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137 -97.5 143 {name=en_b dir=inout}
+T {en_b} -75 134 0 0 0.15 0.15 {}
+T {@symname} -60 165 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}
