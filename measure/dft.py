@@ -18,7 +18,16 @@ class Window:
 
     def __init__(self, path, start, length):
         time, value = read_real(path)
-        name = os.path.basename(path)
+        self._select(os.path.basename(path), time, value, start, length)
+
+    @classmethod
+    def from_samples(cls, name, time, value, start, length):
+        """The window cut from samples already read, such as one burst of a record."""
+        window = cls.__new__(cls)
+        window._select(name, time, value, start, length)
+        return window
+
+    def _select(self, name, time, value, start, length):
         if time.size < 2:
             raise MeasureError(f"{name}: fewer than two samples")
 
