@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the transistors at this corner, the fit, then the real-number model's own runs."""
+"""Model bench: the transistors at this corner and mode, the fit, then the model's own runs."""
 
 import math
 import os
@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from measure import compression, noise, sparam, twotone  # noqa: E402
+from measure import compression, noise, settling, sparam, twotone  # noqa: E402
 from measure.cli import run  # noqa: E402
 from measure.dft import Window, dbm  # noqa: E402
 from measure.onetone import check_settled  # noqa: E402
@@ -42,6 +42,8 @@ T0_K = 290.0
 # the transient's small-signal gain must agree with S21, or its time step is too coarse
 S21_TOLERANCE_DB = 0.1
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
 
 class BenchError(MeasureError):
     """A run that failed or gave no trustworthy figure."""
@@ -54,8 +56,25 @@ def environment(name):
     return value
 
 
-def write_deck(source, folder, header, netlist):
-    """The bench deck with the corner's header and netlist, its includes made absolute."""
+def mode_pin(name, default):
+    """Level of a mode pin that signoff gives as name, 0 or 1."""
+    text = os.environ.get(name)
+    if text is None:
+        return default
+    try:
+        level = float(text)
+    except ValueError:
+        level = None
+    if level not in (0.0, 1.0):
+        raise BenchError(f"{name} is {text!r}, it must be 0 or 1")
+    return int(level)
+
+
+def write_deck(source, folder, header, netlist, tail=()):
+    """The bench deck with the corner's header and netlist, its includes made absolute.
+
+    The lines of tail go just before .end, where they override the deck's own .param lines.
+    """
     lines = source.read_text(encoding="ascii").splitlines()
     body = []
     for line in lines[1:]:
@@ -63,6 +82,11 @@ def write_deck(source, folder, header, netlist):
         if include and not os.path.isabs(include.group(1)):
             line = f".include {ROOT / include.group(1)}"
         body.append(line)
+    if tail:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        if not ends:
+            raise BenchError(f"{source.name}: no .end line")
+        body[ends[-1]:ends[-1]] = list(tail)
     deck = folder / source.name
     deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n",
                     encoding="ascii")
@@ -79,6 +103,32 @@ def ngspice(deck, folder):
     if result.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit code {result.returncode}"
         raise BenchError(f"ngspice {deck.name}: {detail}; see {log}")
+
+
+def spice_number(text):
+    """Value of a number such as 0.5u, with no unit after its scale letter."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a plain SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def deck_parameters(deck, names):
+    """Values of the named .param entries of a deck, the last of each name counting."""
+    found = {}
+    for line in deck.read_text(encoding="ascii").splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for word in words[1:]:
+            name, equals, value = word.partition("=")
+            if not equals:
+                raise BenchError(f"{deck.name}: .param entry {word!r} is not NAME=VALUE")
+            found[name.lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck.name}: no .param for {', '.join(missing)}")
+    return [spice_number(found[name]) for name in names]
 
 
 def figures_of(measure, argv):
@@ -134,6 +184,26 @@ def run_model(folder, name, parameters, tones, samples):
     return record
 
 
+def model_parameters(fit, nf_db, hg, en, tau_hg_s, tau_wake_s):
+    """Parameters of a model run held in the mode of the pins hg and en.
+
+    Only that mode is fitted, so both enabled sets are the fitted one, and the
+    power-down feed-through is the fitted gain in power-down and 0 otherwise.
+    """
+    fitted = {"A1": fit.a1, "A3": fit.a3, "LIMIT_V": fit.limit_v, "NF_DB": nf_db}
+    high_gain = {f"{key}_HG": value for key, value in fitted.items()}
+    return dict(fitted, **high_gain, A1_OFF=0.0 if en else fit.a1, TAU_HG_S=tau_hg_s,
+                TAU_WAKE_S=tau_wake_s, HG=hg, EN=en)
+
+
+def model_gain_db(folder, parameters):
+    """Small-signal gain of the model from a single tone."""
+    record = run_model(folder, "model_gain", dict(parameters, PIN_DBM=SMALL_SIGNAL_DBM), 1,
+                       TONE2_SAMPLES)
+    window = Window(str(record), COMPRESS_START_NS * 1e-9, COMPRESS_WINDOW_NS * 1e-9)
+    return dbm(window.amplitude(TONE_HZ)) - SMALL_SIGNAL_DBM
+
+
 def model_noise_figure_db(record, a1):
     """Noise figure of the model from its output with no input."""
     _, output = read_real(str(record))
@@ -146,16 +216,30 @@ def bench():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     environment("SPICE_USERINIT_DIR")
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
+    hg = mode_pin("SIGNOFF_HG", 0)
+    en = mode_pin("SIGNOFF_EN", 1)
 
-    # transistors
-    decks = {name: write_deck(BENCHES / f"{name}.sp", folder, header, netlist)
-             for name in ("sparam", "noise", "compress", "tone2")}
+    # time constants of the mode pins, from a deck that steps them itself
+    settle = write_deck(BENCHES / "settle_tc.sp", folder, header, netlist)
+    ngspice(settle, folder)
+    steps = deck_parameters(BENCHES / "settle_tc.sp", ("en_at", "hg_at", "hg_back"))
+    taus = dict(settling.mode_time_constants(folder, *steps, vdd))
+    settle_figures = [(name, taus[name]) for name in ("tau_hg_us", "tau_wake_us")]
+    tau_hg_s, tau_wake_s = (value * 1e-6 for _, value in settle_figures)
+
+    # transistors in the row's mode, which the last .param sets
+    mode = [f".param hg={hg} en={en}"]
+    names = ("sparam", "noise", "compress", "tone2") if en else ("sparam", "compress")
+    decks = {name: write_deck(BENCHES / f"{name}.sp", folder, header, netlist, mode)
+             for name in names}
     for deck in decks.values():
         ngspice(deck, folder)
     where = ["--dir", str(folder)]
     s21_db = figures_of(sparam.measure, where)["s21_db"]
-    nf_db = figures_of(noise.measure, where)["nf_db"]
-    transistor_iip3 = figures_of(twotone.measure, where + TONE2_ARGS)["iip3_dbm"]
 
     record = measure_compression(folder, decks["compress"])
     fit = compression.fit(*compression.read_sweep(str(record)))
@@ -165,20 +249,27 @@ def bench():
             f"the fitted small-signal gain {small_signal_db:.3f} dB differs from S21 "
             f"{s21_db:.3f} dB by more than {S21_TOLERANCE_DB:g} dB")
 
+    # power-down is a linear feed-through, so its gain is all that the model takes from it
+    if not en:
+        parameters = model_parameters(fit, 0.0, hg, en, tau_hg_s, tau_wake_s)
+        return [("gain_db", model_gain_db(folder, parameters)), ("a1", fit.a1),
+                ("s21_db", s21_db), *settle_figures]
+
+    nf_db = figures_of(noise.measure, where)["nf_db"]
+    transistor_iip3 = figures_of(twotone.measure, where + TONE2_ARGS)["iip3_dbm"]
+
     # the model: its two-tone is noiseless like the transistor transient, its noise run has no tone
-    parameters = {"A1": fit.a1, "A3": fit.a3, "LIMIT_V": fit.limit_v, "NF_DB": 0.0}
-    gain_record = run_model(folder, "model_gain", dict(parameters, PIN_DBM=SMALL_SIGNAL_DBM), 1,
-                            TONE2_SAMPLES)
-    window = Window(str(gain_record), COMPRESS_START_NS * 1e-9, COMPRESS_WINDOW_NS * 1e-9)
-    model_gain_db = dbm(window.amplitude(TONE_HZ)) - SMALL_SIGNAL_DBM
+    parameters = model_parameters(fit, 0.0, hg, en, tau_hg_s, tau_wake_s)
+    model_gain = model_gain_db(folder, parameters)
     tone2_record = run_model(folder, "model_tone2", parameters, 2, TONE2_SAMPLES)
     model = figures_of(twotone.measure, where + ["--file", tone2_record.name] + TONE2_ARGS)
-    noise_record = run_model(folder, "model_noise", dict(parameters, NF_DB=nf_db), 0,
+    noise_record = run_model(folder, "model_noise",
+                             model_parameters(fit, nf_db, hg, en, tau_hg_s, tau_wake_s), 0,
                              NOISE_SAMPLES)
     model_nf_db = model_noise_figure_db(noise_record, fit.a1)
 
     return [
-        ("gain_db", model_gain_db),
+        ("gain_db", model_gain),
         ("iip3_error_db", abs(model["iip3_dbm"] - transistor_iip3)),
         ("model_iip3_dbm", model["iip3_dbm"]),
         ("transistor_iip3_dbm", transistor_iip3),
@@ -193,6 +284,7 @@ def bench():
         ("s21_db", s21_db),
         ("nf_db", nf_db),
         ("model_nf_db", model_nf_db),
+        *settle_figures,
     ]
 
 
