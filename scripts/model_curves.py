@@ -29,7 +29,10 @@ def load_bench(record):
 
 
 def model_parameters(fitted):
-    return {"A1": fitted["a1"], "A3": fitted["a3"], "LIMIT_V": fitted["limit_v"], "NF_DB": 0.0}
+    """The fitted set held in normal mode, where the high-gain copy and time constants go unused."""
+    normal = {"A1": fitted["a1"], "A3": fitted["a3"], "LIMIT_V": fitted["limit_v"], "NF_DB": 0.0}
+    high_gain = {f"{key}_HG": value for key, value in normal.items()}
+    return dict(normal, **high_gain, A1_OFF=0.0, TAU_HG_S=0.0, TAU_WAKE_S=0.0)
 
 
 def one_tone_gain_db(bench, measures, folder, parameters, pin_dbm):
