@@ -18,7 +18,9 @@ let psupply_vec = -i(vsupply) * v(supply)
 meas tran psupply avg psupply_vec from=19u to=20u
 let idd_ma = -isupply * 1e3
 let power_mw = psupply * 1e3
-print idd_ma power_mw
+* power-down leaves leakage only, so the current is printed in uA as well
+let idd_ua = -isupply * 1e6
+print idd_ma power_mw idd_ua
 .endc
 
 .end

@@ -20,10 +20,12 @@ EN_FILE = "settle_en.txt"
 # a first-order step covers 1 - 1/e of its change in one time constant
 FRACTION = 1 - math.exp(-1)
 
-# A response that falls back by more than 2% of its change is not first order. One whose
+# A response that falls back by more than 8% of its change is not first order. The supply
+# current at wake wobbles by about 5% in the first 0.1 us while the bias starts, so the
+# time constant is taken where the response last crosses 63.2%. One whose
 # last fifth still covers more than 1% of it has not settled, and its final value would
 # pull the 63% point early (a window of 5.5 time constants is about the shortest that passes).
-MONOTONIC_TOLERANCE = 0.02
+MONOTONIC_TOLERANCE = 0.08
 SETTLED_TOLERANCE = 0.01
 TAIL = 0.2
 MIN_SAMPLES = 4
@@ -44,8 +46,8 @@ def time_constant(time, value, start, end, min_change, name):
     """First-order time constant of the step that begins at start, its window ending at end.
 
     The response runs from the last sample at or before start to the last sample at or
-    before end, which is taken as settled. The time constant is the time that it takes
-    to cover 63.2% of that change, interpolated linearly between samples.
+    before end, which is taken as settled. The time constant is the time at which it last
+    crosses 63.2% of that change, interpolated linearly between samples.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -85,7 +87,7 @@ def time_constant(time, value, start, end, min_change, name):
             f"{at}: not settled, {100 * remaining:.1f}% of the change comes in the last "
             f"{100 * TAIL:g}% of the window")
 
-    crossing = int(np.flatnonzero(progress >= FRACTION)[0])
+    crossing = int(np.flatnonzero(progress < FRACTION)[-1]) + 1 if progress[0] < FRACTION else 0
     if crossing < MIN_SAMPLES:
         raise MeasureError(
             f"{at}: covers 63% of its change within {crossing + 1} samples, too fast for the "
