@@ -15,14 +15,18 @@ array set size {
 array set size {
     MA {5 0.15 1}  MAC {10 0.15 2}  MB {20 0.15 4}  MBC {20 0.15 4}  MCC {2.5 0.15 1}
     MP1 {384 2 16}  MP2 {384 2 16}  MP3 {96 2 4}
-    MS0 {2 0.15 1}  MS1 {4 0.15 1}  MS2 {8 0.15 2}
-    Rmain {5.73 9}  R2 {1.41 8.9}  R1A {1.41 8.9}  R1B {1.41 8.9}
-    R0A {1.41 8.9}  R0B {1.41 8.9}  R0C {1.41 8.9}  R0D {1.41 8.9}  RC {0.5 12}
+    MS0 {2 0.15 1}  MS1 {4 0.15 1}  MS2 {8 0.15 2}  MSH {8 0.15 2}  MSC {2 0.15 1}
+    Rmain {5.73 9}  R2 {1.41 8.9}  R1A {1.41 8.9}  R1B {1.41 8.9}  RH {1.41 8.9}
+    R0A {1.41 8.9}  R0B {1.41 8.9}  R0C {1.41 8.9}  R0D {1.41 8.9}  RC {0.5 12}  RCH {0.5 12}
+    MPOFF {2 0.15 1}  MNOFF {1 0.15 1}  MCOFF {1 0.15 1}
     CN {30 30 1 1}  CP {20 20 1 1}  CV {30 30 2 1}
 }
 
 # startup
-array set size {MPU {0.42 8 1}  MSENSE {1 0.5 1}  MSENSE2 {1 0.5 1}  MKICK {1 0.5 1}}
+array set size {
+    MPU {0.42 8 1}  MSENSE {1 0.5 1}  MSENSE2 {1 0.5 1}  MKICK {1 0.5 1}
+    MKOFF {0.42 0.15 1}  MINP {1 0.15 1}  MINN {0.42 0.15 1}
+}
 
 # trim
 array set size {
@@ -151,6 +155,13 @@ proc bar {name parity y1 y2 {x1 {}} {x2 {}}} {
         rect m1 [expr {$s - 0.13}] [expr {$y + $y1}] [expr {$s + 0.13}] [expr {$y + $y2}]
         rect via1 [expr {$s - 0.13}] [expr {$y + $y1 + 0.06}] [expr {$s + 0.13}] [expr {$y + $y2 - 0.06}]
     }
+}
+
+# m1 from stripe k of a single finger sideways out to x, level with the device centre
+proc spur {name k to} {
+    dict with ::dev($name) {}
+    set s [stripe $name $k]
+    rect m1 [expr {min($s, $to) - 0.115}] [expr {$y - 0.2}] [expr {max($s, $to) + 0.115}] [expr {$y + 0.2}]
 }
 
 # Centre line of a gate strap
@@ -299,6 +310,7 @@ set ybus(rb) 43.5
 set ybus(pbias) 45.5
 set ybus(nbias) 47.5
 set ybus(vcas) 49.5
+set ybus(hg) 51.5
 set ytop 58.0
 
 # gm: DC block at the input corner, top plates on the gate
@@ -393,7 +405,7 @@ hwire m2 $yvcas [stripe MAC 1] $xvcas 0.44
 foreach {name k} {MAC 1 MBC 1 MBC 3} { via m1 m2 [stripe $name $k] $yvcas }
 riser $xvcas $yvcas $ybus(vcas)
 
-# MCC as a diode on vcas, its source through RC to vss
+# MCC as a diode on vcas, its source through RC to vss, and through RCH as well in high gain
 set h [expr {[dict get $dev(MCC) wf] / 2 - 0.25}]
 bar MCC 1 -$h -0.2
 bar MCC 0 0.2 $h
@@ -402,12 +414,33 @@ rect m2 [expr {[stripe MCC 1] - 0.19}] $yvcas [expr {[stripe MCC 1] + 0.19}] [ex
 set xcx [stripe MCC 0]
 set xrc [expr {$xcx - [lindex $size(RC) 1] / 2 - 1.0}]
 set yrc 31.0
+set ych [expr {$yrc + 3.5}]
 resistor RC $xrc $yrc 90
+resistor RCH $xrc $ych 90
 set xend [expr {2 * $xrc - $xcx}]
 via m2 m3 $xcx [expr {$yB + 0.6}]
-vwire m3 $xcx [expr {$yB + 0.6}] $yrc
-vias m1 m3 [expr {$xcx - 0.9}] [expr {$yrc - 0.16}] [expr {$xcx + 0.9}] [expr {$yrc + 0.16}]
+vwire m3 $xcx [expr {$yB + 0.6}] $ych
+foreach y [list $yrc $ych] {
+    vias m1 m3 [expr {$xcx - 0.9}] [expr {$y - 0.16}] [expr {$xcx + 0.9}] [expr {$y + 0.16}]
+}
 rect m1 [expr {$xend - 0.25}] [expr {$yB + 4.1}] [expr {$xend + 0.25}] $yrc
+
+# MSC from the far end of RCH to vss, in a ring on the corner of the gm ring
+mos MSC nfet_01v8 [expr {$ringleft - 2.5}] [expr {$yrc - 0.2}]
+gate MSC
+set h [expr {[dict get $dev(MSC) wf] / 2 - 0.1}]
+bar MSC 0 -$h -0.2 [expr {[stripe MSC 0] - 1.2}]
+vwire m2 [expr {[stripe MSC 0] - 1}] [expr {$yB + 4.1}] [expr {$yrc - 0.7}]
+via m1 m2 [expr {[stripe MSC 0] - 1}] [expr {$yB + 4.1}] 0.26 0.3
+bar MSC 1 0.2 $h
+vwire m2 [stripe MSC 1] $yrc $ych
+hwire m2 $ych [stripe MSC 1] $xend
+vias m1 m2 [expr {$xend - 0.9}] [expr {$ych - 0.13}] [expr {$xend + 0.9}] [expr {$ych + 0.13}]
+set xmsc [dict get $dev(MSC) x]
+via m1 m3 $xmsc [strap MSC bottom]
+vwire m3 $xmsc [strap MSC bottom] $ybus(hg)
+via m2 m3 $xmsc $ybus(hg)
+ring [expr {$ringleft - 5}] [expr {$yB + 4.1}] $ringleft [expr {$yB + 13}]
 
 # trim: one column of unit MIMs per bit
 set xtrim [expr {$ringright + 4}]
@@ -449,14 +482,14 @@ set yres 24.5
 set yswitch 10.5
 resistor Rmain [expr {$xbias + 4}] $yres
 set x [expr {$xbias + 9}]
-foreach name {R2 R1A R1B R0A R0B R0C R0D} {
+foreach name {R2 R1A R1B R0A R0B R0C R0D RH} {
     resistor $name $x $yres
     set x [expr {$x + 3}]
 }
 set xmain [dict get $dev(Rmain) x]
-rect m2 [expr {$xmain - 2.5}] [expr {$yres + 5.55}] [expr {[dict get $dev(R0A) x] + 0.6}] [expr {$yres + 6.25}]
+rect m2 [expr {$xmain - 2.5}] [expr {$yres + 5.55}] [expr {[dict get $dev(RH) x] + 0.6}] [expr {$yres + 6.25}]
 vias m1 m2 [expr {$xmain - 2.3}] [expr {$yres + 5.7}] [expr {$xmain + 2.3}] [expr {$yres + 6.1}]
-foreach name {R2 R1A R0A} {
+foreach name {R2 R1A R0A RH} {
     set x [dict get $dev($name) x]
     vias m1 m2 [expr {$x - 0.4}] [expr {$yres + 5.7}] [expr {$x + 0.4}] [expr {$yres + 6.1}]
 }
@@ -468,7 +501,7 @@ rect m1 [expr {$xmain - 2.4}] [expr {$yres - 8}] [expr {$xmain + 2.4}] [expr {[h
 riser [expr {$xmain + 1.5}] [expr {$yres + 5.9}] $ybus(rb)
 
 # bias: arm switches under their arms
-foreach {switch arm side bit} {MS2 R2 bottom 2 MS1 R1B top 1 MS0 R0D top 0} {
+foreach {switch arm side} {MS2 R2 bottom MS1 R1B top MS0 R0D top MSH RH bottom} {
     mos $switch nfet_01v8 [dict get $dev($arm) x] $yswitch
     gate $switch
     set h [expr {[dict get $dev($switch) wf] / 2 - 0.1}]
@@ -481,12 +514,22 @@ foreach {switch arm side bit} {MS2 R2 bottom 2 MS1 R1B top 1 MS0 R0D top 0} {
     via m1 m3 $x $y 0.32 0.6
     via m2 m3 $x [expr {$yswitch + $h / 2 + 0.1}]
     vwire m3 $x [expr {$yswitch + $h / 2 + 0.1}] $y
+}
+foreach {switch bit} {MS2 2 MS1 1 MS0 0} {
     set x [expr {[dict get $dev($switch) nf] > 1 ? [stripe $switch 0] - 0.39 : [dict get $dev($switch) x]}]
     via m1 m3 $x [strap $switch bottom]
     vwire m3 $x 0 [strap $switch bottom]
     pin bias_trim$bit m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1
 }
-set biasright [expr {[dict get $dev(R0D) x] + 2.5}]
+
+# hg: up past the gate of MSH to its bus, which takes it to MSC
+set xhg [expr {[stripe MSH 0] - 0.39}]
+via m1 m3 $xhg [strap MSH bottom]
+vwire m3 $xhg 0 $ybus(hg)
+via m2 m3 $xhg $ybus(hg)
+pin hg m3 [expr {$xhg - 0.3}] 0 [expr {$xhg + 0.3}] 1
+
+set biasright [expr {[dict get $dev(RH) x] + 2.5}]
 ring $xbias [expr {$yswitch - 4.1}] $biasright [expr {$yres - 8}]
 ring $xbias [expr {$yres - 8}] $biasright [expr {$yres + 8}]
 via m1 m3 [expr {$xbias + 1.5}] [expr {$yres + 8}] 1.6 0.3
@@ -520,10 +563,9 @@ set ywell [expr {$ypmos + 14.5}]
 rect nwell [expr {$wellleft - 0.6}] [expr {$ypmos - 14.1}] [expr {$wellright + 0.6}] [expr {$ywell + 0.6}]
 ring $wellleft [expr {$ypmos - 13.5}] $wellright $ywell n
 
-# startup: MPU source on the ring, gate on vss
+# startup: MPU source on the ring, gate on en_b
 rect m1 [expr {[stripe MPU 1] - 0.115}] [expr {$ypullup - 0.21}] $wellright [expr {$ypullup + 0.21}]
 via m1 m3 [dict get $dev(MPU) x] [strap MPU top]
-vwire m3 [dict get $dev(MPU) x] [strap MPU top] [expr {$ytop + 0.3}]
 
 # startup: MSENSE over MSENSE2 senses nbias and vcas, MKICK pulls pbias down
 set xkick [stripe MPU 0]
@@ -532,7 +574,6 @@ set ystart 39.0
 mos MSENSE2 nfet_01v8 [expr {$xstart + 2}] $ystart
 mos MSENSE nfet_01v8 [expr {$xstart + 5}] $ystart
 mos MKICK nfet_01v8 [expr {$xstart + 8}] $ystart
-ring $xstart [expr {$ystart - 3.5}] [expr {$xstart + 10}] [expr {$ystart + 3.5}]
 foreach name {MSENSE2 MSENSE MKICK} { gate $name }
 foreach name {MSENSE2 MKICK} {
     set x [stripe $name 0]
@@ -558,6 +599,73 @@ vwire m3 [stripe MKICK 1] $ystart $ybus(pbias)
 via m2 m3 [stripe MKICK 1] $ybus(pbias)
 via m1 m3 [expr {$xstart + 0.8}] [expr {$ystart + 3.5}] 1.2 0.3
 vwire m3 [expr {$xstart + 0.8}] [expr {$ystart + 3.5}] [expr {$ytop + 0.3}] 1.2
+
+# power-down: switches on either side of the start-up devices, in their ring
+set xen [expr {[dict get $dev(MPU) x] + 3}]
+set yenb [expr {$ystart + 2.5}]
+mos MNOFF nfet_01v8 [expr {[stripe MP3 1] - 3.9}] $ystart
+mos MCOFF nfet_01v8 [expr {[stripe MP3 1] - 0.9}] $ystart
+mos MKOFF nfet_01v8 [dict get $dev(MPU) x] $ystart
+mos MINN nfet_01v8 $xen $ystart
+ring [expr {[dict get $dev(MNOFF) x] - 2}] [expr {$ystart - 3.5}] [expr {$xen + 2}] [expr {$ystart + 3.5}]
+
+# Source and drain leave sideways on m1, because the stripes of these short
+# fingers are too close together for a via on each
+foreach name {MNOFF MCOFF MKOFF MINN} {
+    set x [dict get $dev($name) x]
+    gate $name
+    spur $name 0 [expr {$x - 0.9}]
+    spur $name 1 [expr {$x + 0.9}]
+    set x [expr {$name eq "MKOFF" ? $x + 0.9 : $x - 0.9}]
+    vwire m1 $x [expr {$ystart - 3.5}] $ystart 0.23
+}
+
+# drains to nbias, vcas (on the riser of MP3) and kick
+set x [expr {[dict get $dev(MNOFF) x] + 0.9}]
+via m1 m3 $x $ystart
+vwire m3 $x $ystart $ybus(nbias)
+via m2 m3 $x $ybus(nbias)
+via m1 m3 [stripe MP3 1] $ystart
+set x [expr {[dict get $dev(MKOFF) x] - 0.9}]
+via m1 m2 $x $ystart 0.26 0.26
+vwire m2 $x $ystart [strap MKICK top]
+hwire m2 [strap MKICK top] [dict get $dev(MKICK) x] $x 0.44
+
+# power-down: MPOFF and MINP in the mirror's well, under its vdd plate
+set yoff 11.5
+mos MPOFF pfet_01v8 $xkick $yoff
+mos MINP pfet_01v8 [expr {[dict get $dev(MPU) x] - [pitch 0.15 1] / 2}] [expr {$yoff - 0.5}]
+foreach name {MPOFF MINP} { gate $name }
+bar MPOFF 0 -0.9 -0.2 [expr {[stripe MPOFF 0] - 0.8}]
+bar MPOFF 1 0.2 0.9
+bar MINP 0 -0.45 -0.07 [expr {[stripe MINP 0] - 0.8}]
+bar MINP 1 0.07 0.45
+foreach name {MPOFF MINP} {
+    vwire m2 [expr {[stripe $name 0] - 0.6}] [expr {[dict get $dev($name) y] - 0.3}] [expr {$ypmos + 0.5}]
+}
+riser [stripe MPOFF 1] [expr {$yoff + 0.55}] $ybus(pbias)
+
+# en_b: from MINP past the gates of MPU and MKOFF to its own line over the start-up ring
+vwire m2 [stripe MINP 1] [expr {$yoff - 0.3}] [expr {$yoff + 1.2}]
+riser [stripe MINP 1] [expr {$yoff + 1.2}] $yenb
+via m1 m3 [dict get $dev(MKOFF) x] [strap MKOFF bottom]
+set x [expr {$xen + 0.9}]
+via m1 m2 $x $ystart 0.26 0.26
+vwire m2 $x $ystart $yenb
+foreach name {MNOFF MCOFF} {
+    set x [dict get $dev($name) x]
+    via m1 m2 $x [strap $name top] 0.26 0.26
+    vwire m2 $x [strap $name top] $yenb
+}
+hwire m2 $yenb [dict get $dev(MNOFF) x] [expr {$xen + 0.9}]
+
+# en: from the bottom edge to the gates of MPOFF, MINP and MINN
+foreach name {MPOFF MINP} { via m1 m2 [dict get $dev($name) x] [strap $name bottom] 0.26 0.26 }
+hwire m2 [strap MPOFF bottom] [dict get $dev(MPOFF) x] $xen
+via m2 m3 $xen [strap MPOFF bottom]
+via m1 m3 $xen [strap MINN bottom]
+vwire m3 $xen 0 [strap MINN bottom]
+pin en m3 [expr {$xen - 0.3}] 0 [expr {$xen + 0.3}] 1
 
 # bias: CP from vdd to pbias over the mirror, with the well's vdd through its top plate
 mim CP [expr {$wellleft + 2}] 36.2
@@ -596,6 +704,7 @@ hwire m2 $ybus(rb) [stripe MB 4] [expr {$xmain + 1.5}] 0.8
 hwire m2 $ybus(pbias) [stripe MBC 3] [stripe MKICK 1] 0.8
 hwire m2 $ybus(nbias) [stripe MAC 1] $xcn 0.8
 hwire m2 $ybus(vcas) $xvcas $xcv 0.8
+hwire m2 $ybus(hg) $xmsc $xhg
 
 # decoupling: Crf on vss below Cbulk on damp, all top plates under one vdd m5 plate
 mim Crf 0 $ytop
