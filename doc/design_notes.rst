@@ -254,3 +254,30 @@ Symptom: S22 was -9.7 dB at ff_hot and -9.9 dB at ff_cold, where the tank sits h
 Cause: the tap was centred at tt, and the low-capacitance corners move the tank up.
 
 Fix: C_a went from 1.0 to 1.06 pF (23 by 23 um). S22 is -12.1 dB or better at every corner, and S21 at ff_hot_rchigh lost 0.08 dB.
+
+High-gain step far short of its budget
+--------------------------------------
+
+Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of the sparam bench on the schematic gave 13.75 dB in high gain at tt against 12.84 dB in normal mode, and 12.17 dB at ff_hot_rchigh, where the plan had budgeted 16 dB at every corner. Arms of lower value raised the current much faster than the gain: 2.4 times the current gave 14.26 dB at tt, and 3.5 times gave 13.64 dB.
+
+Cause: M1's transconductance saturates. Operating-point runs of the schematic at tt gave 18.5 mS at 3.4 mA, 21.7 mS at 6.4 mA, 22.5 mS at 8.2 mA and 23.2 mS at 12.2 mA, since a 0.15 um device is velocity saturated at these overdrives. The constant-gm loop then pushes the current up to find a g_m that the device cannot give, and at ff_hot the high-gain gain even falls as V_GS reaches 1.4 V. The stage's transconductance is also bounded near 1/(omega L_s), about 69 mS with L_s at 0.95 nH. Switching the de-Q resistor out gives 0.6 dB, and retuning the tap in high gain gave less than 0.1 dB more.
+
+Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.2 mA at tt) and gives the best lowest-corner gain of the arms tried. s21_hg, mode_settle_hg and nf_hg stand as out of reach with the three attempts of runs/hg_attempts.md (make hg-attempts).
+
+Wake-up time constant read from a bump
+--------------------------------------
+
+Symptom: the first model bench with the settling deck failed at tt with "settle_supply.txt: step at 0.5 us: not monotonic, it falls back by 4.6% of its change at 0.555 us".
+
+Cause: while the kick starts the bias, the supply current rises to 0.41 mA, falls to 0.27 mA and only then follows the gate's 0.5 us rise to 3.4 mA. The fit took that as a response that is not first order.
+
+Fix: the time constant is taken where the response last crosses 63.2% of its change, and a response may fall back by up to 8% of it. A test with a 5% bump in the first 50 ns reads the time constant within 2%.
+
+Lower vcas did not help the supply rejection
+--------------------------------------------
+
+Symptom: a fourth attempt at the supply rejection lowered vcas with a shorter RC (12 um to 10 and 8 um), which gives the PMOS that feeds vcas 0.30 to 0.46 V at 1.7 V instead of 0.24 V. In hand runs of an operating-point deck on the schematic the change of the core current from 1.7 to 1.9 V went from 4.1% to 4.2% and 4.3% at tt, and from 5.8% to 6.3% and 6.6% at ff_cold.
+
+Cause: with that PMOS saturated, vcas still moved 40 to 50 mV over the supply range, so the headroom was not what moved the current. The mirror's two halves see different drain voltages (MP1's drain sits on nbias while MP2 is a diode), and the beta multiplier amplifies the mismatch of their currents. This was not separated further.
+
+Fix: none. RC stays at 12 um, and in high gain RCH halves it so that M1 keeps its drain-source voltage. supply_rejection stays out of reach in signoff/pending.

@@ -7,13 +7,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # gm
 array set size {
-    M1 {50 0.15 10}  M2 {100 0.15 20}
+    M1 {50 0.15 20}  M2 {100 0.15 20}
     Cblk {22 22 2 2}  Rfeed {0.35 55}
 }
 
 # bias
 array set size {
-    MA {5 0.15 1}  MAC {10 0.15 2}  MB {20 0.15 4}  MBC {20 0.15 4}  MCC {2.5 0.15 1}
+    MA {5 0.15 2}  MAC {10 0.15 2}  MB {20 0.15 8}  MBC {20 0.15 4}  MCC {2.5 0.15 1}
     MP1 {384 2 16}  MP2 {384 2 16}  MP3 {96 2 4}
     MS0 {2 0.15 1}  MS1 {4 0.15 1}  MS2 {8 0.15 2}  MSH {8 0.15 2}  MSC {2 0.15 1}
     Rmain {5.73 9}  R2 {1.41 8.9}  R1A {1.41 8.9}  R1B {1.41 8.9}  RH {1.41 8.9}
@@ -35,7 +35,7 @@ array set size {
 }
 
 # decoupling
-array set size {Crf {30 30 11 1}  Cbulk {30 30 11 2}  Rdamp {4.8 1}}
+array set size {Crf {30 30 11 1}  Cbulk {30 30 11 2}  Rdamp {3.6 1}}
 
 # Shapes, in um on the 5 nm grid
 
@@ -336,9 +336,9 @@ foreach name {M1 M2 MA MAC MB MBC MCC} { gate $name }
 via m1 m3 [expr {$ringleft + 1.2}] [expr {$yB + 4.1}] 1.6 0.3
 vwire m3 [expr {$ringleft + 1.2}] [expr {$yB + 4.1}] [expr {$ytop + 0.3}] 2
 
-# src, d1 and tank
-bar M1 0 -2.2 -0.35
-bar M1 1 0.35 2.2
+# src, d1 and tank; M1's fingers are half as wide as M2's
+bar M1 0 -0.95 -0.35
+bar M1 1 0.35 0.95
 bar M2 0 0.35 2.2
 bar M2 1 -2.2 -0.35
 rect m2 [stripe M1 1] [expr {$yA + 0.35}] [stripe M2 0] [expr {$yA + 2.2}]
@@ -372,28 +372,31 @@ tap [expr {$xfeed - $half + 1.5}] [expr {$yfeed - 2.15}] [expr {$xfeed + $half -
 via m1 m3 [expr {$ringleft + 1.2}] [expr {$yfeed - 2}] 1.6 0.3
 
 # MA and its cascode MAC set nbias, with ad between them
-bar MA 0 -2.2 -0.35 [expr {[stripe MA 0] - 1.5}]
+bar MA 0 -0.95 -0.35 [expr {[stripe MA 0] - 1.5}]
 via m1 m2 [expr {[stripe MA 0] - 1.2}] [expr {$yB - 1.275}] 0.26 1.5
-bar MA 1 0.35 2.2
+bar MA 1 0.35 0.95
 bar MAC 0 0.35 2.2
 bar MAC 1 -2.2 -0.35
 rect m2 [stripe MA 1] [expr {$yB + 0.35}] [stripe MAC 0] [expr {$yB + 2.2}]
 
 # MB and its cascode MBC from rb to pbias, with bc between them
-bar MB 0 -2.2 -0.35
-bar MB 1 0.35 2.2
+bar MB 0 -0.95 -0.35
+bar MB 1 0.35 0.95
 bar MBC 0 0.35 2.2
 bar MBC 1 -2.2 -0.35
 rect m2 [stripe MB 3] [expr {$yB + 0.35}] [stripe MBC 0] [expr {$yB + 2.2}]
 
-# nbias on the top straps of MA and MB, joined to the drain of MAC on its way up
-set ynbias [strap MA top]
-via m1 m2 [dict get $dev(MA) x] $ynbias
-via m1 m2 [expr {[stripe MB 0] - 0.37}] $ynbias
-hwire m2 $ynbias [dict get $dev(MA) x] [expr {[stripe MB 0] - 0.37}] 0.44
+# nbias on the top straps of MA and MB, joined over MAC's straps to the drain of MAC on
+# its way up; the short fingers' straps sit under MAC's ad bar, so they rise at their left ends
+set ynbias [strap MAC top]
+foreach {name x} [list MA [expr {[stripe MA 0] - 0.39}] MB [expr {[stripe MB 0] - 0.37}]] {
+    via m1 m2 $x [strap $name top]
+    vwire m2 $x [strap $name top] $ynbias 0.32
+}
+hwire m2 $ynbias [expr {[stripe MA 0] - 0.39}] [expr {[stripe MB 0] - 0.37}] 0.44
 riser [stripe MAC 1] [expr {$yB - 1.3}] $ybus(nbias)
 via m2 m3 [stripe MAC 1] $ynbias
-riser [stripe MB 4] [expr {$yB - 1.3}] $ybus(rb)
+riser [stripe MB 4] [expr {$yB - 0.65}] $ybus(rb)
 riser [stripe MBC 3] [expr {$yB - 1.3}] $ybus(pbias)
 
 # vcas: one m2 plate between the top straps of M2 and the bottom straps of row B
@@ -721,12 +724,12 @@ set xdamp [expr {$xright - 12}]
 set ydamp [expr {[dict get $dev(Crf) y2] + 3.6}]
 lassign $size(Rdamp) w l
 place res_generic_po $xdamp $ydamp [list w $w l $l guard 0]
-vias m1 m3 [expr {$xdamp - 2.3}] [expr {$ydamp - 2.0}] [expr {$xdamp + 2.3}] [expr {$ydamp - 1.4}]
-rect m3 [expr {$xdamp - 2.3}] [expr {[dict get $dev(Crf) y2] - 0.5}] [expr {$xdamp + 2.3}] [expr {$ydamp - 1.4}]
-vias m1 m3 [expr {$xdamp - 2.3}] [expr {$ydamp + 1.4}] [expr {$xdamp + 2.3}] [expr {$ydamp + 2.0}]
-rect m3 [expr {$xdamp - 2.3}] [expr {$ydamp + 1.4}] [expr {$xdamp + 2.3}] [expr {[dict get $dev(Cbulk) y] + 0.5}]
+vias m1 m3 [expr {$xdamp - 1.7}] [expr {$ydamp - 2.0}] [expr {$xdamp + 1.7}] [expr {$ydamp - 1.4}]
+rect m3 [expr {$xdamp - 1.7}] [expr {[dict get $dev(Crf) y2] - 0.5}] [expr {$xdamp + 1.7}] [expr {$ydamp - 1.4}]
+vias m1 m3 [expr {$xdamp - 1.7}] [expr {$ydamp + 1.4}] [expr {$xdamp + 1.7}] [expr {$ydamp + 2.0}]
+rect m3 [expr {$xdamp - 1.7}] [expr {$ydamp + 1.4}] [expr {$xdamp + 1.7}] [expr {[dict get $dev(Cbulk) y] + 0.5}]
 tap [expr {$xdamp + 5}] [expr {$ydamp - 2.5}] [expr {$xdamp + 5.3}] [expr {$ydamp - 0.6}]
-rect m1 [expr {$xdamp + 2.2}] [expr {$ydamp - 2.0}] [expr {$xdamp + 5.3}] [expr {$ydamp - 1.4}]
+rect m1 [expr {$xdamp + 1.6}] [expr {$ydamp - 2.0}] [expr {$xdamp + 5.3}] [expr {$ydamp - 1.4}]
 
 # Pins: RF on the bottom edge toward the coils, supplies on the right
 pin in m3 [expr {$xin - 5}] 0 [expr {$xin + 5}] 1

@@ -91,7 +91,7 @@ T {replica of two M2 fingers, so MA sees M1's drain-source voltage} 60 150 0 0 0
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MA
 L=0.15
 W=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l117 lab=ad}
 C {lab_pin.sym} -20 300 0 0 {name=l118 lab=nbias}
 C {lab_pin.sym} 20 330 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l120 lab=vss}
-T {replica of one finger of M1, which mirrors it 10 to 1} 60 290 0 0 0.2 0.2 {}
+T {replica of two fingers of M1, which mirrors it 10 to 1} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MBC
 L=0.15
 W=20
@@ -127,7 +127,7 @@ T {cascode, so MB's drain no longer follows vdd} 460 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB
 L=0.15
 W=20
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,7 +368,7 @@ C {lab_pin.sym} 820 1850 0 0 {name=lcos lab=vss}
 C {lab_pin.sym} 820 1820 0 0 {name=lcob lab=vss}
 T {cascodes off} 860 1810 0 0 0.2 0.2 {}
 T {Wire loads from the extracted core, simulation only} 1200 400 0 0 0.3 0.3 {}
-C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=105f lvs_ignore=open}
+C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=108f lvs_ignore=open}
 C {lab_pin.sym} 1200 470 0 0 {name=lw0a lab=nbias}
 C {lab_pin.sym} 1200 530 0 0 {name=lw0b lab=vss}
 T {nbias bus and the bottom plate of CN} 1220 490 0 0 0.2 0.2 {}
@@ -380,7 +380,7 @@ C {capa.sym} 1800 500 0 0 {name=Cw3 m=1 value=32f lvs_ignore=open}
 C {lab_pin.sym} 1800 470 0 0 {name=lw2a lab=nbias}
 C {lab_pin.sym} 1800 530 0 0 {name=lw2b lab=vdd}
 T {} 1820 490 0 0 0.2 0.2 {}
-C {capa.sym} 2100 500 0 0 {name=Cw4 m=1 value=173f lvs_ignore=open}
+C {capa.sym} 2100 500 0 0 {name=Cw4 m=1 value=175f lvs_ignore=open}
 C {lab_pin.sym} 2100 470 0 0 {name=lw3a lab=pbias}
 C {lab_pin.sym} 2100 530 0 0 {name=lw3b lab=vdd}
 T {CP bottom plate and the mirror gates under the vdd plate} 2120 490 0 0 0.2 0.2 {}
@@ -404,10 +404,17 @@ C {capa.sym} 1200 900 0 0 {name=Cw9 m=1 value=8.5f lvs_ignore=open}
 C {lab_pin.sym} 1200 870 0 0 {name=lw8a lab=vcas}
 C {lab_pin.sym} 1200 930 0 0 {name=lw8b lab=vdd}
 T {} 1220 890 0 0 0.2 0.2 {}
-C {capa.sym} 1500 900 0 0 {name=Cw10 m=1 value=11f lvs_ignore=open}
+C {capa.sym} 1500 900 0 0 {name=Cw10 m=1 value=12.5f lvs_ignore=open}
 C {lab_pin.sym} 1500 870 0 0 {name=lw9a lab=rb}
 C {lab_pin.sym} 1500 930 0 0 {name=lw9b lab=vss}
 T {Rb arms and their bus} 1520 890 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1100 0 0 {name=Cw11 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1200 1070 0 0 {name=lw11a lab=hg}
+C {lab_pin.sym} 1200 1130 0 0 {name=lw11b lab=vss}
+T {hg bus across the bias} 1220 1090 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1100 0 0 {name=Cw12 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1500 1070 0 0 {name=lw12a lab=hg}
+C {lab_pin.sym} 1500 1130 0 0 {name=lw12b lab=vcas}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 1600 -30 0 0 {name=l139 lab=vcas}

@@ -66,7 +66,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 600 370 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 600 430 0 0 {name=l26 lab=damp}
 T {40 pF bulk} 620 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 600 540 0 0 {name=Rdamp W=4.8 L=1 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 600 540 0 0 {name=Rdamp W=3.6 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 510 0 0 {name=l27 lab=damp}
 C {lab_pin.sym} 600 570 0 0 {name=l28 lab=vss}
-T {10 ohm, near sqrt(2 nH / 20 pF): damps the two bondwires against the decoupling, whose resonance near 0.47 GHz took mu' to 1.004 at 6 ohm} 620 530 0 0 0.2 0.2 {}
+T {13 ohm: damps the two bondwires against the decoupling, whose resonance near 0.5 GHz took mu' to 1.004 at 6 ohm, and at 10 ohm at ff_cold; 20 ohm lets the undamped 20 pF ring near 0.7 GHz} 620 530 0 0 0.2 0.2 {}

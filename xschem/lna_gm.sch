@@ -27,7 +27,7 @@ T {gate feed, about 51 kohm, so its noise current at the gate stays small} 20 14
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M1
 L=0.15
 W=50
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 130 0 0 {name=l8 lab=d1}
 C {lab_pin.sym} 580 160 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 620 190 0 0 {name=l10 lab=src}
 C {lab_pin.sym} 620 160 0 0 {name=l11 lab=vss}
-T {M1, 10 fingers of 5 um: C_gs alone sets Q_s, and 0.35 mA a finger keeps the overdrive up for IIP3} 660 170 0 0 0.2 0.2 {}
+T {M1, 20 fingers of 2.5 um, each contacted at both ends for a gate resistance near 7 ohm: C_gs alone sets Q_s, and 0.35 mA per 5 um keeps the overdrive up for IIP3} 660 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
 L=0.15
 W=100
@@ -61,7 +61,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 620 0 0 0 {name=l15 lab=vss}
 T {cascode, twice M1's width for a low V_GS; its gate on vcas holds M1's drain-source voltage whatever vdd} 660 10 0 0 0.2 0.2 {}
 T {Wire loads from the extracted core, simulation only} 0 440 0 0 0.3 0.3 {}
-C {capa.sym} 0 540 0 0 {name=Cw1 m=1 value=15f lvs_ignore=open}
+C {capa.sym} 0 540 0 0 {name=Cw1 m=1 value=16.5f lvs_ignore=open}
 C {lab_pin.sym} 0 510 0 0 {name=lw0a lab=gate}
 C {lab_pin.sym} 0 570 0 0 {name=lw0b lab=vss}
 T {gate plate and straps} 20 530 0 0 0.2 0.2 {}
@@ -73,7 +73,7 @@ C {capa.sym} 600 540 0 0 {name=Cw3 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 600 510 0 0 {name=lw2a lab=gate}
 C {lab_pin.sym} 600 570 0 0 {name=lw2b lab=src}
 T {gate straps over the source bars} 620 530 0 0 0.2 0.2 {}
-C {capa.sym} 900 540 0 0 {name=Cw4 m=1 value=1.5f lvs_ignore=open}
+C {capa.sym} 900 540 0 0 {name=Cw4 m=1 value=3.3f lvs_ignore=open}
 C {lab_pin.sym} 900 510 0 0 {name=lw3a lab=gate}
 C {lab_pin.sym} 900 570 0 0 {name=lw3b lab=d1}
 T {} 920 530 0 0 0.2 0.2 {}

@@ -139,6 +139,19 @@ C {lab_pin.sym} 420 -570 0 0 {name=lkos lab=vss}
 C {lab_pin.sym} 420 -600 0 0 {name=lkob lab=vss}
 T {holds kick low, so pbias stays at vdd; when en rises MPU charges kick and the bias is kicked as at power-up} 460 -610 0 0 0.2 0.2 {}
 T {Wire loads, simulation only} 0 400 0 0 0.3 0.3 {}
-C {capa.sym} 0 500 0 0 {name=Cw1 m=1 value=2f lvs_ignore=open}
+C {capa.sym} 0 500 0 0 {name=Cw1 m=1 value=2.5f lvs_ignore=open}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=kick}
 C {lab_pin.sym} 0 530 0 0 {name=l14 lab=vss}
+C {capa.sym} 300 500 0 0 {name=Cw2 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 300 470 0 0 {name=lw2a lab=en_b}
+C {lab_pin.sym} 300 530 0 0 {name=lw2b lab=vdd}
+T {en_b column beside the well} 320 490 0 0 0.2 0.2 {}
+C {capa.sym} 600 500 0 0 {name=Cw3 m=1 value=4f lvs_ignore=open}
+C {lab_pin.sym} 600 470 0 0 {name=lw3a lab=en_b}
+C {lab_pin.sym} 600 530 0 0 {name=lw3b lab=vss}
+C {capa.sym} 900 500 0 0 {name=Cw4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 900 470 0 0 {name=lw4a lab=en}
+C {lab_pin.sym} 900 530 0 0 {name=lw4b lab=vdd}
+C {capa.sym} 1200 500 0 0 {name=Cw5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1200 470 0 0 {name=lw5a lab=en}
+C {lab_pin.sym} 1200 530 0 0 {name=lw5b lab=vss}
