@@ -16,7 +16,7 @@ LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
 	trim-sweep supply-impedance model-compression model-slope plots \
-	datasheet-table stability-fine gate-resistance
+	datasheet-table stability-fine gate-resistance hg-attempts
 .NOTPARALLEL:
 
 all: netlists
@@ -120,6 +120,10 @@ datasheet-table:
 
 stability-fine: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/stability_fine.py
+
+# each attempt is netlisted in its own edited copy and run from the schematic
+hg-attempts: deps
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/hg_attempts.py
 
 # M1 and M2's gate resistance, from the drawn fingers and the kit's tech file
 gate-resistance:

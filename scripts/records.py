@@ -162,6 +162,8 @@ class Job:
     samples: int = 0
     at: str | tuple = None
     cores: int = 1
+    schematic: bool = False
+    tree: Path = None
 
 
 def ignored(folder, names):
@@ -201,14 +203,21 @@ class Record:
                 f"(files fingerprint {self.fingerprint})")
 
     def simulate(self, job):
-        """One `signoff sim` of a bench at one corner, in its own folder."""
-        out = self.folder / "runs" / job.bench / job.corner
+        """One `signoff sim` of a bench at one corner, in its own folder.
+
+        A job may name another copy of the project (an edited one) to run in, and its runs
+        then go beside that copy.
+        """
+        tree = job.tree or self.tree
+        out = tree.parent / "runs" / job.bench / job.corner
         command = [SIGNOFF, "sim", str(job.config), job.bench, "--corner", job.corner,
                    "--samples", str(job.samples), "-j", str(job.cores), "--out", str(out)]
+        if job.schematic:
+            command.append("--schematic")
         for sweep in [job.at] if isinstance(job.at, str) else job.at or ():
             command += ["--at", sweep]
         try:
-            completed = subprocess.run(command, cwd=self.tree, capture_output=True, text=True)
+            completed = subprocess.run(command, cwd=tree, capture_output=True, text=True)
         except OSError as error:
             raise RecordError(
                 f"{job.bench} {job.corner}: cannot start {SIGNOFF} ({error})") from None

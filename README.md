@@ -82,6 +82,7 @@ Records made outside CI are in runs/, each written by a script under scripts/ th
 | runs/stability_fine.md | `make stability-fine` | mu and mu' from 4 to 8 GHz on a 1 MHz grid at tank codes 0, 4 and 7 |
 | runs/model_compression.md | `make model-compression` | the model's compression curve and P1dB at the five corners, against the transistors |
 | runs/model_slope.md | `make model-slope` | two-tone slopes of the model from -50 to -20 dBm per tone |
+| runs/hg_attempts.md | `make hg-attempts` | S21, S11 and NF in high gain at the five corners for three attempts at the high-gain rows, on the schematic |
 
 ## Sign-off
 
