@@ -41,14 +41,12 @@ ATTEMPTS = (
             "current rises about 2.3 times over normal mode in place of 1.5.",
             ((*RH, "{name=RH W=2.85 L=8.9 "),)),
     Attempt("every_lever", "Every lever",
-            "RH is wider again (W 5.73 um, L 8.9 um, about 0.55 kohm). M1's gate resistance is cut "
-            "to a third (rg_m1 7.2 ohm), which stands for 20 fingers of 2.5 um contacted at both "
-            "ends, though M1 itself is not redrawn. Rfeed is doubled (L 110 um in place of 55 um) "
-            "so that its noise current at the gate falls. The on-chip part of L_s is cut from "
-            "0.3 nH to 0.05 nH, which leaves about 0.7 nH with the downbonds. Rfeed, rg_m1 and "
-            "L_s act in normal mode too.",
+            "RH is wider again (W 5.73 um, L 8.9 um, about 0.55 kohm). Rfeed is doubled (L 110 um "
+            "in place of 55 um) so that its noise current at the gate falls. The on-chip part of "
+            "L_s is cut from 0.3 nH to 0.05 nH, which leaves about 0.7 nH with the downbonds. "
+            "Rfeed and L_s act in normal mode too. M1's gate resistance is already down to 7.4 ohm "
+            "in the design, with 20 fingers of 2.5 um contacted at both ends.",
             ((*RH, "{name=RH W=5.73 L=8.9 "),
-             ("spice/gate_resistance.spice", ".param rg_m1=21.45\n", ".param rg_m1=7.2\n"),
              ("xschem/lna_gm.sch", "{name=Rfeed W=0.35 L=55 ", "{name=Rfeed W=0.35 L=110 "),
              ("spice/lna.spice", "xls src vss_rf coil l=0.3n\n", "xls src vss_rf coil l=0.05n\n"))),
 )
@@ -258,7 +256,8 @@ def main():
         "project, which is then netlisted afresh. The project's own files are not edited.",
         "",
         "The figures are of the schematic with its wire loads (signoff sim --schematic), not of "
-        "the extraction, because the mode devices are not drawn yet. The sparam bench was run "
+        "the extraction, because the edits of the attempts reach inside the drawn core, so all "
+        "three attempts run on the schematic to compare alike. The sparam bench was run "
         "at hg 0 and 1 and the noise bench at hg 1 at the five corners, and the powerup bench "
         f"at tt in both modes, without mismatch samples, on {record.source}. Netlists, as "
         f"signoff reports them: {', '.join(sorted(netlists)) or 'none'}.",
