@@ -9,8 +9,10 @@ vsupply supply 0 {vdd}
 lbond_tap vss_tap bond_tap 1n
 rbond_tap bond_tap 0 0.1
 
-* output pad only
+* output pad only; 10 Mohm gives the tap's floating node a DC path and moves the reading
+* by under 0.1%
 cpad_out rfout vss 100f
+rdc rfout vss 10meg
 
 * gain mode pin, driven on the chip's vss as in package.spice
 .param hg=0

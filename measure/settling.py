@@ -20,9 +20,9 @@ EN_FILE = "settle_en.txt"
 # a first-order step covers 1 - 1/e of its change in one time constant
 FRACTION = 1 - math.exp(-1)
 
-# A response that falls back by more than 8% of its change is not first order. The supply
-# current at wake wobbles by about 5% in the first 0.1 us while the bias starts, so the
-# time constant is taken where the response last crosses 63.2%. One whose
+# The supply current at wake wobbles by 5 to 10% of its change in the first 0.1 us while the
+# bias starts, so the time constant is taken where the response last crosses 63.2%, and
+# only a fall of more than 8% after that crossing counts as not first order. One whose
 # last fifth still covers more than 1% of it has not settled, and its final value would
 # pull the 63% point early (a window of 5.5 time constants is about the shortest that passes).
 MONOTONIC_TOLERANCE = 0.08
@@ -73,12 +73,18 @@ def time_constant(time, value, start, end, min_change, name):
         raise MeasureError(f"{at}: no step, the change of {change:.4g} is below {min_change:.4g}")
 
     progress = (value[inside] - initial) / change
-    fallback = np.maximum.accumulate(np.concatenate([[0.0], progress]))[1:] - progress
+    crossing = int(np.flatnonzero(progress < FRACTION)[-1]) + 1 if progress[0] < FRACTION else 0
+    if crossing >= progress.size:
+        raise MeasureError(f"{at}: never reaches 63% of its change")
+
+    # from the last crossing on, the response must settle without falling back
+    tail_progress = progress[crossing:]
+    fallback = np.maximum.accumulate(tail_progress) - tail_progress
     worst = int(np.argmax(fallback))
     if fallback[worst] > MONOTONIC_TOLERANCE:
         raise MeasureError(
             f"{at}: not monotonic, it falls back by {100 * fallback[worst]:.1f}% of its change "
-            f"at {time[inside[worst]] * 1e6:g} us")
+            f"at {time[inside[crossing + worst]] * 1e6:g} us")
 
     tail = np.flatnonzero(time[inside] >= end - TAIL * (end - start))
     remaining = 1 - progress[tail[0]]
@@ -87,7 +93,6 @@ def time_constant(time, value, start, end, min_change, name):
             f"{at}: not settled, {100 * remaining:.1f}% of the change comes in the last "
             f"{100 * TAIL:g}% of the window")
 
-    crossing = int(np.flatnonzero(progress < FRACTION)[-1]) + 1 if progress[0] < FRACTION else 0
     if crossing < MIN_SAMPLES:
         raise MeasureError(
             f"{at}: covers 63% of its change within {crossing + 1} samples, too fast for the "

@@ -144,10 +144,11 @@ def test_garbled_record(run_cli, tmp_path):
 
 
 
-def test_early_bump_takes_the_last_crossing():
-    # a 5% wobble in the first 50 ns, as the supply current shows while the bias starts
+@pytest.mark.parametrize("height", [0.05, 0.12])
+def test_early_bump_takes_the_last_crossing(height):
+    # a wobble in the first 50 ns, as the supply current shows while the bias starts
     value = response((0.0, 1.0), (0.3e-6,), starts=(1e-6,))
     bump = (TIME > 1e-6) & (TIME < 1.05e-6)
-    value[bump] += 0.05 * np.sin(np.pi * (TIME[bump] - 1e-6) / 50e-9)
+    value[bump] += height * np.sin(np.pi * (TIME[bump] - 1e-6) / 50e-9)
     fit = time_constant(TIME, value, 1e-6, TIME[-1], 1e-3, "record")
     assert fit.tau == pytest.approx(0.3e-6, rel=0.02)
