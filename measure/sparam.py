@@ -109,6 +109,7 @@ def measure(argv=None):
         ("s21_db", float(db20(b21[center]))),
         ("s11_db", s11_db),
         ("s22_db", float(db20(b22[center]))),
+        ("s12_db", float(db20(b12[center]))),
         ("mu_min", float(figures.mu[worst_mu])),
         ("mu_min_ghz", float(freq[worst_mu] / 1e9)),
         ("mu_prime_min", float(figures.mu_prime[worst_mu_prime])),

@@ -31,11 +31,39 @@ ROWS = (
     ("startup_mismatch", "Same, lowest of 16 mismatch samples (mA)", ".2f"),
     ("model_gain", "Model gain (dB)", ".2f"),
     ("model_iip3", "Model IIP3 against the transistors (dB)", ".2f"),
+    ("load_conductance", "Conductance of lna_load at the tank port (mS)", ".3f"),
 )
+
+# the project's own rows of the two modes, in the order of their table
+MODE_ROWS = (
+    ("s21_hg", "S21 at 2.44 GHz (dB)", ".2f"),
+    ("s11_hg", "Highest S11, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("mu_hg", "Lowest mu, 10 MHz to 20 GHz", ".7f"),
+    ("mu_prime_hg", "Lowest mu', 10 MHz to 20 GHz", ".5f"),
+    ("nf_hg", "NF at 2.44 GHz, 290 K source (dB)", ".2f"),
+    ("iip3_hg", "IIP3, tones at 2.440 and 2.460 GHz (dBm)", ".2f"),
+    ("power_hg", "Supply power (mW)", ".2f"),
+    ("current_hg", "Supply current after a slow ramp (mA)", ".2f"),
+    ("model_iip3_hg", "Model IIP3 against the transistors (dB)", ".2f"),
+    ("load_conductance_hg", "Conductance of lna_load at the tank port (mS)", ".3f"),
+    ("mode_settle", "Gain 2 us after hg changes, from its final value (dB)", ".4f"),
+    ("mode_settle_normal", "Final gain after hg falls (dB)", ".2f"),
+    ("mode_settle_hg", "Final gain after hg rises (dB)", ".2f"),
+    ("pd_current", "Supply current in power-down (uA)", ".5f"),
+    ("wake", "Gain 2 us after en rises, from its final value (dB)", ".4f"),
+    ("wake_gain", "Final gain after en rises (dB)", ".2f"),
+    ("wake_current", "Supply current after en rises (mA)", ".2f"),
+)
+
+# where a mode row runs, as its run folders are named
+MODE_FOLDERS = {"hg=1": "_hg_1", "en=0": "_en_0"}
 
 # figures that no row judges, from the run logs of the same run
 INFORMATION = (
     ("sparam", "post.log", "s22_db", "S22 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "s12_db", "S12 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "mu_inner_min", "Lowest mu inside the sweep", ".4f"),
+    ("sparam", "post.log", "mu_prime_inner_min", "Lowest mu' inside the sweep", ".4f"),
     ("sparam", "run.log", "vds_m1", "Drain-source voltage of M1 (V)", ".3f"),
     ("powerup", "run.log", "power_mw", "Supply power (mW)", ".2f"),
     ("model", "command.log", "transistor_iip3_dbm", "Transistor IIP3, model bench (dBm)", ".2f"),
@@ -51,7 +79,19 @@ STRETCH = {"nf_stretch": "nf", "iip3_stretch": "iip3"}
 SOURCES = {
     "model_gain": "model",
     "model_iip3": "model and extracted",
+    "model_iip3_hg": "model and extracted",
+    "load_conductance": "schematic",
+    "load_conductance_hg": "schematic",
 }
+
+# the high-gain figures for information, from the same run's logs
+MODE_INFORMATION = (
+    ("sparam", "post.log", "s22_db", "S22 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "s12_db", "S12 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "run.log", "vds_m1", "Drain-source voltage of M1 (V)", ".3f"),
+    ("sparam", "run.log", "vgs_m1", "Gate-source voltage of M1 (V)", ".3f"),
+    ("sparam", "run.log", "qs", "Q_s at 2.44 GHz", ".3f"),
+)
 
 
 class TableError(Exception):
@@ -103,8 +143,8 @@ def values():
     return table
 
 
-def logged(bench, log, name, corner):
-    path = RUN / "spec" / bench / corner / log
+def logged(bench, log, name, corner, folder=""):
+    path = RUN / "spec" / bench / (corner + folder) / log
     if not path.is_file():
         raise TableError(f"{path} is missing")
     found = [float(match[2]) for line in path.read_text(errors="replace").splitlines()
@@ -153,6 +193,18 @@ def main():
         information.append([label, bench] + [format(logged(bench, log, name, corner), form)
                                              for corner in CORNERS])
 
+    modes = []
+    for name, label, form in MODE_ROWS:
+        if name not in table:
+            raise TableError(f"{VALUES}: no row {name}")
+        cells = row_cells(name, table[name], form, lowest=True)
+        modes.append([label, limits.get(name, ""), SOURCES.get(name, "extracted")] + cells)
+    mode_information = []
+    for bench, log, name, label, form in MODE_INFORMATION:
+        mode_information.append([label, bench] + [
+            format(logged(bench, log, name, corner, MODE_FOLDERS["hg=1"]), form)
+            for corner in CORNERS])
+
     lines = [
         ".. Written by scripts/datasheet_table.py (`make datasheet-table`) from",
         "   build/signoff/partrack_lna of the last `make signoff`. Do not edit by hand.",
@@ -161,9 +213,14 @@ def main():
                     rows, "30 14 12 9 9 9 9 9"),
         *list_table("Figures for information, same run", ["Figure", "Bench", *CORNERS],
                     information, "34 10 11 11 11 11 11"),
+        *list_table("High gain, power-down, mode change and wake-up, same run",
+                    ["Figure", "Limit", "Source", *CORNERS], modes, "30 14 12 9 9 9 9 9"),
+        *list_table("High gain, figures for information, same run",
+                    ["Figure", "Bench", *CORNERS], mode_information, "34 10 11 11 11 11 11"),
     ]
     OUTPUT.write_text("\n".join(lines))
-    print(f"{OUTPUT.relative_to(ROOT)}: {len(rows)} rows, {len(information)} figures for information")
+    print(f"{OUTPUT.relative_to(ROOT)}: {len(rows)} rows, {len(modes)} mode rows, "
+          f"{len(information) + len(mode_information)} figures for information")
     return 0
 
 
