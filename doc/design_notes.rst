@@ -226,7 +226,7 @@ Symptom: no figure counted the gate resistance of M1. The layout generator conta
 
 Cause: with one contact a finger acts as a third of its poly resistance (48.2 ohm/sq over 33 squares), plus the 152 ohm poly contact.
 
-Fix: M1 and M2 are drawn with a contact at both ends of every finger. The generator is told not to interleave its contacts, and the rows of poly and li pads that then sit too close together are merged into one bar at each end (layout/lna_core.tcl, proc gate). A finger then acts as a twelfth of its poly, and the two contacts are in parallel. scripts/gate_resistance.py computes what remains from the drawn fingers and the kit's Magic tech file, 21.45 ohm for M1 and 10.73 ohm for M2, into spice/gate_resistance.spice. M1's value is a resistor at the core's input in spice/lna.spice, with its thermal noise, so every bench counts it. In hand runs at tt on the extracted core it took S21 from 13.35 to 12.88 dB, Q_s from 2.21 to 2.09 and NF from 2.36 to 2.71 dB. M2's gate sits on vcas inside the core, where no bench can reach it, so it was simulated once by hand on the schematic with 10.73 ohm between vcas and M2's gate: S21 moved by 0.013 dB, NF by 0.004 dB and Q_s by 0.002 at tt and ff_hot, and the inner minima of mu and mu' did not move. It is left out of the benches for that reason.
+Fix, in two steps. First, M1 and M2 were drawn with a contact at both ends of every finger. The generator is told not to interleave its contacts, and the rows of poly and li pads that then sit too close together are merged into one bar at each end (layout/lna_core.tcl, proc gate). A finger then acts as a twelfth of its poly, with its two contacts in parallel, and M1 came to 21.45 ohm. Put at the core's input, that took S21 at tt from 13.35 to 12.88 dB, Q_s from 2.21 to 2.09 and NF from 2.36 to 2.71 dB, and NF in high gain to 3.30 dB at ff_hot_rchigh (hand runs on the extracted core). Second, M1 became 20 fingers of 2.5 um, with the replicas resized alike (MA two fingers of 2.5 um, MB eight), so that the mirror ratio and Rb stay as they were. scripts/gate_resistance.py computes what remains from the drawn fingers and the kit's Magic tech file into spice/gate_resistance.spice: 7.38 ohm for M1 and 10.73 ohm for M2. M1's value is a resistor at the core's input in spice/lna.spice, with its thermal noise, so every bench counts it. M2's gate sits on vcas inside the core, where no bench can reach it, so it was simulated once by hand on the schematic with 10.73 ohm between vcas and M2's gate: S21 moved by 0.013 dB, NF by 0.004 dB and Q_s by 0.002 at tt and ff_hot, and the inner minima of mu and mu' did not move. It is left out of the benches for that reason. The narrower fingers also raised S21 at ff_hot from 12.28 to 13.37 dB, since M1 needs less V_GS there.
 
 Wire loads far from the drawn core
 ----------------------------------
@@ -242,9 +242,9 @@ Supply resonance in mu'
 
 Symptom: inside the sweep, mu' dipped to 1.004 near 0.47 GHz at every corner, at the peak of the supply impedance (runs/supply_impedance.md).
 
-Cause: the two 1 nH supply bonds resonate with the 60 pF of decoupling. Halving the bonds or putting 3 ohm in the vss bond removed the dip in hand runs at tt, which points to that loop.
+Cause: the two 1 nH supply bonds resonate with the 60 pF of decoupling. Halving the bonds or putting 3 ohm in the vss bond removed the dip in hand runs at tt, which points to that loop. mu' tends to 1 at low frequency anyway, since the ports are nearly lossless there (1.002 at 60 MHz), so the resonance only flattens the curve near 1.005.
 
-Fix: Rdamp, in series with the 40 pF bulk capacitor, went from 6 to 10 ohm (res_generic_po 4.8 by 1 um), near sqrt(2 nH / 20 pF). mu' inside the sweep is now lowest at 2.48 GHz, 3.55 or more at every corner. The sparam measurement prints the lowest minima inside the sweep (mu_inner_min, mu_prime_inner_min) beside the minima at the ends.
+Fix: Rdamp, in series with the 40 pF bulk capacitor, went from 6 to 13 ohm (res_generic_po 3.6 by 1 um). At 10 ohm the flat stretch came back at ff_cold once M1 was redrawn, and at 20 ohm the undamped 20 pF rang with the bonds near 0.7 GHz (hand runs of the schematic at five corners). The sparam measurement prints the lowest minima inside the sweep (mu_inner_min, mu_prime_inner_min) beside those at the ends, and in normal mode mu' inside the sweep is now lowest near 2.48 GHz. In high gain a shallow flat stretch near 0.55 GHz is still lowest at some corners, about 1.005, which is where the curve sits without the resonance too.
 
 Output match at the fast corners
 --------------------------------

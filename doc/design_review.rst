@@ -226,3 +226,68 @@ Runs of the first cut with the project's own decks at the kit's settings found t
      - costs margin
      - None yet. The bond models follow the architecture's table (Q 10 for the coils and L_s, 0.1 ohm for the other bonds). A sweep from 4.5 to 7.5 GHz in 1 MHz steps, run by hand on the schematic at the five corners, gives mu of at least 1.00396 (at 5.20 to 5.85 GHz), so the margin holds on that bond loss alone.
      - rows mu and mu_prime; no recorded fine sweep yet (pending tap_resonance)
+
+Review of the modes
+-------------------
+
+The Modes section of the plan went to a reviewer who had the specification and the plan only, and its five findings (M1 to M5) were folded into the plan before the modes were designed. A review of the drawn core by two more readers found L1. Before the modes were drawn, a fresh reviewer who had only the specification, the plan and the circuit plan of the modes hunted faults in headroom, the match in both modes, start-up from en, leakage, settling and the de-Q switch, by hand calculation and small decks of the kit's devices, and found M6 to M9. Failing-case figures are the reviewers' own. Fix figures are from the signoff run that `make test` makes (build/signoff/partrack_lna/spec/values.csv and the logs beside it) on the extracted core, with lna_load as a schematic, unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - The de-Q resistor is worth 0.6 to 0.7 dB, not 1.3 dB, and degeneration compresses the g_m lever, so 1.5 times the g_m reaches only 13.9 to 15.2 dB in high gain from the 12.31 dB corner.
+     - blocks s21_hg
+     - The step was budgeted at 1.7 times the g_m, which the device does not have (M6). High gain takes 1.5 times the current and switches the de-Q resistor out. S21 in high gain is 13.31 to 14.81 dB, and s21_hg stands out of reach.
+     - rows s21_hg and power_hg; runs/hg_attempts.md
+   * - M2
+     - With only the de-Q switch inverted, a design with margin still gives 15.5 dB in high gain at tt, so the first mode fault would pass.
+     - fault not caught
+     - The fault is the high-gain arm of Rb switched by the complement of hg (tests/faults/hg_arm_inverted.patch, schematic and layout). Since s21_hg misses on the clean design, the fault is pointed at current_hg, the high-gain supply current at tt (4.5 mA or more), which the fault takes from 5.22 to 3.64 mA. On a copy with the fault, hand runs of the sparam bench on the extraction read S21 in high gain of 13.25 dB at tt (13.97 dB clean) and 12.69 dB at ff_hot_rchigh (13.31 dB clean).
+     - fault hg_arm_inverted on spec:current_hg
+   * - M3
+     - A switch in series with Rdeq or a re-centred input lifts the quartered-Rdeq fault above the 11 dB rows.
+     - fault not caught
+     - A bench of lna_load alone reads the conductance at its tank port with rfout unloaded. Clean, 0.77 to 0.83 mS in normal mode and 0.13 to 0.35 mS in high gain; with the quartered resistor, 1.83 to 2.17 mS. The faulted model gain is recorded in doc/design_notes.rst.
+     - fault deq_quarter on spec:load_conductance; rows load_conductance and load_conductance_hg
+   * - M4
+     - With no kick from en, the gain 2 us after the change equals the final feed-through gain, so the settling rows pass an amplifier that never biases.
+     - start-up from en unshown
+     - The settling benches also hold the final gains (10 dB normal, 15 dB high gain) and, for wake, the supply current after en rises (1 mA or more). The start-up's kick is held off in power-down and released by en. The lowest wake current is 2.28 mA (ss_cold).
+     - rows mode_settle_normal, mode_settle_hg, wake_gain and wake_current
+   * - M5
+     - 6 us of a 2.44 GHz tone is about 290,000 time points, and the model bench would run both benches again.
+     - costs CI time
+     - The tone is switched on in 36 ns bursts, and a gated 25 GHz pacer on a bare capacitor holds the time step near 5 ps only inside them. mode_settle and wake take about 40 s and 20 s a corner. The model's time constants come from a 10 us transient with no tone (benches/settle_tc.sp).
+     - CI time
+   * - L1
+     - M1's fingers were contacted at one end, about 54 to 75 ohm of gate resistance, and no figure counted it. Put into the extraction it gave NF 2.76 to 2.90 dB at tt and Q_s 1.95 to 2.12.
+     - blocks nf_stretch and qs
+     - Every finger of M1 and M2 is contacted at both ends, and M1 is 20 fingers of 2.5 um with the replicas resized alike. scripts/gate_resistance.py computes 7.38 ohm for M1 from the drawn fingers and the kit's tech file, and it is simulated at the core's input in every bench. M2's 10.73 ohm was simulated once by hand (doc/design_notes.rst, Gate resistance counted nowhere).
+     - rows nf and qs at every corner; tests/test_gate_resistance.py
+   * - M6
+     - M1's transconductance flattens near 22 mS at tt and 18 mS at ff_hot, so the planned 30 mS does not exist at any current. A toy of the whole amplifier gave 13.55 to 15.30 dB in high gain. The reviewer proposed setting s21_hg near 13 dB.
+     - blocks s21_hg and mode_settle_hg
+     - Confirmed on the project's benches. The row was not eased. Three attempts (the design, more current, and every lever together) reach 14.86 dB at best at one corner and 12.3 dB at their worst corner, on the schematic. The design's arm gives 13.31 to 14.81 dB extracted. s21_hg and mode_settle_hg stand out of reach with their best figures.
+     - runs/hg_attempts.md (make hg-attempts); rows s21_hg and mode_settle_hg, listed in signoff/pending
+   * - M7
+     - The PMOS feeding vcas has only 0.15 V or less at some corners, under its own V_dsat, so in high gain vcas follows vdd and M1's drain-source voltage falls.
+     - costs margin
+     - RCH halves RC in high gain, so vcas falls as the current rises. In operating-point runs by hand on the extraction, that PMOS keeps 0.30 to 0.43 V in high gain and 0.25 to 0.33 V in normal mode, and M1 keeps 0.34 V or more (ss_cold, high gain).
+     - sparam prints vds_m1 in both modes at every corner; runs/crossings.md
+   * - M8
+     - The 20/0.15 um de-Q switch has 145 to 193 ohm on, not 60 ohm, so the tank sees 1.76 kohm in normal mode.
+     - cosmetic
+     - Rdeq was shortened to 1.5 kohm, so it and the switch together give 1.67 kohm, and the switch stays at 20 um to keep its off capacitance on the tank near 10 fF.
+     - rows load_conductance and load_conductance_hg
+   * - M9
+     - With a step of only 0.7 to 2 dB, a 0.5 dB window at 2 us passes a settling time constant up to 1.4 to 5.5 us, 7 to 27 times the design's.
+     - costs margin
+     - The final gains come from bursts 5.9 us after each change, so a slow tail shows at 2 us. The measured errors at 2 us are 0.002 dB (mode change) and 0.02 dB (wake), and the model bench measures the time constants themselves (tau_hg_us and tau_wake_us) at every corner.
+     - rows mode_settle and wake; model bench

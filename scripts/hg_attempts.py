@@ -5,7 +5,7 @@ import subprocess
 import time
 from dataclasses import dataclass
 
-from records import (ROOT, Job, Record, RecordError, bound_text, describe, failed_runs, misses,
+from records import (ROOT, RUNS, Job, Record, RecordError, bound_text, describe, failed_runs, misses,
                      start, table_head)
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
@@ -202,6 +202,12 @@ def figure_table(record, attempt, table, figures, limits):
     return lines
 
 
+def write_attempt(name, lines):
+    """runs/hg_attempt_NAME.md, one attempt with the record's introduction."""
+    header = "Written by scripts/hg_attempts.py (`make hg-attempts`). Do not edit by hand."
+    (RUNS / f"hg_attempt_{name}.md").write_text("\n".join([header, ""] + lines) + "\n")
+
+
 def main():
     started = time.monotonic()
     record = Record("hg_attempts")
@@ -276,21 +282,25 @@ def main():
         mode = "high gain" if key in HIGH_ROWS else "normal"
         lines.append(f"| {row} | {mode} | {rows[row].get('about', '')} | {limit_text[key]} |")
 
-    # one section for each attempt
+    # one section for each attempt, also kept as a record of its own
+    introduction = list(lines)
+    sections = {}
     for attempt in ATTEMPTS:
-        lines += ["", f"## {attempt.title}", "", attempt.text]
+        section = ["", f"## {attempt.title}", "", attempt.text]
         if attempt.edits:
-            lines += ["", "Edits to the copy:", ""]
-            lines += [f"- {path}: `{old.strip()}` becomes `{new.strip()}`"
-                      for path, old, new in attempt.edits]
+            section += ["", "Edits to the copy:", ""]
+            section += [f"- {path}: `{old.strip()}` becomes `{new.strip()}`"
+                        for path, old, new in attempt.edits]
         current = supply.get(attempt.name)
         if current:
-            lines += ["", f"Supply current at tt: {current[0]:.3f} mA in normal mode and "
-                          f"{current[1]:.3f} mA in high gain, {current[1] / current[0]:.2f} times."]
-        lines += ["", "### Normal mode", "",
-                  *figure_table(record, attempt, table, NORMAL_FIGURES, limits),
-                  "", "### High gain", "",
-                  *figure_table(record, attempt, table, HIGH_FIGURES, limits)]
+            section += ["", f"Supply current at tt: {current[0]:.3f} mA in normal mode and "
+                            f"{current[1]:.3f} mA in high gain, {current[1] / current[0]:.2f} times."]
+        section += ["", "### Normal mode", "",
+                    *figure_table(record, attempt, table, NORMAL_FIGURES, limits),
+                    "", "### High gain", "",
+                    *figure_table(record, attempt, table, HIGH_FIGURES, limits)]
+        sections[attempt.name] = section
+        lines += section
 
     # rows against each attempt
     lines += ["", "## Rows", "", "Each cell gives the attempt's worst corner for the row.", "",
@@ -349,6 +359,8 @@ def main():
     lines += ["", *failed_runs(failures)]
 
     record.write("hg_attempts.py", "hg-attempts", lines)
+    for name, section in sections.items():
+        write_attempt(name, introduction + section + ["", *failed_runs(failures)])
     print(f"runs/hg_attempts.md: {len(ATTEMPTS)} attempts, {len(failures)} failed runs, "
           f"{time.monotonic() - started:.0f} s")
     return 1 if failures else 0
