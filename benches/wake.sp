@@ -10,10 +10,12 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 * en held low through the ramp, rising at 2 us
 .param en=0 en_at=2u
 
-* burst starts: 2 us after en rises, and at the end; the measurement is given the same times.
+* burst starts: 1 us and 2 us after en rises, and at the end; the measurement is given the same
+* times.
 * The supply current is averaged over the last microsecond.
-.param burst_wake={en_at + 2u} burst_final={en_at + 5.9u} tran_stop={burst_final + 36n}
+.param burst_early={en_at + 1u} burst_wake={en_at + 2u} burst_final={en_at + 5.9u} tran_stop={burst_final + 36n}
 + current_from={tran_stop - 1u}
+.csparam burst_early={burst_early}
 .csparam burst_wake={burst_wake}
 .csparam burst_final={burst_final}
 .csparam tran_stop={tran_stop}
@@ -21,6 +23,7 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 
 * bursts of 36 ns: 10 ns for the input loop and tank to settle, then 25 ns (61 cycles) for the DFT
 vgate gate 0 pwl(0 0
++ {burst_early} 0 {burst_early + 1n} 1 {burst_early + 36n} 1 {burst_early + 37n} 0
 + {burst_wake} 0 {burst_wake + 1n} 1 {burst_wake + 36n} 1 {burst_wake + 37n} 0
 + {burst_final} 0 {burst_final + 1n} 1)
 
@@ -47,7 +50,7 @@ set numdgt=15
 * Cubic interpolation is used because the pacer's steps are uneven. Linear interpolation read
 * the gain 0.005 dB low, and cubic agrees with a 50 GHz pacer to 0.001 dB.
 set polydegree=3
-foreach start $&burst_wake $&burst_final
+foreach start $&burst_early $&burst_wake $&burst_final
   setplot new
   compose time start=$start step=5p lin=7001
   setscale time

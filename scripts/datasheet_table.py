@@ -52,7 +52,10 @@ MODE_ROWS = (
     ("pd_current", "Supply current in power-down (uA)", ".5f"),
     ("wake", "Gain 2 us after en rises, from its final value (dB)", ".4f"),
     ("wake_gain", "Final gain after en rises (dB)", ".2f"),
+    ("wake_1us", "Gain 1 us after en rises, from its final value (dB)", ".3f"),
     ("wake_current", "Supply current after en rises (mA)", ".2f"),
+    ("tau_hg", "Time constant after hg changes, no tone (us)", ".3f"),
+    ("tau_wake", "Time constant after en rises, no tone (us)", ".3f"),
 )
 
 # where a mode row runs, as its run folders are named
@@ -82,6 +85,8 @@ SOURCES = {
     "model_iip3_hg": "model and extracted",
     "load_conductance": "schematic",
     "load_conductance_hg": "schematic",
+    "tau_hg": "extracted",
+    "tau_wake": "extracted",
 }
 
 # the high-gain figures for information, from the same run's logs

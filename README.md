@@ -111,18 +111,22 @@ Both install NumPy, matplotlib and pytest from PyPI where they are missing. `.ci
 | vss_tap | ground | return of the tap's shunt capacitor, on its own pin and bond |
 | tank_trim0..2 | static input | tank capacitor code, binary, default 4 |
 | bias_trim0..2 | static input | bias resistor code, binary, default 4 |
+| hg | static input | high gain when high, default low |
+| en | static input | enable, power-down when low, default high |
+
+The trim and mode pins are CMOS levels on vss, driven by the SoC, and stay static while the amplifier receives.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics lna_core (with lna_gm, lna_bias, lna_startup, lna_trim) and lna_load; the subcell symbols come from xschem/make_symbol.tcl (`make symbols`) |
-| spice/ | hand-written lna and coil levels |
-| benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, package.spice with the pads' bonds and the trim drivers that they share, supply_bonds.spice with the supply bondwires, core.sp, the bench of lna_core alone, compress.sp (one-tone sweep of the model bench), model.py (the model bench, a command), and supply_impedance.sp and sparam_fine.sp of the records |
+| spice/ | hand-written lna and coil levels, and gate_resistance.spice, written by scripts/gate_resistance.py |
+| benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, mode_settle (hg toggled both ways) and wake (en rising with the supply up), package.spice with the pads' bonds and the trim and mode drivers that they share, supply_bonds.spice with the supply bondwires, core.sp, the bench of lna_core alone, load.sp, the bench of lna_load alone, compress.sp (one-tone sweep of the model bench) and settle_tc.sp (the mode steps with no tone, for the model's time constants), model.py (the model bench, a command), and supply_impedance.sp and sparam_fine.sp of the records |
 | layout/ | lna_core.tcl, the Magic script that draws the core with the kit's device generators (`make layout`), and lna_core_png.py for its picture (`make layout-png`) |
-| scripts/ | the scripts behind the records in runs/, the datasheet's plots (plots.py) and its corner table (datasheet_table.py) |
+| scripts/ | the scripts behind the records in runs/, the datasheet's plots (plots.py) and its corner table (datasheet_table.py), and gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`) |
 | runs/ | records made outside CI, failures too |
-| measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, noise figure, and the compression fit of the model |
+| measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model and the time constants of the mode steps |
 | model/ | lna_model.sv, the real-number model, and lna_model_tb.sv, the testbench that the model bench and the records run in Icarus |
 | tests/ | tests of the measurements, the model, the records' readers and the plots' inputs, their inputs in tests/cases/, and the planted fault patches in tests/faults/ |
 | signoff/ | the sign-off configurations (partrack_lna for the whole amplifier, lna_core for the drawn core), the locked limits and the pending list |
