@@ -258,11 +258,11 @@ Fix: C_a went from 1.0 to 1.06 pF (23 by 23 um). S22 is -12.1 dB or better at ev
 High-gain step far short of its budget
 --------------------------------------
 
-Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of the sparam bench on the schematic gave 13.75 dB in high gain at tt against 12.84 dB in normal mode, and 12.17 dB at ff_hot_rchigh, where the plan had budgeted 16 dB at every corner. Arms of lower value raised the current much faster than the gain: 2.4 times the current gave 14.26 dB at tt, and 3.5 times gave 13.64 dB.
+Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of the sparam bench on the schematic (M1 still ten fingers of 5 um) gave 13.75 dB in high gain at tt against 12.84 dB in normal mode, and 12.17 dB at ff_hot_rchigh, where the plan had budgeted 16 dB at every corner. Arms of lower value raised the current much faster than the gain: 2.4 times the current gave 14.26 dB at tt, and 3.5 times gave 13.64 dB.
 
 Cause: M1's transconductance saturates. Operating-point runs of the schematic at tt gave 18.5 mS at 3.4 mA, 21.7 mS at 6.4 mA, 22.5 mS at 8.2 mA and 23.2 mS at 12.2 mA, since a 0.15 um device is velocity saturated at these overdrives. The constant-gm loop then pushes the current up to find a g_m that the device cannot give, and at ff_hot the high-gain gain even falls as V_GS reaches 1.4 V. The stage's transconductance is also bounded near 1/(omega L_s), about 69 mS with L_s at 0.95 nH. Switching the de-Q resistor out gives 0.6 dB, and retuning the tap in high gain gave less than 0.1 dB more.
 
-Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.2 mA at tt) and gives the best lowest-corner gain of the arms tried. s21_hg, mode_settle_hg and nf_hg stand as out of reach with the three attempts of runs/hg_attempts.md (make hg-attempts).
+Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.22 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere), ``make signoff`` reads 13.31 to 14.81 dB in high gain on the extracted core, 0.65 to 1.06 dB over normal mode. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.32 dB at its worst corner (ff_hot) and 15.26 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stand out of reach in signoff/pending.
 
 Wake-up time constant read from a bump
 --------------------------------------

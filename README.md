@@ -2,25 +2,30 @@
 
 partrack-lna is the 2.4 GHz low-noise amplifier of an industrial wireless sensor-node receiver on SKY130. It is a single-ended cascode with inductive source degeneration between a 50 ohm antenna port and a 50 ohm mixer port, and it must hold an IIP3 of -10 dBm or better at 10 dB of gain from -40 to 105 C and from 1.7 to 1.9 V.
 
-What sets it apart is the bias. A fixed gate bias lets the input device lose overdrive when the part is slow and cold, and gain and IIP3 then fall together. Here a beta multiplier whose unit device is a replica of one 5 um finger of the input device M1 holds the transconductance of that finger constant, and M1 (10 such fingers) mirrors it through a 51 kohm res_high_po gate feed. The replicas sit under cascodes of their own on the same cascode bias as M1, so they see M1's drain-source voltage, and that voltage no longer follows vdd. The input loop is sized for a Q_s near 2.25, which bounds the gate-source swing (Q_s times the source voltage) and so the third-order product.
+What sets it apart is the bias. A fixed gate bias lets the input device lose overdrive when the part is slow and cold, and gain and IIP3 then fall together. Here a beta multiplier whose unit device is a replica of two 2.5 um fingers of the input device M1 holds the transconductance of that pair constant, and M1 (20 such fingers) mirrors it through a 51 kohm res_high_po gate feed. The replicas sit under cascodes of their own on the same cascode bias as M1, so they see M1's drain-source voltage, and that voltage no longer follows vdd. The input loop is sized for a Q_s near 2.25, which bounds the gate-source swing (Q_s times the source voltage) and so the third-order product.
+
+Two static pins give the modes of a sensor-node receiver. hg selects high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times, a resistor arm keeps M1's drain-source voltage, and the de-Q resistor is switched off the tank, for 0.65 to 1.06 dB more gain across the corners and a little less noise. en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
 
 ## Block diagram
 
 ```
  rfin --- Lg 15 nH (Q 10, board, input bond in it)        vdd (1 nH bond)
            |                                                |
-          in (pad: 100 fF ESD, 40 fF wire, to vss_rf)       Ld 3.5 nH spiral (Q 10, 100 fF to substrate at each end)
+          in (pad: 100 fF ESD, 40 fF wire, to vss_rf)
+           |
+          Rg 7.4 ohm (M1's gate resistance)       Ld 3.5 nH spiral (Q 10, 100 fF to substrate at each end)
            |                                                |
    +-------|--------------- lna_core -----------------------|----+
    |      Cblk 3.9 pF (top plate on the gate)        tank --+----|---- lna_load
-   |       |                                                |    |     Rdeq 1.6 kohm to vdd
-   |     gate --- M1 50/0.15 --- M2 100/0.15 ---------------+    |     Ca 1.0 pF --- rfout (pad, 100 fF)
-   |       |                      gate on vcas                   |     Cb 0.8 pF + Rtap 3 ohm --- vss_tap (1 nH bond)
+   |       |                                                |    |     Rdeq 1.5 kohm, de-Q switch to vdd (open when hg)
+   |     gate --- M1 50/0.15 --- M2 100/0.15 ---------------+    |     Ca 1.06 pF --- rfout (pad, 100 fF)
+   |       |      20 x 2.5 um     gate on vcas                   |     Cb 0.8 pF + Rtap 3 ohm --- vss_tap (1 nH bond)
    |     Rfeed 51 k              trim bank on tank               |
    |       |                                                     |
    |     beta multiplier on replicas of M1 and M2 fingers,       |
-   |     vcas, Rb trimmed by bias_trim, start-up,                |
-   |     20 pF + 40 pF (damped) + 3.6 pF on vcas, MIM only       |
+   |     vcas, Rb trimmed by bias_trim, fourth arm on hg,        |
+   |     start-up, power-down switches on en,                    |
+   |     20 pF + 40 pF (13 ohm) + 3.6 pF on vcas, MIM only       |
    +--------------|------------------------------|---------------+
                  src                            vss (1 nH bond)
                   |
@@ -33,7 +38,7 @@ Each loop returns on its own ground. The input pad's ESD, L_s and its downbonds 
 
 ## Results
 
-Every figure below comes from the extracted layout of lna_core (capacitance only) together with the schematic of lna_load, which is not drawn yet, and the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice. They are from the run `signoff run signoff/partrack_lna.toml`, which `make test` calls and which writes build/signoff/partrack_lna/spec/table.md and values.csv. signoff marks these rows "met on the schematic" because lna_load is still a schematic; each run's cells.spice holds the extracted lna_core. All corners are at the default trim codes.
+Every figure below comes from the extracted layout of lna_core (capacitance only) together with the schematic of lna_load, which is not drawn yet, and the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice, with M1's gate resistance at the core's input. They are from the run `signoff run signoff/partrack_lna.toml`, which `make test` calls and which writes build/signoff/partrack_lna/spec/table.md and values.csv. signoff marks these rows "met on the schematic" because lna_load is still a schematic; each run's cells.spice holds the extracted lna_core. All corners are at the default trim codes.
 
 | Corner | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -43,30 +48,57 @@ Every figure below comes from the extracted layout of lna_core (capacitance only
 | ff_cold | ff | 1.7 | -40 | low |
 | ff_hot_rchigh | ff | 1.7 | 105 | high |
 
+Normal mode (hg low, en high):
+
 | Figure | Limit | tt | ss_cold | ff_hot | ff_cold | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 10 or more | 13.37 | 12.82 | 12.61 | 13.43 | 12.31 |
-| Gain spread across corners (dB) | 3 or less | 1.12 | | | | |
-| S21 over 16 mismatch samples at tt, lowest (dB) | 10 or more | 12.85 | | | | |
-| Highest S11, 2.400 to 2.4835 GHz (dB) | -8 or less | -19.75 | -20.90 | -16.94 | -17.39 | -20.35 |
-| Lowest mu, 10 MHz to 20 GHz | above 1 | 1.0000029 | 1.0000037 | 1.0000022 | 1.0000021 | 1.0000039 |
-| Lowest mu', 10 MHz to 20 GHz | above 1 | 1.00048 | 1.00051 | 1.00049 | 1.00046 | 1.00052 |
-| NF at 2.44 GHz, 290 K source (dB) | 4 or less (stretch 3) | 2.36 | 2.02 | 2.81 | 1.89 | 2.95 |
-| IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -4.72 | -7.01 | 2.69 | -3.45 | -3.29 |
-| Gain of a tone after power-up (dB) | 10 or more | 13.31 | 12.65 | 12.59 | 13.40 | 12.21 |
-| Supply current after a 10 us ramp (mA) | 1 or more | 3.29 | 2.16 | 6.56 | 3.71 | 3.57 |
-| Same, 16 mismatch samples at tt, lowest (mA) | 1 or more | 2.66 | | | | |
-| Supply power (mW) | 30 or less, tt | 5.91 | 3.67 | 12.47 | 6.31 | 6.06 |
-| Model gain (dB), real-number model | 10 or more | 13.37 | 12.81 | 12.61 | 13.43 | 12.30 |
-| Model IIP3 against the transistors (dB) | 1.5 or less | 0.20 | 0.25 | 0.08 | 0.30 | 0.10 |
-| Q_s (project row) | 2.0 to 2.5 | 2.21 | 2.22 | 2.30 | 2.21 | 2.28 |
-| M1 drain-source voltage (V), for information | | 0.58 | 0.42 | 0.76 | 0.57 | 0.64 |
+| S21 at 2.44 GHz (dB) | 10 or more (11, project row) | 13.03 | 12.40 | 13.35 | 13.75 | 12.54 |
+| Gain spread across corners (dB) | 3 or less | 1.35 | | | | |
+| S21 over 16 mismatch samples at tt, lowest (dB) | 10 or more | 12.51 | | | | |
+| Highest S11, 2.400 to 2.4835 GHz (dB) | -8 or less | -17.87 | -18.23 | -17.41 | -17.91 | -16.93 |
+| Lowest mu, 10 MHz to 20 GHz | above 1 | 1.0000033 | 1.0000042 | 1.0000025 | 1.0000024 | 1.0000044 |
+| Lowest mu', 10 MHz to 20 GHz | above 1 | 1.00057 | 1.00060 | 1.00054 | 1.00052 | 1.00058 |
+| NF at 2.44 GHz, 290 K source (dB) | 4 or less (stretch 3) | 2.49 | 2.13 | 2.88 | 1.97 | 3.02 |
+| IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -3.34 | -5.70 | -1.62 | -4.00 | -4.53 |
+| Gain of a tone after power-up (dB) | 10 or more | 12.97 | 12.23 | 13.32 | 13.71 | 12.37 |
+| Supply current after a 10 us ramp (mA) | 1 or more | 3.47 | 2.28 | 5.49 | 3.72 | 3.13 |
+| Same, 16 mismatch samples at tt, lowest (mA) | 1 or more | 2.85 | | | | |
+| Supply power (mW) | 30 or less, tt | 6.25 | 3.87 | 10.44 | 6.33 | 5.32 |
+| Model gain (dB), real-number model | 10 or more (11, project row) | 13.02 | 12.39 | 13.34 | 13.74 | 12.53 |
+| Model IIP3 against the transistors (dB) | 1.5 or less | 0.24 | 0.24 | 0.21 | 0.05 | 0.10 |
+| Q_s (project row) | 2.0 to 2.5 | 2.12 | 2.12 | 2.10 | 2.07 | 2.09 |
+| lna_load's tank-port conductance (mS), schematic (project row) | 0.55 to 1.0 | 0.767 | 0.782 | 0.768 | 0.826 | 0.785 |
+| S22 at 2.44 GHz (dB), for information | | -17.89 | -19.28 | -12.67 | -12.82 | -19.85 |
+| S12 at 2.44 GHz (dB), for information | | -27.62 | -28.10 | -27.31 | -27.58 | -27.61 |
+| M1 drain-source voltage (V), for information | | 0.60 | 0.44 | 0.75 | 0.58 | 0.62 |
 
-Every binding row is met. The stretch row on IIP3 is missed at ss_cold by 0.01 dB. The supply power away from tt and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw) and sparam/CORNER/run.log (vds_m1). mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz, as the sparam measurement prints in sparam/CORNER/post.log. The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted core (doc/datasheet.rst, Real-number model).
+High gain (hg high), power-down (en low), mode change and wake-up, the project's own rows:
 
-The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner table is doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
+| Figure | Limit | tt | ss_cold | ff_hot | ff_cold | ff_hot_rchigh |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz in high gain (dB) | 15 or more, out of reach | 13.97 | 13.35 | 14.00 | 14.81 | 13.31 |
+| Highest S11 in high gain (dB) | -8 or less | -16.96 | -17.20 | -16.56 | -16.90 | -16.25 |
+| Lowest mu, lowest mu' in high gain | above 1 | 1.0000033, 1.00055 | 1.0000043, 1.00058 | 1.0000025, 1.00054 | 1.0000025, 1.00050 | 1.0000044, 1.00057 |
+| NF in high gain (dB) | 3 or less | 2.42 | 2.06 | 2.83 | 1.92 | 2.95 |
+| IIP3 in high gain (dBm) | -15 or more | -1.82 | -5.62 | 0.26 | -2.31 | -3.80 |
+| Supply power in high gain (mW) | 30 or less, tt | 9.39 | | | | |
+| Supply current in high gain (mA) | 4.5 or more, tt | 5.22 | | | | |
+| Model IIP3 against the transistors in high gain (dB) | 1.5 or less | 0.07 | 0.12 | 0.10 | 0.27 | 0.08 |
+| lna_load's tank-port conductance in high gain (mS), schematic | 0.08 to 0.45 | 0.201 | 0.283 | 0.172 | 0.127 | 0.312 |
+| Gain 2 us after hg changes, from its final value (dB) | 0.5 or less | 0.0002 | 0.0009 | 0.0000 | 0.0000 | 0.0018 |
+| Final gain after hg falls, after hg rises (dB) | 10 or more, 15 or more (out of reach) | 13.01, 13.96 | 12.36, 13.31 | 13.34, 13.99 | 13.73, 14.79 | 12.51, 13.29 |
+| Supply current in power-down (uA) | 1 or less, tt | 0.0005 | | | | |
+| Gain 2 us after en rises, from its final value (dB) | 1 or less | 0.0016 | 0.0133 | 0.0002 | 0.0002 | 0.0194 |
+| Final gain after en rises (dB) | 10 or more | 13.00 | 12.36 | 13.33 | 13.72 | 12.51 |
+| Supply current after en rises (mA) | 1 or more | 3.48 | 2.28 | 5.49 | 3.72 | 3.13 |
+| Time constant after hg changes, after en rises (us) | 0.5 or less, 1 or less | 0.26, 0.55 | 0.31, 0.75 | 0.22, 0.40 | 0.20, 0.45 | 0.35, 0.73 |
+| S22 in high gain (dB), for information | | -16.07 | -15.70 | -12.56 | -12.43 | -16.37 |
 
-The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC errors (KLayout deck and Magic's full rules), an LVS match against the schematic without wire loads, the capacitance-only extraction, and the row core_current (supply current of lna_core after a ramp, benches/core.sp) at the five corners. The core is 362.5 by 158.2 um (lna_core.area_um2 of that run, 57341 um^2; doc/lna_core_layout.png), most of it the 60 pF of supply decoupling.
+Every binding row of the specification is met, and so is every project row but two. S21 in high gain, and the final high-gain gain of the mode-change bench that measures the same thing, stay 0.2 to 1.7 dB under their 15 dB: M1's transconductance saturates near 22 mS at L 0.15 um, and three attempts (runs/hg_attempts.md) reach 13.32 dB at best at their worst corner. Both rows are recorded as out of reach (doc/design_notes.rst, High-gain step far short of its budget). The stretch row on NF is missed at ff_hot_rchigh by 0.02 dB in normal mode. The supply power away from tt, S22, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s22_db, s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu near 4.6 to 5.1 GHz, 1.09 or more). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted core (doc/datasheet.rst, Real-number model).
+
+The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
+
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC errors (KLayout deck and Magic's full rules), an LVS match against the schematic without wire loads, the capacitance-only extraction, and the rows core_current (supply current of lna_core after a ramp, benches/core.sp, 2.27 to 5.47 mA at the five corners) and core_current_hg (5.19 mA at tt in high gain, 4.5 mA or more). The core is 362.5 by 158.2 um (lna_core.area_um2 of that run, 57341 um^2; doc/lna_core_layout.png), most of it the 60 pF of supply decoupling.
 
 Records made outside CI are in runs/, each written by a script under scripts/ that its first line names:
 
@@ -86,7 +118,7 @@ Records made outside CI are in runs/, each written by a script under scripts/ th
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what the project has built: it runs the benches at the corners and with mismatch samples, holds each figure to the specification's limits and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. partrack_lna stands OPEN with one listed miss, the planted de-Q fault that model_gain does not catch (doc/design_notes.rst); lna_core signs off with SIGNOFF PASS. signoff/pending also keeps the supply sensitivity of the bias, 5.7% at ff_cold against a 5% aim of the architecture and out of reach of this bias after three attempts. The limits are an unchanged copy of the locked file signoff/partrack_lna.limits.toml.
+The project needs the `signoff` command, which judges what the project has built: it runs the benches at the corners and with mismatch samples, holds each figure to the specification's limits and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. lna_core signs off with SIGNOFF PASS. partrack_lna stands OPEN with two project rows of the high-gain mode (s21_hg and mode_settle_hg) that three recorded attempts show out of reach, each listed in signoff/pending with its best figure; every other row, the three planted faults and the lock pass. signoff/pending also keeps the supply sensitivity of the bias, an aim of the architecture and no row, out of reach of this bias after four attempts (doc/design_notes.rst). The limits are an unchanged copy of the locked file signoff/partrack_lna.limits.toml.
 
 ## Running
 
