@@ -174,6 +174,8 @@ Cause: the resistor is not what loads the tank most. It sits in parallel with L_
 
 Fix: none. Making the gain margin smaller or the resistor more dominant only so that the fault is caught would weaken the design. The fault stays in signoff/partrack_lna.toml and is listed as a miss in signoff/pending.
 
+Later: the guaranteed-gain row model_gain_guaranteed (11 dB) caught the fault at first, with 10.30 dB at ff_hot_rchigh (the fault run of ``make signoff`` after the gate resistance was added, 10.30 to 11.16 dB over the corners). Once M1 was redrawn with shorter fingers, hand runs of the model bench on a copy with the fault read 11.90 dB at tt (13.02 dB clean) and 11.53 dB at ff_hot_rchigh (12.53 dB clean), both above 11 dB, so that row no longer sees it. The fault now points at load_conductance, the conductance that lna_load alone presents at its tank port, which the quartered resistor takes from 0.77 to 0.83 mS to 1.83 to 2.17 mS at the five corners against a window of 0.55 to 1.0 mS.
+
 The fitted soft limit turns on and off with one sweep point
 -----------------------------------------------------------
 
@@ -281,3 +283,22 @@ Symptom: a fourth attempt at the supply rejection lowered vcas with a shorter RC
 Cause: with that PMOS saturated, vcas still moved 40 to 50 mV over the supply range, so the headroom was not what moved the current. The mirror's two halves see different drain voltages (MP1's drain sits on nbias while MP2 is a diode), and the beta multiplier amplifies the mismatch of their currents. This was not separated further.
 
 Fix: none. RC stays at 12 um, and in high gain RCH halves it so that M1 keeps its drain-source voltage. supply_rejection stays out of reach in signoff/pending.
+
+Power-down current taken for a figure without its prefix
+--------------------------------------------------------
+
+Symptom: every run of the powerup bench failed with "row pd_current, not measured: idd_ua is 0.00044 against at most 1 uA, so it seems not to be printed in uA", once the row pd_current was added.
+
+Cause: the leakage at tt is about 0.5 nA, so the figure printed in uA is 0.0005, which signoff takes for a figure that lacks its unit's prefix.
+
+Fix: the powerup bench lists idd_ua in as_printed, with a comment that leakage is a fraction of a uA.
+
+Load bench fell back to a transient operating point
+---------------------------------------------------
+
+Symptom: signoff noted that the load bench's operating point converged only by ngspice's transient fallback.
+
+Cause: with rfout unloaded, the tap's node has no DC path: it sits between C_a, C_b and the pad's capacitance.
+
+Fix: 10 Mohm from rfout to vss gives it one, and moves the conductance read at the tank by under 0.1%.
+
