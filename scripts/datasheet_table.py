@@ -182,33 +182,30 @@ def list_table(title, headings, rows, widths):
     return lines + [""]
 
 
-def main():
-    limits = bounds()
-    table = values()
-    rows = []
-    for name, label, form in ROWS:
+def table_rows(rows, table, limits):
+    found = []
+    for name, label, form in rows:
         if name not in table:
             raise TableError(f"{VALUES}: no row {name}")
         # the mismatch and start-up rows hold a minimum, so their worst sample is the lowest
         cells = row_cells(name, table[name], form, lowest=True)
-        rows.append([label, limits.get(name, ""), SOURCES.get(name, "extracted")] + cells)
+        found.append([label, limits.get(name, ""), SOURCES.get(name, "extracted")] + cells)
+    return found
 
-    information = []
-    for bench, log, name, label, form in INFORMATION:
-        information.append([label, bench] + [format(logged(bench, log, name, corner), form)
-                                             for corner in CORNERS])
 
-    modes = []
-    for name, label, form in MODE_ROWS:
-        if name not in table:
-            raise TableError(f"{VALUES}: no row {name}")
-        cells = row_cells(name, table[name], form, lowest=True)
-        modes.append([label, limits.get(name, ""), SOURCES.get(name, "extracted")] + cells)
-    mode_information = []
-    for bench, log, name, label, form in MODE_INFORMATION:
-        mode_information.append([label, bench] + [
-            format(logged(bench, log, name, corner, MODE_FOLDERS["hg=1"]), form)
-            for corner in CORNERS])
+def information_rows(figures, folder=""):
+    return [[label, bench] + [format(logged(bench, log, name, corner, folder), form)
+                              for corner in CORNERS]
+            for bench, log, name, label, form in figures]
+
+
+def main():
+    limits = bounds()
+    table = values()
+    rows = table_rows(ROWS, table, limits)
+    information = information_rows(INFORMATION)
+    modes = table_rows(MODE_ROWS, table, limits)
+    mode_information = information_rows(MODE_INFORMATION, MODE_FOLDERS["hg=1"])
 
     lines = [
         ".. Written by scripts/datasheet_table.py (`make datasheet-table`) from",
