@@ -16,7 +16,7 @@ LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
 	trim-sweep supply-impedance model-compression model-slope plots \
-	datasheet-table stability-fine gate-resistance hg-attempts
+	datasheet-table stability-fine gate-resistance hg-attempts trim-sweep-hg leakage
 .NOTPARALLEL:
 
 all: netlists
@@ -102,6 +102,9 @@ iip3-mismatch: deps netlists build/layout/lna_core.gds
 trim-sweep: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py
 
+trim-sweep-hg: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py --hg 1
+
 supply-impedance: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_impedance.py
 
@@ -120,6 +123,10 @@ datasheet-table:
 
 stability-fine: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/stability_fine.py
+
+# power-down current at the corners and crossings
+leakage: deps netlists build/layout/lna_core.gds
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/leakage.py
 
 # each attempt is netlisted in its own edited copy and run from the schematic
 hg-attempts: deps

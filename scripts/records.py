@@ -259,21 +259,15 @@ class Record:
                     return entry
         raise RecordError(f"{config}: no corner {name}")
 
-    def limits(self, config=CONFIG):
-        """Bounds on bench figures that hold at every corner, from a configuration and its includes.
+    def limits(self, config=CONFIG, at=None):
+        """Bounds on bench figures that hold at every corner in one mode, from a configuration
+        and its includes. Returns {figure: [(row, min, max), ...]}.
 
+        at names the mode's parameters, such as {"hg": 1}. A row counts when its own at sets
+        exactly those parameters to those values, so the rows without at are normal mode's.
         Rows limited to some corners, stretch rows and sample rows are left out.
-        Returns {figure: [(row, min, max), ...]}.
         """
-        found = {}
-        for document in self.documents(config):
-            for row in document.get("spec", []):
-                if row.get("stretch") or "corners" in row or "samples" in row:
-                    continue
-                bounds = (row["name"], row.get("min"), row.get("max"))
-                if bounds[1:] != (None, None):
-                    found.setdefault(row["figure"], []).append(bounds)
-        return found
+        return mode_limits(self.documents(config), at)
 
     def drawn(self, config=CONFIG):
         """A sentence naming the cells that the runs simulate from their extracted layout."""
@@ -330,6 +324,69 @@ class Record:
         RUNS.mkdir(exist_ok=True)
         header = f"Written by scripts/{script} (`make {target}`). Do not edit by hand."
         (RUNS / f"{self.name}.md").write_text("\n".join([header, ""] + lines) + "\n")
+
+
+def same_value(first, second):
+    try:
+        return float(first) == float(second)
+    except (TypeError, ValueError):
+        return str(first) == str(second)
+
+
+def in_mode(row_at, at):
+    """Whether a row's at, whose lists stand for every combination, covers the mode at."""
+    if set(row_at) != set(at):
+        return False
+    for name, wanted in at.items():
+        values = row_at[name] if isinstance(row_at[name], list) else [row_at[name]]
+        if not any(same_value(value, wanted) for value in values):
+            return False
+    return True
+
+
+def mode_limits(documents, at=None):
+    """The bounds of Record.limits from parsed configuration documents."""
+    found = {}
+    for document in documents:
+        for row in document.get("spec", []):
+            if row.get("stretch") or "corners" in row or "samples" in row:
+                continue
+            if not in_mode(row.get("at", {}), at or {}):
+                continue
+            bounds = (row["name"], row.get("min"), row.get("max"))
+            if bounds[1:] != (None, None):
+                found.setdefault(row["figure"], []).append(bounds)
+    return found
+
+
+def point_key(run, corner, settings):
+    """The name under which a run printed the point of one corner with exactly these settings.
+
+    signoff writes a value from --at as a float and one from a row's at as given, so
+    "tt hg=1 tank_code=4.0" is found for {"tank_code": 4, "hg": 1}.
+    """
+    found = []
+    for key in run.points:
+        name, *parts = key.split(" ")
+        if name != corner:
+            continue
+        printed = {}
+        for part in parts:
+            parameter, equals, value = part.partition("=")
+            if equals:
+                printed[parameter] = value
+        if len(printed) != len(parts) or set(printed) != set(settings):
+            continue
+        if all(same_value(printed[name], value) for name, value in settings.items()):
+            found.append(key)
+    if len(found) != 1:
+        wanted = " ".join(f"{name}={value}" for name, value in settings.items()) or "no setting"
+        raise RecordError(f"{run.bench} {corner}: {len(found)} points printed for {wanted}")
+    return found[0]
+
+
+def mode_text(hg):
+    return "high gain (hg 1)" if hg else "normal mode (hg 0)"
 
 
 def toml_key(key):

@@ -1,4 +1,5 @@
-"""Writes runs/stability_fine.md (`make stability-fine`): mu and mu' from 4 to 8 GHz in 1 MHz steps.
+"""Writes runs/stability_fine.md (`make stability-fine`): mu and mu' from 4 to 8 GHz in 1 MHz steps,
+in normal mode and in high gain.
 
 With --post it is the post of the bench instead, and prints the lowest mu and mu' of one run.
 """
@@ -18,7 +19,7 @@ from measure.cli import Parser, result_dir, run  # noqa: E402
 from measure.sparam import stability  # noqa: E402
 from measure.wrdata import MeasureError, read_complex, require_increasing  # noqa: E402
 from records import (CONFIG, ROOT, Job, Record, RecordError, describe,  # noqa: E402
-                     failed_runs, start, table_head)
+                     failed_runs, mode_text, start, table_head)
 from trim_sweep import point_key, words  # noqa: E402
 
 NAME = "stability_fine"
@@ -30,6 +31,9 @@ SWEEP_FILE = "sparam_fine.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
 TRIM = "tank_code"
 CODES = (0, 4, 7)
+
+# high gain takes the de-Q resistor off the tank, so both modes are swept
+MODES = (0, 1)
 
 # the deck's sweep, and the grid of the sparam bench inside it
 START_HZ = 4e9
@@ -122,9 +126,9 @@ def missed_dips(freq, value, coarse):
 
 
 # one point of the runs
-def read_point(result, corner, code):
-    """Frequency, mu and mu' of one corner and code, checked against what the post logged."""
-    key = point_key(result, corner, TRIM, code)
+def read_point(result, corner, hg, code):
+    """Frequency, mu and mu' of one corner, mode and code, checked against what the post logged."""
+    key = point_key(result, corner, TRIM, code, {"hg": hg})
     printed = result.full_precision(key, FIGURES)
     path = result.out / "spec" / BENCH / key.replace(" ", "_").replace("=", "_") / SWEEP_FILE
     try:
@@ -153,45 +157,57 @@ def between(low, high):
     return f"between {low / 1e9:.3f} and {high / 1e9:.3f} GHz"
 
 
-def place(corner, code):
-    return f"{corner}, {TRIM} {code}"
+def place(corner, hg, code):
+    return f"{corner}, hg {hg}, {TRIM} {code}"
+
+
+def each_point():
+    return [(corner, hg, code) for corner in CORNERS for hg in MODES for code in CODES]
+
+
+def lowest_point(points, kind):
+    """The point whose lowest mu (kind "mu") or mu' is the lowest of all, ties to the first in
+    the order of the corners, modes and codes."""
+    if not points:
+        raise RecordError("no point to pick from")
+    order = {point: index for index, point in enumerate(each_point())}
+    return min(points, key=lambda point: (lowest(points[point][0], points[point][1][kind])[0],
+                                          order.get(point, len(order))))
 
 
 def summary_rows(points):
     rows = []
-    for corner in CORNERS:
-        for code in CODES:
-            if (corner, code) not in points:
-                rows.append(f"| {corner} | {code} | " + " | ".join(["failed"] * 8) + " |")
-                continue
-            freq, values = points[corner, code]
-            coarse = grid_rows(freq, COARSE_HZ)
-            cells = []
-            for kind, _ in KINDS:
-                for rows_used in (None, coarse):
-                    value, at = lowest(freq, values[kind], rows_used)
-                    cells += [value_text(value), f"{at / 1e9:.3f}"]
-            rows.append(f"| {corner} | {code} | " + " | ".join(cells) + " |")
+    for corner, hg, code in each_point():
+        if (corner, hg, code) not in points:
+            rows.append(f"| {corner} | {hg} | {code} | " + " | ".join(["failed"] * 8) + " |")
+            continue
+        freq, values = points[corner, hg, code]
+        coarse = grid_rows(freq, COARSE_HZ)
+        cells = []
+        for kind, _ in KINDS:
+            for rows_used in (None, coarse):
+                value, at = lowest(freq, values[kind], rows_used)
+                cells += [value_text(value), f"{at / 1e9:.3f}"]
+        rows.append(f"| {corner} | {hg} | {code} | " + " | ".join(cells) + " |")
     return rows
 
 
 def window_rows(points, low, high):
     rows = []
-    for corner in CORNERS:
-        for code in CODES:
-            if (corner, code) not in points:
-                rows.append(f"| {corner} | {code} | " + " | ".join(["failed"] * 4) + " |")
-                continue
-            freq, values = points[corner, code]
-            inside = np.flatnonzero((freq >= low) & (freq <= high))
-            cells = []
-            for kind, _ in KINDS:
-                minima = local_minima(freq, values[kind], low, high)
-                cells.append("; ".join(value_text(values[kind][row], freq[row]) for row in minima)
-                             or "none")
-            for kind, _ in KINDS:
-                cells.append(value_text(*lowest(freq, values[kind], inside)))
-            rows.append(f"| {corner} | {code} | " + " | ".join(cells) + " |")
+    for corner, hg, code in each_point():
+        if (corner, hg, code) not in points:
+            rows.append(f"| {corner} | {hg} | {code} | " + " | ".join(["failed"] * 4) + " |")
+            continue
+        freq, values = points[corner, hg, code]
+        inside = np.flatnonzero((freq >= low) & (freq <= high))
+        cells = []
+        for kind, _ in KINDS:
+            minima = local_minima(freq, values[kind], low, high)
+            cells.append("; ".join(value_text(values[kind][row], freq[row]) for row in minima)
+                         or "none")
+        for kind, _ in KINDS:
+            cells.append(value_text(*lowest(freq, values[kind], inside)))
+        rows.append(f"| {corner} | {hg} | {code} | " + " | ".join(cells) + " |")
     return rows
 
 
@@ -202,10 +218,17 @@ def findings(points):
 
     # lowest over everything
     for kind, label in KINDS:
-        worst = min(points, key=lambda point: lowest(points[point][0], points[point][1][kind])[0])
+        worst = lowest_point(points, kind)
         value, at = lowest(points[worst][0], points[worst][1][kind])
-        lines.append(f"- The lowest {label} of every corner and code that ran is {value:.6f}, at "
+        lines.append(f"- The lowest {label} of every point that ran is {value:.6f}, at "
                      f"{at / 1e9:.3f} GHz ({place(*worst)}).")
+        for hg in MODES:
+            mode = {point: found for point, found in points.items() if point[1] == hg}
+            if mode and len(mode) < len(points):
+                worst = lowest_point(mode, kind)
+                value, at = lowest(mode[worst][0], mode[worst][1][kind])
+                lines.append(f"- In {mode_text(hg)} the lowest {label} is {value:.6f}, at "
+                             f"{at / 1e9:.3f} GHz ({place(*worst)}).")
 
     # shape of each curve
     for kind, label in KINDS:
@@ -213,54 +236,54 @@ def findings(points):
         places = [lowest(freq, values[kind])[1] for freq, values in points.values()]
         if set(counts) == {1}:
             lines.append(
-                f"- At every corner and code {label} has exactly one local minimum from 4 to "
+                f"- At every point {label} has exactly one local minimum from 4 to "
                 f"8 GHz, its lowest, {between(min(places), max(places))}.")
         elif set(counts) == {0} and set(places) == {STOP_HZ}:
             lines.append(
-                f"- {label} has no local minimum from 4 to 8 GHz at any corner or code and "
+                f"- {label} has no local minimum from 4 to 8 GHz at any point and "
                 f"still falls at {STOP_HZ / 1e9:g} GHz, so its lowest lies at the end of the "
                 f"sweep. Above "
                 f"{STOP_HZ / 1e9:g} GHz it is judged by the 10 MHz grid of the sparam bench "
                 "alone.")
         else:
             lines.append(f"- {label} has {min(counts)} to {max(counts)} local minima from 4 to "
-                         "8 GHz at a corner and code.")
+                         "8 GHz at a point.")
 
     # at or below 1
     low = []
-    for (corner, code), (freq, values) in points.items():
+    for point, (freq, values) in points.items():
         for kind, label in KINDS:
             rows = np.flatnonzero(values[kind] <= 1)
             if rows.size:
                 value, at = lowest(freq, values[kind])
-                low.append(f"{label} at {place(corner, code)}, {rows.size} points from "
+                low.append(f"{label} at {place(*point)}, {rows.size} points from "
                            f"{freq[rows[0]] / 1e9:.3f} to {freq[rows[-1]] / 1e9:.3f} GHz, "
                            f"lowest {value:.6f} at {at / 1e9:.3f} GHz")
     if low:
         lines.append("- Values at or below 1, so potentially unstable: " + "; ".join(low) + ".")
     else:
-        lines.append("- No value of mu or mu' is at or below 1 on the 1 MHz grid, at any corner "
-                     "or code that ran.")
+        lines.append("- No value of mu or mu' is at or below 1 on the 1 MHz grid, at any point "
+                     "that ran.")
 
     # against the 10 MHz grid
     gaps = []
     hidden = []
     missed = []
-    for (corner, code), (freq, values) in points.items():
+    for point, (freq, values) in points.items():
         coarse = grid_rows(freq, COARSE_HZ)
         for kind, label in KINDS:
             fine_value, _ = lowest(freq, values[kind])
             coarse_value, _ = lowest(freq, values[kind], coarse)
             gaps.append(coarse_value - fine_value)
             if fine_value <= 1 < coarse_value:
-                hidden.append(f"{label} at {place(corner, code)}")
+                hidden.append(f"{label} at {place(*point)}")
             for row, depth in missed_dips(freq, values[kind], coarse):
-                missed.append(f"{label} at {place(corner, code)}, {values[kind][row]:.6f} at "
+                missed.append(f"{label} at {place(*point)}, {values[kind][row]:.6f} at "
                               f"{freq[row] / 1e9:.3f} GHz, {depth:.4f} below the 10 MHz points "
                               "near it")
     if not hidden and not missed:
         lines.append(
-            "- The 1 MHz grid finds nothing that the 10 MHz grid misses. At each corner and code "
+            "- The 1 MHz grid finds nothing that the 10 MHz grid misses. At each point "
             f"the lowest mu and mu' lie at most {max(gaps):.2g} below the lowest of the 10 MHz "
             f"points, and no local minimum lies more than {MISSED:g} below the 10 MHz points "
             f"within {NEAR_HZ / 1e6:g} MHz of it.")
@@ -278,17 +301,17 @@ def findings(points):
             found = [(point, row) for point, (freq, values) in points.items()
                      for row in local_minima(freq, values[kind], low_hz, high_hz)]
             if not found:
-                lines.append(f"- Between {span}, {label} has no local minimum at any corner or "
-                             "code that ran.")
+                lines.append(f"- Between {span}, {label} has no local minimum at any point "
+                             "that ran.")
                 continue
             point, row = min(found, key=lambda item: points[item[0]][1][kind][item[1]])
             freq, values = points[point]
             share = len({point for point, _ in found})
             text = (f"- Between {span}, {label} has a local minimum at {share} of {len(points)} "
-                    f"corners and codes, the lowest {value_text(values[kind][row], freq[row])} "
+                    f"points, the lowest {value_text(values[kind][row], freq[row])} "
                     f"({place(*point)}).")
             if all(row == np.argmin(points[point][1][kind]) for point, row in found):
-                text += (f" Each is the lowest {label} of its corner and code from 4 to 8 GHz, not a "
+                text += (f" Each is the lowest {label} of its point from 4 to 8 GHz, not a "
                          "separate dip.")
             lines.append(text)
     return lines
@@ -301,7 +324,8 @@ def main():
     scratch = record.scratch(BENCH, "Fine stability sweep", corners,
                              [{"name": BENCH, "deck": DECK, "post": f"python3 {PROG.split()[0]} --post"}])
 
-    setting = f"{TRIM}=" + ",".join(str(code) for code in CODES)
+    setting = (f"{TRIM}=" + ",".join(str(code) for code in CODES),
+               "hg=" + ",".join(str(hg) for hg in MODES))
     jobs = [Job(BENCH, corner, scratch, at=setting) for corner in CORNERS]
     results = record.simulate_all(jobs)
 
@@ -313,11 +337,12 @@ def main():
             failures.append(str(result))
             continue
         netlists.add(result.netlists)
-        for code in CODES:
-            try:
-                points[job.corner, code] = read_point(result, job.corner, code)
-            except RecordError as error:
-                failures.append(str(error))
+        for hg in MODES:
+            for code in CODES:
+                try:
+                    points[job.corner, hg, code] = read_point(result, job.corner, hg, code)
+                except RecordError as error:
+                    failures.append(str(error))
 
     corner_rows = [f"| {entry['name']} | {describe(entry)} |" for entry in corners]
     lines = [
@@ -329,6 +354,10 @@ def main():
         "resonant near 5.6 GHz. Rtap (3 ohm) in series with Cb damps that branch. Without it, "
         "tank codes 0 to 2 took mu below 1 between 6.92 and 7.50 GHz (doc/design_notes.rst).",
         "",
+        "In high gain (pin hg) the de-Q resistor Rdeq (1.6 kohm) is switched off the tank, "
+        "which raises the tank's Q, and the fourth Rb arm raises the bias current. Both modes "
+        "are swept here, and a point below is one corner, mode and tank code.",
+        "",
         "The sparam bench judges mu and mu' from 10 MHz to 20 GHz on a 10 MHz grid, so a dip "
         "narrower than that can lie between its points. The bench "
         f"{DECK} repeats its S-parameter sweep, with the same package, supply and 50 ohm ports, "
@@ -337,7 +366,8 @@ def main():
         "from the same runs.",
         "",
         f"It was run at the five corners below with {TRIM} at {words(CODES)} and bias_code 4, "
-        f"without mismatch samples, on {record.source}. The runs use the scratch configuration "
+        f"each in {mode_text(0)} and in {mode_text(1)}, without mismatch samples, on "
+        f"{record.source}. The runs use the scratch configuration "
         f"{scratch.relative_to(ROOT)}, which the script writes with the library and cells of "
         f"{CONFIG} and this bench alone, and which CI never reads. Netlists, as signoff reports "
         f"them: {', '.join(sorted(netlists)) or 'none'}. {record.drawn()} mu and mu' "
@@ -355,7 +385,7 @@ def main():
         "",
         "## Lowest mu and mu' from 4 to 8 GHz",
         "",
-        *table_head(["Corner", TRIM, "Lowest mu (1 MHz grid)", "at (GHz)", "Lowest mu (10 MHz grid)",
+        *table_head(["Corner", "hg", TRIM, "Lowest mu (1 MHz grid)", "at (GHz)", "Lowest mu (10 MHz grid)",
                      "at (GHz)", "Lowest mu' (1 MHz grid)", "at (GHz)", "Lowest mu' (10 MHz grid)",
                      "at (GHz)"]),
         *summary_rows(points),
@@ -370,7 +400,7 @@ def main():
             "can lie at its edge."
             if title == WINDOWS[0][0] else "Local minima and lowest values as above.",
             "",
-            *table_head(["Corner", TRIM, "Local minima of mu", "Local minima of mu'",
+            *table_head(["Corner", "hg", TRIM, "Local minima of mu", "Local minima of mu'",
                          "Lowest mu", "Lowest mu'"]),
             *window_rows(points, low, high),
             "",
@@ -378,7 +408,8 @@ def main():
     lines += failed_runs(failures)
 
     record.write("stability_fine.py", "stability-fine", lines)
-    print(f"runs/{NAME}.md: {len(CORNERS)} corners, {len(CODES)} codes, {len(failures)} failed "
+    print(f"runs/{NAME}.md: {len(CORNERS)} corners, {len(MODES)} modes, {len(CODES)} codes, "
+          f"{len(failures)} failed "
           f"runs, {time.monotonic() - started:.0f} s")
     return 1 if failures else 0
 

@@ -1,10 +1,14 @@
-"""Writes runs/trim_sweep.md (`make trim-sweep`): the LNA's figures over its two trim codes."""
+"""Writes runs/trim_sweep.md (`make trim-sweep`) and, with --hg 1, runs/trim_sweep_hg.md
+(`make trim-sweep-hg`): the LNA's figures over its two trim codes in one mode."""
 
+import argparse
 import math
 import shutil
 import time
 
-from records import Job, Record, RecordError, describe, failed_runs, misses, start, table_head
+from records import (CONFIG, ROOT, Job, Record, RecordError, describe, failed_runs, misses,
+                     mode_text, start, table_head)
+from records import point_key as settings_key
 from sweeps import merge, peak_frequency, s21_db
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
@@ -36,22 +40,10 @@ MARK = "✗"
 MARGINS = ("sparam.s21_db", "noise.nf_db", "tone2.iip3_dbm")
 
 
-def point_key(run, corner, trim, code):
-    """The name under which a run printed one code, such as "tt tank_code=4.0"."""
-    found = []
-    for key in run.points:
-        name, _, setting = key.partition(" ")
-        parameter, equals, value = setting.partition("=")
-        if name != corner or parameter != trim or not equals:
-            continue
-        try:
-            if float(value) == code:
-                found.append(key)
-        except ValueError:
-            continue
-    if len(found) != 1:
-        raise RecordError(f"{run.bench} {corner}: {len(found)} points printed for {trim}={code}")
-    return found[0]
+def point_key(run, corner, trim, code, mode=None):
+    """The name under which a run printed one code in one mode, such as "tt tank_code=4.0"
+    or "tt hg=1.0 tank_code=4.0"."""
+    return settings_key(run, corner, {**(mode or {}), trim: code})
 
 
 def s21_peak_ghz(run, key):
@@ -64,14 +56,21 @@ def s21_peak_ghz(run, key):
         raise RecordError(f"sparam {key}: S21 peak: {error}") from None
 
 
-def sweep(record, trim):
+def mode_of(hg):
+    """The parameters that a run sets for the mode; normal mode keeps the deck's own hg 0."""
+    return {"hg": 1} if hg else {}
+
+
+def sweep(record, config, trim, hg):
     """Every figure of one trim's sweep, {(corner, code): {figure: value}}, and the failures.
 
     A run of the same bench and corner clears the folder of the last one, so each trim's
     runs are read before the other trim's start.
     """
+    mode = mode_of(hg)
     setting = f"{trim}=" + ",".join(str(code) for code in CODES)
-    jobs = [Job(bench, corner, at=setting) for bench in BENCHES for corner in CORNERS]
+    at = (setting, *(f"{name}={value}" for name, value in mode.items()))
+    jobs = [Job(bench, corner, config, at=at) for bench in BENCHES for corner in CORNERS]
     results = record.simulate_all(jobs)
 
     figures = {(corner, code): {} for corner in CORNERS for code in CODES}
@@ -85,7 +84,7 @@ def sweep(record, trim):
         for code in CODES:
             point = figures[job.corner, code]
             try:
-                key = point_key(result, job.corner, trim, code)
+                key = point_key(result, job.corner, trim, code, mode)
                 found = result.full_precision(key, FIGURES[job.bench])
                 point.update({f"{job.bench}.{name}": value for name, value in found.items()})
                 if job.bench == "sparam":
@@ -107,7 +106,9 @@ def set_aside(record, trim):
             folders = point_folders(record, bench, corner)
             if not folders.is_dir():
                 continue
-            for folder in folders.glob(f"{corner}_{trim}_*"):
+            for folder in sorted(folders.glob(f"{corner}_*")):
+                if f"_{trim}_" not in folder.name:
+                    continue
                 target = aside / bench / corner / folder.name
                 target.parent.mkdir(parents=True, exist_ok=True)
                 folder.rename(target)
@@ -149,6 +150,21 @@ def name_and_unit(figure):
     heading = next(heading for name, heading, _ in COLUMNS if name == figure)
     name, _, unit = heading.partition(" (")
     return name, f" {unit.rstrip(')')}" if unit else ""
+
+
+def miss_counts(figures, trim, limits, counts):
+    """Add to counts, {row: [missed, judged]}, the points of one trim's sweep."""
+    for corner in CORNERS:
+        for code in CODES:
+            point = figures[corner, code]
+            for figure, _, _ in COLUMNS:
+                if figure not in point:
+                    continue
+                for row, low, high in limits.get(figure, []):
+                    count = counts.setdefault(row, [0, 0])
+                    count[0] += misses(point[figure], low, high)
+                    count[1] += 1
+    return counts
 
 
 def limit_misses(figures, trim, limits):
@@ -209,6 +225,23 @@ def least_margin(figures, corner, limits):
                            high - value if high is not None else math.inf)
                 found.append((room, figure, code))
     return min(found) if found else None
+
+
+def extreme(sweeps, figure, lowest=True):
+    """The lowest (or highest) value of a figure over every trim, corner and code, as
+    (value, trim, corner, code), ties to the first trim by name, then corner and code.
+    Every point must have it, since a pick among the points left by a failed run could be
+    wrong."""
+    found = []
+    for trim, figures in sweeps.items():
+        for corner in CORNERS:
+            for code in CODES:
+                point = figures.get((corner, code), {})
+                if figure not in point:
+                    raise RecordError(f"{trim}={code} at {corner}: no {figure}")
+                found.append((point[figure], trim, corner, code))
+    sign = 1 if lowest else -1
+    return min(found, key=lambda item: (sign * item[0], item[1], CORNERS.index(item[2]), item[3]))
 
 
 def unstable(figures, corner):
@@ -343,16 +376,60 @@ def bias_findings(bias, corners):
     return lines
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="trim_sweep", description="Trim sweep record")
+    parser.add_argument("--hg", type=int, choices=(0, 1), default=0,
+                        help="1 for high gain, 0 (default) for normal mode")
+    return parser.parse_args(argv)
+
+
+def mode_paragraph(hg, limits):
+    shown = {figure for figure, _, _ in COLUMNS}
+    rows = sorted({row for figure, bounds in limits.items() if figure in shown
+                   for row, _, _ in bounds})
+    if hg:
+        return ("Every run is in high gain: hg is 1, so the fourth Rb arm RH is switched in and "
+                "the de-Q resistor Rdeq is switched off the tank. The figures are judged against "
+                f"the high-gain rows of {CONFIG} ({', '.join(rows)}). The same sweeps in normal "
+                "mode are in runs/trim_sweep.md.")
+    return ("Every run is in normal mode: hg stays 0 and en 1, as benches/package.spice sets "
+            f"them. The figures are judged against the rows of {CONFIG} that name no mode "
+            f"({', '.join(rows)}). The same sweeps in high gain are in runs/trim_sweep_hg.md.")
+
+
+def extreme_findings(tank, bias):
+    sweeps = {"tank_code": tank, "bias_code": bias}
+    try:
+        mu, mu_trim, mu_corner, mu_code = extreme(sweeps, "sparam.mu_min")
+        low, low_trim, low_corner, low_code = extreme(sweeps, "sparam.s21_db")
+        high, high_trim, high_corner, high_code = extreme(sweeps, "sparam.s21_db", lowest=False)
+    except RecordError:
+        return ["- Runs failed, so the lowest mu and the range of S21 over both sweeps are not "
+                "given."]
+    at = tank if mu_trim == "tank_code" else bias
+    return [
+        f"- The lowest mu of both sweeps is {mu:.6f}, at "
+        f"{at[mu_corner, mu_code]['sparam.mu_min_ghz']:.2f} GHz ({mu_trim}={mu_code} at "
+        f"{mu_corner}).",
+        f"- S21 at {CENTER_GHZ:g} GHz lies between {low:.2f} dB ({low_trim}={low_code} at "
+        f"{low_corner}) and {high:.2f} dB ({high_trim}={high_code} at {high_corner}) over both "
+        "sweeps.",
+    ]
+
+
+def main(argv=None):
+    args = arguments(argv)
     started = time.monotonic()
-    record = Record("trim_sweep")
-    limits = record.limits()
+    name, target = ("trim_sweep_hg", "trim-sweep-hg") if args.hg else ("trim_sweep", "trim-sweep")
+    record = Record(name)
+    limits = record.limits(at=mode_of(args.hg))
+    config = record.scratch(name, "Trim sweeps", [record.corner(corner) for corner in CORNERS])
 
     # signoff clears a run's folder, so the tank runs' point folders are set aside while the
     # bias runs take the same folders, then put back beside them for the plots
-    tank, failures, netlists = sweep(record, "tank_code")
+    tank, failures, netlists = sweep(record, config, "tank_code", args.hg)
     set_aside(record, "tank_code")
-    bias, bias_failures, bias_netlists = sweep(record, "bias_code")
+    bias, bias_failures, bias_netlists = sweep(record, config, "bias_code", args.hg)
     put_back(record)
     failures += bias_failures
     netlists |= bias_netlists
@@ -367,7 +444,7 @@ def main():
                       key=lambda corner: margins[corner][0], default=None)
 
     lines = [
-        "# Trim codes",
+        "# Trim codes in high gain" if args.hg else "# Trim codes",
         "",
         "The LNA has two static 3-bit trims, both at code 4 unless set otherwise. tank_code "
         "switches a binary bank of MIM capacitors (30 fF units) onto the drain tank and so "
@@ -377,19 +454,26 @@ def main():
         "",
         f"The sparam, noise and tone2 benches were run at the five corners with tank_code swept "
         f"over 0 to 7 at bias_code {DEFAULT}, and with bias_code swept over 0 to 7 at tank_code "
-        f"{DEFAULT}, without mismatch samples, on {record.source}. Netlists, as signoff reports "
-        f"them: {', '.join(sorted(netlists)) or 'none'}. {record.drawn()} The figures are those "
-        "that each run logged. The S21 peak is found over the wide (10 MHz steps) and in-band "
-        "(0.5 MHz steps) sweeps of the sparam run, from a parabola through the highest point and "
-        "its two neighbours. The lowest mu is taken from 10 MHz to 20 GHz, and mu below 1 means "
-        f"potentially unstable. {MARK} marks a figure that misses a row of "
-        "signoff/partrack_lna.toml, the stability row mu among them.",
+        f"{DEFAULT}, without mismatch samples, in {mode_text(args.hg)}, on {record.source}. "
+        f"Netlists, as signoff reports them: {', '.join(sorted(netlists)) or 'none'}. "
+        f"{record.drawn()} The figures are those that each run logged. The S21 peak is found "
+        "over the wide (10 MHz steps) and in-band (0.5 MHz steps) sweeps of the sparam run, "
+        "from a parabola through the highest point and its two neighbours. The lowest mu is "
+        "taken from 10 MHz to 20 GHz, and mu below 1 means potentially unstable. "
+        f"{MARK} marks a figure that misses a row.",
+        "",
+        mode_paragraph(args.hg, limits),
+        "",
+        f"The runs use the scratch configuration {config.relative_to(ROOT)}, which the script "
+        f"writes with the library, cells and benches of {CONFIG} and none of its rows, so that "
+        "each run holds only the points asked for. CI never reads it.",
         "",
         "## Findings",
         "",
     ]
     lines += tank_findings(tank)
     lines += bias_findings(bias, [corner for corner in ("tt", bias_corner) if corner])
+    lines += extreme_findings(tank, bias)
     lines += ["", "## Choice of corner", ""]
 
     lines += table_head(["Corner", "S21 peak at tank_code 4 (GHz)", "Offset (MHz)",
@@ -440,12 +524,17 @@ def main():
         lines += code_table(figures, corner, trim, limits) + [""]
 
     lines += ["## Misses", ""]
+    counts = miss_counts(bias, "bias_code", limits, miss_counts(tank, "tank_code", limits, {}))
+    missed = {row: count for row, count in counts.items() if count[0]}
+    if missed:
+        lines += [f"Row {row} is missed at {count[0]} of the {count[1]} points that ran."
+                  for row, count in missed.items()] + [""]
     found = limit_misses(tank, "tank_code", limits) + limit_misses(bias, "bias_code", limits)
     lines += [f"- {miss}" for miss in found] or ["No figure misses a row."]
     lines += [""] + failed_runs(failures)
 
-    record.write("trim_sweep.py", "trim-sweep", lines)
-    print(f"runs/trim_sweep.md: {len(CORNERS)} corners, {len(found)} misses, "
+    record.write("trim_sweep.py", target, lines)
+    print(f"runs/{name}.md: {len(CORNERS)} corners, {len(found)} misses, "
           f"{len(failures)} failed runs, {time.monotonic() - started:.0f} s")
     return 1 if failures else 0
 

@@ -50,3 +50,17 @@ def write_columns(path, *columns):
     with open(path, "w") as handle:
         for row in zip(*columns):
             handle.write("".join(f" {value: .15e}" for value in row) + " \n")
+
+
+def logged_run(folder, bench, corner, points):
+    """A Run of the records whose points are logged in their run folders under folder, as
+    `signoff sim` leaves them for Run.full_precision."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from records import Run
+
+    for key, figures in points.items():
+        point = folder / "spec" / bench / key.replace(" ", "_").replace("=", "_")
+        point.mkdir(parents=True, exist_ok=True)
+        (point / "run.log").write_text("".join(f"{name} = {value!r}\n"
+                                               for name, value in figures.items()))
+    return Run(bench, corner, folder, points=points)

@@ -6,13 +6,13 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, write_columns
+from conftest import ROOT, logged_run, write_columns
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure.wrdata import MeasureError  # noqa: E402
 from records import RecordError  # noqa: E402
-from stability_fine import (fine_sweep, grid_rows, local_minima, missed_dips,  # noqa: E402
-                            shortfall)
+from stability_fine import (fine_sweep, grid_rows, local_minima, lowest_point,  # noqa: E402
+                            missed_dips, read_point, shortfall)
 
 GRID = 4e9 + 1e6 * np.arange(4001)
 
@@ -122,3 +122,67 @@ def test_broad_minimum_is_not_missed():
     coarse = grid_rows(GRID, 10e6)
     assert shortfall(GRID, value, coarse, 1505) == pytest.approx(2.5e-5)
     assert missed_dips(GRID, value, coarse) == []
+
+
+# both modes
+def mode_run(tmp_path, figures, s11):
+    """A run of ff_cold at tank_code 7 in both modes, high gain with the given sweep."""
+    points = {"ff_cold hg=0.0 tank_code=7.0": dict(figures, mu_min=2.269367155),
+              "ff_cold hg=1.0 tank_code=7.0": figures}
+    run = logged_run(tmp_path, "sparam_fine", "ff_cold", points)
+    for key, sweep in (("ff_cold_hg_0.0_tank_code_7.0", STABLE[0]),
+                       ("ff_cold_hg_1.0_tank_code_7.0", s11)):
+        write_fine(tmp_path / "spec" / "sparam_fine" / key / "sparam_fine.txt", GRID, sweep)
+    return run
+
+
+def dip():
+    return 0.5j + 0.3j * np.exp(-((GRID - 5.505e9) / 2e6) ** 2)
+
+
+def posted(tmp_path):
+    """The four figures that the post prints for the sweep with a dip at 5.505 GHz."""
+    write_fine(tmp_path / "sparam_fine.txt", GRID, dip())
+    freq, values = fine_sweep(tmp_path / "sparam_fine.txt")
+    figures = {}
+    for kind in ("mu", "mu_prime"):
+        figures[f"{kind}_min"] = float(values[kind].min())
+        figures[f"{kind}_min_ghz"] = float(freq[values[kind].argmin()] / 1e9)
+    return figures
+
+
+def test_high_gain_point_read_against_its_post(tmp_path):
+    figures = posted(tmp_path)
+    assert figures["mu_min"] == pytest.approx(1.535821, abs=1e-6)
+    run = mode_run(tmp_path / "run", figures, dip())
+    freq, values = read_point(run, "ff_cold", 1, 7)
+    assert values["mu"].min() == pytest.approx(1.535821, abs=1e-6)
+    assert freq[values["mu"].argmin()] == pytest.approx(5.505e9)
+
+
+def test_post_that_disagrees_fails(tmp_path):
+    run = mode_run(tmp_path / "run", dict(posted(tmp_path), mu_min=1.6), dip())
+    with pytest.raises(RecordError, match="the post logged"):
+        read_point(run, "ff_cold", 1, 7)
+
+
+def test_missing_mode_fails(tmp_path):
+    run = logged_run(tmp_path, "sparam_fine", "ff_cold",
+                     {"ff_cold tank_code=7.0": posted(tmp_path)})
+    with pytest.raises(RecordError, match="0 points printed for hg=1 tank_code=7"):
+        read_point(run, "ff_cold", 1, 7)
+
+
+def flat(mu):
+    return GRID, {"mu": np.full(4001, mu), "mu_prime": np.full(4001, mu + 0.5)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lowest_point_in_either_order(reverse):
+    points = {("tt", 0, 4): flat(1.2), ("ff_cold", 1, 7): flat(1.08), ("ss_cold", 1, 0): flat(1.1),
+              ("ff_hot", 0, 0): flat(1.08)}
+    if reverse:
+        points = dict(reversed(points.items()))
+    assert lowest_point(points, "mu") == ("ff_hot", 0, 0)
+    high = {point: found for point, found in points.items() if point[1] == 1}
+    assert lowest_point(high, "mu_prime") == ("ff_cold", 1, 7)

@@ -167,3 +167,87 @@ def test_point_folders_of_both_trims_kept(tmp_path):
     assert (tank / "sparam_wide.txt").read_text() == "kept\n"
     assert (point_folders(record, "sparam", "tt") / "tt_bias_code_0.0").is_dir()
     assert not (tmp_path / "aside").exists()
+
+
+# trim sweep in high gain
+def test_point_key_of_high_gain():
+    run = Run("sparam", "tt", ROOT, points={"tt tank_code=4.0": {}, "tt hg=1.0 tank_code=4.0": {},
+                                            "tt hg=1.0 tank_code=5.0": {}})
+    assert point_key(run, "tt", "tank_code", 4, {"hg": 1}) == "tt hg=1.0 tank_code=4.0"
+    assert point_key(run, "tt", "tank_code", 4) == "tt tank_code=4.0"
+    with pytest.raises(RecordError, match="0 points"):
+        point_key(run, "tt", "tank_code", 5)
+
+
+def test_mode_chosen_on_the_command_line():
+    from trim_sweep import arguments, mode_of
+    assert mode_of(arguments(["--hg", "1"]).hg) == {"hg": 1}
+    assert mode_of(arguments([]).hg) == {}
+    with pytest.raises(SystemExit):
+        arguments(["--hg", "2"])
+
+
+def trim_figures(s21, mu):
+    """{(corner, code): figures} over every corner and code, from {(corner, code): value}."""
+    from trim_sweep import CODES, CORNERS
+    return {(corner, code): {"sparam.s21_db": s21.get((corner, code), 16.0),
+                             "sparam.mu_min": mu.get((corner, code), 1.01)}
+            for corner in CORNERS for code in CODES}
+
+
+@pytest.mark.parametrize("order", [("tank_code", "bias_code"), ("bias_code", "tank_code")])
+def test_extremes_over_both_sweeps_in_either_order(order):
+    from trim_sweep import extreme
+    sweeps = {"tank_code": trim_figures({("ff_hot", 7): 13.1}, {("ss_cold", 0): 1.000003}),
+              "bias_code": trim_figures({("tt", 7): 17.2}, {})}
+    sweeps = {trim: sweeps[trim] for trim in order}
+    assert extreme(sweeps, "sparam.mu_min") == (pytest.approx(1.000003), "tank_code", "ss_cold", 0)
+    assert extreme(sweeps, "sparam.s21_db") == (pytest.approx(13.1), "tank_code", "ff_hot", 7)
+    assert extreme(sweeps, "sparam.s21_db", lowest=False) == \
+        (pytest.approx(17.2), "bias_code", "tt", 7)
+
+
+@pytest.mark.parametrize("order", [("tank_code", "bias_code"), ("bias_code", "tank_code")])
+def test_tied_extremes_in_either_order(order):
+    from trim_sweep import extreme
+    sweeps = {"tank_code": trim_figures({("ff_cold", 2): 17.0}, {("ff_cold", 2): 1.000002}),
+              "bias_code": trim_figures({("ss_cold", 5): 17.0}, {("ss_cold", 5): 1.000002})}
+    sweeps = {trim: sweeps[trim] for trim in order}
+    assert extreme(sweeps, "sparam.mu_min")[1:] == ("bias_code", "ss_cold", 5)
+    assert extreme(sweeps, "sparam.s21_db", lowest=False)[1:] == ("bias_code", "ss_cold", 5)
+
+
+def test_extreme_with_a_failed_point_fails():
+    from trim_sweep import extreme
+    tank = trim_figures({}, {})
+    del tank["ff_cold", 3]["sparam.mu_min"]
+    with pytest.raises(RecordError, match="tank_code=3 at ff_cold"):
+        extreme({"tank_code": tank, "bias_code": trim_figures({}, {})}, "sparam.mu_min")
+
+
+def test_rows_counted_over_both_sweeps():
+    from trim_sweep import miss_counts
+    limits = {"sparam.s21_db": [("s21_hg", 15, None)], "sparam.mu_min": [("mu_hg", 1, None)]}
+    tank = trim_figures({("tt", 0): 14.2, ("ss_cold", 1): 13.9}, {("ff_hot", 2): 0.9995})
+    bias = trim_figures({("tt", 5): 14.8}, {})
+    del bias["tt", 6]["sparam.s21_db"]
+    counts = miss_counts(bias, "bias_code", limits, miss_counts(tank, "tank_code", limits, {}))
+    assert counts == {"s21_hg": [3, 79], "mu_hg": [1, 80]}
+
+
+def test_point_folders_of_high_gain_kept(tmp_path):
+    from types import SimpleNamespace
+
+    from trim_sweep import point_folders, put_back, set_aside
+
+    record = SimpleNamespace(folder=tmp_path)
+    folders = point_folders(record, "tone2", "ff_hot")
+    tank = folders / "ff_hot_hg_1.0_tank_code_7.0"
+    tank.mkdir(parents=True)
+    set_aside(record, "tank_code")
+    assert not tank.exists()
+
+    (folders / "ff_hot_bias_code_7.0_hg_1.0").mkdir()
+    put_back(record)
+    assert tank.is_dir()
+    assert (folders / "ff_hot_bias_code_7.0_hg_1.0").is_dir()

@@ -72,14 +72,16 @@ Records made outside CI are in runs/, each written by a script under scripts/ th
 
 | Record | Make target | What it holds |
 |---|---|---|
-| runs/crossings.md | `make crossings` | sparam, powerup and tone2 at 28 crossings of process, temperature, supply and passives |
+| runs/crossings.md | `make crossings` | sparam, powerup and tone2 at 28 crossings of process, temperature, supply and passives, in normal mode and in high gain, each judged by its own rows |
 | runs/supply_sweep.md | `make supply-sweep` | core current at 1.7, 1.8 and 1.9 V at tt and ff_cold |
 | runs/iip3_mismatch.md | `make iip3-mismatch` | IIP3 over 16 mismatch samples at ff_cold |
 | runs/iip3_extracted.md | `make iip3-extracted` | IIP3 of the extracted core at tt |
 | runs/pad_sweep.md | `make pad-sweep` | the match with the input pad's estimate 30% lower and higher, and the L_g that suits each |
-| runs/trim_sweep.md | `make trim-sweep` | S21, S11, mu, NF and IIP3 at every tank and bias code at the five corners |
+| runs/trim_sweep.md | `make trim-sweep` | S21, S11, mu, NF and IIP3 at every tank and bias code at the five corners, in normal mode |
+| runs/trim_sweep_hg.md | `make trim-sweep-hg` | the same in high gain, judged by the high-gain rows |
 | runs/supply_impedance.md | `make supply-impedance` | impedance between the chip's vdd and vss against frequency at the five corners |
-| runs/stability_fine.md | `make stability-fine` | mu and mu' from 4 to 8 GHz on a 1 MHz grid at tank codes 0, 4 and 7 |
+| runs/stability_fine.md | `make stability-fine` | mu and mu' from 4 to 8 GHz on a 1 MHz grid at tank codes 0, 4 and 7, in both modes |
+| runs/leakage.md | `make leakage` | supply current in power-down (en 0) at the five corners and the 28 crossings |
 | runs/model_compression.md | `make model-compression` | the model's compression curve and P1dB at the five corners, against the transistors |
 | runs/model_slope.md | `make model-slope` | two-tone slopes of the model from -50 to -20 dBm per tone |
 | runs/hg_attempts.md | `make hg-attempts` | S21, S11 and NF in high gain at the five corners for three attempts at the high-gain rows, on the schematic |
