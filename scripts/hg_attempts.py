@@ -43,12 +43,12 @@ ATTEMPTS = (
     Attempt("every_lever", "Every lever",
             "RH is wider again (W 5.73 um, L 8.9 um, about 0.55 kohm). Rfeed is doubled (L 110 um "
             "in place of 55 um) so that its noise current at the gate falls. The on-chip part of "
-            "L_s is cut from 0.3 nH to 0.05 nH, which leaves about 0.7 nH with the downbonds. "
+            "L_s is cut from 0.1 nH to 0.05 nH, which leaves 0.7 nH with the downbonds. "
             "Rfeed and L_s act in normal mode too. M1's gate resistance is already down to 7.4 ohm "
             "in the design, with 20 fingers of 2.5 um contacted at both ends.",
             ((*RH, "{name=RH W=5.73 L=8.9 "),
              ("xschem/lna_gm.sch", "{name=Rfeed W=0.35 L=55 ", "{name=Rfeed W=0.35 L=110 "),
-             ("spice/lna.spice", "xls src vss_rf coil l=0.3n\n", "xls src vss_rf coil l=0.05n\n"))),
+             ("spice/lna.spice", "xls src vss_rf coil l=0.1n\n", "xls src vss_rf coil l=0.05n\n"))),
 )
 
 
@@ -257,8 +257,8 @@ def main():
         "RCH with MSC halves RC so that M1 keeps its drain-source voltage, and the de-Q switch "
         "MDQ takes Rdeq off the tank. Two things bound the gain. M1's transconductance "
         "saturates with current at L 0.15 um (velocity saturation), and the gain of an "
-        "inductively degenerated stage is bounded near 1/(omega L_s), with L_s about 0.95 nH "
-        "(0.3 nH on chip and 0.65 nH of downbonds). Each attempt below edits a copy of the "
+        "inductively degenerated stage is bounded near 1/(omega L_s), with L_s about 0.75 nH "
+        "(0.1 nH on chip and 0.65 nH of downbonds). Each attempt below edits a copy of the "
         "project, which is then netlisted afresh. The project's own files are not edited.",
         "",
         "The figures are of the schematic with its wire loads (signoff sim --schematic), not of "

@@ -7,14 +7,14 @@
 
 * the input pad's estimate and the board's L_g, swept by make pad-sweep
 .param pad_in=100f
-.param lg=15n
+.param lg=14.5n
 
 .include spice/gate_resistance.spice
 
 .subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 + hg en
 
-* L_g, off chip, Q 10, the input bond counted in it; 15 nH resonates the pad-loaded input
+* L_g, off chip, Q 10, the input bond counted in it; 14.5 nH resonates the pad-loaded input
 xlg rfin in coil l={lg}
 
 * pads, pad and ESD estimate; the input's ESD returns to the input loop's ground
@@ -22,8 +22,9 @@ cpad_in in vss_rf {pad_in}
 cpad_out rfout vss 100f
 cpad_rf vss_rf vss 100f
 
-* L_s: 0.3 nH on chip (Q 10) from the core to the vss_rf pad, then the pad's two downbonds in the package (0.65 nH)
-xls src vss_rf coil l=0.3n
+* L_s: a 0.1 nH strap on chip (Q 10) from the core to the vss_rf pad, then the pad's two downbonds
+* in the package (0.65 nH); a shorter strap raises Q_s, which the gate resistance had lowered
+xls src vss_rf coil l=0.1n
 
 * L_d: on-chip spiral outside the core, Q 10, 200 fF to substrate split between its ends;
 * 3.5 nH keeps the tank near 300 ohm with the de-Q resistor, so the gain holds at the hot corners
