@@ -5,14 +5,14 @@ partrack-lna is a 2.4 GHz low-noise amplifier for the receiver of an industrial 
 
 The IP is the drawn core lna_core, the tuned load lna_load (schematic, not drawn yet) and three coils: L_g on the board, L_d as an on-chip spiral outside the drawn core, and L_s on chip with the downbonds of vss_rf. The coils are lumped models of Q 10.
 
-Two static pins select the mode. hg high gives high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times and the de-Q resistor is switched off the tank, for 0.65 to 1.06 dB more gain and up to 0.07 dB less noise. en low powers the amplifier down to a leakage of about 0.5 nA at tt, and en rising wakes it within 1 us.
+Two static pins select the mode. hg high gives high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain and up to 0.07 dB less noise. en low powers the amplifier down to a leakage of about 0.5 nA at tt, and en rising wakes it within 1 us.
 
 Block diagram
 -------------
 
 ::
 
-   rfin --- L_g 15 nH (board, Q 10)                      vdd (1 nH bond)
+   rfin --- L_g 14.5 nH (board, Q 10)                      vdd (1 nH bond)
              |                                             |
             in (pad: 100 fF ESD, 40 fF wire, to vss_rf)    L_d 3.5 nH spiral (Q 10)
              |                                             |
@@ -30,7 +30,7 @@ Block diagram
      +--------------|-------------------------------|-----------+
                    src                             vss (1 nH bond)
                     |
-                    L_s 0.3 nH on chip (Q 10)
+                    L_s 0.1 nH strap on chip (Q 10)
                     |
                   vss_rf (pad) --- two 1 nH downbonds, k 0.3, to the paddle
 
@@ -147,9 +147,9 @@ The table holds every row of the specification at the five corners, from one run
 
 .. include:: datasheet_figures.rst
 
-The gain spread across the corners, the highest S21 less the lowest, is 1.35 dB against a limit of 3 dB (goal gain_spread_db of the same run). Every binding row is met. The stretch row on IIP3 (-7 dBm or more) is met at every corner, with -5.70 dBm at ss_cold. The stretch row on NF (3 dB or less) is met at four corners and missed at ff_hot_rchigh by 0.02 dB (3.02 dB). The guaranteed gain of this datasheet is 11 dB at every corner, held by the project's rows s21_guaranteed and model_gain_guaranteed of the same run (12.40 and 12.39 dB at the lowest corner, ss_cold).
+The gain spread across the corners, the highest S21 less the lowest, is 1.45 dB against a limit of 3 dB (goal gain_spread_db of the same run). Every binding row is met. Both stretch rows are met at every corner, IIP3 (-7 dBm or more) with -6.07 dBm at ss_cold and NF (3 dB or less) with 2.98 dB at ff_hot_rchigh. The guaranteed gain of this datasheet is 11 dB at every corner, held by the project's rows s21_guaranteed and model_gain_guaranteed of the same run (12.73 and 12.71 dB at the lowest corner, ss_cold).
 
-The third and fourth tables give high gain, power-down, the mode change and wake-up from the same run (Modes). S22 is -12.7 dB or better in normal mode and -12.4 dB or better in high gain, and S12 is -26.7 dB or lower in both.
+The third and fourth tables give high gain, power-down, the mode change and wake-up from the same run (Modes). S22 is -12.6 dB or better in normal mode and -12.2 dB or better in high gain, and S12 is -26.6 dB or lower in both.
 
 .. image:: plots/sparam.png
    :alt: S21, S11 and S22 against frequency at the five corners
@@ -183,7 +183,7 @@ The mode pins are static levels that the SoC changes between receive slots.
      - low
      - power-down: pbias is pulled to vdd, nbias and vcas to vss, and the start-up's kick is held off, so M1, M2 and the bias carry leakage only
 
-High gain gives 13.31 to 14.81 dB at the five corners, 0.65 to 1.06 dB over normal mode, at 9.39 mW at tt. It does not reach the 15 dB that the project set for it (the row s21_hg, recorded as out of reach). M1's transconductance saturates near 22 mS at L 0.15 um, so more current buys little, and runs/hg_attempts.md (``make hg-attempts``, schematic) holds three attempts whose best reaches 13.32 dB at its worst corner. NF in high gain is 1.92 to 2.95 dB, IIP3 -5.62 dBm or more, S11 -16.2 dB or lower, and mu and mu' stay above 1 at every corner.
+High gain gives 13.67 to 15.27 dB at the five corners, 0.67 to 1.10 dB over normal mode, at 9.44 mW at tt. It reaches the 15 dB that the project set for it at ff_cold only (the row s21_hg, recorded as out of reach). M1's transconductance saturates near 22 mS at L 0.15 um, so more current buys little, and runs/hg_attempts.md (``make hg-attempts``, schematic) holds three attempts whose best reaches 13.32 dB at its worst corner. NF in high gain is 1.88 to 2.91 dB, IIP3 -6.05 dBm or more, S11 -19.4 dB or lower, and mu and mu' stay above 1 at every corner.
 
 In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1 uA (row pd_current). At ff_hot it is 0.38 uA, from a hand run of the powerup bench at en low on the schematic, against an aim of 20 uA (runs/leakage.md holds the corners and crossings).
 
@@ -198,15 +198,15 @@ In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1
      - 0.002 dB or less (row mode_settle, 0.5 dB)
      - 0.20 to 0.35 us (row tau_hg, 0.5 us)
    * - en rises, supply up
-     - 0.019 dB or less (row wake, 1 dB); 0.50 dB or less at 1 us
+     - 0.021 dB or less (row wake, 1 dB); 0.52 dB or less at 1 us
      - 0.40 to 0.75 us (row tau_wake, 1 us)
 
-The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) and 2 us after it, and 5.9 us after it as the final value (benches mode_settle.sp and wake.sp). The time constants come from the model bench's own transient with no tone (benches/settle_tc.sp), taken where M1's gate voltage and the supply current last cross 63% of their step, the slower of the two. The gate settles through the 51 kohm gate feed into the DC block. When en rises, the start-up kicks the beta multiplier out of its zero-current state as at power-up, and the supply current after wake-up is 2.28 mA or more at every corner (row wake_current), so the bias cannot stay dead. The start-up neither fires nor is needed when hg changes.
+The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) and 2 us after it, and 5.9 us after it as the final value (benches mode_settle.sp and wake.sp). The time constants come from the model bench's own transient with no tone (benches/settle_tc.sp), taken where M1's gate voltage and the supply current last cross 63% of their step, the slower of the two. The gate settles through the 51 kohm gate feed into the DC block. When en rises, the start-up kicks the beta multiplier out of its zero-current state as at power-up, and the supply current after wake-up is 2.29 mA or more at every corner (row wake_current), so the bias cannot stay dead. The start-up neither fires nor is needed when hg changes.
 
 Linearity
 ---------
 
-IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On the extracted core it ranges from -5.70 dBm at ss_cold to -1.62 dBm at ff_hot in normal mode, and from -5.62 to +0.26 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -4.83 dBm (runs/iip3_mismatch.md, extracted).
+IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On the extracted core it ranges from -6.07 dBm at ss_cold to -2.05 dBm at ff_hot in normal mode, and from -6.05 to -0.20 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -4.83 dBm (runs/iip3_mismatch.md, extracted).
 
 .. image:: plots/twotone.png
    :alt: two-tone output spectrum at ss_cold
@@ -319,7 +319,7 @@ S21 at 2.44 GHz against the tank code (left) and the bias code (right) at the fi
 Supply
 ------
 
-The core draws 3.47 mA at tt (6.25 mW), 2.28 mA at ss_cold and 5.49 mA at ff_hot after a slow supply ramp from zero, and 5.22 mA at tt in high gain (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a limit at any of the 28 crossings of process, temperature, supply and passives (runs/crossings.md).
+The core draws 3.49 mA at tt (6.29 mW), 2.29 mA at ss_cold and 5.52 mA at ff_hot after a slow supply ramp from zero, and 5.25 mA at tt in high gain (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a limit at any of the 28 crossings of process, temperature, supply and passives (runs/crossings.md).
 
 The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 12.8 to 18.1 ohm at 468 to 502 MHz across the corners (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.4 to 2.7 ohm.
 
@@ -381,14 +381,13 @@ where n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 drawn from a
 
 The model takes the pins hg and en as logic inputs. On a change of mode every coefficient (a1, a3, the input noise and 1/L) moves from one mode's value to the other's by first-order settling with the time constant of the pin that changed last, and a model whose mode never changes gives the same samples as one without the pins.
 
-The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters of the mode that signoff gives it (SIGNOFF_HG and SIGNOFF_EN, from a row's ``at``) at each corner from its own runs of the extracted core, and the two time constants from its own transient with no tone (Modes): S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs in Icarus with its noise off, like the transistor transient. Its gain (the row model_gain) is taken from one tone at -40 dBm, and its two-tone test is measured by the same DFT as the transistors'. In ``make signoff`` its IIP3 lies within 0.05 to 0.24 dB of the transistors' at every corner in normal mode and within 0.07 to 0.27 dB in high gain (row model_iip3_hg), against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
+The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters of the mode that signoff gives it (SIGNOFF_HG and SIGNOFF_EN, from a row's ``at``) at each corner from its own runs of the extracted core, and the two time constants from its own transient with no tone (Modes): S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs in Icarus with its noise off, like the transistor transient. Its gain (the row model_gain) is taken from one tone at -40 dBm, and its two-tone test is measured by the same DFT as the transistors'. In ``make signoff`` its IIP3 lies within 0.08 to 0.17 dB of the transistors' at every corner in normal mode and within 0.01 to 0.22 dB in high gain (row model_iip3_hg), against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
 
 Open items
 ----------
 
-- S21 in high gain misses the project's 15 dB at every corner (13.31 to 14.81 dB), and so does the final high-gain gain of the mode-change bench. Both rows are recorded as out of reach after three attempts (runs/hg_attempts.md), since M1's transconductance saturates.
+- S21 in high gain misses the project's 15 dB at four corners (13.67 to 15.27 dB, met at ff_cold), and so does the final high-gain gain of the mode-change bench. Both rows are recorded as out of reach after three attempts (runs/hg_attempts.md), since M1's transconductance saturates.
 - The supply sensitivity of the bias misses its design aim at ff_cold (runs/supply_sweep.md) after four attempts. It is no row of the specification.
-- The stretch row on NF is missed at ff_hot_rchigh by 0.02 dB in normal mode.
 
 What was not run
 ----------------

@@ -264,7 +264,7 @@ Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of t
 
 Cause: M1's transconductance saturates. Operating-point runs of the schematic at tt gave 18.5 mS at 3.4 mA, 21.7 mS at 6.4 mA, 22.5 mS at 8.2 mA and 23.2 mS at 12.2 mA, since a 0.15 um device is velocity saturated at these overdrives. The constant-gm loop then pushes the current up to find a g_m that the device cannot give, and at ff_hot the high-gain gain even falls as V_GS reaches 1.4 V. The stage's transconductance is also bounded near 1/(omega L_s), about 69 mS with L_s at 0.95 nH. Switching the de-Q resistor out gives 0.6 dB, and retuning the tap in high gain gave less than 0.1 dB more.
 
-Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.22 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere), ``make signoff`` reads 13.31 to 14.81 dB in high gain on the extracted core, 0.65 to 1.06 dB over normal mode. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.32 dB at its worst corner (ff_hot) and 15.26 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stand out of reach in signoff/pending.
+Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.22 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.32 dB at its worst corner (ff_hot) and 15.26 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stand out of reach in signoff/pending.
 
 Wake-up time constant read from a bump
 --------------------------------------
@@ -301,4 +301,13 @@ Symptom: signoff noted that the load bench's operating point converged only by n
 Cause: with rfout unloaded, the tap's node has no DC path: it sits between C_a, C_b and the pad's capacitance.
 
 Fix: 10 Mohm from rfout to vss gives it one, and moves the conductance read at the tank by under 0.1%.
+
+Q_s low after the gate resistance
+---------------------------------
+
+Symptom: with M1's gate resistance in every bench, Q_s sat at 2.07 to 2.12 over the corners, near the bottom of its 2.0 to 2.5 window, and the record of the pad sweep found no L_g from 13 to 17 nH that kept Q_s at 2.0 or more at ff_cold with a pad 30% heavier than estimated (1.966 at best; runs/pad_sweep.md of revision d0ef47a).
+
+Cause: the 7.4 ohm of gate resistance is in series with the input loop, and it took Q_s down by about 0.05 on top of the 0.1 that the first 21 ohm had cost.
+
+Fix: the on-chip part of L_s, the strap from the core to the vss_rf pad, was cut from 0.3 to 0.1 nH, and L_g was centred again at 14.5 nH. Hand runs of the sparam bench on the extracted core with L_g from 14 to 15.5 nH put S11 lowest at 14.5 nH in both modes. ``make signoff`` then reads Q_s of 2.16 to 2.20, S11 of -18.9 dB or better and S21 0.3 dB higher in both modes.
 

@@ -244,22 +244,22 @@ The Modes section of the plan went to a reviewer who had the specification and t
    * - M1
      - The de-Q resistor is worth 0.6 to 0.7 dB, not 1.3 dB, and degeneration compresses the g_m lever, so 1.5 times the g_m reaches only 13.9 to 15.2 dB in high gain from the 12.31 dB corner.
      - blocks s21_hg
-     - The step was budgeted at 1.7 times the g_m, which the device does not have (M6). High gain takes 1.5 times the current and switches the de-Q resistor out. S21 in high gain is 13.31 to 14.81 dB, and s21_hg stands out of reach.
+     - The step was budgeted at 1.7 times the g_m, which the device does not have (M6). High gain takes 1.5 times the current and switches the de-Q resistor out. S21 in high gain is 13.67 to 15.27 dB, 15 dB being met at ff_cold only, and s21_hg stands out of reach.
      - rows s21_hg and power_hg; runs/hg_attempts.md
    * - M2
      - With only the de-Q switch inverted, a design with margin still gives 15.5 dB in high gain at tt, so the first mode fault would pass.
      - fault not caught
-     - The fault is the high-gain arm of Rb switched by the complement of hg (tests/faults/hg_arm_inverted.patch, schematic and layout). Since s21_hg misses on the clean design, the fault is pointed at current_hg, the high-gain supply current at tt (4.5 mA or more), which the fault takes from 5.22 to 3.64 mA. On a copy with the fault, hand runs of the sparam bench on the extraction read S21 in high gain of 13.25 dB at tt (13.97 dB clean) and 12.69 dB at ff_hot_rchigh (13.31 dB clean).
+     - The fault is the high-gain arm of Rb switched by the complement of hg (tests/faults/hg_arm_inverted.patch, schematic and layout). Since s21_hg misses on the clean design, the fault is pointed at current_hg, the high-gain supply current at tt (4.5 mA or more), which the fault takes from 5.25 to 3.66 mA. On a copy with the fault, hand runs of the sparam bench on the extraction read S21 in high gain of 13.25 dB at tt (13.97 dB clean) and 12.69 dB at ff_hot_rchigh (13.31 dB clean).
      - fault hg_arm_inverted on spec:current_hg
    * - M3
      - A switch in series with Rdeq or a re-centred input lifts the quartered-Rdeq fault above the 11 dB rows.
      - fault not caught
-     - A bench of lna_load alone reads the conductance at its tank port with rfout unloaded. Clean, 0.77 to 0.83 mS in normal mode and 0.13 to 0.35 mS in high gain; with the quartered resistor, 1.83 to 2.17 mS. The faulted model gain is recorded in doc/design_notes.rst.
+     - A bench of lna_load alone reads the conductance at its tank port with rfout unloaded. Clean, 0.77 to 0.83 mS in normal mode and 0.13 to 0.35 mS in high gain; with the quartered resistor, 1.83 to 2.17 mS in the fault run. The faulted model gain is recorded in doc/design_notes.rst.
      - fault deq_quarter on spec:load_conductance; rows load_conductance and load_conductance_hg
    * - M4
      - With no kick from en, the gain 2 us after the change equals the final feed-through gain, so the settling rows pass an amplifier that never biases.
      - start-up from en unshown
-     - The settling benches also hold the final gains (10 dB normal, 15 dB high gain) and, for wake, the supply current after en rises (1 mA or more). The start-up's kick is held off in power-down and released by en. The lowest wake current is 2.28 mA (ss_cold).
+     - The settling benches also hold the final gains (10 dB normal, 15 dB high gain) and, for wake, the supply current after en rises (1 mA or more). The start-up's kick is held off in power-down and released by en. The lowest wake current is 2.29 mA (ss_cold).
      - rows mode_settle_normal, mode_settle_hg, wake_gain and wake_current
    * - M5
      - 6 us of a 2.44 GHz tone is about 290,000 time points, and the model bench would run both benches again.
@@ -274,7 +274,7 @@ The Modes section of the plan went to a reviewer who had the specification and t
    * - M6
      - M1's transconductance flattens near 22 mS at tt and 18 mS at ff_hot, so the planned 30 mS does not exist at any current. A toy of the whole amplifier gave 13.55 to 15.30 dB in high gain. The reviewer proposed setting s21_hg near 13 dB.
      - blocks s21_hg and mode_settle_hg
-     - Confirmed on the project's benches. The row was not eased. Three attempts (the design, more current, and every lever together) reach 14.86 dB at best at one corner and 12.3 dB at their worst corner, on the schematic. The design's arm gives 13.31 to 14.81 dB extracted. s21_hg and mode_settle_hg stand out of reach with their best figures.
+     - Confirmed on the project's benches. The row was not eased. Three attempts (the design, more current, and every lever together) reach 14.86 dB at best at one corner and 12.3 dB at their worst corner, on the schematic. The design's arm gives 13.67 to 15.27 dB extracted. s21_hg and mode_settle_hg stand out of reach with their best figures.
      - runs/hg_attempts.md (make hg-attempts); rows s21_hg and mode_settle_hg, listed in signoff/pending
    * - M7
      - The PMOS feeding vcas has only 0.15 V or less at some corners, under its own V_dsat, so in high gain vcas follows vdd and M1's drain-source voltage falls.

@@ -124,6 +124,8 @@ def bounds():
             if row.get("stretch"):
                 if row["name"] in STRETCH:
                     stretch[STRETCH[row["name"]]] = text
+                else:
+                    found[row["name"]] = ", ".join(text) + " (stretch)"
                 continue
             if "corners" in row:
                 text.append(f"at {', '.join(row['corners'])}")

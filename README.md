@@ -4,12 +4,12 @@ partrack-lna is the 2.4 GHz low-noise amplifier of an industrial wireless sensor
 
 What sets it apart is the bias. A fixed gate bias lets the input device lose overdrive when the part is slow and cold, and gain and IIP3 then fall together. Here a beta multiplier whose unit device is a replica of two 2.5 um fingers of the input device M1 holds the transconductance of that pair constant, and M1 (20 such fingers) mirrors it through a 51 kohm res_high_po gate feed. The replicas sit under cascodes of their own on the same cascode bias as M1, so they see M1's drain-source voltage, and that voltage no longer follows vdd. The input loop is sized for a Q_s near 2.25, which bounds the gate-source swing (Q_s times the source voltage) and so the third-order product.
 
-Two static pins give the modes of a sensor-node receiver. hg selects high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times, a resistor arm keeps M1's drain-source voltage, and the de-Q resistor is switched off the tank, for 0.65 to 1.06 dB more gain across the corners and a little less noise. en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
+Two static pins give the modes of a sensor-node receiver. hg selects high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times, a resistor arm keeps M1's drain-source voltage, and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain across the corners and a little less noise. en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
 
 ## Block diagram
 
 ```
- rfin --- Lg 15 nH (Q 10, board, input bond in it)        vdd (1 nH bond)
+ rfin --- Lg 14.5 nH (Q 10, board, input bond in it)        vdd (1 nH bond)
            |                                                |
           in (pad: 100 fF ESD, 40 fF wire, to vss_rf)
            |
@@ -29,7 +29,7 @@ Two static pins give the modes of a sensor-node receiver. hg selects high gain: 
    +--------------|------------------------------|---------------+
                  src                            vss (1 nH bond)
                   |
-                  Ls 0.3 nH on chip (Q 10)
+                  Ls 0.1 nH strap on chip (Q 10)
                   |
                 vss_rf (pad) --- two 1 nH downbonds at Q 10, k 0.3, to the paddle
 ```
@@ -52,49 +52,50 @@ Normal mode (hg low, en high):
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_cold | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 10 or more (11, project row) | 13.03 | 12.40 | 13.35 | 13.75 | 12.54 |
-| Gain spread across corners (dB) | 3 or less | 1.35 | | | | |
-| S21 over 16 mismatch samples at tt, lowest (dB) | 10 or more | 12.51 | | | | |
-| Highest S11, 2.400 to 2.4835 GHz (dB) | -8 or less | -17.87 | -18.23 | -17.41 | -17.91 | -16.93 |
+| S21 at 2.44 GHz (dB) | 10 or more (11, project row) | 13.39 | 12.73 | 13.76 | 14.17 | 12.88 |
+| Gain spread across corners (dB) | 3 or less | 1.45 | | | | |
+| S21 over 16 mismatch samples at tt, lowest (dB) | 10 or more | 12.85 | | | | |
+| Highest S11, 2.400 to 2.4835 GHz (dB) | -8 or less | -19.31 | -19.95 | -18.92 | -19.01 | -21.70 |
 | Lowest mu, 10 MHz to 20 GHz | above 1 | 1.0000033 | 1.0000042 | 1.0000025 | 1.0000024 | 1.0000044 |
-| Lowest mu', 10 MHz to 20 GHz | above 1 | 1.00057 | 1.00060 | 1.00054 | 1.00052 | 1.00058 |
-| NF at 2.44 GHz, 290 K source (dB) | 4 or less (stretch 3) | 2.49 | 2.13 | 2.88 | 1.97 | 3.02 |
-| IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -3.34 | -5.70 | -1.62 | -4.00 | -4.53 |
-| Gain of a tone after power-up (dB) | 10 or more | 12.97 | 12.23 | 13.32 | 13.71 | 12.37 |
-| Supply current after a 10 us ramp (mA) | 1 or more | 3.47 | 2.28 | 5.49 | 3.72 | 3.13 |
-| Same, 16 mismatch samples at tt, lowest (mA) | 1 or more | 2.85 | | | | |
-| Supply power (mW) | 30 or less, tt | 6.25 | 3.87 | 10.44 | 6.33 | 5.32 |
-| Model gain (dB), real-number model | 10 or more (11, project row) | 13.02 | 12.39 | 13.34 | 13.74 | 12.53 |
-| Model IIP3 against the transistors (dB) | 1.5 or less | 0.24 | 0.24 | 0.21 | 0.05 | 0.10 |
-| Q_s (project row) | 2.0 to 2.5 | 2.12 | 2.12 | 2.10 | 2.07 | 2.09 |
+| Lowest mu', 10 MHz to 20 GHz | above 1 | 1.00058 | 1.00061 | 1.00055 | 1.00053 | 1.00059 |
+| NF at 2.44 GHz, 290 K source (dB) | 4 or less (stretch 3) | 2.46 | 2.10 | 2.84 | 1.93 | 2.98 |
+| IIP3, 2.440 and 2.460 GHz tones (dBm) | -10 or more (stretch -7) | -3.79 | -6.07 | -2.05 | -4.46 | -4.95 |
+| Gain of a tone after power-up (dB) | 10 or more | 13.34 | 12.55 | 13.73 | 14.13 | 12.70 |
+| Supply current after a 10 us ramp (mA) | 1 or more | 3.49 | 2.29 | 5.52 | 3.74 | 3.15 |
+| Same, 16 mismatch samples at tt, lowest (mA) | 1 or more | 2.86 | | | | |
+| Supply power (mW) | 30 or less, tt | 6.29 | 3.89 | 10.50 | 6.36 | 5.35 |
+| Model gain (dB), real-number model | 10 or more (11, project row) | 13.39 | 12.71 | 13.75 | 14.17 | 12.87 |
+| Model IIP3 against the transistors (dB) | 1.5 or less | 0.09 | 0.17 | 0.11 | 0.10 | 0.08 |
+| Q_s (project row) | 2.0 to 2.5 | 2.20 | 2.20 | 2.20 | 2.16 | 2.17 |
 | lna_load's tank-port conductance (mS), schematic (project row) | 0.55 to 1.0 | 0.767 | 0.782 | 0.768 | 0.826 | 0.785 |
-| S22 at 2.44 GHz (dB), for information | | -17.89 | -19.28 | -12.67 | -12.82 | -19.85 |
-| S12 at 2.44 GHz (dB), for information | | -27.62 | -28.10 | -27.31 | -27.58 | -27.61 |
+| S22 at 2.44 GHz (dB), for information | | -17.29 | -18.11 | -12.58 | -12.75 | -18.54 |
+| S12 at 2.44 GHz (dB), for information | | -27.52 | -28.00 | -27.19 | -27.49 | -27.48 |
 | M1 drain-source voltage (V), for information | | 0.60 | 0.44 | 0.75 | 0.58 | 0.62 |
 
 High gain (hg high), power-down (en low), mode change and wake-up, the project's own rows:
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_cold | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz in high gain (dB) | 15 or more, out of reach | 13.97 | 13.35 | 14.00 | 14.81 | 13.31 |
-| Highest S11 in high gain (dB) | -8 or less | -16.96 | -17.20 | -16.56 | -16.90 | -16.25 |
-| Lowest mu, lowest mu' in high gain | above 1 | 1.0000033, 1.00055 | 1.0000043, 1.00058 | 1.0000025, 1.00054 | 1.0000025, 1.00050 | 1.0000044, 1.00057 |
-| NF in high gain (dB) | 3 or less | 2.42 | 2.06 | 2.83 | 1.92 | 2.95 |
-| IIP3 in high gain (dBm) | -15 or more | -1.82 | -5.62 | 0.26 | -2.31 | -3.80 |
-| Supply power in high gain (mW) | 30 or less, tt | 9.39 | | | | |
-| Supply current in high gain (mA) | 4.5 or more, tt | 5.22 | | | | |
-| Model IIP3 against the transistors in high gain (dB) | 1.5 or less | 0.07 | 0.12 | 0.10 | 0.27 | 0.08 |
+| S21 at 2.44 GHz in high gain (dB) | 15 or more, out of reach | 14.37 | 13.70 | 14.43 | 15.27 | 13.67 |
+| Highest S11 in high gain (dB) | -8 or less | -20.95 | -21.92 | -19.49 | -20.36 | -20.42 |
+| Lowest mu, lowest mu' in high gain | above 1 | 1.0000033, 1.00057 | 1.0000043, 1.00059 | 1.0000025, 1.00056 | 1.0000025, 1.00052 | 1.0000044, 1.00058 |
+| NF in high gain (dB) | 3 or less | 2.39 | 2.03 | 2.79 | 1.88 | 2.91 |
+| IIP3 in high gain (dBm) | -15 or more | -2.28 | -6.05 | -0.20 | -2.79 | -4.28 |
+| Supply power in high gain (mW) | 30 or less, tt | 9.44 | | | | |
+| Supply current in high gain (mA) | 4.5 or more, tt | 5.25 | | | | |
+| Model IIP3 against the transistors in high gain (dB) | 1.5 or less | 0.03 | 0.12 | 0.01 | 0.22 | 0.08 |
 | lna_load's tank-port conductance in high gain (mS), schematic | 0.08 to 0.45 | 0.201 | 0.283 | 0.172 | 0.127 | 0.312 |
-| Gain 2 us after hg changes, from its final value (dB) | 0.5 or less | 0.0002 | 0.0009 | 0.0000 | 0.0000 | 0.0018 |
-| Final gain after hg falls, after hg rises (dB) | 10 or more, 15 or more (out of reach) | 13.01, 13.96 | 12.36, 13.31 | 13.34, 13.99 | 13.73, 14.79 | 12.51, 13.29 |
+| Gain 2 us after hg changes, from its final value (dB) | 0.5 or less | 0.0002 | 0.0010 | 0.0001 | 0.0000 | 0.0019 |
+| Final gain after hg falls, after hg rises (dB) | 10 or more, 15 or more (out of reach) | 13.37, 14.35 | 12.69, 13.66 | 13.75, 14.42 | 14.15, 15.25 | 12.85, 13.65 |
 | Supply current in power-down (uA) | 1 or less, tt | 0.0005 | | | | |
-| Gain 2 us after en rises, from its final value (dB) | 1 or less | 0.0016 | 0.0133 | 0.0002 | 0.0002 | 0.0194 |
-| Final gain after en rises (dB) | 10 or more | 13.00 | 12.36 | 13.33 | 13.72 | 12.51 |
-| Supply current after en rises (mA) | 1 or more | 3.48 | 2.28 | 5.49 | 3.72 | 3.13 |
+| Gain 2 us after en rises, from its final value (dB) | 1 or less | 0.0018 | 0.0139 | 0.0004 | 0.0002 | 0.0202 |
+| Gain 1 us after en rises, from its final value (dB) | 1 or less, stretch | 0.12 | 0.52 | 0.02 | 0.04 | 0.51 |
+| Final gain after en rises (dB) | 10 or more | 13.37 | 12.69 | 13.74 | 14.15 | 12.85 |
+| Supply current after en rises (mA) | 1 or more | 3.49 | 2.29 | 5.52 | 3.74 | 3.15 |
 | Time constant after hg changes, after en rises (us) | 0.5 or less, 1 or less | 0.26, 0.55 | 0.31, 0.75 | 0.22, 0.40 | 0.20, 0.45 | 0.35, 0.73 |
-| S22 in high gain (dB), for information | | -16.07 | -15.70 | -12.56 | -12.43 | -16.37 |
+| S22 in high gain (dB), for information | | -15.29 | -14.79 | -12.35 | -12.18 | -15.36 |
 
-Every binding row of the specification is met, and so is every project row but two. S21 in high gain, and the final high-gain gain of the mode-change bench that measures the same thing, stay 0.2 to 1.7 dB under their 15 dB: M1's transconductance saturates near 22 mS at L 0.15 um, and three attempts (runs/hg_attempts.md) reach 13.32 dB at best at their worst corner. Both rows are recorded as out of reach (doc/design_notes.rst, High-gain step far short of its budget). The stretch row on NF is missed at ff_hot_rchigh by 0.02 dB in normal mode. The supply power away from tt, S22, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s22_db, s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu near 4.6 to 5.1 GHz, 1.09 or more). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted core (doc/datasheet.rst, Real-number model).
+Every binding row of the specification is met, both stretch rows too, and so is every project row but two. S21 in high gain, and the final high-gain gain of the mode-change bench that measures the same thing, reach 15 dB at ff_cold only and stay 0.6 to 1.3 dB under it at the other corners: M1's transconductance saturates near 22 mS at L 0.15 um, and three attempts (runs/hg_attempts.md) reach no more at their worst corner. Both rows are recorded as out of reach (doc/design_notes.rst, High-gain step far short of its budget). The supply power away from tt, S22, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s22_db, s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu near 4.6 to 5.1 GHz, 1.09 or more). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted core (doc/datasheet.rst, Real-number model).
 
 The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
 
