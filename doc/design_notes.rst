@@ -246,7 +246,7 @@ Symptom: inside the sweep, mu' dipped to 1.004 near 0.47 GHz at every corner, at
 
 Cause: the two 1 nH supply bonds resonate with the 60 pF of decoupling. Halving the bonds or putting 3 ohm in the vss bond removed the dip in hand runs at tt, which points to that loop. mu' tends to 1 at low frequency anyway, since the ports are nearly lossless there (1.002 at 60 MHz), so the resonance only flattens the curve near 1.005.
 
-Fix: Rdamp, in series with the 40 pF bulk capacitor, went from 6 to 13 ohm (res_generic_po 3.6 by 1 um). At 10 ohm the flat stretch came back at ff_cold once M1 was redrawn, and at 20 ohm the undamped 20 pF rang with the bonds near 0.7 GHz (hand runs of the schematic at five corners). The sparam measurement prints the lowest minima inside the sweep (mu_inner_min, mu_prime_inner_min) beside those at the ends, and in normal mode mu' inside the sweep is now lowest near 2.48 GHz. In high gain a shallow flat stretch near 0.55 GHz is still lowest at some corners, about 1.005, which is where the curve sits without the resonance too.
+Fix: Rdamp, in series with the 40 pF bulk capacitor, went from 6 to 13 ohm (res_generic_po 3.6 by 1 um). At 10 ohm the flat stretch came back at ff_cold once M1 was redrawn, and at 20 ohm the undamped 20 pF rang with the bonds near 0.7 GHz (hand runs of the schematic at five corners). The sparam measurement prints the lowest minima inside the sweep (mu_inner_min, mu_prime_inner_min) beside those at the ends. In ``make signoff`` mu' inside the sweep is lowest near 2.48 GHz (3.6 or more) at tt and ss_cold, and at the other corners a shallow flat stretch near 0.5 to 0.6 GHz, 1.004 to 1.005, is still the lowest point inside. That is where the curve sits without the resonance too, since mu' rises only slowly from 1.002 at 60 MHz.
 
 Output match at the fast corners
 --------------------------------
