@@ -1,20 +1,29 @@
 """Writes runs/pad_sweep.md (`make pad-sweep`): the match against the input pad's estimate."""
 
+import re
 import time
 
-from records import Job, Record, RecordError, describe, failed_runs, misses, start, table_head
+from records import ROOT, Job, Record, RecordError, describe, failed_runs, misses, start, table_head
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_hot_rchigh")
 PADS_FF = (70, 100, 130)
 LG_NH = (13.0, 13.5, 14.0, 14.5, 15.0, 15.5, 16.0, 16.5, 17.0)
-DESIGN_LG_NH = 15.0
 FIGURES = (("s11_db", "S11 (dB)", ".2f"), ("s21_db", "S21 (dB)", ".2f"), ("qs", "Q_s", ".3f"),
            ("mu_min", "Lowest mu", ".6f"))
+
+
+def design_lg_nh(path=ROOT / "spice" / "lna.spice"):
+    """L_g of the design, from the .param line of the top-level SPICE."""
+    found = re.search(r"^\.param lg=([\d.]+)n\s*$", path.read_text(encoding="ascii"), re.MULTILINE)
+    if not found:
+        raise RecordError(f"{path}: no line .param lg=...n")
+    return float(found.group(1))
 
 
 def main():
     started = time.monotonic()
     record = Record("pad_sweep")
+    design_lg = design_lg_nh()
     sweep = "pad_in=" + ",".join(f"{pad}f" for pad in PADS_FF)
     results = record.simulate_all([Job("sparam", name, at=sweep) for name in CORNERS])
 
@@ -107,7 +116,7 @@ def main():
         f"L_g is a board part, so it can follow the pad once the pad cell is drawn. The sparam "
         f"bench was run again with the pads of {' and '.join(str(pad) for pad in other_pads)} fF "
         f"and L_g swept over {', '.join(f'{lg:g}' for lg in LG_NH)} nH (the design's value is "
-        f"{DESIGN_LG_NH:g} nH), and an L_g is kept when S21, S11 and Q_s meet their rows at all "
+        f"{design_lg:g} nH), and an L_g is kept when S21, S11 and Q_s meet their rows at all "
         "five corners.",
         "",
         *choices,
