@@ -2,9 +2,9 @@ Written by scripts/hg_attempts.py (`make hg-attempts`). Do not edit by hand.
 
 # High gain: three attempts
 
-In high gain (pin hg) the fourth Rb arm RH, switched in by MSH, raises M1's current, RCH with MSC halves RC so that M1 keeps its drain-source voltage, and the de-Q switch MDQ takes Rdeq off the tank. Two things bound the gain. M1's transconductance saturates with current at L 0.15 um (velocity saturation), and the gain of an inductively degenerated stage is bounded near 1/(omega L_s), with L_s about 0.95 nH (0.3 nH on chip and 0.65 nH of downbonds). Each attempt below edits a copy of the project, which is then netlisted afresh. The project's own files are not edited.
+In high gain (pin hg) the fourth Rb arm RH, switched in by MSH, raises M1's current, RCH with MSC halves RC so that M1 keeps its drain-source voltage, and the de-Q switch MDQ takes Rdeq off the tank. Two things bound the gain. M1's transconductance saturates with current at L 0.15 um (velocity saturation), and the gain of an inductively degenerated stage is bounded near 1/(omega L_s), with L_s about 0.75 nH (0.1 nH on chip and 0.65 nH of downbonds). Each attempt below edits a copy of the project, which is then netlisted afresh. The project's own files are not edited.
 
-The figures are of the schematic with its wire loads (signoff sim --schematic), not of the extraction, because the edits of the attempts reach inside the drawn core, so all three attempts run on the schematic to compare alike. The sparam bench was run at hg 0 and 1 and the noise bench at hg 1 at the five corners, and the powerup bench at tt in both modes, without mismatch samples, on revision 5683410 of the project, copied at the start of the record (files fingerprint 8d9fadf066de). Netlists, as signoff reports them: Schematic of lna_core, lna_load.
+The figures are of the schematic with its wire loads (signoff sim --schematic), not of the extraction, because the edits of the attempts reach inside the drawn core, so all three attempts run on the schematic to compare alike. The sparam bench was run at hg 0 and 1 and the noise bench at hg 1 at the five corners, and the powerup bench at tt in both modes, without mismatch samples, on revision 5aca3e5 of the project, copied at the start of the record (files fingerprint abff1e29fbf0). Netlists, as signoff reports them: Schematic of lna_core, lna_load.
 
 The runs use the scratch configuration build/records/hg_attempts/hg_attempts.toml, with the library, benches and corners of signoff/partrack_lna.toml and none of its rows, so that each run holds only the points asked for. The rows below are judged here with the limits of the configuration, at every corner. ✗ marks a figure that misses its row, and a run that failed reads failed.
 
@@ -19,13 +19,13 @@ The runs use the scratch configuration build/records/hg_attempts/hg_attempts.tom
 
 ## Every lever
 
-RH is wider again (W 5.73 um, L 8.9 um, about 0.55 kohm). Rfeed is doubled (L 110 um in place of 55 um) so that its noise current at the gate falls. The on-chip part of L_s is cut from 0.3 nH to 0.05 nH, which leaves about 0.7 nH with the downbonds. Rfeed and L_s act in normal mode too. M1's gate resistance is already down to 7.4 ohm in the design, with 20 fingers of 2.5 um contacted at both ends.
+RH is wider again (W 5.73 um, L 8.9 um, about 0.55 kohm). Rfeed is doubled (L 110 um in place of 55 um) so that its noise current at the gate falls. The on-chip part of L_s is cut from 0.1 nH to 0.05 nH, which leaves 0.7 nH with the downbonds. Rfeed and L_s act in normal mode too. M1's gate resistance is already down to 7.4 ohm in the design, with 20 fingers of 2.5 um contacted at both ends.
 
 Edits to the copy:
 
 - xschem/lna_bias.sch: `{name=RH W=1.41 L=8.9` becomes `{name=RH W=5.73 L=8.9`
 - xschem/lna_gm.sch: `{name=Rfeed W=0.35 L=55` becomes `{name=Rfeed W=0.35 L=110`
-- spice/lna.spice: `xls src vss_rf coil l=0.3n` becomes `xls src vss_rf coil l=0.05n`
+- spice/lna.spice: `xls src vss_rf coil l=0.1n` becomes `xls src vss_rf coil l=0.05n`
 
 Supply current at tt: 3.660 mA in normal mode and 13.374 mA in high gain, 3.65 times.
 
@@ -33,21 +33,21 @@ Supply current at tt: 3.660 mA in normal mode and 13.374 mA in high gain, 3.65 t
 
 | Corner | S21 (dB) | S11 (dB) | Q_s |
 |---|---|---|---|
-| tt (tt, 25 C, 1.8 V) | 13.29 | -16.41 | 2.235 |
-| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 12.75 | -16.93 | 2.208 |
-| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 13.57 | -15.79 | 2.246 |
-| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 14.00 | -16.23 | 2.215 |
-| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 12.67 | -15.92 | 2.195 |
+| tt (tt, 25 C, 1.8 V) | 13.37 | -18.39 | 2.256 |
+| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 12.84 | -19.66 | 2.229 |
+| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 13.65 | -17.54 | 2.268 |
+| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 14.09 | -17.73 | 2.237 |
+| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 12.76 | -21.02 | 2.219 |
 
 ### High gain
 
 | Corner | S21 (dB) | Step over normal mode (dB) | S11 (dB) | NF (dB) | Q_s | V_GS of M1 (V) | V_DS of M1 (V) |
 |---|---|---|---|---|---|---|---|
-| tt (tt, 25 C, 1.8 V) | 14.28 ✗ | 0.99 | -15.33 | 2.37 | 2.149 | 1.391 | 0.547 |
-| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 14.65 ✗ | 1.90 | -15.33 | 1.93 | 2.026 | 1.235 | 0.490 |
-| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 13.32 ✗ | -0.25 | -14.41 | 2.86 | 2.272 | 1.476 | 0.610 |
-| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 15.26 | 1.25 | -14.58 | 1.88 | 2.098 | 1.319 | 0.547 |
-| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 13.55 ✗ | 0.88 | -14.79 | 2.84 | 2.106 | 1.229 | 0.545 |
+| tt (tt, 25 C, 1.8 V) | 14.38 ✗ | 1.01 | -20.29 | 2.34 | 2.174 | 1.391 | 0.547 |
+| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 14.75 ✗ | 1.91 | -19.82 | 1.90 | 2.049 | 1.235 | 0.490 |
+| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 13.42 ✗ | -0.23 | -17.18 | 2.82 | 2.299 | 1.476 | 0.610 |
+| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 15.36 | 1.28 | -18.94 | 1.85 | 2.124 | 1.319 | 0.547 |
+| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 13.66 ✗ | 0.90 | -19.31 | 2.80 | 2.133 | 1.229 | 0.545 |
 
 ## Failed runs
 

@@ -4,7 +4,7 @@ Written by scripts/supply_impedance.py (`make supply-impedance`). Do not edit by
 
 The supply reaches the chip through two bondwires, 1 nH and 0.1 ohm each on vdd and on vss (benches/supply_bonds.spice). On the chip, lna_core holds 60 pF of MIM decoupling between vdd and vss, 20 pF of it direct and 40 pF in series with a damping resistor (net damp). The bond inductance and this decoupling form a parallel resonance as seen from the chip, and the damping resistor sets its height.
 
-The bench benches/supply_impedance.sp drives an AC current of 1 A from the chip's vss into its vdd (the nodes vdd and vss of benches/package.spice), with the whole LNA in place, the supply source an AC short at the board, both RF ports in 50 ohm and the trims at code 4. The voltage between the two nodes is the impedance in ohm. The sweep runs from 1 MHz to 20 GHz at 100 points a decade. It was run once at each corner of signoff/partrack_lna.toml, without mismatch samples, on revision d0ef47a of the project, copied at the start of the record (files fingerprint 6590b6dc9682). The runs use the scratch configuration build/records/supply_impedance/supply_impedance.toml, which the script writes with the library and cells of signoff/partrack_lna.toml and this bench alone, and which CI never reads. Netlists, as signoff reports them: Schematic of lna_load. lna_core is simulated from the extraction of its layout, by the layout key of signoff/partrack_lna.toml.
+The bench benches/supply_impedance.sp drives an AC current of 1 A from the chip's vss into its vdd (the nodes vdd and vss of benches/package.spice), with the whole LNA in place, the supply source an AC short at the board, both RF ports in 50 ohm and the trims at code 4. The voltage between the two nodes is the impedance in ohm. The sweep runs from 1 MHz to 20 GHz at 100 points a decade. It was run once at each corner of signoff/partrack_lna.toml, without mismatch samples, on revision 5aca3e5 of the project, copied at the start of the record (files fingerprint abff1e29fbf0). The runs use the scratch configuration build/records/supply_impedance/supply_impedance.toml, which the script writes with the library and cells of signoff/partrack_lna.toml and this bench alone, and which CI never reads. Netlists, as signoff reports them: Schematic of lna_load. lna_core is simulated from the extraction of its layout, by the layout key of signoff/partrack_lna.toml.
 
 ## Impedance
 
@@ -12,11 +12,11 @@ The peak frequency is a point of the sweep, whose steps are 2.3 % apart. Q is th
 
 | Corner | 1 MHz (ohm) | 10 MHz (ohm) | 100 MHz (ohm) | 1 GHz (ohm) | 2.44 GHz (ohm) | 5 GHz (ohm) | Peak (ohm) | Peak at (MHz) | Q | Peak over 1 MHz |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 25 C, 1.8 V) | 0.200 | 0.236 | 1.333 | 9.309 | 2.988 | 1.451 | 15.66 | 647 | 1.53 | 78 |
-| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 0.200 | 0.236 | 1.337 | 8.776 | 2.728 | 1.306 | 16.27 | 632 | 1.68 | 81 |
-| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 0.200 | 0.236 | 1.328 | 9.860 | 3.291 | 1.618 | 15.54 | 647 | 1.42 | 77 |
-| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 0.201 | 0.236 | 1.329 | 9.044 | 3.231 | 1.612 | 14.84 | 618 | 1.38 | 74 |
-| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 0.200 | 0.236 | 1.335 | 9.253 | 2.756 | 1.309 | 17.69 | 647 | 1.85 | 88 |
+| tt (tt, 25 C, 1.8 V) | 0.200 | 0.236 | 1.333 | 9.311 | 2.995 | 1.450 | 15.66 | 647 | 1.53 | 78 |
+| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 0.200 | 0.236 | 1.337 | 8.778 | 2.734 | 1.306 | 16.27 | 632 | 1.68 | 81 |
+| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 0.200 | 0.236 | 1.328 | 9.862 | 3.299 | 1.616 | 15.54 | 647 | 1.42 | 78 |
+| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 0.201 | 0.236 | 1.329 | 9.047 | 3.239 | 1.610 | 14.84 | 618 | 1.38 | 74 |
+| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 0.200 | 0.236 | 1.335 | 9.254 | 2.762 | 1.308 | 17.69 | 647 | 1.85 | 88 |
 
 ## Damping
 
