@@ -183,9 +183,9 @@ The mode pins are static levels that the SoC changes between receive slots.
      - low
      - power-down: pbias is pulled to vdd, nbias and vcas to vss, and the start-up's kick is held off, so M1, M2 and the bias carry leakage only
 
-High gain gives 13.67 to 15.27 dB at the five corners, 0.67 to 1.10 dB over normal mode, at 9.44 mW at tt. It reaches the 15 dB that the project set for it at ff_cold only (the row s21_hg, recorded as out of reach). M1's transconductance saturates near 22 mS at L 0.15 um, so more current buys little, and runs/hg_attempts.md (``make hg-attempts``, schematic) holds three attempts whose best reaches 13.32 dB at its worst corner. NF in high gain is 1.88 to 2.91 dB, IIP3 -6.05 dBm or more, S11 -19.4 dB or lower, and mu and mu' stay above 1 at every corner.
+High gain gives 13.67 to 15.27 dB at the five corners, 0.67 to 1.10 dB over normal mode, at 9.44 mW at tt. It reaches the 15 dB that the project set for it at ff_cold only (the row s21_hg, recorded as out of reach). M1's transconductance saturates near 22 mS at L 0.15 um, so more current buys little, and runs/hg_attempts.md (``make hg-attempts``, schematic) holds three attempts whose best reaches 13.70 dB at its worst corner (15.36 dB at ff_cold alone). NF in high gain is 1.88 to 2.91 dB, IIP3 -6.05 dBm or more, S11 -19.4 dB or lower, and mu and mu' stay above 1 at every corner.
 
-In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1 uA (row pd_current). At ff_hot it is 0.38 uA, from a hand run of the powerup bench at en low on the schematic, against an aim of 20 uA (runs/leakage.md holds the corners and crossings).
+In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1 uA (row pd_current). At ff_hot it is 0.38 uA against an aim of 20 uA, and the highest of the crossings is 1.2 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted).
 
 .. list-table:: Mode changes, same run
    :header-rows: 1
@@ -206,7 +206,7 @@ The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) a
 Linearity
 ---------
 
-IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On the extracted core it ranges from -6.07 dBm at ss_cold to -2.05 dBm at ff_hot in normal mode, and from -6.05 to -0.20 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -4.83 dBm (runs/iip3_mismatch.md, extracted).
+IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On the extracted core it ranges from -6.07 dBm at ss_cold to -2.05 dBm at ff_hot in normal mode, and from -6.05 to -0.20 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -5.89 dBm against -4.46 dBm nominal (runs/iip3_mismatch.md, extracted).
 
 .. image:: plots/twotone.png
    :alt: two-tone output spectrum at ss_cold
@@ -225,46 +225,46 @@ The one-tone compression point comes from the model, which runs the long sweeps,
      - Model compression at -13 dBm (dB)
      - Transistor compression at -13 dBm (dB)
    * - tt
-     - -14.53
-     - -14.26
-     - -1.45
-     - -1.28
+     - -13.51
+     - -13.36
+     - -1.12
+     - -1.07
    * - ss_cold
-     - -16.83
-     - -16.43
-     - -2.64
-     - -1.92
+     - -15.83
+     - -15.20
+     - -2.02
+     - -1.54
    * - ff_hot
-     - -9.71
+     - -11.84
      - not reached by -13 dBm
-     - -0.36
-     - -0.40
+     - -0.75
+     - -0.78
    * - ff_cold
-     - -13.70
-     - -13.80
-     - -1.18
-     - -1.17
+     - -14.16
+     - -13.96
+     - -1.33
+     - -1.20
    * - ff_hot_rchigh
-     - -13.04
-     - -13.02
-     - -1.01
-     - -1.00
+     - -14.65
+     - -14.03
+     - -1.49
+     - -1.21
 
-The transistor P1dB is interpolated between the points of the model bench's sweep (-40, -28, -24, -21, -19, -17, -15 and -13 dBm). At ff_hot the transistors are still 0.4 dB from compression at -13 dBm, so their P1dB there was not measured.
+The transistor P1dB is interpolated between the points of the model bench's sweep (-40, -28, -24, -21, -19, -17, -15 and -13 dBm). At ff_hot the transistors are compressed by only 0.78 dB at -13 dBm, so their P1dB there was not measured. The model tracks the transistors at -13 dBm within 0.05 dB at tt and ff_hot and within 0.49 dB at ss_cold, where it compresses faster.
 
 .. image:: plots/compression.png
    :alt: gain against input power, model and transistors
 
 Gain against available input power, the model (lines, Icarus) and the transistors of the extracted core (markers), from ``make model-compression``.
 
-A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.00 to 3.13 dB/dB for the third-order products and 0.96 to 0.995 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
+A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.000 to 3.017 dB/dB for the third-order products and 0.970 to 0.989 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
 
 Stability
 ---------
 
 mu and mu' (Edwards and Sinsky) stay above 1 from 10 MHz to 20 GHz at every corner, on the 10 MHz grid of the sparam bench. Their lowest values lie at the ends of the sweep. At low frequency mu tends to 1 over the magnitude of S22, and that magnitude tends to 1 because the output is AC-coupled. mu' falls towards 1 at 20 GHz.
 
-A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.086 and mu' no lower than 1.006 at any corner, and no dip between the 10 MHz points. The series resonance of the shunt tap with its bond (near 5.6 GHz) is damped by Rtap and shows no minimum of its own.
+Inside the sweep mu is lowest near 4.6 to 5.1 GHz, 1.091 (ff_cold) or more, in both modes. A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 in both modes (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.085 in normal mode and 1.080 in high gain (ff_cold, tank code 7) and mu' no lower than 1.005, at any corner, and no dip between the 10 MHz points. The series resonance of the shunt tap with its bond (near 5.6 GHz) is damped by Rtap and shows no minimum of its own.
 
 .. image:: plots/stability.png
    :alt: mu and mu' less 1 against frequency
@@ -274,9 +274,9 @@ mu - 1 and mu' - 1 from 10 MHz to 20 GHz at the five corners, on a logarithmic a
 Trims
 -----
 
-Both trims are 3-bit binary codes on static pins. The figures come from runs/trim_sweep.md (``make trim-sweep``), which runs the sparam, noise and tone2 benches at every code of one trim with the other at 4, at the five corners, on the extracted core.
+Both trims are 3-bit binary codes on static pins. The figures come from runs/trim_sweep.md (``make trim-sweep``) and, in high gain, runs/trim_sweep_hg.md (``make trim-sweep-hg``), which run the sparam, noise and tone2 benches at every code of one trim with the other at 4, at the five corners, on the extracted core.
 
-The tank code switches MIM capacitors onto the drain tank. Each step lowers the S21 peak by about 11 MHz (at tt from 2.494 GHz at code 0 to 2.414 GHz at code 7), and S21 at 2.44 GHz moves by 0.64 dB at most over the codes at any corner. The codes that put the S21 peak nearest 2.44 GHz are these:
+The tank code switches MIM capacitors onto the drain tank. Each step lowers the S21 peak by about 11 MHz (at tt from 2.471 GHz at code 0 to 2.395 GHz at code 7), and S21 at 2.44 GHz moves by 0.72 dB at most over the codes at any corner (0.79 dB in high gain). The codes that put the S21 peak nearest 2.44 GHz are these, the same in both modes:
 
 .. list-table::
    :header-rows: 1
@@ -287,29 +287,29 @@ The tank code switches MIM capacitors onto the drain tank. Each step lowers the 
      - Recentring code
      - Its peak (GHz)
    * - tt
-     - 2.449
-     - 5
-     - 2.438
+     - 2.427
+     - 3
+     - 2.440
    * - ss_cold
-     - 2.407
-     - 2
-     - 2.435
+     - 2.386
+     - 0
+     - 2.439
    * - ff_hot
-     - 2.487
-     - 7
-     - 2.460
+     - 2.457
+     - 6
+     - 2.439
    * - ff_cold
-     - 2.488
-     - 7
-     - 2.462
+     - 2.459
+     - 6
+     - 2.441
    * - ff_hot_rchigh
-     - 2.403
-     - 1
-     - 2.444
+     - 2.374
+     - 0
+     - 2.426
 
-At ff_hot and ff_cold, where the capacitors are low, code 7 still leaves the peak 20 to 22 MHz above 2.44 GHz, so the bank runs out of range there. The rows hold at code 4 regardless (Performance).
+At ff_hot_rchigh, where the capacitors are high, code 0 still leaves the peak 14 MHz below 2.44 GHz in normal mode (19 MHz in high gain, and 7 MHz at ss_cold in high gain), so the bank runs out of range there. The rows hold at code 4 regardless (Performance).
 
-The bias code trims the resistor of the beta multiplier. From code 0 to code 7 at tt, M1's V_GS rises from 0.904 to 0.980 V, S21 from 12.43 to 13.84 dB and IIP3 from -7.18 to -2.70 dBm, while NF falls from 2.49 to 2.30 dB. At ss_cold code 0 takes IIP3 to -9.54 dBm, 0.46 dB inside its limit, so codes below 4 should not be used to save current at the slow corner. No code of either trim takes mu to 1 or below at any corner.
+The bias code trims the resistor of the beta multiplier. From code 0 to code 7 at tt, M1's V_GS rises from 0.921 to 1.009 V, S21 from 12.43 to 13.87 dB and IIP3 from -6.33 to -1.74 dBm, while NF falls from 2.59 to 2.40 dB. At ss_cold code 0 takes S21 to 11.63 dB and IIP3 to -8.23 dBm, so codes below 4 should not be used to save current at the slow corner. In high gain the same sweep gives 12.78 dB (ss_cold, code 0) to 15.56 dB (ff_cold, code 7), and NF stays at 3 dB or less except at ff_hot_rchigh with codes 0 and 1 (3.05 and 3.02 dB). No code of either trim takes mu to 1 or below at any corner in either mode.
 
 .. image:: plots/trim.png
    :alt: S21 at 2.44 GHz against tank code and bias code
@@ -319,9 +319,9 @@ S21 at 2.44 GHz against the tank code (left) and the bias code (right) at the fi
 Supply
 ------
 
-The core draws 3.49 mA at tt (6.29 mW), 2.29 mA at ss_cold and 5.52 mA at ff_hot after a slow supply ramp from zero, and 5.25 mA at tt in high gain (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.7% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a limit at any of the 28 crossings of process, temperature, supply and passives (runs/crossings.md).
+The core draws 3.49 mA at tt (6.29 mW), 2.29 mA at ss_cold and 5.52 mA at ff_hot after a slow supply ramp from zero, and 5.25 mA at tt in high gain (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.1% of its 1.8 V value at tt and by 5.6% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a row of normal mode at any of the 28 crossings of process, temperature, supply and passives, and in high gain only S21 misses its 15 dB, at 26 of the 28 (runs/crossings.md).
 
-The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 12.8 to 18.1 ohm at 468 to 502 MHz across the corners (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.4 to 2.7 ohm.
+The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 14.8 to 17.7 ohm at 618 to 647 MHz across the corners, with a Q of 1.38 to 1.85 (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.7 to 3.3 ohm.
 
 .. image:: plots/supply_impedance.png
    :alt: supply impedance against frequency
@@ -331,7 +331,7 @@ Impedance between the chip's vdd and vss with the bonds and the whole LNA in pla
 Input pad and L_g
 -----------------
 
-The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 15 nH, a pad 30% lighter takes S11 to -7.97 dB at ff_hot and a pad 30% heavier takes Q_s to 1.99 at tt and ff_cold (runs/pad_sweep.md). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 15.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 14.5 nH, meets the rows of S21, S11 and Q_s at all five corners.
+The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.0 dB and a pad 30% heavier takes Q_s to 1.95 to 1.99 at every corner (runs/pad_sweep.md). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 14.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 13.5 nH, meets every row of the sparam bench at all five corners.
 
 Layout
 ------

@@ -264,7 +264,7 @@ Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of t
 
 Cause: M1's transconductance saturates. Operating-point runs of the schematic at tt gave 18.5 mS at 3.4 mA, 21.7 mS at 6.4 mA, 22.5 mS at 8.2 mA and 23.2 mS at 12.2 mA, since a 0.15 um device is velocity saturated at these overdrives. The constant-gm loop then pushes the current up to find a g_m that the device cannot give, and at ff_hot the high-gain gain even falls as V_GS reaches 1.4 V. The stage's transconductance is also bounded near 1/(omega L_s), about 69 mS with L_s at 0.95 nH. Switching the de-Q resistor out gives 0.6 dB, and retuning the tap in high gain gave less than 0.1 dB more.
 
-Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.22 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.32 dB at its worst corner (ff_hot) and 15.26 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stand out of reach in signoff/pending.
+Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.25 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.70 dB at its worst corner (the arm of 1.1 kohm, ff_hot) and 15.36 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stand out of reach in signoff/pending.
 
 Wake-up time constant read from a bump
 --------------------------------------

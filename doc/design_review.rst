@@ -274,7 +274,7 @@ The Modes section of the plan went to a reviewer who had the specification and t
    * - M6
      - M1's transconductance flattens near 22 mS at tt and 18 mS at ff_hot, so the planned 30 mS does not exist at any current. A toy of the whole amplifier gave 13.55 to 15.30 dB in high gain. The reviewer proposed setting s21_hg near 13 dB.
      - blocks s21_hg and mode_settle_hg
-     - Confirmed on the project's benches. The row was not eased. Three attempts (the design, more current, and every lever together) reach 14.86 dB at best at one corner and 12.3 dB at their worst corner, on the schematic. The design's arm gives 13.67 to 15.27 dB extracted. s21_hg and mode_settle_hg stand out of reach with their best figures.
+     - Confirmed on the project's benches. The row was not eased. Three attempts (the design, more current, and every lever together) reach 15.36 dB at best at one corner (ff_cold) and 13.70 dB at best at their worst corner, on the schematic. The design's arm gives 13.67 to 15.27 dB extracted. s21_hg and mode_settle_hg stand out of reach with their best figures.
      - runs/hg_attempts.md (make hg-attempts); rows s21_hg and mode_settle_hg, listed in signoff/pending
    * - M7
      - The PMOS feeding vcas has only 0.15 V or less at some corners, under its own V_dsat, so in high gain vcas follows vdd and M1's drain-source voltage falls.

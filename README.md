@@ -95,7 +95,7 @@ High gain (hg high), power-down (en low), mode change and wake-up, the project's
 | Time constant after hg changes, after en rises (us) | 0.5 or less, 1 or less | 0.26, 0.55 | 0.31, 0.75 | 0.22, 0.40 | 0.20, 0.45 | 0.35, 0.73 |
 | S22 in high gain (dB), for information | | -15.29 | -14.79 | -12.35 | -12.18 | -15.36 |
 
-Every binding row of the specification is met, both stretch rows too, and so is every project row but two. S21 in high gain, and the final high-gain gain of the mode-change bench that measures the same thing, reach 15 dB at ff_cold only and stay 0.6 to 1.3 dB under it at the other corners: M1's transconductance saturates near 22 mS at L 0.15 um, and three attempts (runs/hg_attempts.md) reach no more at their worst corner. Both rows are recorded as out of reach (doc/design_notes.rst, High-gain step far short of its budget). The supply power away from tt, S22, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s22_db, s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu near 4.6 to 5.1 GHz, 1.09 or more). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted core (doc/datasheet.rst, Real-number model).
+Every binding row of the specification is met, both stretch rows too, and so is every project row but two. S21 in high gain, and the final high-gain gain of the mode-change bench that measures the same thing, reach 15 dB at ff_cold only and stay 0.6 to 1.3 dB under it at the other corners: M1's transconductance saturates near 22 mS at L 0.15 um, and three attempts (runs/hg_attempts.md) reach 13.70 dB at best at their worst corner. Both rows are recorded as out of reach (doc/design_notes.rst, High-gain step far short of its budget). The supply power away from tt, S22, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s22_db, s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu near 4.6 to 5.1 GHz, 1.09 or more). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted core (doc/datasheet.rst, Real-number model).
 
 The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
 
@@ -117,7 +117,7 @@ Records made outside CI are in runs/, each written by a script under scripts/ th
 | runs/leakage.md | `make leakage` | supply current in power-down (en 0) at the five corners and the 28 crossings |
 | runs/model_compression.md | `make model-compression` | the model's compression curve and P1dB at the five corners, against the transistors |
 | runs/model_slope.md | `make model-slope` | two-tone slopes of the model from -50 to -20 dBm per tone |
-| runs/hg_attempts.md | `make hg-attempts` | S21, S11 and NF in high gain at the five corners for three attempts at the high-gain rows, on the schematic |
+| runs/hg_attempts.md | `make hg-attempts` | S21, S11 and NF in high gain at the five corners for three attempts at the high-gain rows, on the schematic, with each attempt also in runs/hg_attempt_NAME.md |
 
 ## Sign-off
 
