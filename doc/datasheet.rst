@@ -201,7 +201,7 @@ In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1
      - 0.021 dB or less (row wake, 1 dB); 0.52 dB or less at 1 us
      - 0.40 to 0.75 us (row tau_wake, 1 us)
 
-The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) and 2 us after it, and 5.9 us after it as the final value (benches mode_settle.sp and wake.sp). The time constants come from the model bench's own transient with no tone (benches/settle_tc.sp), taken where M1's gate voltage and the supply current last cross 63% of their step, the slower of the two. The gate settles through the 51 kohm gate feed into the DC block. When en rises, the start-up kicks the beta multiplier out of its zero-current state as at power-up, and the supply current after wake-up is 2.29 mA or more at every corner (row wake_current), so the bias cannot stay dead. The start-up neither fires nor is needed when hg changes.
+The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) and 2 us after it, and 5.9 us after it as the final value (benches mode_settle.sp and wake.sp). The time constants come from the model bench's own transient with no tone (benches/settle_tc.sp), taken where M1's gate voltage and the supply current last cross 63% of their step, the slower of the two. The gate settles through the 51 kohm gate feed into the DC block. When en rises, the start-up kicks the beta multiplier out of its zero-current state as at power-up, and the supply current after wake-up is 2.29 mA or more at every corner (row wake_current), so the bias cannot stay dead. The start-up does not fire when hg changes: in hand runs of the mode steps with no tone on the schematic at tt, ss_cold and ff_hot, its kick node rose to 1.70 to 1.89 V after en rose and stayed under 19 mV through both hg steps.
 
 Linearity
 ---------
