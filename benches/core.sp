@@ -11,8 +11,8 @@ rld ld_mid tank 5.4
 rtank vdd tank 1.5k
 
 * L_s with its downbonds, and the source resistance at the input
-ls src ls_mid 0.95n
-rls ls_mid 0 1.5
+ls src ls_mid 0.75n
+rls ls_mid 0 1.15
 rsource in 0 50
 
 * trims at code 4, enabled, in the mode that hg gives

@@ -5,7 +5,7 @@ partrack-lna is a 2.4 GHz low-noise amplifier for the receiver of an industrial 
 
 The IP is the drawn core lna_core, the tuned load lna_load (schematic, not drawn yet) and three coils: L_g on the board, L_d as an on-chip spiral outside the drawn core, and L_s on chip with the downbonds of vss_rf. The coils are lumped models of Q 10.
 
-Two static pins select the mode. hg high gives high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain and up to 0.07 dB less noise. en low powers the amplifier down to a leakage of about 0.5 nA at tt, and en rising wakes it within 1 us.
+Two static pins select the mode. hg high gives high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain and up to 0.07 dB less noise. en low powers the amplifier down to a leakage of about 0.5 nA at tt, and en rising wakes it within 1 us (Modes, from ``make signoff`` on the extracted core).
 
 Block diagram
 -------------
@@ -185,7 +185,7 @@ The mode pins are static levels that the SoC changes between receive slots.
 
 High gain gives 13.67 to 15.27 dB at the five corners, 0.67 to 1.10 dB over normal mode, at 9.44 mW at tt. It reaches the 15 dB that the project set for it at ff_cold only (the row s21_hg, recorded as out of reach). M1's transconductance saturates near 22 mS at L 0.15 um, so more current buys little, and runs/hg_attempts.md (``make hg-attempts``, schematic) holds three attempts whose best reaches 13.70 dB at its worst corner (15.36 dB at ff_cold alone). NF in high gain is 1.88 to 2.91 dB, IIP3 -6.05 dBm or more, S11 -19.4 dB or lower, and mu and mu' stay above 1 at every corner.
 
-In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1 uA (row pd_current). At ff_hot it is 0.38 uA against an aim of 20 uA, and the highest of the crossings is 1.2 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted).
+In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At ff_hot it is 0.38 uA against an aim of 20 uA, and the highest of the crossings is 1.2 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted).
 
 .. list-table:: Mode changes, same run
    :header-rows: 1

@@ -249,7 +249,7 @@ The Modes section of the plan went to a reviewer who had the specification and t
    * - M2
      - With only the de-Q switch inverted, a design with margin still gives 15.5 dB in high gain at tt, so the first mode fault would pass.
      - fault not caught
-     - The fault is the high-gain arm of Rb switched by the complement of hg (tests/faults/hg_arm_inverted.patch, schematic and layout). Since s21_hg misses on the clean design, the fault is pointed at current_hg, the high-gain supply current at tt (4.5 mA or more), which the fault takes from 5.25 to 3.66 mA. On a copy with the fault, hand runs of the sparam bench on the extraction read S21 in high gain of 13.25 dB at tt (13.97 dB clean) and 12.69 dB at ff_hot_rchigh (13.31 dB clean).
+     - The fault is the high-gain arm of Rb switched by the complement of hg (tests/faults/hg_arm_inverted.patch, schematic and layout). Since s21_hg misses on the clean design, the fault is pointed at current_hg, the high-gain supply current at tt (4.5 mA or more), which the fault takes from 5.25 to 3.66 mA. On a copy with the fault, hand runs of the sparam bench on the extraction, made before the L_s strap was shortened, read S21 in high gain of 13.25 dB at tt (13.97 dB clean in that design's signoff run) and 12.69 dB at ff_hot_rchigh (13.31 dB clean).
      - fault hg_arm_inverted on spec:current_hg
    * - M3
      - A switch in series with Rdeq or a re-centred input lifts the quartered-Rdeq fault above the 11 dB rows.

@@ -152,23 +152,8 @@ def name_and_unit(figure):
     return name, f" {unit.rstrip(')')}" if unit else ""
 
 
-def miss_counts(figures, trim, limits, counts):
-    """Add to counts, {row: [missed, judged]}, the points of one trim's sweep."""
-    for corner in CORNERS:
-        for code in CODES:
-            point = figures[corner, code]
-            for figure, _, _ in COLUMNS:
-                if figure not in point:
-                    continue
-                for row, low, high in limits.get(figure, []):
-                    count = counts.setdefault(row, [0, 0])
-                    count[0] += misses(point[figure], low, high)
-                    count[1] += 1
-    return counts
-
-
-def limit_misses(figures, trim, limits):
-    found = []
+def judged(figures, limits):
+    """Every (corner, code, figure, form, row, low, high) that a row judges."""
     for corner in CORNERS:
         for code in CODES:
             point = figures[corner, code]
@@ -176,13 +161,29 @@ def limit_misses(figures, trim, limits):
                 if figure not in point:
                     continue
                 for row, low, high in limits.get(figure, []):
-                    if misses(point[figure], low, high):
-                        name, unit = name_and_unit(figure)
-                        text = f"{name} {format(point[figure], form)}{unit}"
-                        if figure == "sparam.mu_min":
-                            text += (f" at {point['sparam.mu_min_ghz']:.2f} GHz, "
-                                     "potentially unstable")
-                        found.append(f"{trim}={code} at {corner}: {text} (row {row})")
+                    yield corner, code, figure, form, row, low, high
+
+
+def miss_counts(figures, trim, limits, counts):
+    """Add to counts, {row: [missed, judged]}, the points of one trim's sweep."""
+    for corner, code, figure, _, row, low, high in judged(figures, limits):
+        count = counts.setdefault(row, [0, 0])
+        count[0] += misses(figures[corner, code][figure], low, high)
+        count[1] += 1
+    return counts
+
+
+def limit_misses(figures, trim, limits):
+    found = []
+    for corner, code, figure, form, row, low, high in judged(figures, limits):
+        point = figures[corner, code]
+        if misses(point[figure], low, high):
+            name, unit = name_and_unit(figure)
+            text = f"{name} {format(point[figure], form)}{unit}"
+            if figure == "sparam.mu_min":
+                text += (f" at {point['sparam.mu_min_ghz']:.2f} GHz, "
+                         "potentially unstable")
+            found.append(f"{trim}={code} at {corner}: {text} (row {row})")
     return found
 
 

@@ -1,4 +1,5 @@
 import os
+import tomllib
 import subprocess
 import sys
 from pathlib import Path
@@ -64,3 +65,13 @@ def logged_run(folder, bench, corner, points):
         (point / "run.log").write_text("".join(f"{name} = {value!r}\n"
                                                for name, value in figures.items()))
     return Run(bench, corner, folder, points=points)
+
+
+def configuration():
+    """The sign-off configuration and its locked limits, as parsed TOML."""
+    documents = []
+    for path in ("signoff/partrack_lna.toml", "signoff/partrack_lna.limits.toml"):
+        with open(ROOT / path, "rb") as handle:
+            documents.append(tomllib.load(handle))
+    return documents
+

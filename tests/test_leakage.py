@@ -1,23 +1,15 @@
 """The power-down current behind runs/leakage.md, its row and its highest crossing."""
 
 import sys
-import tomllib
 
 import pytest
 
-from conftest import ROOT, logged_run
+from conftest import ROOT, configuration, logged_run
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from leakage import highest, leakage, power_down_row  # noqa: E402
 from records import RecordError  # noqa: E402
 
-
-def configuration():
-    documents = []
-    for path in ("signoff/partrack_lna.toml", "signoff/partrack_lna.limits.toml"):
-        with open(ROOT / path, "rb") as handle:
-            documents.append(tomllib.load(handle))
-    return documents
 
 
 def powerup(tmp_path, corner, current_ua, key=None):

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, configuration
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from records import RecordError, parse  # noqa: E402
@@ -63,15 +63,6 @@ def test_failed_runs_listed_or_none():
 
 
 # rows of each mode
-def configuration():
-    import tomllib
-    documents = []
-    for path in ("signoff/partrack_lna.toml", "signoff/partrack_lna.limits.toml"):
-        with open(ROOT / path, "rb") as handle:
-            documents.append(tomllib.load(handle))
-    return documents
-
-
 def test_high_gain_rows_of_the_configuration():
     from records import mode_limits
     found = mode_limits(configuration(), {"hg": 1})

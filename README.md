@@ -4,7 +4,7 @@ partrack-lna is the 2.4 GHz low-noise amplifier of an industrial wireless sensor
 
 What sets it apart is the bias. A fixed gate bias lets the input device lose overdrive when the part is slow and cold, and gain and IIP3 then fall together. Here a beta multiplier whose unit device is a replica of two 2.5 um fingers of the input device M1 holds the transconductance of that pair constant, and M1 (20 such fingers) mirrors it through a 51 kohm res_high_po gate feed. The replicas sit under cascodes of their own on the same cascode bias as M1, so they see M1's drain-source voltage, and that voltage no longer follows vdd. The input loop is sized for a Q_s near 2.25, which bounds the gate-source swing (Q_s times the source voltage) and so the third-order product.
 
-Two static pins give the modes of a sensor-node receiver. hg selects high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times, a resistor arm keeps M1's drain-source voltage, and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain across the corners and a little less noise. en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
+Two static pins give the modes of a sensor-node receiver. hg selects high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times, a resistor arm keeps M1's drain-source voltage, and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain across the corners and a little less noise (Results). en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
 
 ## Block diagram
 
