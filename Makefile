@@ -16,7 +16,7 @@ LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
 	trim-sweep supply-impedance model-compression model-slope plots \
-	datasheet-table stability-fine gate-resistance hg-attempts trim-sweep-hg leakage
+	datasheet-table stability-fine gate-resistance hg-attempts trim-sweep-hg leakage load-coil
 .NOTPARALLEL:
 
 all: netlists
@@ -135,3 +135,7 @@ hg-attempts: deps
 # M1 and M2's gate resistance, from the drawn fingers and the kit's tech file
 gate-resistance:
 	$(PYTHON) scripts/gate_resistance.py
+
+# L_d and its capacitance to substrate, from the spiral's geometry and the kit's tech file
+load-coil:
+	$(PYTHON) scripts/load_coil.py

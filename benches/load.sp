@@ -22,7 +22,7 @@ vhg hg vss {hg * vdd}
 * is the admittance. An inductor feeding the DC would add its own susceptance to the reading.
 vprobe tank 0 dc {vdd} ac 1
 
-xload tank rfout vdd vss_tap hg lna_load
+xload tank rfout vdd vss vss_tap hg lna_load
 
 .control
 ac lin 1 2.44e9 2.44e9

@@ -93,6 +93,7 @@ def measure(argv=None):
     center = row_at(band_path, band_freq, CENTER_HZ, FREQ_TOLERANCE_HZ, f"2.44 {ghz}")
 
     s11_db = float(np.max(db20(b11[low:high + 1])))
+    s22_db = float(np.max(db20(b22[low:high + 1])))
 
     # stability over both sweeps
     freq = np.concatenate([wide[1], band_freq])
@@ -108,7 +109,7 @@ def measure(argv=None):
     return [
         ("s21_db", float(db20(b21[center]))),
         ("s11_db", s11_db),
-        ("s22_db", float(db20(b22[center]))),
+        ("s22_db", s22_db),
         ("s12_db", float(db20(b12[center]))),
         ("mu_min", float(figures.mu[worst_mu])),
         ("mu_min_ghz", float(freq[worst_mu] / 1e9)),

@@ -10,6 +10,7 @@
 .param lg=14.5n
 
 .include spice/gate_resistance.spice
+.include spice/load_coil.spice
 
 .subckt lna rfin rfout vdd vss vss_rf vss_tap tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2
 + hg en
@@ -26,11 +27,10 @@ cpad_rf vss_rf vss 100f
 * in the package (0.65 nH); a shorter strap raises Q_s, which the gate resistance had lowered
 xls src vss_rf coil l=0.1n
 
-* L_d: on-chip spiral outside the core, Q 10, 200 fF to substrate split between its ends;
-* 3.5 nH keeps the tank near 300 ohm with the de-Q resistor, so the gain holds at the hot corners
-xld vdd tank coil l=3.5n
-cld_tank tank vss 100f
-cld_vdd vdd vss 100f
+* L_d: on-chip spiral outside the core, Q 10, its capacitance to substrate split between its ends
+xld vdd tank coil l={ld}
+cld_tank tank vss {cld}
+cld_vdd vdd vss {cld}
 
 * wires from the core's edge to the pad and the coils, 150 um of met4 each
 cwire_in in vss_rf 40f
@@ -42,6 +42,6 @@ rg_m1 in gate_in {rg_m1}
 
 xcore gate_in src tank vdd vss tank_trim0 tank_trim1 tank_trim2 bias_trim0 bias_trim1 bias_trim2 hg en
 + lna_core
-xload tank rfout vdd vss_tap hg lna_load
+xload tank rfout vdd vss vss_tap hg lna_load
 
 .ends lna

@@ -70,7 +70,7 @@ def test_arrays():
     assert list(result.unconditional) == [True, False]
 
 
-# the worst S11 sits at the lower band edge in order_a and at the upper one in order_b
+# the worst S11 and S22 sit at the lower band edge in order_a and at the upper one in order_b
 @pytest.mark.parametrize("case, mu_ghz", [("order_a", 2.4), ("order_b", 2.4835)])
 def test_cli_band_worst_both_orders(run_cli, case, mu_ghz):
     result = run_cli("sparam", "--dir", SPARAM_CASES / case)
@@ -81,7 +81,7 @@ def test_cli_band_worst_both_orders(run_cli, case, mu_ghz):
                              "mu_inner_min_ghz", "mu_prime_inner_min", "mu_prime_inner_min_ghz"]
     assert figures["s21_db"] == pytest.approx(6.020599913, abs=1e-8)
     assert figures["s11_db"] == pytest.approx(-1.938200260, abs=1e-8)
-    assert figures["s22_db"] == pytest.approx(-10.45757491, abs=1e-7)
+    assert figures["s22_db"] == pytest.approx(-3.098039200, abs=1e-8)
     assert figures["s12_db"] == pytest.approx(-26.02059991, abs=1e-7)
     assert figures["mu_min"] == pytest.approx(0.4459236186, rel=1e-9)
     assert figures["mu_min_ghz"] == pytest.approx(mu_ghz, abs=1e-9)
@@ -164,3 +164,10 @@ def test_cli_empty_file(run_cli, good_copy):
 
 def test_cli_needs_a_folder(run_cli):
     run_cli("sparam").expect_failure("SIGNOFF_DIR")
+
+
+def test_cli_s22_outside_the_band_is_left_out(run_cli):
+    # |S22| is 0.95 at 2.3995 GHz, outside the band, and 0.8 at 2.4835 GHz
+    result = run_cli("sparam", "--dir", SPARAM_CASES / "s22_out_of_band")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["s22_db"] == pytest.approx(-1.938200260, abs=1e-8)

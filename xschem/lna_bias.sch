@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Constant-gm bias: beta multiplier on replicas of one M1 finger, and the cascode bias} 0 -420 0 0 0.4 0.4 {}
+T {Constant-gm bias: beta multiplier on replicas of eight M1 fingers, and the cascode bias} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=nbias}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=pbias}
 C {iopin.sym} -300 -220 0 0 {name=p9 lab=vcas}
@@ -18,8 +18,8 @@ C {ipin.sym} -300 60 0 0 {name=p11 lab=en}
 C {ipin.sym} -300 100 0 0 {name=p12 lab=en_b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
 L=2
-W=384
-nf=16
+W=1536
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,8 +36,8 @@ C {lab_pin.sym} 20 0 0 0 {name=l104 lab=vdd}
 T {mirror into the replica stack, low threshold for headroom at 1.7 V} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP2
 L=2
-W=384
-nf=16
+W=1536
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,11 +69,11 @@ C {lab_pin.sym} 820 -30 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l110 lab=pbias}
 C {lab_pin.sym} 820 30 0 0 {name=l111 lab=vcas}
 C {lab_pin.sym} 820 0 0 0 {name=l112 lab=vdd}
-T {a quarter of the unit current into the cascode bias} 860 -10 0 0 0.2 0.2 {}
+T {a sixteenth of MP1, the cascode bias current of the first cut} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MAC
 L=0.15
-W=10
-nf=2
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,11 +87,11 @@ C {lab_pin.sym} 20 130 0 0 {name=l113 lab=nbias}
 C {lab_pin.sym} -20 160 0 0 {name=l114 lab=vcas}
 C {lab_pin.sym} 20 190 0 0 {name=l115 lab=ad}
 C {lab_pin.sym} 20 160 0 0 {name=l116 lab=vss}
-T {replica of two M2 fingers, so MA sees M1's drain-source voltage} 60 150 0 0 0.2 0.2 {}
+T {replica of eight M2 fingers, so MA sees M1's drain-source voltage} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MA
 L=0.15
-W=5
-nf=2
+W=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,11 +105,11 @@ C {lab_pin.sym} 20 270 0 0 {name=l117 lab=ad}
 C {lab_pin.sym} -20 300 0 0 {name=l118 lab=nbias}
 C {lab_pin.sym} 20 330 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l120 lab=vss}
-T {replica of two fingers of M1, which mirrors it 10 to 1} 60 290 0 0 0.2 0.2 {}
+T {replica of eight fingers of M1, which mirrors it 2.5 to 1; four times the old area halves the mismatch} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MBC
 L=0.15
-W=20
-nf=4
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,8 +126,8 @@ C {lab_pin.sym} 420 160 0 0 {name=l124 lab=vss}
 T {cascode, so MB's drain no longer follows vdd} 460 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB
 L=0.15
-W=20
-nf=8
+W=80
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +141,7 @@ C {lab_pin.sym} 420 270 0 0 {name=l125 lab=bc}
 C {lab_pin.sym} 380 300 0 0 {name=l126 lab=nbias}
 C {lab_pin.sym} 420 330 0 0 {name=l127 lab=rb}
 C {lab_pin.sym} 420 300 0 0 {name=l128 lab=vss}
-T {K = 4 replica fingers, gm of MA = 2 (1 - 1/sqrt K) / Rb in square law} 460 290 0 0 0.2 0.2 {}
+T {K = 4, gm of MA = 2 (1 - 1/sqrt K) / Rb in square law} 460 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MCC
 L=0.15
 W=2.5
@@ -165,21 +165,21 @@ C {lab_pin.sym} 800 370 0 0 {name=l133 lab=cx}
 C {lab_pin.sym} 800 430 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l135 lab=vss}
 T {the same poly as Rb, so M1's drain-source voltage follows its overdrive} 820 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=Rmain W=5.73 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=Rmain W=22.92 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 430 0 0 {name=l136 lab=rb}
 C {lab_pin.sym} 400 490 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 380 460 0 0 {name=l138 lab=vss}
-T {Rb body, about 560 ohm, wide to keep its head resistance small} 420 450 0 0 0.2 0.2 {}
+T {Rb body, about 140 ohm, wide to keep its head resistance small} 420 450 0 0 0.2 0.2 {}
 T {Rb trim: each code step adds about 5% of Rb's conductance, code 4 by default} 0 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R2 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R2 W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l20 lab=rb}
 C {lab_pin.sym} 0 670 0 0 {name=l21 lab=tap2}
 C {lab_pin.sym} -20 640 0 0 {name=l22 lab=vss}
-T {bit 2, one 2.3 kohm unit} 20 630 0 0 0.2 0.2 {}
+T {bit 2, one 580 ohm unit} 20 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MS2
 L=0.15
-W=8
-nf=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,19 +194,19 @@ C {lab_pin.sym} -20 780 0 0 {name=l24 lab=bias_trim2}
 C {lab_pin.sym} 20 810 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l26 lab=vss}
 T {switch, on resistance near 3% of its arm} 60 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 640 0 0 {name=R1A W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 640 0 0 {name=R1A W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 610 0 0 {name=l27 lab=rb}
 C {lab_pin.sym} 400 670 0 0 {name=l28 lab=mid1}
 C {lab_pin.sym} 380 640 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 760 0 0 {name=R1B W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 760 0 0 {name=R1B W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 730 0 0 {name=l30 lab=mid1}
 C {lab_pin.sym} 400 790 0 0 {name=l31 lab=tap1}
 C {lab_pin.sym} 380 760 0 0 {name=l32 lab=vss}
 T {bit 1, two units in series} 420 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS1
 L=0.15
-W=4
-nf=1
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,27 +220,27 @@ C {lab_pin.sym} 420 870 0 0 {name=l33 lab=tap1}
 C {lab_pin.sym} 380 900 0 0 {name=l34 lab=bias_trim1}
 C {lab_pin.sym} 420 930 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 640 0 0 {name=R0A W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 640 0 0 {name=R0A W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 610 0 0 {name=l37 lab=rb}
 C {lab_pin.sym} 800 670 0 0 {name=l38 lab=mid0a}
 C {lab_pin.sym} 780 640 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 760 0 0 {name=R0B W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 760 0 0 {name=R0B W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 730 0 0 {name=l40 lab=mid0a}
 C {lab_pin.sym} 800 790 0 0 {name=l41 lab=mid0b}
 C {lab_pin.sym} 780 760 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 880 0 0 {name=R0C W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 880 0 0 {name=R0C W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 850 0 0 {name=l43 lab=mid0b}
 C {lab_pin.sym} 800 910 0 0 {name=l44 lab=mid0c}
 C {lab_pin.sym} 780 880 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=R0D W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=R0D W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 970 0 0 {name=l46 lab=mid0c}
 C {lab_pin.sym} 800 1030 0 0 {name=l47 lab=tap0}
 C {lab_pin.sym} 780 1000 0 0 {name=l48 lab=vss}
 T {bit 0, four units in series} 820 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1140 0 0 {name=MS0
 L=0.15
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,16 +265,16 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 1200 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1200 230 0 0 {name=l56 lab=pbias}
 T {0.8 pF from vdd, so pbias follows the supply ramp and the mirror stays off} 1220 180 0 0 0.2 0.2 {}
-T {High gain: one more 2.3 kohm arm on Rb, and RC halved so that M1 keeps its drain-source voltage} 0 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1420 0 0 {name=RH W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+T {High gain: one more arm on Rb} 0 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1420 0 0 {name=RH W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1390 0 0 {name=lha lab=rb}
 C {lab_pin.sym} 0 1450 0 0 {name=lhb lab=taph}
 C {lab_pin.sym} -20 1420 0 0 {name=lhc lab=vss}
 T {fourth arm, the unit of bit 2: Rb falls by a sixth and M1's current rises about 1.5 times} 20 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MSH
 L=0.15
-W=8
-nf=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,29 +289,6 @@ C {lab_pin.sym} -20 1560 0 0 {name=lshg lab=hg}
 C {lab_pin.sym} 20 1590 0 0 {name=lshs lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=lshb lab=vss}
 T {switch as bit 2's} 60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1420 0 0 {name=RCH W=0.5 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1390 0 0 {name=lrcha lab=cx}
-C {lab_pin.sym} 400 1450 0 0 {name=lrchb lab=cxh}
-C {lab_pin.sym} 380 1420 0 0 {name=lrchc lab=vss}
-T {same as RC, in parallel in high gain, so cx stays near M1's V_dsat plus 0.3 V} 420 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MSC
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=lsct lab=cxh}
-C {lab_pin.sym} 380 1560 0 0 {name=lscg lab=hg}
-C {lab_pin.sym} 420 1590 0 0 {name=lscs lab=vss}
-C {lab_pin.sym} 420 1560 0 0 {name=lscb lab=vss}
-T {about 4% of its arm} 460 1550 0 0 0.2 0.2 {}
 T {Power-down: pbias to vdd, nbias and vcas to vss} 0 1700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MPOFF
 L=0.15

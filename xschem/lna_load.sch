@@ -9,11 +9,12 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=tank}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=rfout}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
-C {ipin.sym} -300 -140 0 0 {name=p5 lab=hg}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=29.5 model=res_generic_po spiceprefix=X mult=1}
+C {iopin.sym} -300 -140 0 0 {name=p6 lab=vss_tap}
+C {ipin.sym} -300 -100 0 0 {name=p5 lab=hg}
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=24 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=dq}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tank}
-T {de-Q, 1.5 kohm, 1.67 kohm with its switch: with L_d's own loss it sets the tank near 300 ohm and its loaded Q near 3} 20 -20 0 0 0.2 0.2 {}
+T {de-Q, 1.2 kohm: normal mode's gain with the 5 nH coil; open in high gain} 20 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MDQ
 L=0.15
 W=20
@@ -31,31 +32,31 @@ C {lab_pin.sym} 20 -180 0 0 {name=ldqt lab=vdd}
 C {lab_pin.sym} -20 -150 0 0 {name=ldqg lab=hg}
 C {lab_pin.sym} 20 -120 0 0 {name=ldqs lab=dq}
 C {lab_pin.sym} 20 -150 0 0 {name=ldqb lab=vdd}
-T {de-Q switch, about 160 ohm on, open in high gain; off, its 10 fF stays on the tank through Rdeq} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X
+T {de-Q switch, 170 to 220 ohm on over the corners, a sixth of its branch} 60 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=tank}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=rfout}
-T {series tap, 1.06 pF, also the output DC block; sized for S22 at the low-capacitance corners} 420 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cb model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
+T {series tap, 0.5 pF, also the output DC block; with Cb it puts the tap near the geometric mean of the two modes} 420 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cb model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 170 0 0 {name=l5 lab=rfout}
 C {lab_pin.sym} 400 230 0 0 {name=l6 lab=tapr}
-T {shunt tap, 0.8 pF with the pad and its own ground bond, matches 50 ohm to the tank} 420 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 400 300 0 0 {name=Rtap W=16 L=1 model=res_generic_po spiceprefix=X mult=1}
+T {shunt tap, 0.4 pF, on its own ground bond} 420 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 400 300 0 0 {name=Rtap W=5 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 270 0 0 {name=l9 lab=tapr}
-C {lab_pin.sym} 400 330 0 0 {name=l10 lab=vss}
-T {3 ohm, damps the shunt tap with its bond; without it tank codes 0 to 2 took mu below 1 near 7 GHz} 420 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 330 0 0 {name=l10 lab=vss_tap}
+T {about 10 ohm, damps the shunt tap with its bond; at 3 ohm mu' fell to 0.99 near 5 GHz in high gain} 420 290 0 0 0.2 0.2 {}
 T {Wire loads, simulation only} 0 300 0 0 0.3 0.3 {}
 C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 0 {name=l7 lab=rfout}
 C {lab_pin.sym} 0 430 0 0 {name=l8 lab=vss}
 T {tap node to the output pad} 20 390 0 0 0.2 0.2 {}
-C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=8.5f lvs_ignore=open}
+C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 300 370 0 0 {name=l30 lab=rfout}
 C {lab_pin.sym} 300 430 0 0 {name=l31 lab=vss}
-T {Ca's bottom plate to substrate, 12 aF/um2 over 529 um2 and its edges} 320 390 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cw3 m=1 value=6f lvs_ignore=open}
+T {Ca's bottom plate to substrate, 12 aF/um2 over 248 um2 and its edges} 320 390 0 0 0.2 0.2 {}
+C {capa.sym} 600 400 0 0 {name=Cw3 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 600 370 0 0 {name=l11 lab=tapr}
 C {lab_pin.sym} 600 430 0 0 {name=l12 lab=vss}
-T {Cb's bottom plate to substrate, 12 aF/um2 over 400 um2 and its edges} 620 390 0 0 0.2 0.2 {}
+T {Cb's bottom plate to substrate, 12 aF/um2 over 196 um2 and its edges} 620 390 0 0 0.2 0.2 {}

@@ -10,11 +10,11 @@ C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=tank_trim0}
 C {ipin.sym} -300 -180 0 0 {name=p4 lab=tank_trim1}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=tank_trim2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bot0}
-T {unit, 30 fF, about 0.7% of the tank frequency} 20 -20 0 0 0.2 0.2 {}
+T {unit, about 10 fF, near 0.6% of the tank frequency a step} 20 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MT0
 L=0.15
 W=5
@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l4 lab=tank_trim0}
 C {lab_pin.sym} 20 180 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=vss}
 T {switch Q near 15 with its capacitor} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=3.75 L=3.75 MF=2 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=2 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=tank}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=bot1}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 420 120 0 0 {name=l9 lab=bot1}
 C {lab_pin.sym} 380 150 0 0 {name=l10 lab=tank_trim1}
 C {lab_pin.sym} 420 180 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 150 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2 model=cap_mim_m3_1 W=3.75 L=3.75 MF=4 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=4 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=tank}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=bot2}
