@@ -6,9 +6,9 @@
 vsupply supply 0 pwl(0 0 10u {vdd})
 
 * L_d with its Q-10 loss, and the de-Q resistor
-ld vdd ld_mid 3.5n
-rld ld_mid tank 5.4
-rtank vdd tank 1.5k
+ld vdd ld_mid 5.02n
+rld ld_mid tank 7.7
+rtank vdd tank 1.2k
 
 * L_s with its downbonds, and the source resistance at the input
 ls src ls_mid 0.75n

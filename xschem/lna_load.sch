@@ -14,7 +14,7 @@ C {ipin.sym} -300 -100 0 0 {name=p5 lab=hg}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=Rdeq W=1 L=24 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=dq}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tank}
-T {de-Q, 1.2 kohm: normal mode's gain with the 5 nH coil; open in high gain} 20 -20 0 0 0.2 0.2 {}
+T {de-Q, 1.22 kohm at tt (0.99 to 1.48 over the corners): normal mode's gain with the 5 nH coil} 20 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MDQ
 L=0.15
 W=20
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -180 0 0 {name=ldqt lab=vdd}
 C {lab_pin.sym} -20 -150 0 0 {name=ldqg lab=hg}
 C {lab_pin.sym} 20 -120 0 0 {name=ldqs lab=dq}
 C {lab_pin.sym} 20 -150 0 0 {name=ldqb lab=vdd}
-T {de-Q switch, 170 to 220 ohm on over the corners, a sixth of its branch} 60 -160 0 0 0.2 0.2 {}
+T {de-Q switch, 170 to 220 ohm on, 11 to 16% of its branch; open in high gain} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=tank}
@@ -47,16 +47,3 @@ C {sky130_fd_pr/res_generic_po.sym} 400 300 0 0 {name=Rtap W=5 L=1 model=res_gen
 C {lab_pin.sym} 400 270 0 0 {name=l9 lab=tapr}
 C {lab_pin.sym} 400 330 0 0 {name=l10 lab=vss_tap}
 T {about 10 ohm, damps the shunt tap with its bond; at 3 ohm mu' fell to 0.99 near 5 GHz in high gain} 420 290 0 0 0.2 0.2 {}
-T {Wire loads, simulation only} 0 300 0 0 0.3 0.3 {}
-C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 0 370 0 0 {name=l7 lab=rfout}
-C {lab_pin.sym} 0 430 0 0 {name=l8 lab=vss}
-T {tap node to the output pad} 20 390 0 0 0.2 0.2 {}
-C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 300 370 0 0 {name=l30 lab=rfout}
-C {lab_pin.sym} 300 430 0 0 {name=l31 lab=vss}
-T {Ca's bottom plate to substrate, 12 aF/um2 over 248 um2 and its edges} 320 390 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cw3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 600 370 0 0 {name=l11 lab=tapr}
-C {lab_pin.sym} 600 430 0 0 {name=l12 lab=vss}
-T {Cb's bottom plate to substrate, 12 aF/um2 over 196 um2 and its edges} 620 390 0 0 0.2 0.2 {}

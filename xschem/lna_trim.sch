@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l3 lab=bot0}
 C {lab_pin.sym} -20 150 0 0 {name=l4 lab=tank_trim0}
 C {lab_pin.sym} 20 180 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=vss}
-T {switch Q near 15 with its capacitor} 60 140 0 0 0.2 0.2 {}
+T {switch Q 17 at code 7 at ff_hot_rchigh, 28 at tt} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=2 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=tank}
