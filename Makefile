@@ -16,7 +16,7 @@ LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
 	trim-sweep supply-impedance model-compression model-slope plots \
-	datasheet-table stability-fine gate-resistance hg-attempts trim-sweep-hg leakage load-coil
+	datasheet-table stability-fine gate-resistance trim-sweep-hg leakage load-coil
 .NOTPARALLEL:
 
 all: netlists
@@ -127,10 +127,6 @@ stability-fine: deps netlists build/layout/lna_core.gds
 # power-down current at the corners and crossings
 leakage: deps netlists build/layout/lna_core.gds
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/leakage.py
-
-# each attempt is netlisted in its own edited copy and run from the schematic
-hg-attempts: deps
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/hg_attempts.py
 
 # M1 and M2's gate resistance, from the drawn fingers and the kit's tech file
 gate-resistance:

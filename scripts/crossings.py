@@ -19,6 +19,7 @@ BENCHES = ("sparam", "powerup", "tone2")
 COLUMNS = [
     ("sparam.s21_db", "S21 (dB)", ".2f"),
     ("sparam.s11_db", "S11 (dB)", ".2f"),
+    ("sparam.s22_db", "S22 (dB)", ".2f"),
     ("sparam.mu_min", "mu", ".6f"),
     ("sparam.mu_prime_min", "mu'", ".6f"),
     ("sparam.qs", "Q_s", ".3f"),

@@ -19,7 +19,7 @@ CENTER_GHZ = 2.44
 # tone2 first, so the longest runs start before the short ones
 BENCHES = ("tone2", "sparam", "noise")
 FIGURES = {
-    "sparam": ("s21_db", "s11_db", "mu_min", "mu_min_ghz", "vgs_m1"),
+    "sparam": ("s21_db", "s11_db", "s22_db", "mu_min", "mu_min_ghz", "vgs_m1"),
     "noise": ("nf_db",),
     "tone2": ("iip3_dbm",),
 }
@@ -28,6 +28,7 @@ COLUMNS = [
     (PEAK, "S21 peak (GHz)", ".3f"),
     ("sparam.s21_db", "S21 (dB)", ".2f"),
     ("sparam.s11_db", "S11 (dB)", ".2f"),
+    ("sparam.s22_db", "S22 (dB)", ".2f"),
     ("sparam.mu_min", "Lowest mu", ".6f"),
     ("sparam.mu_min_ghz", "at (GHz)", ".2f"),
     ("noise.nf_db", "NF (dB)", ".2f"),

@@ -12,7 +12,7 @@ from crossings import (LIMIT_MARK, Crossing, figures_at, judge, ranked,  # noqa:
 from records import RecordError  # noqa: E402
 
 CORNER = "ff_hot_1v9_rclow"
-SPARAM = {"s21_db": 12.61, "s11_db": -16.94, "mu_min": 1.000002, "mu_prime_min": 1.000491,
+SPARAM = {"s21_db": 12.61, "s11_db": -16.94, "s22_db": -11.3, "mu_min": 1.000002, "mu_prime_min": 1.000491,
           "qs": 2.301, "vds_m1": 0.763}
 
 

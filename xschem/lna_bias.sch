@@ -54,8 +54,8 @@ C {lab_pin.sym} 420 0 0 0 {name=l108 lab=vdd}
 T {mirror diode, same as MP1} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP3
 L=2
-W=96
-nf=4
+W=384
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l110 lab=pbias}
 C {lab_pin.sym} 820 30 0 0 {name=l111 lab=vcas}
 C {lab_pin.sym} 820 0 0 0 {name=l112 lab=vdd}
-T {a sixteenth of MP1, the cascode bias current of the first cut} 860 -10 0 0 0.2 0.2 {}
+T {a quarter of the unit current into the cascode bias, so vcas rises with nbias at a kick} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MAC
 L=0.15
 W=40
@@ -144,8 +144,8 @@ C {lab_pin.sym} 420 300 0 0 {name=l128 lab=vss}
 T {K = 4, gm of MA = 2 (1 - 1/sqrt K) / Rb in square law} 460 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MCC
 L=0.15
-W=2.5
-nf=1
+W=10
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -159,8 +159,8 @@ C {lab_pin.sym} 820 170 0 0 {name=l129 lab=vcas}
 C {lab_pin.sym} 780 200 0 0 {name=l130 lab=vcas}
 C {lab_pin.sym} 820 230 0 0 {name=l131 lab=cx}
 C {lab_pin.sym} 820 200 0 0 {name=l132 lab=vss}
-T {half an M2 finger at M2's current density} 860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RC W=0.5 L=12 model=res_high_po spiceprefix=X mult=1}
+T {two M2 fingers at M2's current density} 860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RC W=2 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 0 {name=l133 lab=cx}
 C {lab_pin.sym} 800 430 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l135 lab=vss}
