@@ -13,11 +13,11 @@ array set size {
 
 # bias
 array set size {
-    MA {5 0.15 2}  MAC {10 0.15 2}  MB {20 0.15 8}  MBC {20 0.15 4}  MCC {2.5 0.15 1}
-    MP1 {384 2 16}  MP2 {384 2 16}  MP3 {96 2 4}
-    MS0 {2 0.15 1}  MS1 {4 0.15 1}  MS2 {8 0.15 2}  MSH {8 0.15 2}  MSC {2 0.15 1}
-    Rmain {5.73 9}  R2 {1.41 8.9}  R1A {1.41 8.9}  R1B {1.41 8.9}  RH {1.41 8.9}
-    R0A {1.41 8.9}  R0B {1.41 8.9}  R0C {1.41 8.9}  R0D {1.41 8.9}  RC {0.5 12}  RCH {0.5 12}
+    MA {20 0.15 8}  MAC {40 0.15 8}  MB {80 0.15 32}  MBC {80 0.15 16}  MCC {2.5 0.15 1}
+    MP1 {1536 2 64}  MP2 {1536 2 64}  MP3 {96 2 4}
+    MS0 {8 0.15 2}  MS1 {16 0.15 4}  MS2 {32 0.15 8}  MSH {32 0.15 8}
+    Rmain {22.92 9}  R2 {5.64 8.9}  R1A {5.64 8.9}  R1B {5.64 8.9}  RH {5.64 8.9}
+    R0A {5.64 8.9}  R0B {5.64 8.9}  R0C {5.64 8.9}  R0D {5.64 8.9}  RC {0.5 12}
     MPOFF {2 0.15 1}  MNOFF {1 0.15 1}  MCOFF {1 0.15 1}
     CN {30 30 1 1}  CP {20 20 1 1}  CV {30 30 2 1}
 }
@@ -30,12 +30,20 @@ array set size {
 
 # trim
 array set size {
-    C0 {3.75 3.75 1 1}  C1 {3.75 3.75 1 2}  C2 {3.75 3.75 1 4}
+    C0 {2.2 2.2 1 1}  C1 {2.2 2.2 1 2}  C2 {2.2 2.2 1 4}
     MT0 {5 0.15 1}  MT1 {10 0.15 2}  MT2 {20 0.15 4}
 }
 
 # decoupling
 array set size {Crf {30 30 11 1}  Cbulk {30 30 11 2}  Rdamp {3.6 1}}
+
+# MA and MAC are drawn as halves a and b on either side of MB and MBC, and MP1 and MP2 as
+# halves in the order 1a 2a 2b 1b, so that a linear gradient cancels in each pair. LVS
+# merges the parallel halves back into the schematic's single devices.
+foreach name {MA MAC MP1 MP2} {
+    lassign $size($name) w l nf
+    foreach part {a b} { set size($name$part) [list [expr {$w / 2.0}] $l [expr {$nf / 2}]] }
+}
 
 # Shapes, in um on the 5 nm grid
 
@@ -212,18 +220,30 @@ proc dummy {x y wf l ylo yhi} {
     rect m1 [expr {$x - 0.115}] $ylo [expr {$x + 0.555}] $yhi
 }
 
-# Row of devices from stripe x, with dummies between them; returns the last stripe
-proc row {names model x y ylo yhi} {
+# Row of devices from stripe x, with dummies between them; returns the last stripe. An
+# entry {name pad} gets a second dummy pad um out on each side, which centres a short
+# device under a longer one in the next row.
+proc row {items model x y ylo yhi} {
     global size
-    foreach name $names {
+    foreach item $items {
+        lassign $item name pad
         lassign $size($name) w l nf
-        dummy $x $y [expr {$w / double($nf)}] $l $ylo $yhi
+        set wf [expr {$w / double($nf)}]
+        dummy $x $y $wf $l $ylo $yhi
+        if {$pad ne {}} {
+            set x [expr {$x + $pad}]
+            dummy $x $y $wf $l $ylo $yhi
+        }
         set x [expr {$x + 1.42}]
         set span [expr {$nf * [pitch $l $nf]}]
         mos $name $model [expr {$x + $span / 2}] $y
         set x [expr {$x + $span + 0.98}]
+        if {$pad ne {}} {
+            dummy $x $y $wf $l $ylo $yhi
+            set x [expr {$x + $pad}]
+        }
     }
-    dummy $x $y [expr {$w / double($nf)}] $l $ylo $yhi
+    dummy $x $y $wf $l $ylo $yhi
     expr {$x + 0.44}
 }
 
@@ -303,15 +323,19 @@ load lna_core
 units microns
 drc off
 
-# Floor plan: RF and trim parts along the bottom edge, decoupling above
+# Floor plan: RF, trim and bias parts along the bottom edge under their buses, the PMOS
+# mirror in a row of its own over the buses, decoupling on top
 set yA 14.0
 set yB 22.2
+set yC 29.3
 set ybus(rb) 43.5
 set ybus(pbias) 45.5
 set ybus(nbias) 47.5
 set ybus(vcas) 49.5
-set ybus(hg) 51.5
-set ytop 58.0
+set yrail 54.0
+set ypmos 70.0
+set ywell [expr {$ypmos + 14.5}]
+set ytop [expr {$ywell + 2.8}]
 
 # gm: DC block at the input corner, top plates on the gate
 mim Cblk 2 4
@@ -324,17 +348,22 @@ rect m5 [expr {$x1 + 5}] [expr {$y1 + 5}] $xgate [expr {$y4 - 5}]
 set xin [expr {($x1 + $x2) / 2}]
 rect m3 [expr {$xin - 5}] 0 [expr {$xin + 5}] [expr {[dict get $dev(Cblk) y] + 1}]
 
-# gm: M1 and M2 in row A, the replicas in row B over them
+# gm: M1 and M2 in row A, the cascodes in row B over them and the replicas in row C on
+# top, each pair centred on MB
 set xrow [expr {[dict get $dev(Cblk) x2] + 8.08}]
+set pad [expr {([lindex $size(MB) 2] - [lindex $size(MBC) 2]) * [pitch 0.15 2] / 2}]
 set rowA [row {M1 M2} nfet_01v8 $xrow $yA [expr {$yA - 4.1}] [expr {$yA + 4.1}]]
-set rowB [row {MA MAC MB MBC MCC} nfet_01v8 $xrow $yB [expr {$yB - 4.1}] [expr {$yB + 4.1}]]
+set rowB [row [list MACa [list MBC $pad] MACb MCC] nfet_01v8 $xrow $yB [expr {$yB - 4.1}] [expr {$yB + 4.1}]]
+set rowC [row {MAa MB MAb} nfet_01v8 $xrow $yC [expr {$yB + 4.1}] [expr {$yC + 3}]]
 set ringleft [expr {$xrow - 1.2}]
-set ringright [expr {max($rowA, $rowB) + 1.2}]
-ring $ringleft [expr {$yA - 4.1}] $ringright [expr {$yB + 4.1}]
-tap $ringleft [expr {$yA + 3.95}] $ringright [expr {$yA + 4.25}]
-foreach name {M1 M2 MA MAC MB MBC MCC} { gate $name }
-via m1 m3 [expr {$ringleft + 1.2}] [expr {$yB + 4.1}] 1.6 0.3
-vwire m3 [expr {$ringleft + 1.2}] [expr {$yB + 4.1}] [expr {$ytop + 0.3}] 2
+set ringright [expr {max($rowA, $rowB, $rowC) + 1.2}]
+set ringtop [expr {$yC + 3}]
+ring $ringleft [expr {$yA - 4.1}] $ringright $ringtop
+foreach y [list $yA $yB] { tap $ringleft [expr {$y + 3.95}] $ringright [expr {$y + 4.25}] }
+foreach name {M1 M2 MACa MBC MACb MCC MAa MB MAb} { gate $name }
+via m1 m3 [expr {$ringleft + 1.2}] $ringtop 1.6 0.3
+vwire m3 [expr {$ringleft + 1.2}] $ringtop [expr {$yrail + 0.5}] 2
+via m3 m4 [expr {$ringleft + 1.2}] $yrail 1.6 0.6
 
 # src, d1 and tank; M1's fingers are half as wide as M2's
 bar M1 0 -0.95 -0.35
@@ -371,44 +400,60 @@ riser [expr {$xfeed + $half}] $yfeed $ybus(nbias)
 tap [expr {$xfeed - $half + 1.5}] [expr {$yfeed - 2.15}] [expr {$xfeed + $half - 1.5}] [expr {$yfeed - 1.85}]
 via m1 m3 [expr {$ringleft + 1.2}] [expr {$yfeed - 2}] 1.6 0.3
 
-# MA and its cascode MAC set nbias, with ad between them
-bar MA 0 -0.95 -0.35 [expr {[stripe MA 0] - 1.5}]
-via m1 m2 [expr {[stripe MA 0] - 1.2}] [expr {$yB - 1.275}] 0.26 1.5
-bar MA 1 0.35 0.95
-bar MAC 0 0.35 2.2
-bar MAC 1 -2.2 -0.35
-rect m2 [stripe MA 1] [expr {$yB + 0.35}] [stripe MAC 0] [expr {$yB + 2.2}]
+# MA and its cascode MAC set nbias, with ad between them; each half of MA has its outer
+# stripes on vss through the dummy beside it
+foreach {part side} {a left b right} {
+    set nf [dict get $dev(MA$part) nf]
+    if {$side eq "left"} {
+        bar MA$part 0 0.35 0.95 [expr {[stripe MA$part 0] - 1.5}]
+        set x [expr {[stripe MA$part 0] - 1.2}]
+    } else {
+        bar MA$part 0 0.35 0.95 {} [expr {[stripe MA$part $nf] + 1.5}]
+        set x [expr {[stripe MA$part $nf] + 1.2}]
+    }
+    via m1 m2 $x [expr {$yC + 0.65}] 0.26 0.6
+    bar MA$part 1 -0.95 -0.35
+    bar MAC$part 0 0.35 2.2
+    bar MAC$part 1 -2.2 -0.35
+    rect m2 [expr {[stripe MA$part 1] - 0.19}] [expr {$yB + 0.35}] [expr {[stripe MA$part [expr {$nf - 1}]] + 0.19}] [expr {$yC - 0.35}]
+}
+
+# The two halves' ad meet on m4 over MB, clear of the risers on m3
+foreach part {a b} { via m2 m4 [stripe MA$part 3] [expr {$yB + 4.1}] 0.32 0.5 }
+hwire m4 [expr {$yB + 4.1}] [stripe MAa 3] [stripe MAb 3] 0.6
 
 # MB and its cascode MBC from rb to pbias, with bc between them
-bar MB 0 -0.95 -0.35
-bar MB 1 0.35 0.95
+bar MB 0 0.35 0.95
+bar MB 1 -0.95 -0.35
 bar MBC 0 0.35 2.2
 bar MBC 1 -2.2 -0.35
-rect m2 [stripe MB 3] [expr {$yB + 0.35}] [stripe MBC 0] [expr {$yB + 2.2}]
+rect m2 [expr {[stripe MBC 0] - 0.19}] [expr {$yB + 0.35}] [expr {[stripe MBC [dict get $dev(MBC) nf]] + 0.19}] [expr {$yC - 0.35}]
 
-# nbias on the top straps of MA and MB, joined over MAC's straps to the drain of MAC on
-# its way up; the short fingers' straps sit under MAC's ad bar, so they rise at their left ends
-set ynbias [strap MAC top]
-foreach {name x} [list MA [expr {[stripe MA 0] - 0.39}] MB [expr {[stripe MB 0] - 0.37}]] {
-    via m1 m2 $x [strap $name top]
-    vwire m2 $x [strap $name top] $ynbias 0.32
+# nbias on the top straps of row C, down to the drains of both halves of MAC
+set ynbias [strap MB top]
+set nf [dict get $dev(MAb) nf]
+hwire m2 $ynbias [expr {[stripe MAa 0] - 0.39}] [expr {[stripe MAb $nf] + 0.39}] 0.44
+foreach name {MAa MB MAb} {
+    set nf [dict get $dev($name) nf]
+    for {set k 0} {$k <= $nf} {incr k 4} { via m1 m2 [expr {[stripe $name $k] + 0.24}] $ynbias 0.26 0.32 }
 }
-hwire m2 $ynbias [expr {[stripe MA 0] - 0.39}] [expr {[stripe MB 0] - 0.37}] 0.44
-riser [stripe MAC 1] [expr {$yB - 1.3}] $ybus(nbias)
-via m2 m3 [stripe MAC 1] $ynbias
-riser [stripe MB 4] [expr {$yB - 0.65}] $ybus(rb)
+foreach part {a b} {
+    riser [stripe MAC$part 1] [expr {$yB - 1.3}] $ybus(nbias)
+    via m2 m3 [stripe MAC$part 1] $ynbias
+}
+riser [stripe MB 4] [expr {$yC + 0.65}] $ybus(rb)
 riser [stripe MBC 3] [expr {$yB - 1.3}] $ybus(pbias)
 
 # vcas: one m2 plate between the top straps of M2 and the bottom straps of row B
-set yvcas [strap MAC bottom]
+set yvcas [strap MACa bottom]
 set xvcas [expr {$rowB + 1.4}]
 rect m2 [expr {[stripe M2 0] - 0.3}] [expr {[strap M2 top] - 0.24}] [expr {[stripe M2 20] + 0.3}] [expr {$yvcas + 0.22}]
 for {set k 0} {$k <= 20} {incr k 2} { via m1 m2 [stripe M2 $k] [strap M2 top] }
-hwire m2 $yvcas [stripe MAC 1] $xvcas 0.44
-foreach {name k} {MAC 1 MBC 1 MBC 3} { via m1 m2 [stripe $name $k] $yvcas }
+hwire m2 $yvcas [stripe MACa 1] $xvcas 0.44
+foreach {name k} {MACa 1 MACa 3 MBC 1 MBC 7 MBC 15 MACb 1 MACb 3} { via m1 m2 [stripe $name $k] $yvcas }
 riser $xvcas $yvcas $ybus(vcas)
 
-# MCC as a diode on vcas, its source through RC to vss, and through RCH as well in high gain
+# MCC as a diode on vcas, its source through RC to vss
 set h [expr {[dict get $dev(MCC) wf] / 2 - 0.25}]
 bar MCC 1 -$h -0.2
 bar MCC 0 0.2 $h
@@ -416,40 +461,19 @@ via m1 m2 [dict get $dev(MCC) x] [strap MCC bottom]
 rect m2 [expr {[stripe MCC 1] - 0.19}] $yvcas [expr {[stripe MCC 1] + 0.19}] [expr {$yB - 0.2}]
 set xcx [stripe MCC 0]
 set xrc [expr {$xcx - [lindex $size(RC) 1] / 2 - 1.0}]
-set yrc 31.0
-set ych [expr {$yrc + 3.5}]
+set yrc 35.0
 resistor RC $xrc $yrc 90
-resistor RCH $xrc $ych 90
 set xend [expr {2 * $xrc - $xcx}]
 via m2 m3 $xcx [expr {$yB + 0.6}]
-vwire m3 $xcx [expr {$yB + 0.6}] $ych
-foreach y [list $yrc $ych] {
-    vias m1 m3 [expr {$xcx - 0.9}] [expr {$y - 0.16}] [expr {$xcx + 0.9}] [expr {$y + 0.16}]
-}
-rect m1 [expr {$xend - 0.25}] [expr {$yB + 4.1}] [expr {$xend + 0.25}] $yrc
-
-# MSC from the far end of RCH to vss, in a ring on the corner of the gm ring
-mos MSC nfet_01v8 [expr {$ringleft - 2.5}] [expr {$yrc - 0.2}]
-gate MSC
-set h [expr {[dict get $dev(MSC) wf] / 2 - 0.1}]
-bar MSC 0 -$h -0.2 [expr {[stripe MSC 0] - 1.2}]
-vwire m2 [expr {[stripe MSC 0] - 1}] [expr {$yB + 4.1}] [expr {$yrc - 0.7}]
-via m1 m2 [expr {[stripe MSC 0] - 1}] [expr {$yB + 4.1}] 0.26 0.3
-bar MSC 1 0.2 $h
-vwire m2 [stripe MSC 1] $yrc $ych
-hwire m2 $ych [stripe MSC 1] $xend
-vias m1 m2 [expr {$xend - 0.9}] [expr {$ych - 0.13}] [expr {$xend + 0.9}] [expr {$ych + 0.13}]
-set xmsc [dict get $dev(MSC) x]
-via m1 m3 $xmsc [strap MSC bottom]
-vwire m3 $xmsc [strap MSC bottom] $ybus(hg)
-via m2 m3 $xmsc $ybus(hg)
-ring [expr {$ringleft - 5}] [expr {$yB + 4.1}] $ringleft [expr {$yB + 13}]
+vwire m3 $xcx [expr {$yB + 0.6}] $yrc
+vias m1 m3 [expr {$xcx - 0.9}] [expr {$yrc - 0.16}] [expr {$xcx + 0.9}] [expr {$yrc + 0.16}]
+rect m1 [expr {$xend - 0.25}] $ringtop [expr {$xend + 0.25}] $yrc
 
 # trim: one column of unit MIMs per bit
 set xtrim [expr {$ringright + 4}]
 set column 0
 foreach cap {C2 C1 C0} {
-    mim $cap [expr {$xtrim + $column * 8.5}] 6
+    mim $cap [expr {$xtrim + $column * 7}] 6
     lassign [unit $cap 0 0] x1 y1 x2 y2
     vwire m4 [expr {($x1 + $x2) / 2}] 3 [expr {$y1 + 1}] [expr {$x2 - $x1 - 0.8}]
     incr column
@@ -477,30 +501,36 @@ foreach {switch cap bit} {MT2 C2 2 MT1 C1 1 MT0 C0 0} {
 set trimleft [expr {[stripe MT2 0] - 1.5}]
 ring $trimleft [expr {$ytrim - 4.1}] [expr {[stripe MT0 1] + 1.5}] [expr {$ytrim + 4.1}]
 via m1 m3 [expr {$trimleft + 1.2}] [expr {$ytrim + 4.1}] 1.6 0.3
-vwire m3 [expr {$trimleft + 1.2}] [expr {$ytrim + 4.1}] [expr {$ytop + 0.3}] 2
+vwire m3 [expr {$trimleft + 1.2}] [expr {$ytrim + 4.1}] [expr {$yrail + 0.5}] 2
+via m3 m4 [expr {$trimleft + 1.2}] $yrail 1.6 0.6
 
-# bias: Rb and its trim arms
+# bias: Rb and its trim arms, 1.6 um apart
 set xbias [expr {[dict get $dev(C0) x2] + 6}]
 set yres 24.5
 set yswitch 10.5
-resistor Rmain [expr {$xbias + 4}] $yres
-set x [expr {$xbias + 9}]
+set wmain [lindex $size(Rmain) 0]
+set warm [lindex $size(R2) 0]
+resistor Rmain [expr {$xbias + 1.135 + $wmain / 2}] $yres
+set x [expr {$xbias + 1.135 + $wmain + 1.6 + $warm / 2}]
 foreach name {R2 R1A R1B R0A R0B R0C R0D RH} {
     resistor $name $x $yres
-    set x [expr {$x + 3}]
+    set x [expr {$x + $warm + 1.6}]
 }
 set xmain [dict get $dev(Rmain) x]
-rect m2 [expr {$xmain - 2.5}] [expr {$yres + 5.55}] [expr {[dict get $dev(RH) x] + 0.6}] [expr {$yres + 6.25}]
-vias m1 m2 [expr {$xmain - 2.3}] [expr {$yres + 5.7}] [expr {$xmain + 2.3}] [expr {$yres + 6.1}]
+set reach [expr {$wmain / 2 - 0.6}]
+rect m2 [expr {$xmain - $reach - 0.2}] [expr {$yres + 5.55}] [expr {[dict get $dev(RH) x] + 0.6}] [expr {$yres + 6.25}]
+vias m1 m2 [expr {$xmain - $reach}] [expr {$yres + 5.7}] [expr {$xmain + $reach}] [expr {$yres + 6.1}]
+set reach [expr {$warm / 2 - 0.6}]
 foreach name {R2 R1A R0A RH} {
     set x [dict get $dev($name) x]
-    vias m1 m2 [expr {$x - 0.4}] [expr {$yres + 5.7}] [expr {$x + 0.4}] [expr {$yres + 6.1}]
+    vias m1 m2 [expr {$x - $reach}] [expr {$yres + 5.7}] [expr {$x + $reach}] [expr {$yres + 6.1}]
 }
 bridge R1A R1B bottom
 bridge R0A R0B bottom
 bridge R0B R0C top
 bridge R0C R0D bottom
-rect m1 [expr {$xmain - 2.4}] [expr {$yres - 8}] [expr {$xmain + 2.4}] [expr {[head Rmain bottom] + 0.3}]
+set reach [expr {$wmain / 2 - 0.5}]
+rect m1 [expr {$xmain - $reach}] [expr {$yres - 8}] [expr {$xmain + $reach}] [expr {[head Rmain bottom] + 0.3}]
 riser [expr {$xmain + 1.5}] [expr {$yres + 5.9}] $ybus(rb)
 
 # bias: arm switches under their arms
@@ -525,53 +555,40 @@ foreach {switch bit} {MS2 2 MS1 1 MS0 0} {
     pin bias_trim$bit m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1
 }
 
-# hg: up past the gate of MSH to its bus, which takes it to MSC
+# hg: straight up to the gate of MSH
 set xhg [expr {[stripe MSH 0] - 0.39}]
 via m1 m3 $xhg [strap MSH bottom]
-vwire m3 $xhg 0 $ybus(hg)
-via m2 m3 $xhg $ybus(hg)
+vwire m3 $xhg 0 [strap MSH bottom]
 pin hg m3 [expr {$xhg - 0.3}] 0 [expr {$xhg + 0.3}] 1
 
-set biasright [expr {[dict get $dev(RH) x] + 2.5}]
+set biasright [expr {[dict get $dev(RH) x] + $warm / 2 + 1.8}]
 ring $xbias [expr {$yswitch - 4.1}] $biasright [expr {$yres - 8}]
 ring $xbias [expr {$yres - 8}] $biasright [expr {$yres + 8}]
 via m1 m3 [expr {$xbias + 1.5}] [expr {$yres + 8}] 1.6 0.3
-vwire m3 [expr {$xbias + 1.5}] [expr {$yres + 8}] [expr {$ytop + 0.3}] 2
+vwire m3 [expr {$xbias + 1.5}] [expr {$yres + 8}] [expr {$yrail + 0.5}] 2
+via m3 m4 [expr {$xbias + 1.5}] $yrail 1.6 0.6
 
-# bias: lvt PMOS mirror side by side in one n-well, with the start-up pull-up beside it
-set wellleft [expr {$biasright + 4}]
-set ypmos 18.5
-set x [expr {$wellleft + 1.3}]
-foreach name {MP1 MP2 MP3} {
-    lassign $size($name) w l nf
-    set span [expr {$nf * [pitch $l $nf]}]
-    mos $name pfet_01v8_lvt [expr {$x + $span / 2}] $ypmos
-    gate $name
-    bar $name 0 0.35 4
-    bar $name 1 -4 -0.35
-    set x [expr {$x + $span + 2}]
-}
-set ypullup [expr {$ypmos + 9}]
-mos MPU pfet_01v8 [expr {$x + 1 + [pitch 8 1] / 2}] $ypullup
+# startup: MPU in a small n-well of its own with the power-down PMOS, under the ring of
+# the start-up and power-down NMOS
+set ysmall 18.5
+set ypullup [expr {$ysmall + 9}]
+set xpu [expr {$biasright + 22}]
+mos MPU pfet_01v8 $xpu $ypullup
 gate MPU
-set wellright [expr {[stripe MPU 1] + 1.3}]
-rect m1 [expr {[stripe MP1 16] - 0.4}] [expr {[strap MP1 top] - 0.3}] [expr {[stripe MP3 0] + 0.4}] [expr {[strap MP1 top] + 0.3}]
-rect m2 [expr {$wellleft - 0.15}] [expr {$ypmos + 0.35}] [expr {$wellright + 0.15}] [expr {$ypmos + 4}]
-foreach x [list $wellleft $wellright] { via m1 m2 $x [expr {$ypmos + 2.175}] 0.3 3 }
-riser [stripe MP1 15] [expr {$ypmos - 2}] $ybus(nbias)
-riser [stripe MP2 15] [expr {$ypmos - 2}] $ybus(pbias)
-via m1 m3 [stripe MP2 15] [strap MP2 top]
-riser [stripe MP3 1] [expr {$ypmos - 2}] $ybus(vcas)
-set ywell [expr {$ypmos + 14.5}]
-rect nwell [expr {$wellleft - 0.6}] [expr {$ypmos - 14.1}] [expr {$wellright + 0.6}] [expr {$ywell + 0.6}]
-ring $wellleft [expr {$ypmos - 13.5}] $wellright $ywell n
+set xkick [stripe MPU 0]
+set smallleft [expr {$xkick - 2}]
+set smallright [expr {[stripe MPU 1] + 1.3}]
+set ysmalltop [expr {$ysmall + 14.5}]
+rect m2 [expr {$smallleft - 0.15}] [expr {$ysmall + 0.35}] [expr {$smallright + 0.15}] [expr {$ysmall + 4}]
+foreach x [list $smallleft $smallright] { via m1 m2 $x [expr {$ysmall + 2.175}] 0.3 3 }
+rect nwell [expr {$smallleft - 0.6}] [expr {$ysmall - 14.1}] [expr {$smallright + 0.6}] [expr {$ysmalltop + 0.6}]
+ring $smallleft [expr {$ysmall - 13.5}] $smallright $ysmalltop n
 
 # startup: MPU source on the ring, gate on en_b
-rect m1 [expr {[stripe MPU 1] - 0.115}] [expr {$ypullup - 0.21}] $wellright [expr {$ypullup + 0.21}]
+rect m1 [expr {[stripe MPU 1] - 0.115}] [expr {$ypullup - 0.21}] $smallright [expr {$ypullup + 0.21}]
 via m1 m3 [dict get $dev(MPU) x] [strap MPU top]
 
 # startup: MSENSE over MSENSE2 senses nbias and vcas, MKICK pulls pbias down
-set xkick [stripe MPU 0]
 set xstart [expr {$xkick - 6.5}]
 set ystart 39.0
 mos MSENSE2 nfet_01v8 [expr {$xstart + 2}] $ystart
@@ -601,14 +618,15 @@ via m1 m3 [stripe MKICK 1] $ystart 0.32 0.6
 vwire m3 [stripe MKICK 1] $ystart $ybus(pbias)
 via m2 m3 [stripe MKICK 1] $ybus(pbias)
 via m1 m3 [expr {$xstart + 0.8}] [expr {$ystart + 3.5}] 1.2 0.3
-vwire m3 [expr {$xstart + 0.8}] [expr {$ystart + 3.5}] [expr {$ytop + 0.3}] 1.2
+vwire m3 [expr {$xstart + 0.8}] [expr {$ystart + 3.5}] [expr {$yrail + 0.5}] 1.2
+via m3 m4 [expr {$xstart + 0.8}] $yrail 1.2 0.6
 
 # power-down: switches on either side of the start-up devices, in their ring
-set xen [expr {[dict get $dev(MPU) x] + 3}]
+set xen [expr {$xpu + 3}]
 set yenb [expr {$ystart + 2.5}]
-mos MNOFF nfet_01v8 [expr {[stripe MP3 1] - 3.9}] $ystart
-mos MCOFF nfet_01v8 [expr {[stripe MP3 1] - 0.9}] $ystart
-mos MKOFF nfet_01v8 [dict get $dev(MPU) x] $ystart
+mos MNOFF nfet_01v8 [expr {$xpu - 17.9}] $ystart
+mos MCOFF nfet_01v8 [expr {$xpu - 14.9}] $ystart
+mos MKOFF nfet_01v8 $xpu $ystart
 mos MINN nfet_01v8 $xen $ystart
 ring [expr {[dict get $dev(MNOFF) x] - 2}] [expr {$ystart - 3.5}] [expr {$xen + 2}] [expr {$ystart + 3.5}]
 
@@ -623,28 +641,29 @@ foreach name {MNOFF MCOFF MKOFF MINN} {
     vwire m1 $x [expr {$ystart - 3.5}] $ystart 0.23
 }
 
-# drains to nbias, vcas (on the riser of MP3) and kick
-set x [expr {[dict get $dev(MNOFF) x] + 0.9}]
-via m1 m3 $x $ystart
-vwire m3 $x $ystart $ybus(nbias)
-via m2 m3 $x $ybus(nbias)
-via m1 m3 [stripe MP3 1] $ystart
+# drains to nbias, vcas and kick
+foreach {name net} {MNOFF nbias MCOFF vcas} {
+    set x [expr {[dict get $dev($name) x] + 0.9}]
+    via m1 m3 $x $ystart
+    vwire m3 $x $ystart $ybus($net)
+    via m2 m3 $x $ybus($net)
+}
 set x [expr {[dict get $dev(MKOFF) x] - 0.9}]
 via m1 m2 $x $ystart 0.26 0.26
 vwire m2 $x $ystart [strap MKICK top]
 hwire m2 [strap MKICK top] [dict get $dev(MKICK) x] $x 0.44
 
-# power-down: MPOFF and MINP in the mirror's well, under its vdd plate
+# power-down: MPOFF and MINP in the small well, under its vdd plate
 set yoff 11.5
 mos MPOFF pfet_01v8 $xkick $yoff
-mos MINP pfet_01v8 [expr {[dict get $dev(MPU) x] - [pitch 0.15 1] / 2}] [expr {$yoff - 0.5}]
+mos MINP pfet_01v8 [expr {$xpu - [pitch 0.15 1] / 2}] [expr {$yoff - 0.5}]
 foreach name {MPOFF MINP} { gate $name }
 bar MPOFF 0 -0.9 -0.2 [expr {[stripe MPOFF 0] - 0.8}]
 bar MPOFF 1 0.2 0.9
 bar MINP 0 -0.45 -0.07 [expr {[stripe MINP 0] - 0.8}]
 bar MINP 1 0.07 0.45
 foreach name {MPOFF MINP} {
-    vwire m2 [expr {[stripe $name 0] - 0.6}] [expr {[dict get $dev($name) y] - 0.3}] [expr {$ypmos + 0.5}]
+    vwire m2 [expr {[stripe $name 0] - 0.6}] [expr {[dict get $dev($name) y] - 0.3}] [expr {$ysmall + 0.5}]
 }
 riser [stripe MPOFF 1] [expr {$yoff + 0.55}] $ybus(pbias)
 
@@ -670,17 +689,8 @@ via m1 m3 $xen [strap MINN bottom]
 vwire m3 $xen 0 [strap MINN bottom]
 pin en m3 [expr {$xen - 0.3}] 0 [expr {$xen + 0.3}] 1
 
-# bias: CP from vdd to pbias over the mirror, with the well's vdd through its top plate
-mim CP [expr {$wellleft + 2}] 36.2
-tops CP 3
-lassign [unit CP 0 0] x1 y1 x2 y2
-set xcp [expr {($x1 + $x2) / 2}]
-via m1 m5 $xcp $ywell 1.4 1.4
-vwire m5 $xcp $ywell [expr {$ytop + 0.3}] 3
-via m2 m3 [expr {$x2 + 0.55}] $ybus(pbias)
-
-# bias: CV from vcas to vss beside the mirror
-mim CV [expr {$wellright + 3.5}] 6
+# bias: CV from vcas to vss beside the start-up
+mim CV [expr {$smallright + 4}] 6
 plates CV
 tops CV 3
 lassign [unit CV 0 0] x1 y1 x2 y2
@@ -690,7 +700,9 @@ set xcv [expr {($x3 + $x4) / 2}]
 rect m5 [expr {($x1 + $x2) / 2 - 4}] [expr {$ycv - 4}] [expr {$xcv + 4}] [expr {$ycv + 4}]
 vwire m5 $xcv $ycv [expr {$ybus(vcas) + 0.8}] 1.6
 via m2 m5 $xcv $ybus(vcas) 1.2 1.2
-vwire m3 [expr {($x1 + $x2) / 2 + 10}] [expr {[dict get $dev(CV) y2] - 1}] [expr {$ytop + 0.3}] 2
+set x [expr {($x1 + $x2) / 2 + 10}]
+vwire m3 $x [expr {[dict get $dev(CV) y2] - 1}] [expr {$yrail + 0.5}] 2
+via m3 m4 $x $yrail 1.6 0.6
 
 # bias: CN from nbias to vss
 mim CN [expr {[dict get $dev(CV) x2] + 3}] 6
@@ -700,16 +712,77 @@ vwire m4 $xcn [expr {$y2 - 2}] 41 3
 via m3 m4 $xcn 41 0.6 0.6
 vwire m3 $xcn 41 $ybus(nbias)
 via m2 m3 $xcn $ybus(nbias)
-vwire m3 [expr {$xcn + 10}] [expr {[dict get $dev(CN) y2] - 1}] [expr {$ytop + 0.3}] 2
+set x [expr {$xcn + 10}]
+vwire m3 $x [expr {[dict get $dev(CN) y2] - 1}] [expr {$yrail + 0.5}] 2
+via m3 m4 $x $yrail 1.6 0.6
+
+# bias: lvt PMOS mirror in one n-well over the buses, gates on one m1 strap along the top
+set wellleft 4.0
+set x [expr {$wellleft + 1.3}]
+foreach name {MP1a MP2a MP2b MP1b MP3} {
+    lassign $size($name) w l nf
+    set span [expr {$nf * [pitch $l $nf]}]
+    mos $name pfet_01v8_lvt [expr {$x + $span / 2}] $ypmos
+    gate $name
+    bar $name 0 0.35 4
+    bar $name 1 -4 -0.35
+    set x [expr {$x + $span + 2}]
+}
+set wellright [expr {$x - 0.7}]
+set ygates [strap MP1a top]
+rect m1 [expr {[stripe MP1a 32] - 0.4}] [expr {$ygates - 0.3}] [expr {[stripe MP3 0] + 0.4}] [expr {$ygates + 0.3}]
+rect m2 [expr {$wellleft - 0.15}] [expr {$ypmos + 0.35}] [expr {$wellright + 0.15}] [expr {$ypmos + 4}]
+foreach x [list $wellleft $wellright] { via m1 m2 $x [expr {$ypmos + 2.175}] 0.3 3 }
+rect nwell [expr {$wellleft - 0.6}] [expr {$ypmos - 14.1}] [expr {$wellright + 0.6}] [expr {$ywell + 0.6}]
+ring $wellleft [expr {$ypmos - 13.5}] $wellright $ywell n
+
+# drains down to their buses; MP2 is the diode, so its risers start on the gate strap
+foreach name {MP1a MP1b} { riser [stripe $name 31] [expr {$ypmos - 2}] $ybus(nbias) }
+foreach name {MP2a MP2b} {
+    set x [stripe $name 15]
+    via m1 m3 $x $ygates
+    vwire m3 $x $ybus(pbias) $ygates
+    via m2 m3 $x [expr {$ypmos - 2}]
+    via m2 m3 $x $ybus(pbias)
+}
+riser [stripe MP3 1] [expr {$ypmos - 2}] $ybus(vcas)
+
+# vdd: the well's top edge under the decoupling's vdd plate, and the small well below
+foreach name {MP1a MP2a MP2b MP1b MP3} { via m1 m5 [dict get $dev($name) x] $ywell 1.4 1.4 }
+via m1 m5 [expr {$smallleft + 0.5}] $ysmalltop 1.4 1.4
+vwire m5 [expr {$smallleft + 0.5}] $ysmalltop [expr {$ypmos - 13.5}] 1.6
+via m1 m5 [expr {$smallleft + 0.5}] [expr {$ypmos - 13.5}] 1.4 1.4
+
+# bias: CP from vdd to pbias beside the mirror
+mim CP [expr {$wellright + 4}] [expr {$ypmos - 10}]
+tops CP 3
+lassign [unit CP 0 0] x1 y1 x2 y2
+set xcp [expr {($x1 + $x2) / 2}]
+vwire m5 $xcp [expr {($y1 + $y2) / 2}] [expr {$ytop + 1}] 3.0
+set xcpb [expr {$x2 - 3}]
+vwire m3 $xcpb $ybus(pbias) [expr {[dict get $dev(CP) y] + 1}] 2
+via m2 m3 $xcpb $ybus(pbias)
+
+# vss: one m4 rail over the buses, up to the bottom plates of Crf between the mirror halves
+hwire m4 $yrail 0 [dict get $dev(CP) x2] 1.0
+set straps [list [expr {$wellleft - 2.2}] [expr {$wellright + 2}]]
+foreach {left right} {MP1a MP2a MP2a MP2b MP2b MP1b MP1b MP3} {
+    lappend straps [expr {([stripe $left [dict get $dev($left) nf]] + [stripe $right 0]) / 2}]
+}
+foreach x $straps {
+    vwire m4 $x $yrail [expr {$ytop - 0.4}] 1.0
+    via m3 m4 $x [expr {$ytop - 0.7}] 0.6 0.6
+    vwire m3 $x [expr {$ytop - 1}] [expr {$ytop + 0.3}] 1.2
+}
 
 # bias buses
 hwire m2 $ybus(rb) [stripe MB 4] [expr {$xmain + 1.5}] 0.8
-hwire m2 $ybus(pbias) [stripe MBC 3] [stripe MKICK 1] 0.8
-hwire m2 $ybus(nbias) [stripe MAC 1] $xcn 0.8
-hwire m2 $ybus(vcas) $xvcas $xcv 0.8
-hwire m2 $ybus(hg) $xmsc $xhg
+hwire m2 $ybus(pbias) [stripe MBC 3] $xcpb 0.8
+hwire m2 $ybus(nbias) [stripe MACa 1] $xcn 0.8
+hwire m2 $ybus(vcas) $xvcas [stripe MP3 1] 0.8
 
-# decoupling: Crf on vss below Cbulk on damp, all top plates under one vdd m5 plate
+# decoupling: Crf on vss below Cbulk on damp, all top plates under one vdd m5 plate that
+# reaches down over the mirror's well
 mim Crf 0 $ytop
 mim Cbulk 0 [expr {[dict get $dev(Crf) y2] + 7.2}]
 foreach name {Crf Cbulk} {
@@ -717,7 +790,7 @@ foreach name {Crf Cbulk} {
     tops $name
 }
 set xright [dict get $dev(Crf) x2]
-rect m5 0 $ytop $xright [dict get $dev(Cbulk) y2]
+rect m5 0 [expr {$ywell - 0.7}] $xright [dict get $dev(Cbulk) y2]
 
 # decoupling: Rdamp between the two bottom plates
 set xdamp [expr {$xright - 12}]

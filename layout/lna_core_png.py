@@ -24,4 +24,4 @@ for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
         layer.visible = False
 
-view.save_image(png, 1200, 520)
+view.save_image(png, 1200, 640)

@@ -345,53 +345,50 @@ C {lab_pin.sym} 820 1850 0 0 {name=lcos lab=vss}
 C {lab_pin.sym} 820 1820 0 0 {name=lcob lab=vss}
 T {cascodes off} 860 1810 0 0 0.2 0.2 {}
 T {Wire loads from the extracted core, simulation only} 1200 400 0 0 0.3 0.3 {}
-C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=108f lvs_ignore=open}
+C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=111f lvs_ignore=open}
 C {lab_pin.sym} 1200 470 0 0 {name=lw0a lab=nbias}
 C {lab_pin.sym} 1200 530 0 0 {name=lw0b lab=vss}
-T {nbias bus and the bottom plate of CN} 1220 490 0 0 0.2 0.2 {}
-C {capa.sym} 1500 500 0 0 {name=Cw2 m=1 value=42f lvs_ignore=open}
+T {nbias bus and risers over the substrate} 1220 490 0 0 0.2 0.2 {}
+C {capa.sym} 1500 500 0 0 {name=Cw2 m=1 value=138f lvs_ignore=open}
 C {lab_pin.sym} 1500 470 0 0 {name=lw1a lab=nbias}
 C {lab_pin.sym} 1500 530 0 0 {name=lw1b lab=pbias}
-T {bias buses side by side} 1520 490 0 0 0.2 0.2 {}
-C {capa.sym} 1800 500 0 0 {name=Cw3 m=1 value=32f lvs_ignore=open}
+T {MP1 drain stripes beside the mirror gates} 1520 490 0 0 0.2 0.2 {}
+C {capa.sym} 1800 500 0 0 {name=Cw3 m=1 value=125f lvs_ignore=open}
 C {lab_pin.sym} 1800 470 0 0 {name=lw2a lab=nbias}
 C {lab_pin.sym} 1800 530 0 0 {name=lw2b lab=vdd}
-T {} 1820 490 0 0 0.2 0.2 {}
-C {capa.sym} 2100 500 0 0 {name=Cw4 m=1 value=175f lvs_ignore=open}
+T {MP1 drain stripes beside its vdd stripes} 1820 490 0 0 0.2 0.2 {}
+C {capa.sym} 2100 500 0 0 {name=Cw4 m=1 value=555f lvs_ignore=open}
 C {lab_pin.sym} 2100 470 0 0 {name=lw3a lab=pbias}
 C {lab_pin.sym} 2100 530 0 0 {name=lw3b lab=vdd}
-T {CP bottom plate and the mirror gates under the vdd plate} 2120 490 0 0 0.2 0.2 {}
-C {capa.sym} 1200 700 0 0 {name=Cw5 m=1 value=22f lvs_ignore=open}
+T {mirror gates beside their vdd stripes and under the vdd bar} 2120 490 0 0 0.2 0.2 {}
+C {capa.sym} 1200 700 0 0 {name=Cw5 m=1 value=46f lvs_ignore=open}
 C {lab_pin.sym} 1200 670 0 0 {name=lw4a lab=pbias}
 C {lab_pin.sym} 1200 730 0 0 {name=lw4b lab=vss}
-T {} 1220 690 0 0 0.2 0.2 {}
-C {capa.sym} 1500 700 0 0 {name=Cw6 m=1 value=205f lvs_ignore=open}
+T {pbias bus and the feed of CP over the substrate} 1220 690 0 0 0.2 0.2 {}
+C {capa.sym} 1500 700 0 0 {name=Cw6 m=1 value=211f lvs_ignore=open}
 C {lab_pin.sym} 1500 670 0 0 {name=lw5a lab=vcas}
 C {lab_pin.sym} 1500 730 0 0 {name=lw5b lab=vss}
-T {bottom plate of CV and the vcas plate} 1520 690 0 0 0.2 0.2 {}
-C {capa.sym} 1800 700 0 0 {name=Cw7 m=1 value=13f lvs_ignore=open}
+T {m5 strap of CV over its bottom plates, and the vcas plate} 1520 690 0 0 0.2 0.2 {}
+C {capa.sym} 1800 700 0 0 {name=Cw7 m=1 value=11.6f lvs_ignore=open}
 C {lab_pin.sym} 1800 670 0 0 {name=lw6a lab=vcas}
 C {lab_pin.sym} 1800 730 0 0 {name=lw6b lab=pbias}
-T {} 1820 690 0 0 0.2 0.2 {}
-C {capa.sym} 2100 700 0 0 {name=Cw8 m=1 value=9f lvs_ignore=open}
+T {MP3 and MBC drains beside their gates} 1820 690 0 0 0.2 0.2 {}
+C {capa.sym} 2100 700 0 0 {name=Cw8 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2100 670 0 0 {name=lw7a lab=vcas}
 C {lab_pin.sym} 2100 730 0 0 {name=lw7b lab=nbias}
-T {} 2120 690 0 0 0.2 0.2 {}
-C {capa.sym} 1200 900 0 0 {name=Cw9 m=1 value=8.5f lvs_ignore=open}
+T {MAC drains beside their gates, and the neighbouring buses} 2120 690 0 0 0.2 0.2 {}
+C {capa.sym} 1200 900 0 0 {name=Cw9 m=1 value=8.3f lvs_ignore=open}
 C {lab_pin.sym} 1200 870 0 0 {name=lw8a lab=vcas}
 C {lab_pin.sym} 1200 930 0 0 {name=lw8b lab=vdd}
-T {} 1220 890 0 0 0.2 0.2 {}
-C {capa.sym} 1500 900 0 0 {name=Cw10 m=1 value=12.5f lvs_ignore=open}
+T {MP3 drain stripes beside its vdd stripes} 1220 890 0 0 0.2 0.2 {}
+C {capa.sym} 1500 900 0 0 {name=Cw10 m=1 value=22f lvs_ignore=open}
 C {lab_pin.sym} 1500 870 0 0 {name=lw9a lab=rb}
 C {lab_pin.sym} 1500 930 0 0 {name=lw9b lab=vss}
-T {Rb arms and their bus} 1520 890 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1100 0 0 {name=Cw11 m=1 value=15f lvs_ignore=open}
+T {Rb heads and their bus over the substrate} 1520 890 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1100 0 0 {name=Cw11 m=1 value=4.9f lvs_ignore=open}
 C {lab_pin.sym} 1200 1070 0 0 {name=lw11a lab=hg}
 C {lab_pin.sym} 1200 1130 0 0 {name=lw11b lab=vss}
-T {hg bus across the bias} 1220 1090 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1100 0 0 {name=Cw12 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1500 1070 0 0 {name=lw12a lab=hg}
-C {lab_pin.sym} 1500 1130 0 0 {name=lw12b lab=vcas}
+T {hg line up to the gate of MSH} 1220 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 1600 -30 0 0 {name=l139 lab=vcas}
