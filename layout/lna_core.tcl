@@ -13,11 +13,11 @@ array set size {
 
 # bias
 array set size {
-    MA {20 0.15 8}  MAC {40 0.15 8}  MB {80 0.15 32}  MBC {80 0.15 16}  MCC {2.5 0.15 1}
-    MP1 {1536 2 64}  MP2 {1536 2 64}  MP3 {96 2 4}
+    MA {20 0.15 8}  MAC {40 0.15 8}  MB {80 0.15 32}  MBC {80 0.15 16}  MCC {10 0.15 4}
+    MP1 {1536 2 64}  MP2 {1536 2 64}  MP3 {384 2 16}
     MS0 {8 0.15 2}  MS1 {16 0.15 4}  MS2 {32 0.15 8}  MSH {32 0.15 8}
     Rmain {22.92 9}  R2 {5.64 8.9}  R1A {5.64 8.9}  R1B {5.64 8.9}  RH {5.64 8.9}
-    R0A {5.64 8.9}  R0B {5.64 8.9}  R0C {5.64 8.9}  R0D {5.64 8.9}  RC {0.5 12}
+    R0A {5.64 8.9}  R0B {5.64 8.9}  R0C {5.64 8.9}  R0D {5.64 8.9}  RC {2 12}
     MPOFF {2 0.15 1}  MNOFF {1 0.15 1}  MCOFF {1 0.15 1}
     CN {30 30 1 1}  CP {20 20 1 1}  CV {30 30 2 1}
 }
@@ -457,7 +457,7 @@ riser $xvcas $yvcas $ybus(vcas)
 set h [expr {[dict get $dev(MCC) wf] / 2 - 0.25}]
 bar MCC 1 -$h -0.2
 bar MCC 0 0.2 $h
-via m1 m2 [dict get $dev(MCC) x] [strap MCC bottom]
+via m1 m2 [expr {[stripe MCC 1] - [dict get $dev(MCC) pitch] / 2}] [strap MCC bottom]
 rect m2 [expr {[stripe MCC 1] - 0.19}] $yvcas [expr {[stripe MCC 1] + 0.19}] [expr {$yB - 0.2}]
 set xcx [stripe MCC 0]
 set xrc [expr {$xcx - [lindex $size(RC) 1] / 2 - 1.0}]
