@@ -12,6 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
@@ -36,17 +37,18 @@ build/lvs/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%
 	@test -s $@
 	@sleep 1
 
-# the drawn core; Magic's errors go to its log
-layout: build/layout/lna_core.gds
+# the drawn leaves; Magic's errors go to each one's log
+layout: $(LAYOUTS)
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) layout/lna_core.tcl < /dev/null > $(@D)/magic.log 2>&1 && test -s $@ \
-	  || { tail -20 $(@D)/magic.log; exit 1; }
+	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1 && test -s $@ \
+	  || { tail -20 $(@D)/$*.log; exit 1; }
 
-layout-png: build/layout/lna_core.gds
-	$(PYTHON) layout/lna_core_png.py $< doc/lna_core_layout.png
+layout-png: $(LAYOUTS)
+	$(PYTHON) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON) layout/lna_core_png.py build/layout/lna_load.gds doc/lna_load_layout.png 900 420
 
 # the committed box symbols of the subcells, pins in port order
 symbols:
@@ -60,7 +62,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy matplotlib
 
 # every bench at the typical corner
-sim: deps netlists build/layout/lna_core.gds
+sim: deps netlists $(LAYOUTS)
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: deps pytest signoff pending
@@ -68,7 +70,7 @@ test: deps pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists build/layout/lna_core.gds
+signoff: netlists $(LAYOUTS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -82,50 +84,50 @@ clean:
 	rm -rf build
 
 # records kept in runs/, made outside CI
-crossings: deps netlists build/layout/lna_core.gds
+crossings: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/crossings.py
 
-supply-sweep: deps netlists build/layout/lna_core.gds
+supply-sweep: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_sweep.py
 
-pad-sweep: deps netlists build/layout/lna_core.gds
+pad-sweep: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/pad_sweep.py
 
-iip3-extracted: deps netlists build/layout/lna_core.gds
+iip3-extracted: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner tt \
 	  --target iip3-extracted --output runs/iip3_extracted.md --title "IIP3 of the extracted core at tt"
 
-iip3-mismatch: deps netlists build/layout/lna_core.gds
+iip3-mismatch: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner ff_cold --samples 16 \
 	  --target iip3-mismatch --output runs/iip3_mismatch.md --title "IIP3 over mismatch at ff_cold"
 
-trim-sweep: deps netlists build/layout/lna_core.gds
+trim-sweep: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py
 
-trim-sweep-hg: deps netlists build/layout/lna_core.gds
+trim-sweep-hg: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py --hg 1
 
-supply-impedance: deps netlists build/layout/lna_core.gds
+supply-impedance: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_impedance.py
 
-model-compression: deps netlists build/layout/lna_core.gds
+model-compression: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py compression
 
-model-slope: deps netlists build/layout/lna_core.gds
+model-slope: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py slope
 
-plots: deps netlists build/layout/lna_core.gds
+plots: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/plots.py
 
 # the datasheet's corner table, from the last `make signoff`
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py
 
-stability-fine: deps netlists build/layout/lna_core.gds
+stability-fine: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/stability_fine.py
 
 # power-down current at the corners and crossings
-leakage: deps netlists build/layout/lna_core.gds
+leakage: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/leakage.py
 
 # each attempt is netlisted in its own edited copy and run from the schematic

@@ -1,4 +1,4 @@
-"""Picture of the drawn lna_core: python3 layout/lna_core_png.py [GDS] [PNG]"""
+"""Picture of a drawn cell: python3 layout/lna_core_png.py [GDS] [PNG] [WIDTH HEIGHT]"""
 
 import os
 import sys
@@ -8,6 +8,7 @@ import klayout.lay as lay
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build/layout/lna_core.gds")
 png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "build/layout/lna_core.png")
+width, height = (int(arg) for arg in sys.argv[3:5]) if len(sys.argv) > 4 else (1200, 520)
 colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = lay.LayoutView()
@@ -24,4 +25,4 @@ for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
         layer.visible = False
 
-view.save_image(png, 1200, 520)
+view.save_image(png, width, height)
