@@ -76,27 +76,27 @@ C {lab_pin.sym} 780 150 0 0 {name=l16 lab=tank_trim2}
 C {lab_pin.sym} 820 180 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 820 150 0 0 {name=l18 lab=vss}
 T {Wire loads from the extracted core, simulation only} 0 300 0 0 0.3 0.3 {}
-C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=7.4f lvs_ignore=open}
+C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=3.5f lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 0 {name=lw0a lab=tank}
 C {lab_pin.sym} 0 430 0 0 {name=lw0b lab=bot2}
 T {tank bus over the bit-2 bottom plates} 20 390 0 0 0.2 0.2 {}
-C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=3.8f lvs_ignore=open}
+C {capa.sym} 300 400 0 0 {name=Cw2 m=1 value=1.8f lvs_ignore=open}
 C {lab_pin.sym} 300 370 0 0 {name=lw1a lab=tank}
 C {lab_pin.sym} 300 430 0 0 {name=lw1b lab=bot1}
 T {} 320 390 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cw3 m=1 value=1.8f lvs_ignore=open}
+C {capa.sym} 600 400 0 0 {name=Cw3 m=1 value=0.8f lvs_ignore=open}
 C {lab_pin.sym} 600 370 0 0 {name=lw2a lab=tank}
 C {lab_pin.sym} 600 430 0 0 {name=lw2b lab=bot0}
 T {} 620 390 0 0 0.2 0.2 {}
-C {capa.sym} 900 400 0 0 {name=Cw4 m=1 value=7.7f lvs_ignore=open}
+C {capa.sym} 900 400 0 0 {name=Cw4 m=1 value=6.3f lvs_ignore=open}
 C {lab_pin.sym} 900 370 0 0 {name=lw3a lab=bot2}
 C {lab_pin.sym} 900 430 0 0 {name=lw3b lab=vss}
 T {bottom plates and switch drains} 920 390 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw5 m=1 value=4.9f lvs_ignore=open}
+C {capa.sym} 0 600 0 0 {name=Cw5 m=1 value=3.6f lvs_ignore=open}
 C {lab_pin.sym} 0 570 0 0 {name=lw4a lab=bot1}
 C {lab_pin.sym} 0 630 0 0 {name=lw4b lab=vss}
 T {} 20 590 0 0 0.2 0.2 {}
-C {capa.sym} 300 600 0 0 {name=Cw6 m=1 value=4.4f lvs_ignore=open}
+C {capa.sym} 300 600 0 0 {name=Cw6 m=1 value=3.3f lvs_ignore=open}
 C {lab_pin.sym} 300 570 0 0 {name=lw5a lab=bot0}
 C {lab_pin.sym} 300 630 0 0 {name=lw5b lab=vss}
 T {} 320 590 0 0 0.2 0.2 {}
