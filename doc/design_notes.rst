@@ -264,7 +264,11 @@ Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of t
 
 Cause: M1's transconductance saturates. Operating-point runs of the schematic at tt gave 18.5 mS at 3.4 mA, 21.7 mS at 6.4 mA, 22.5 mS at 8.2 mA and 23.2 mS at 12.2 mA, since a 0.15 um device is velocity saturated at these overdrives. The constant-gm loop then pushes the current up to find a g_m that the device cannot give, and at ff_hot the high-gain gain even falls as V_GS reaches 1.4 V. The stage's transconductance is also bounded near 1/(omega L_s), about 69 mS with L_s at 0.95 nH. Switching the de-Q resistor out gives 0.6 dB, and retuning the tap in high gain gave less than 0.1 dB more.
 
-Fix: none reaches the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.25 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.70 dB at its worst corner (the arm of 1.1 kohm, ff_hot) and 15.36 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stand out of reach in signoff/pending.
+First fix, which fell short: none of the attempts on the input stage reached the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.25 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.70 dB at its worst corner (the arm of 1.1 kohm, ff_hot) and 15.36 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stood out of reach in signoff/pending.
+
+Second cause: a breakdown of the tank at tt measured its own conductance at 3.09 mS, of which L_d took 1.85 mS and Rdeq only 0.45 mS, against 3.51 mS reflected from the 50 ohm load. Switching Rdeq out therefore removed only 15% of the tank's own loss.
+
+Fix: the step now comes from the load. L_d went from 3.5 to 5.02 nH, whose Q-10 loss is a smaller conductance at the same frequency, Rdeq was shortened to about 1.2 kohm so that normal mode keeps its gain, and the tap and the tank trim were re-sized around the new coil (Coil capacitance left out of the tank). ``make signoff`` on both extracted cells gives the high-gain figures of the README, 15 dB or more at every corner.
 
 Wake-up time constant read from a bump
 --------------------------------------
@@ -318,5 +322,50 @@ Symptom: with out_of_reach on s21_hg and mode_settle_hg naming three sections of
 
 Cause: signoff wants one record file for each attempt.
 
-Fix: scripts/hg_attempts.py also writes each attempt with the record's introduction to runs/hg_attempt_NAME.md, and the rows name those three files.
+Fix: scripts/hg_attempts.py also writes each attempt with the record's introduction to runs/hg_attempt_NAME.md, and the rows name those three files. The records and their script left the tree once the load gave the high-gain step (High-gain step far short of its budget).
+
+Coil capacitance left out of the tank
+-------------------------------------
+
+Symptom: a schematic study with L_d at 6 nH and 100 fF at each end, as the 3.5 nH coil had, centred the tank, but with the coil's capacitance from the kit's met5 figures the tank could not be centred at 6 nH with the tap near the geometric mean of the two modes (centre 2.32 GHz), and at 5.5 nH normal-mode S22 reached -6.3 dB at ff_hot and ff_cold.
+
+Cause: a 5 to 6 nH spiral on met5 has 160 to 206 fF to substrate at each end, and every fF of it is capacitance that the trim and the tap can no longer take.
+
+Fix: scripts/load_coil.py computes L_d and its capacitance from a stated octagon (4.5 turns, 11 um wide, 2 um apart, 240 um outer size) and the kit's metal figures, and writes spice/load_coil.spice: 5.02 nH and 206 fF at each end. The width was raised from 10 um when the track's own resistance gave Q 9.6, under the coil model's 10. L_d is the largest coil that resonates at 2.442 GHz with the tap, the trim at code 4 and M2's drain.
+
+mu' below 1 near 5 GHz in high gain
+-----------------------------------
+
+Symptom: with the 5 nH coil and R_tap at 3 ohm, the sparam bench on the schematic gave mu' of 0.992 at 5.1 GHz (mu 0.998) at ff_cold in high gain.
+
+Cause: the shunt tap C_b and its ground bond resonate near 5 GHz, and once the de-Q resistor is out of the tank 3 ohm damps that loop too little.
+
+Fix: R_tap is about 10 ohm (res_generic_po 5 um wide, 1 um long). The lowest mu inside the sweep is then 1.05 or more, and C_b stays, because without it mu' fell to about -1 near 5.9 GHz.
+
+High-gain resistor arm lowered M1's drain-source voltage
+--------------------------------------------------------
+
+Symptom: RCH with its switch MSC was meant to keep M1's drain-source voltage in high gain, but M1's V_DS fell from 0.60 to 0.49 V at tt (0.44 to 0.34 V at ss_cold) when hg rose.
+
+Cause: RCH in parallel with RC lowers vcas as the current rises, so the cascode takes headroom from M1 instead of giving it.
+
+Fix: RCH and MSC were removed. On the schematic, high-gain S21 rose 0.13 dB at tt and M1 keeps 0.56 to 0.75 V in high gain.
+
+Bias overshoot after en with the larger replicas
+------------------------------------------------
+
+Symptom: with the replicas and the PMOS mirror four times wider, the model bench stopped at tt and ss_cold with "settle_gate.txt: step at 0.5 us: not monotonic, it falls back by 8.0% of its change". M1's gate rose to 1.057 V 0.3 us after en and fell back to 0.979 V.
+
+Cause: MP3, which feeds the cascode bias, was left at 96 um while MP1 went to 1536 um, so vcas charged its 3.6 pF four times more slowly than nbias rose. The kick holds until vcas is up, nbias went to the rail meanwhile, and the gate followed it through Rfeed.
+
+Fix: MP3 (384 um), MCC (10 um) and RC (2 um wide, a quarter of the resistance) were scaled with the rest, which keeps vcas within 6 mV and the mirror ratio as before. The gate then rises monotonically at the five corners, to 90% in 0.44 to 0.75 us.
+
+Layout scripts after the resize
+-------------------------------
+
+Symptom: after the redraw the core's LVS found floating bottom plates under CV and CN, pbias shorted to vss, a PMOS source on port in, and 23 nfets against 21. The drawn load first had MDQ floating, which read 0.39 to 0.53 mS at its tank port.
+
+Cause: widths written as the integer 1 gave zero-width boxes, because Tcl's ``1 / 2`` is 0. Risers of the wider PMOS landed on Cblk's plate and on the bias ring's vss. The two halves of each split replica had separate drain nodes until they were tied, and MCC's gate via at the device centre no longer met its diode strap with four fingers.
+
+Fix: every width is a float and the procs divide by 2.0, the risers moved to free stripes, the halves' drains are tied on m4, and MCC's gate via sits beside its first drain stripe. Both cells then pass DRC and LVS in ``make signoff``.
 

@@ -19,7 +19,9 @@ LOGGED = re.compile(r"([A-Za-z_]\w*)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?
 ROWS = (
     ("s21", "S21 at 2.44 GHz (dB)", ".2f"),
     ("s21_mismatch", "S21 at 2.44 GHz, lowest of 16 mismatch samples (dB)", ".2f"),
+    ("s21_guaranteed_mismatch", "Guaranteed S21, lowest of 16 mismatch samples (dB)", ".2f"),
     ("s11", "Highest S11, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("s22", "Highest S22, 2.400 to 2.4835 GHz (dB)", ".2f"),
     ("mu", "Lowest mu, 10 MHz to 20 GHz", ".7f"),
     ("mu_prime", "Lowest mu', 10 MHz to 20 GHz", ".5f"),
     ("qs", "Q_s at 2.44 GHz", ".3f"),
@@ -38,6 +40,7 @@ ROWS = (
 MODE_ROWS = (
     ("s21_hg", "S21 at 2.44 GHz (dB)", ".2f"),
     ("s11_hg", "Highest S11, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("s22_hg", "Highest S22, 2.400 to 2.4835 GHz (dB)", ".2f"),
     ("mu_hg", "Lowest mu, 10 MHz to 20 GHz", ".7f"),
     ("mu_prime_hg", "Lowest mu', 10 MHz to 20 GHz", ".5f"),
     ("nf_hg", "NF at 2.44 GHz, 290 K source (dB)", ".2f"),
@@ -63,7 +66,6 @@ MODE_FOLDERS = {"hg=1": "_hg_1", "en=0": "_en_0"}
 
 # figures that no row judges, from the run logs of the same run
 INFORMATION = (
-    ("sparam", "post.log", "s22_db", "S22 at 2.44 GHz (dB)", ".2f"),
     ("sparam", "post.log", "s12_db", "S12 at 2.44 GHz (dB)", ".2f"),
     ("sparam", "post.log", "mu_inner_min", "Lowest mu inside the sweep", ".4f"),
     ("sparam", "post.log", "mu_prime_inner_min", "Lowest mu' inside the sweep", ".4f"),
@@ -83,15 +85,12 @@ SOURCES = {
     "model_gain": "model",
     "model_iip3": "model and extracted",
     "model_iip3_hg": "model and extracted",
-    "load_conductance": "schematic",
-    "load_conductance_hg": "schematic",
     "tau_hg": "extracted",
     "tau_wake": "extracted",
 }
 
 # the high-gain figures for information, from the same run's logs
 MODE_INFORMATION = (
-    ("sparam", "post.log", "s22_db", "S22 at 2.44 GHz (dB)", ".2f"),
     ("sparam", "post.log", "s12_db", "S12 at 2.44 GHz (dB)", ".2f"),
     ("sparam", "run.log", "vds_m1", "Drain-source voltage of M1 (V)", ".3f"),
     ("sparam", "run.log", "vgs_m1", "Gate-source voltage of M1 (V)", ".3f"),
