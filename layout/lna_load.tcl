@@ -8,8 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # de-Q: Rdeq near 1.2 kohm, MDQ 170 to 220 ohm on
 array set size {MDQ {20 0.15 4}  Rdeq {1 24}}
 
-# tap to 50 ohm: Ca 0.5 pF in series, Cb 0.4 pF to ground through Rtap, about 10 ohm
-array set size {Ca {15.75 15.75}  Cb {14 14}  Rtap {5 1}}
+# tap to 50 ohm: Ca 0.47 pF in series, Cb 0.4 pF to ground through Rtap, about 10 ohm
+array set size {Ca {15.25 15.25}  Cb {14 14}  Rtap {5 1}}
 
 # Shapes, in um on the 5 nm grid
 

@@ -33,11 +33,11 @@ C {lab_pin.sym} -20 -150 0 0 {name=ldqg lab=hg}
 C {lab_pin.sym} 20 -120 0 0 {name=ldqs lab=dq}
 C {lab_pin.sym} 20 -150 0 0 {name=ldqb lab=vdd}
 T {de-Q switch, 170 to 220 ohm on, 11 to 16% of its branch; open in high gain} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ca model=cap_mim_m3_1 W=15.25 L=15.25 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=tank}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=rfout}
-T {series tap, 0.5 pF, also the output DC block; with Cb it puts the tap near the geometric mean of the two modes} 420 -20 0 0 0.2 0.2 {}
+T {series tap, 0.47 pF, also the output DC block; with Cb it puts the tap near the geometric mean of the two modes} 420 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cb model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {lab_pin.sym} 400 170 0 0 {name=l5 lab=rfout}
