@@ -291,3 +291,70 @@ The Modes section of the plan went to a reviewer who had the specification and t
      - costs margin
      - The final gains come from bursts 5.9 us after each change, so a slow tail shows at 2 us. The measured errors at 2 us are 0.002 dB (mode change) and 0.02 dB (wake), and the model bench measures the time constants themselves (tau_hg_us and tau_wake_us) at every corner.
      - rows mode_settle and wake; model bench
+
+Review of high gain through the load
+------------------------------------
+
+The first high-gain design missed s21_hg by up to 1.3 dB, because the tank's own loss was mostly the coil's and the de-Q switch took out only 15% of it. The plan's High gain section was then rewritten on the load's lever and read with the specification and the plan only; its findings H1 to H5 are below with what the design does about each. Before lna_load was drawn, the one-page circuit plan of the new load (a 5 nH coil, the tap, the trim and Rdeq re-sized, the bias replicas four times larger, RCH removed) went to a fresh review pass that had only the specification, the architecture and that plan. It hunted faults by hand estimates and by small decks of its own on the kit's models, with an idealised core, and found P1 to P5. Failing-case figures are those reviews' own. Fix figures are from the signoff run that `make test` makes on both extracted cells (build/signoff/partrack_lna/spec/values.csv), unless they name a hand run or a record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - The tank's capacitance did not close at 6 nH: a 6 nH spiral has 131 fF a side or more, not the 100 fF assumed, and a tap at the geometric mean then centres the tank near 2.30 GHz.
+     - blocks s21_hg, s22_hg
+     - The coil's capacitance is computed from a stated octagon on met5 and the kit's metal figures: 5.02 nH with 206 fF at each end. L_d is the largest coil that still resonates at 2.442 GHz with the tap, the trim at code 4 and M2's drain. S21 in high gain is 15.51 to 17.10 dB.
+     - scripts/load_coil.py (make load-coil) and tests/test_load_coil.py; rows s21_hg and s22_hg at every corner
+   * - H2
+     - S22 of -10 dB over the band needs the tank's centre within about 3.2% of 2.442 GHz, and the MIM share alone moves it about 3.5% over the corners.
+     - blocks a -10 dB row
+     - Rows s22 and s22_hg hold -8 dB, as S11 does, with -10 dB aimed. With C_a at 15.75 um the extracted cells read -9.08 dB in high gain at ss_cold and ff_hot_rchigh, where the added capacitance of the drawn load had pulled the centre down. C_a at 15.25 um gives -10.09 dB or lower in normal mode (ff_cold) and -10.51 dB or lower in high gain (ff_hot_rchigh).
+     - rows s22 and s22_hg at every corner; S22 at every code in runs/trim_sweep.md and runs/trim_sweep_hg.md
+   * - H3
+     - The de-Q switch had no budget. Its on-resistance beside the branch moves normal gain, and off, its inner node follows the tank, so a PMOS at vdd forward-biases near 0.67 V of swing.
+     - costs margin, may set compression
+     - MDQ reads 171 to 216 ohm on and Rdeq 0.99 to 1.48 kohm over the corners (operating-point runs by hand on the schematic), 11 to 16% of the branch. In a one-tone sweep at tt in high gain (hand run of benches/compress.sp with the tank's peak printed, schematic), the tank passes 0.6 V above vdd near -20 dBm of input, and the gain is 0.43 dB down at -16 dBm and 1.15 dB down at -13 dBm. A bootstrapped switch (50 kohm in its gate, 500 kohm in its well) gave back only 0.15 dB at those levels, so the switch stays as it is and the datasheet gives high gain's compression.
+     - rows s21, s21_hg, load_conductance and load_conductance_hg; the hand runs are not recorded
+   * - H4
+     - A one-tone sweep to 3 dB of compression at 1 dB a run is about 9 minutes a corner, above the model bench's 6.
+     - costs CI time
+     - The README gives each bench's time a corner from the CI run. No bench was added; the mismatch rows at ss_cold and ff_hot_rchigh reuse the sparam bench.
+     - CI under 30 minutes
+   * - H5
+     - With the step from the de-Q switch, the fourth Rb arm is worth about 0.5 dB, so s21_hg alone would not catch the inverted arm.
+     - fault not caught
+     - current_hg stays while the arm exists, now 7.0 mA or more against 7.70 mA in high gain and 5.38 mA in normal mode at tt. The de-Q switch's gate on the complement of hg is the new mode fault.
+     - faults hg_arm_inverted (spec:current_hg) and deq_gate_inverted (spec:s21_hg)
+   * - P1
+     - The plan's tank table counted lna_load with rfout unloaded (265 fF). With rfout on 50 ohm and the pad the tap presents 411 fF, and the review's deck then centred the tank at 2.554 GHz at code 4 with a trim range of only plus or minus 1.9%.
+     - costs margin
+     - The tank is centred on the project's own benches, not on the table: S21 peaks and S22 at every code and corner are in the trim sweeps. The trim units were cut from 3.75 to 2.2 um so that the switches reach Q 17 at code 7 at ff_hot_rchigh (28 at tt, hand AC runs of the bank alone on the schematic), which leaves 63 to 80 fF between codes 0 and 7.
+     - runs/trim_sweep.md and runs/trim_sweep_hg.md (S21 peak at every code and corner)
+   * - P2
+     - mu' was shown only at the default code, 0.005 above 1, and the review's deck lost 0.015 of it from code 4 to code 7 in high gain.
+     - may block mu_prime_hg
+     - mu and mu' are recorded at codes 0, 4 and 7 in both modes at every corner on a 1 MHz grid from 4 to 8 GHz, and at every code in the trim sweeps. R_tap went from 3 to about 10 ohm (doc/design_notes.rst, mu' below 1 near 5 GHz in high gain).
+     - runs/stability_fine.md; rows mu, mu_prime, mu_hg and mu_prime_hg at every corner
+   * - P3
+     - MIM is about half of the tank's capacitance, and with the coil's capacitance 10% high at the high-capacitance corners the review's deck put S22 in high gain at -7.67 dB at ss_cold.
+     - may block s22_hg
+     - See the hand runs of the coil's spread below the table. The tank trim is there to recentre what the corners do not model, and the coil's capacitance is one of those.
+     - hand runs of the sparam bench with cld moved (not recorded); runs/trim_sweep_hg.md
+   * - P4
+     - Off, MDQ's inner node rose 0.51 V above vdd at ff_hot in the review's deck, and its conductance rose from 0.023 mS at small signal to 0.096 mS at 0.67 V of tank swing.
+     - costs margin near compression
+     - As H3: measured, and the bootstrap that the review proposed was tried and gave back 0.15 dB near compression, so it was left out. No small-signal row moves, because the swing at the rows' drive levels is about 0.17 V.
+     - hand runs of benches/compress.sp (not recorded)
+   * - P5
+     - The replicas are kept at M1's current density, so the bias branches carry about 2.4 mA of 5.4 mA, and normal mode draws 9.8 mW against the first plan's 6 mW at tt.
+     - costs power
+     - Kept. The replicas' mismatch had set the guaranteed gain at ss_cold, and with four times the area the supply current's sigma over 16 samples at ss_cold is about 4% instead of 10% (the signoff run below). Supply power is 9.68 mW in normal mode and 13.85 mW in high gain at tt, against 30 mW.
+     - rows power, power_hg, startup_mismatch and s21_guaranteed_mismatch
+
+The coil's spread for P3 was run by hand on both extracted cells with the sparam bench and cld, the coil's capacitance at each end, moved from its 206 fF (not recorded). With cld 16% high at the high-capacitance corners, S22 in high gain reads -8.40 dB at ss_cold and -8.35 dB at ff_hot_rchigh, and S21 in high gain 15.43 and 15.26 dB. Tank code 2 brings S22 back to -9.65 and -9.53 dB there. With cld 11% low at the low-capacitance corners, normal-mode S22 reads -8.97 dB at ff_cold and -9.14 dB at ff_hot, and code 6 brings it to -9.57 and -9.75 dB. Every row still holds at the default code in these cases, and the trim recovers most of the aim.
