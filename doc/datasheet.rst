@@ -1,11 +1,11 @@
 partrack-lna datasheet
 ======================
 
-partrack-lna is a 2.4 GHz low-noise amplifier for the receiver of an industrial wireless sensor node on SKY130. It is a single-ended cascode with inductive source degeneration, from a 50 ohm antenna port to a 50 ohm mixer port. A beta-multiplier bias built on a replica of one finger of the input device holds its transconductance constant over process, supply and temperature, so gain and IIP3 do not sag together when the part is slow and cold. The input network is sized for Q_s between 2 and 2.5, which bounds the gate-source swing and so the third-order product.
+partrack-lna is a 2.4 GHz low-noise amplifier for the receiver of an industrial wireless sensor node on SKY130. It is a single-ended cascode with inductive source degeneration, from a 50 ohm antenna port to a 50 ohm mixer port. A beta-multiplier bias built on a replica of eight fingers of the input device holds its transconductance constant over process, supply and temperature, so gain and IIP3 do not sag together when the part is slow and cold. The input network is sized for Q_s between 2 and 2.5, which bounds the gate-source swing and so the third-order product.
 
-The IP is the drawn core lna_core, the tuned load lna_load (schematic, not drawn yet) and three coils: L_g on the board, L_d as an on-chip spiral outside the drawn core, and L_s on chip with the downbonds of vss_rf. The coils are lumped models of Q 10.
+The IP is the drawn core lna_core, the drawn tuned load lna_load and three coils: L_g on the board, L_d as an on-chip spiral outside the drawn cells, and L_s on chip with the downbonds of vss_rf. The coils are lumped models of Q 10, and L_d's inductance and capacitance to substrate are computed from its stated geometry (scripts/load_coil.py).
 
-Two static pins select the mode. hg high gives high gain: a fourth arm on the bias resistor raises M1's current about 1.5 times and the de-Q resistor is switched off the tank, for 0.67 to 1.10 dB more gain and up to 0.07 dB less noise. en low powers the amplifier down to a leakage of about 0.5 nA at tt, and en rising wakes it within 1 us (Modes, from ``make signoff`` on the extracted core).
+Two static pins select the mode. hg high gives high gain: the de-Q resistor is switched off the tank and a fourth arm on the bias resistor raises M1's current about 1.4 times, for 1.35 to 2.11 dB more gain (15.51 dB or more at every corner) and up to 0.11 dB less noise. en low powers the amplifier down to a leakage of about 2 nA at tt, and en rising wakes it within 1 us (Modes, from ``make signoff`` on both extracted cells).
 
 Block diagram
 -------------
@@ -14,17 +14,17 @@ Block diagram
 
    rfin --- L_g 14.5 nH (board, Q 10)                      vdd (1 nH bond)
              |                                             |
-            in (pad: 100 fF ESD, 40 fF wire, to vss_rf)    L_d 3.5 nH spiral (Q 10)
+            in (pad: 100 fF ESD, 40 fF wire, to vss_rf)    L_d 5.02 nH spiral (Q 10, 206 fF a side)
              |                                             |
             R_g 7.4 ohm, M1's gate resistance              |
      +-------|---------------- lna_core -------------------|----+
      |      Cblk 3.9 pF                             tank --+----|---- lna_load
-     |       |                                             |    |     Rdeq 1.5 kohm, de-Q switch to vdd
-     |     gate --- M1 50/0.15 --- M2 100/0.15 ------------+    |     Ca 1.06 pF --- rfout (pad, 100 fF)
-     |       |      20 x 2.5 um     gate on vcas                |     Cb 0.8 pF + Rtap 3 ohm --- vss_tap
-     |     Rfeed 51 kohm           trim bank on tank            |
+     |       |                                             |    |     Rdeq 1.2 kohm, de-Q switch to vdd
+     |     gate --- M1 50/0.15 --- M2 100/0.15 ------------+    |     Ca 0.47 pF --- rfout (pad, 100 fF)
+     |       |      20 x 2.5 um     gate on vcas                |     Cb 0.4 pF + Rtap 10 ohm --- vss_tap
+     |     Rfeed 55 kohm           trim bank on tank            |
      |       |                                                  |
-     |     beta multiplier on replicas of M1 and M2 fingers,    |
+     |     beta multiplier on replicas of 8 M1 and M2 fingers,  |
      |     Rb trimmed by bias_trim, fourth arm on hg,           |
      |     start-up, power-down on en, 60 pF decoupling         |
      +--------------|-------------------------------|-----------+
@@ -75,7 +75,7 @@ Pins
      - static input
      - enable, power-down when low, default high
 
-The trim and mode pins are CMOS levels referred to vss and must not change while the amplifier receives, except that hg and en may change between receive slots (Modes). Every figure below is at the default codes 4 and 4, in normal mode, unless it names another code or mode.
+The trim and mode pins are CMOS levels referred to vss and must not change while the amplifier receives, except that hg and en may change between receive slots (Modes). The defaults are the levels at which the figures are given. Nothing inside the cell sets them, so every static pin must be driven while vdd is up. A pull-up on en would draw its current in power-down, against the 1 uA budget, and a floating en leaves the amplifier neither on nor off: with en at 0.9 V the supply current reads 5.05 mA at tt and 6.27 mA at ff_hot (hand runs of the powerup bench on both extracted cells). Every figure below is at the default codes 4 and 4, in normal mode, unless it names another code or mode.
 
 Operating conditions
 --------------------
@@ -143,23 +143,25 @@ The corners of the sign-off are these. Resistors and capacitors follow the kit's
 Performance
 -----------
 
-The table holds every row of the specification at the five corners, from one run of ``make signoff`` (``signoff run signoff/partrack_lna.toml``, which CI makes too). "extracted" means the benches simulated the capacitance-only extraction of the drawn lna_core together with the schematic of lna_load (with its estimated wire loads) and the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice. signoff reports these rows as "met on the schematic" because lna_load is not drawn yet. "model" means the real-number model, fitted at that corner by the model bench from runs of the same extracted netlists. An empty cell is a corner that the row does not ask for: the mismatch rows run 16 samples at tt, and the supply power is budgeted at tt only. The table is written by scripts/datasheet_table.py from that run's values and logs.
+The table holds every row of the specification at the five corners, from one run of ``make signoff`` (``signoff run signoff/partrack_lna.toml``, which CI makes too) on revision 30120fb. "extracted" means the benches simulated the capacitance-only extraction of the drawn lna_core and lna_load together with the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice. "model" means the real-number model, fitted at that corner by the model bench from runs of the same extracted netlists. An empty cell is a corner that the row does not ask for: the mismatch rows run 16 samples at tt, the guaranteed gain's mismatch row at ss_cold and ff_hot_rchigh, and the supply power is budgeted at tt only. The table is written by scripts/datasheet_table.py from that run's values and logs.
 
 .. include:: datasheet_figures.rst
 
-The gain spread across the corners, the highest S21 less the lowest, is 1.45 dB against a limit of 3 dB (goal gain_spread_db of the same run). Every binding row is met. Both stretch rows are met at every corner, IIP3 (-7 dBm or more) with -6.07 dBm at ss_cold and NF (3 dB or less) with 2.98 dB at ff_hot_rchigh. The guaranteed gain of this datasheet is 11 dB at every corner, held by the project's rows s21_guaranteed and model_gain_guaranteed of the same run (12.73 and 12.71 dB at the lowest corner, ss_cold).
+The gain spread across the corners, the highest S21 less the lowest, is 1.03 dB against a limit of 3 dB (goal gain_spread_db of the same run). Every binding row is met. Both stretch rows are met at every corner, IIP3 (-7 dBm or more) with -6.20 dBm at ss_cold and NF (3 dB or less) with 2.97 dB at ff_hot_rchigh. The guaranteed gain of this datasheet is 11 dB at every corner, held by the project's rows s21_guaranteed and model_gain_guaranteed of the same run (13.95 and 13.94 dB at the lowest corner, ss_cold), and over 16 mismatch samples at ss_cold and ff_hot_rchigh by s21_guaranteed_mismatch (13.34 dB at the worst sample, ss_cold).
 
-The third and fourth tables give high gain, power-down, the mode change and wake-up from the same run (Modes). S22 is -12.6 dB or better in normal mode and -12.2 dB or better in high gain, and S12 is -26.6 dB or lower in both.
+Over those 16 samples at ss_cold the supply current spreads from 2.93 to 4.05 mA, with a sigma of 0.258 mA (7.3%) about 3.52 mA nominal (a hand run of the powerup bench with ``--samples 16`` on both extracted cells). The replicas of the bias are four times the area of the first design's for this, and the schematic of the same design gives only 4.1%, because the extraction writes every finger as its own device with its own mismatch draw. Wake-up and the mode change were run without mismatch, so their figures are nominal.
+
+The third and fourth tables give high gain, power-down, the mode change and wake-up from the same run (Modes). The highest S22 over the band is -10.09 dB or lower in normal mode (ff_cold) and -10.51 dB or lower in high gain (ff_hot_rchigh), with -8 dB as the limit and -10 dB as the aim, and S12 is -28.5 dB or lower in both modes.
 
 .. image:: plots/sparam.png
    :alt: S21, S11 and S22 against frequency at the five corners
 
-S-parameters from 1 to 4 GHz at the five corners, the sparam bench of ``make plots`` on the extracted core. The shaded band is 2.400 to 2.4835 GHz.
+S-parameters from 1 to 4 GHz at the five corners, the sparam bench of ``make plots`` on both extracted cells. The shaded band is 2.400 to 2.4835 GHz.
 
 .. image:: plots/noise.png
    :alt: noise figure against frequency at the five corners
 
-Noise figure from 1.64 to 3.24 GHz, the noise bench of ``make plots`` on the extracted core, with a noiseless 50 ohm source and load and the 290 K reference of the noise figure.
+Noise figure from 1.64 to 3.24 GHz, the noise bench of ``make plots`` on both extracted cells, with a noiseless 50 ohm source and load and the 290 K reference of the noise figure.
 
 Modes
 -----
@@ -178,14 +180,16 @@ The mode pins are static levels that the SoC changes between receive slots.
      - normal: every row of the specification, the figures of Performance
    * - high
      - high
-     - high gain: the fourth arm of Rb is switched in (M1's current about 1.5 times), RC of the cascode bias is halved so that M1 keeps its drain-source voltage, and the de-Q resistor is switched off the tank
+     - high gain: the de-Q resistor is switched off the tank and the fourth arm of Rb is switched in (M1's current about 1.4 times)
    * - either
      - low
      - power-down: pbias is pulled to vdd, nbias and vcas to vss, and the start-up's kick is held off, so M1, M2 and the bias carry leakage only
 
-High gain gives 13.67 to 15.27 dB at the five corners, 0.67 to 1.10 dB over normal mode, at 9.44 mW at tt. It reaches the 15 dB that the project set for it at ff_cold only (the row s21_hg, recorded as out of reach). M1's transconductance saturates near 22 mS at L 0.15 um, so more current buys little, and runs/hg_attempts.md (``make hg-attempts``, schematic) holds three attempts whose best reaches 13.70 dB at its worst corner (15.36 dB at ff_cold alone). NF in high gain is 1.88 to 2.91 dB, IIP3 -6.05 dBm or more, S11 -19.4 dB or lower, and mu and mu' stay above 1 at every corner.
+High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold) at the five corners, 1.35 to 2.11 dB over normal mode, at 13.85 mW at tt. The step comes from the load: with the de-Q resistor out, the 5.02 nH tank is loaded mostly by the coil's own Q-10 loss and by the 50 ohm load through the tap, and the fourth Rb arm adds about 0.5 dB. The 16 dB aimed for high gain is reached at tt, ff_hot and ff_cold. At ss_cold and ff_hot_rchigh the coil bounds it: a larger spiral would lose less, but its capacitance to substrate leaves too little for the trim and the tap (doc/design_notes.rst, Coil capacitance left out of the tank). NF in high gain is 1.87 to 2.86 dB, IIP3 -4.52 dBm or more, S11 -16.6 dB or lower, S22 -10.51 dB or lower, and mu and mu' stay above 1 at every corner. M1 keeps 0.55 V or more of drain-source voltage in high gain (ss_cold).
 
-In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At ff_hot it is 0.38 uA against an aim of 20 uA, and the highest of the crossings is 1.2 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted).
+The de-Q switch MDQ is a PMOS from Rdeq to vdd with its well on vdd. Off, its drain follows the tank, and its drain junction starts to conduct once the tank swings about 0.6 V above vdd. In a one-tone sweep at tt in high gain on the schematic (a hand run of benches/compress.sp with the tank's peak printed, not recorded), the tank's peak passes 0.6 V above vdd near -20 dBm of input, the gain is 0.13 dB down at -20 dBm, 0.43 dB at -16 dBm and 1.15 dB at -13 dBm, so P1dB in high gain is near -13 dBm. A bootstrapped switch (gate and well through 50 and 500 kohm) gave back 0.15 dB at -16 and -13 dBm, so the junction costs little next to the input stage's own compression.
+
+In power-down the supply current is 0.0018 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At ff_hot it is 0.38 uA against an aim of 20 uA, and the highest of the crossings is 1.2 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted).
 
 .. list-table:: Mode changes, same run
    :header-rows: 1
@@ -195,13 +199,13 @@ In power-down the supply current is 0.0005 uA at tt after a slow ramp, against 1
      - Gain 2 us after, from its final value
      - Time constant, no tone
    * - hg rises or falls
-     - 0.002 dB or less (row mode_settle, 0.5 dB)
-     - 0.20 to 0.35 us (row tau_hg, 0.5 us)
+     - 0.0011 dB or less (row mode_settle, 0.5 dB)
+     - 0.19 to 0.34 us (row tau_hg, 0.5 us)
    * - en rises, supply up
-     - 0.021 dB or less (row wake, 1 dB); 0.52 dB or less at 1 us
-     - 0.40 to 0.75 us (row tau_wake, 1 us)
+     - 0.020 dB or less (row wake, 1 dB); 0.63 dB or less at 1 us
+     - 0.33 to 0.64 us (row tau_wake, 1 us)
 
-The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) and 2 us after it, and 5.9 us after it as the final value (benches mode_settle.sp and wake.sp). The time constants come from the model bench's own transient with no tone (benches/settle_tc.sp), taken where M1's gate voltage and the supply current last cross 63% of their step, the slower of the two. The gate settles through the 51 kohm gate feed into the DC block. When en rises, the start-up kicks the beta multiplier out of its zero-current state as at power-up, and the supply current after wake-up is 2.29 mA or more at every corner (row wake_current), so the bias cannot stay dead. The start-up does not fire when hg changes: in hand runs of the mode steps with no tone on the schematic at tt, ss_cold and ff_hot, its kick node rose to 1.70 to 1.89 V after en rose and stayed under 19 mV through both hg steps.
+The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) and 2 us after it, and 5.9 us after it as the final value (benches mode_settle.sp and wake.sp). The time constants come from the model bench's own transient with no tone (benches/settle_tc.sp), taken where M1's gate voltage and the supply current last cross 63% of their step, the slower of the two. The gate settles through the 55 kohm gate feed into the DC block. When en rises, the start-up kicks the beta multiplier out of its zero-current state as at power-up, and the supply current after wake-up is 3.52 mA or more at every corner (row wake_current), so the bias cannot stay dead. The start-up does not fire when hg changes: in hand runs of the mode steps with no tone on the schematic at tt, ss_cold and ff_hot, its kick node rose to 1.70 to 1.90 V after en rose and stayed under 20 mV through both hg steps. The cascode bias branch is scaled with the replicas so that vcas rises with nbias at the kick, and M1's gate then rises without overshoot (doc/design_notes.rst, Bias overshoot after en with the larger replicas).
 
 Linearity
 ---------
@@ -336,10 +340,15 @@ The match depends on the capacitance of the input pad and its ESD, which is an e
 Layout
 ------
 
-lna_core is drawn by a Magic script with the kit's device generators. M1 and M2 are contacted at both ends of every finger. The mode switches, the en inverter and the fourth Rb arm sit in the bias and start-up area. It measures 362.5 by 158.2 um, most of it the decoupling, and ``signoff run signoff/lna_core.toml`` (part of ``make signoff``) reports an area of 57341 um^2 (lna_core.area_um2) and finds zero DRC errors (KLayout deck and Magic's full rules) and an LVS match against the schematic without wire loads. The coils, pads and lna_load are outside the drawn core.
+lna_core is drawn by a Magic script with the kit's device generators. M1 and M2 are contacted at both ends of every finger. MA and its cascode are split in halves on either side of MB and MBC, right over M1, and MP1 in halves on either side of MP2, so each pair shares its centroid. The mode switches, the en inverter and the fourth Rb arm sit in the bias and start-up area. It measures 370.2 by 187.5 um, most of it the decoupling and the PMOS mirror, and ``signoff run signoff/lna_core.toml`` (part of ``make signoff``) reports an area of 69416 um^2 (lna_core.area_um2) and finds zero DRC errors (KLayout deck and Magic's full rules) and an LVS match against the schematic without wire loads.
+
+lna_load is drawn by a second short Magic script (layout/lna_load.tcl). C_a and C_b sit side by side over Rdeq, MDQ has its own well under R_tap, a substrate ring ties the cell's substrate to vss, and tank and rfout run on met4 and met5. It measures 44.7 by 20.8 um (lna_load.area_um2, 928 um^2), and ``signoff run signoff/lna_load.toml`` finds zero DRC errors, an LVS match, and a tank-port conductance of 0.781 to 0.940 mS at the five corners (row load_conductance, 0.62 to 1.13 mS). Its extraction counts the m4 over m3 overlap under each MIM's top-plate contact (about 20 fF), which the MIM's own plate may partly screen, so the extracted load reads about 3% above its schematic. The coils and pads are outside both cells.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core
+
+.. image:: lna_load_layout.png
+   :alt: layout of lna_load
 
 Real-number model
 -----------------
@@ -381,23 +390,23 @@ where n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 drawn from a
 
 The model takes the pins hg and en as logic inputs. On a change of mode every coefficient (a1, a3, the input noise and 1/L) moves from one mode's value to the other's by first-order settling with the time constant of the pin that changed last, and a model whose mode never changes gives the same samples as one without the pins.
 
-The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters of the mode that signoff gives it (SIGNOFF_HG and SIGNOFF_EN, from a row's ``at``) at each corner from its own runs of the extracted core, and the two time constants from its own transient with no tone (Modes): S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs in Icarus with its noise off, like the transistor transient. Its gain (the row model_gain) is taken from one tone at -40 dBm, and its two-tone test is measured by the same DFT as the transistors'. In ``make signoff`` its IIP3 lies within 0.08 to 0.17 dB of the transistors' at every corner in normal mode and within 0.01 to 0.22 dB in high gain (row model_iip3_hg), against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
+The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters of the mode that signoff gives it (SIGNOFF_HG and SIGNOFF_EN, from a row's ``at``) at each corner from its own runs of both extracted cells, and the two time constants from its own transient with no tone (Modes): S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs in Icarus with its noise off, like the transistor transient. Its gain (the row model_gain) is taken from one tone at -40 dBm, and its two-tone test is measured by the same DFT as the transistors'. In ``make signoff`` its IIP3 lies within 0.02 to 0.32 dB of the transistors' at every corner in normal mode and within 0.04 to 0.40 dB in high gain (row model_iip3_hg), against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
 
 Open items
 ----------
 
-- S21 in high gain misses the project's 15 dB at four corners (13.67 to 15.27 dB, met at ff_cold), and so does the final high-gain gain of the mode-change bench. Both rows are recorded as out of reach after three attempts (runs/hg_attempts.md), since M1's transconductance saturates.
 - The supply sensitivity of the bias misses its design aim at ff_cold (runs/supply_sweep.md) after four attempts. It is no row of the specification.
+- The 16 dB aimed for high gain is missed at ss_cold and ff_hot_rchigh (15.67 and 15.51 dB), bounded by the coil (Modes).
 
 What was not run
 ----------------
 
-- The coils are lumped inductors with a series resistor that gives Q 10 at 2.44 GHz. No EM simulation of L_d or of the bonds was made, and no coupling between the coils, or from the coils to the substrate beyond the 100 fF estimates, is modelled.
+- The coils are lumped inductors with a series resistor that gives Q 10 at 2.44 GHz. L_d's inductance (modified Wheeler formula) and its 206 fF to substrate at each end are computed from its geometry and the kit's metal figures. No EM simulation of L_d or of the bonds was made, and no coupling between the coils is modelled. The coil's capacitance was moved by +16% and -11% by hand at four corners (doc/design_review.rst, P3), not in CI.
 - The extraction is capacitance only. Wire resistance inside the core is not extracted.
-- lna_load and the pads are not drawn. lna_load is simulated from its schematic with estimated wire loads, and the pads are 100 fF estimates without an ESD device model.
+- The pads are not drawn. They are 100 fF estimates without an ESD device model.
 - The gate resistance of M1 (7.38 ohm) is a computed resistor at the core's input. That of M2 (10.73 ohm), on vcas inside the core, was simulated once by hand and moved no figure by more than 0.02 dB, and is not in the benches.
 - The mode pins were simulated with ideal 1 ns edges from the chip's vss. hg and en changing together, or during a slow supply ramp with en high, were not run.
 - ngspice has no periodic steady-state analysis. The noise figure is a small-signal .noise at the operating point, devices are silent in transient, and no noise under a large signal or blocker was simulated.
 - The model is memoryless. It has no AM-to-PM conversion and no frequency response, and its compression beyond the transistor sweep (-13 dBm) is compared with the transistors at that one point only.
-- The model rows are judged at the five corners without mismatch samples. Mismatch was run on S21 and the start-up current at tt and on IIP3 at ff_cold (16 samples each).
+- The model rows are judged at the five corners without mismatch samples. Mismatch was run on S21 and the start-up current at tt, on S21 at ss_cold and ff_hot_rchigh, on the supply current at ss_cold by hand, and on IIP3 at ff_cold (16 samples each). Wake-up and the mode change were not run over mismatch.
 - No ESD, latch-up, electromigration or ageing check was made.

@@ -16,79 +16,95 @@
    * - S21 at 2.44 GHz (dB)
      - 10 or more
      - extracted
-     - 13.39
-     - 12.73
-     - 13.76
-     - 14.17
-     - 12.88
+     - 14.48
+     - 13.95
+     - 14.68
+     - 14.99
+     - 14.16
    * - S21 at 2.44 GHz, lowest of 16 mismatch samples (dB)
      - 10 or more
      - extracted
-     - 12.85
+     - 14.13
      -
      -
      -
      -
+   * - Guaranteed S21, lowest of 16 mismatch samples (dB)
+     - 11 or more, at ss_cold, ff_hot_rchigh
+     - extracted
+     -
+     - 13.34
+     -
+     -
+     - 13.81
    * - Highest S11, 2.400 to 2.4835 GHz (dB)
      - -8 or less
      - extracted
-     - -19.31
-     - -19.95
-     - -18.92
-     - -19.01
-     - -21.70
+     - -19.82
+     - -19.90
+     - -19.64
+     - -19.54
+     - -21.57
+   * - Highest S22, 2.400 to 2.4835 GHz (dB)
+     - -8 or less
+     - extracted
+     - -16.29
+     - -13.90
+     - -10.33
+     - -10.09
+     - -13.39
    * - Lowest mu, 10 MHz to 20 GHz
      - 1 or more
      - extracted
-     - 1.0000033
-     - 1.0000042
-     - 1.0000025
-     - 1.0000024
-     - 1.0000044
+     - 1.0000014
+     - 1.0000019
+     - 1.0000011
+     - 1.0000010
+     - 1.0000020
    * - Lowest mu', 10 MHz to 20 GHz
      - 1 or more
      - extracted
-     - 1.00058
      - 1.00061
-     - 1.00055
-     - 1.00053
-     - 1.00059
+     - 1.00063
+     - 1.00058
+     - 1.00056
+     - 1.00062
    * - Q_s at 2.44 GHz
      - 2 or more, 2.5 or less
      - extracted
-     - 2.203
+     - 2.194
      - 2.197
-     - 2.198
-     - 2.164
-     - 2.166
+     - 2.188
+     - 2.159
+     - 2.157
    * - NF at 2.44 GHz, 290 K source (dB)
      - 4 or less (stretch 3 or less)
      - extracted
-     - 2.46
-     - 2.10
+     - 2.45
+     - 2.09
      - 2.84
      - 1.93
-     - 2.98
+     - 2.97
    * - IIP3, tones at 2.440 and 2.460 GHz (dBm)
      - -10 or more (stretch -7 or more)
      - extracted
-     - -3.79
-     - -6.07
-     - -2.05
-     - -4.46
+     - -3.86
+     - -6.20
+     - -2.50
      - -4.95
+     - -5.21
    * - Gain of a tone after power-up (dB)
      - 10 or more
      - extracted
-     - 13.34
-     - 12.55
-     - 13.73
-     - 14.13
-     - 12.70
+     - 14.43
+     - 13.77
+     - 14.65
+     - 14.95
+     - 13.99
    * - Supply power (mW)
      - 30 or less, at tt
      - extracted
-     - 6.29
+     - 9.68
      -
      -
      -
@@ -96,15 +112,15 @@
    * - Supply current after a slow ramp (mA)
      - 1 or more
      - extracted
-     - 3.49
-     - 2.29
-     - 5.52
-     - 3.74
-     - 3.15
+     - 5.38
+     - 3.52
+     - 8.48
+     - 5.78
+     - 4.83
    * - Same, lowest of 16 mismatch samples (mA)
      - 1 or more
      - extracted
-     - 2.86
+     - 4.63
      -
      -
      -
@@ -112,27 +128,27 @@
    * - Model gain (dB)
      - 10 or more
      - model
-     - 13.39
-     - 12.71
-     - 13.75
-     - 14.17
-     - 12.87
+     - 14.47
+     - 13.94
+     - 14.67
+     - 14.98
+     - 14.14
    * - Model IIP3 against the transistors (dB)
      - 1.5 or less
      - model and extracted
-     - 0.09
-     - 0.17
      - 0.11
-     - 0.10
+     - 0.15
+     - 0.32
+     - 0.02
      - 0.08
    * - Conductance of lna_load at the tank port (mS)
-     - 0.55 or more, 1 or less
-     - schematic
-     - 0.767
-     - 0.782
-     - 0.768
-     - 0.826
-     - 0.785
+     - 0.62 or more, 1.13 or less
+     - extracted
+     - 0.827
+     - 0.796
+     - 0.862
+     - 0.940
+     - 0.781
 
 .. list-table:: Figures for information, same run
    :header-rows: 1
@@ -145,90 +161,83 @@
      - ff_hot
      - ff_cold
      - ff_hot_rchigh
-   * - S22 at 2.44 GHz (dB)
-     - sparam
-     - -17.29
-     - -18.11
-     - -12.58
-     - -12.75
-     - -18.54
    * - S12 at 2.44 GHz (dB)
      - sparam
-     - -27.52
-     - -28.00
-     - -27.19
-     - -27.49
-     - -27.48
+     - -30.14
+     - -30.69
+     - -29.67
+     - -30.16
+     - -29.89
    * - Lowest mu inside the sweep
      - sparam
-     - 1.1152
-     - 1.1295
-     - 1.1046
-     - 1.0910
-     - 1.1485
+     - 1.1308
+     - 1.1696
+     - 1.1008
+     - 1.0831
+     - 1.1978
    * - Lowest mu' inside the sweep
      - sparam
-     - 3.5938
-     - 4.1678
-     - 1.0050
-     - 1.0048
-     - 1.0043
+     - 4.7485
+     - 5.3673
+     - 3.9983
+     - 1.0055
+     - 1.0049
    * - Drain-source voltage of M1 (V)
      - sparam
-     - 0.602
-     - 0.442
-     - 0.753
-     - 0.578
-     - 0.623
+     - 0.594
+     - 0.439
+     - 0.744
+     - 0.566
+     - 0.613
    * - Supply power (mW)
      - powerup
-     - 6.29
-     - 3.89
-     - 10.50
-     - 6.36
-     - 5.35
+     - 9.68
+     - 5.99
+     - 16.11
+     - 9.82
+     - 8.21
    * - Transistor IIP3, model bench (dBm)
      - model
-     - -3.79
-     - -6.07
-     - -2.05
-     - -4.46
+     - -3.86
+     - -6.20
+     - -2.50
      - -4.95
+     - -5.21
    * - Model IIP3 (dBm)
      - model
-     - -3.88
-     - -6.24
-     - -1.94
-     - -4.56
-     - -5.03
+     - -3.97
+     - -6.35
+     - -2.19
+     - -4.97
+     - -5.29
    * - Model a1 (V/V)
      - model
-     - 4.6707
-     - 4.3242
-     - 4.8714
-     - 5.1110
-     - 4.4010
+     - 5.2917
+     - 4.9800
+     - 5.4131
+     - 5.6132
+     - 5.0976
    * - Model a3 (1/V^2)
      - model
-     - -151.0
-     - -239.5
-     - -100.1
-     - -193.0
-     - -185.2
+     - -174.0
+     - -283.1
+     - -115.3
+     - -232.3
+     - -227.5
    * - Model soft limit (V, 0 for none)
      - model
+     - 0.862
      - 0.000
-     - 0.000
-     - 0.718
-     - 0.000
+     - 0.604
+     - 1.046
      - 0.000
    * - Model NF, from .noise (dB)
      - model
-     - 2.46
-     - 2.10
+     - 2.45
+     - 2.09
      - 2.84
      - 1.93
-     - 2.98
+     - 2.97
 
 .. list-table:: High gain, power-down, mode change and wake-up, same run
    :header-rows: 1
@@ -245,63 +254,71 @@
    * - S21 at 2.44 GHz (dB)
      - 15 or more
      - extracted
-     - 14.37
-     - 13.70
-     - 14.43
-     - 15.27
-     - 13.67
+     - 16.30
+     - 15.67
+     - 16.27
+     - 17.10
+     - 15.51
    * - Highest S11, 2.400 to 2.4835 GHz (dB)
      - -8 or less
      - extracted
-     - -20.95
-     - -21.92
-     - -19.49
-     - -20.36
-     - -20.42
+     - -18.87
+     - -20.63
+     - -16.59
+     - -16.68
+     - -18.56
+   * - Highest S22, 2.400 to 2.4835 GHz (dB)
+     - -8 or less
+     - extracted
+     - -15.91
+     - -10.66
+     - -13.85
+     - -14.01
+     - -10.51
    * - Lowest mu, 10 MHz to 20 GHz
      - 1 or more
      - extracted
-     - 1.0000033
-     - 1.0000043
-     - 1.0000025
-     - 1.0000025
-     - 1.0000044
+     - 1.0000014
+     - 1.0000019
+     - 1.0000011
+     - 1.0000010
+     - 1.0000020
    * - Lowest mu', 10 MHz to 20 GHz
      - 1 or more
      - extracted
-     - 1.00057
-     - 1.00059
-     - 1.00056
-     - 1.00052
      - 1.00058
+     - 1.00060
+     - 1.00058
+     - 1.00054
+     - 1.00060
    * - NF at 2.44 GHz, 290 K source (dB)
      - 3 or less
      - extracted
-     - 2.39
-     - 2.03
-     - 2.79
-     - 1.88
-     - 2.91
+     - 2.36
+     - 2.00
+     - 2.76
+     - 1.87
+     - 2.86
    * - IIP3, tones at 2.440 and 2.460 GHz (dBm)
      - -15 or more
      - extracted
-     - -2.28
-     - -6.05
-     - -0.20
-     - -2.79
-     - -4.28
+     - -1.85
+     - -3.99
+     - -3.35
+     - -3.82
+     - -4.52
    * - Supply power (mW)
      - 30 or less, at tt
      - extracted
-     - 9.44
+     - 13.85
      -
      -
      -
      -
    * - Supply current after a slow ramp (mA)
-     - 4.5 or more, at tt
+     - 7 or more, at tt
      - extracted
-     - 5.25
+     - 7.70
      -
      -
      -
@@ -309,47 +326,47 @@
    * - Model IIP3 against the transistors (dB)
      - 1.5 or less
      - model and extracted
-     - 0.03
-     - 0.12
-     - 0.01
-     - 0.22
-     - 0.08
+     - 0.40
+     - 0.11
+     - 0.07
+     - 0.10
+     - 0.04
    * - Conductance of lna_load at the tank port (mS)
-     - 0.08 or more, 0.45 or less
-     - schematic
-     - 0.201
-     - 0.283
-     - 0.172
-     - 0.127
-     - 0.312
+     - 0.074 or more, 0.42 or less
+     - extracted
+     - 0.178
+     - 0.233
+     - 0.135
+     - 0.121
+     - 0.248
    * - Gain 2 us after hg changes, from its final value (dB)
      - 0.5 or less
      - extracted
      - 0.0002
-     - 0.0010
-     - 0.0001
+     - 0.0006
      - 0.0000
-     - 0.0019
+     - 0.0000
+     - 0.0011
    * - Final gain after hg falls (dB)
      - 10 or more
      - extracted
-     - 13.37
-     - 12.69
-     - 13.75
-     - 14.15
-     - 12.85
+     - 14.46
+     - 13.91
+     - 14.66
+     - 14.96
+     - 14.12
    * - Final gain after hg rises (dB)
      - 15 or more
      - extracted
-     - 14.35
-     - 13.66
-     - 14.42
-     - 15.25
-     - 13.65
+     - 16.28
+     - 15.64
+     - 16.25
+     - 17.08
+     - 15.48
    * - Supply current in power-down (uA)
      - 1 or less, at tt
      - extracted
-     - 0.00050
+     - 0.00182
      -
      -
      -
@@ -358,50 +375,50 @@
      - 1 or less
      - extracted
      - 0.0018
-     - 0.0139
-     - 0.0004
+     - 0.0153
+     - 0.0003
      - 0.0002
-     - 0.0202
+     - 0.0199
    * - Final gain after en rises (dB)
      - 10 or more
      - extracted
-     - 13.37
-     - 12.69
-     - 13.74
-     - 14.15
-     - 12.85
+     - 14.46
+     - 13.92
+     - 14.66
+     - 14.96
+     - 14.13
    * - Gain 1 us after en rises, from its final value (dB)
      - 1 or less (stretch)
      - extracted
-     - 0.122
-     - 0.522
-     - 0.017
-     - 0.036
-     - 0.512
+     - 0.135
+     - 0.632
+     - 0.015
+     - 0.037
+     - 0.551
    * - Supply current after en rises (mA)
      - 1 or more
      - extracted
-     - 3.49
-     - 2.29
-     - 5.52
-     - 3.74
-     - 3.15
+     - 5.38
+     - 3.52
+     - 8.48
+     - 5.78
+     - 4.83
    * - Time constant after hg changes, no tone (us)
      - 0.5 or less
      - extracted
-     - 0.259
-     - 0.306
-     - 0.223
-     - 0.199
-     - 0.351
+     - 0.249
+     - 0.287
+     - 0.213
+     - 0.191
+     - 0.338
    * - Time constant after en rises, no tone (us)
      - 1 or less
      - extracted
-     - 0.546
-     - 0.748
-     - 0.397
-     - 0.450
-     - 0.732
+     - 0.459
+     - 0.641
+     - 0.326
+     - 0.384
+     - 0.588
 
 .. list-table:: High gain, figures for information, same run
    :header-rows: 1
@@ -414,38 +431,31 @@
      - ff_hot
      - ff_cold
      - ff_hot_rchigh
-   * - S22 at 2.44 GHz (dB)
-     - sparam
-     - -15.29
-     - -14.79
-     - -12.35
-     - -12.18
-     - -15.36
    * - S12 at 2.44 GHz (dB)
      - sparam
-     - -27.17
-     - -27.78
-     - -26.62
-     - -26.99
-     - -27.30
+     - -29.43
+     - -30.35
+     - -28.55
+     - -28.94
+     - -29.48
    * - Drain-source voltage of M1 (V)
      - sparam
-     - 0.486
-     - 0.335
-     - 0.641
-     - 0.472
-     - 0.488
+     - 0.671
+     - 0.547
+     - 0.756
+     - 0.644
+     - 0.654
    * - Gate-source voltage of M1 (V)
      - sparam
-     - 1.053
-     - 1.029
-     - 1.148
-     - 1.022
-     - 0.965
+     - 1.027
+     - 1.005
+     - 1.123
+     - 1.001
+     - 0.947
    * - Q_s at 2.44 GHz
      - sparam
-     - 2.150
-     - 2.131
-     - 2.182
-     - 2.114
-     - 2.115
+     - 2.081
+     - 2.068
+     - 2.124
+     - 2.058
+     - 2.042

@@ -36,7 +36,7 @@ SPREAD = re.compile(rf"({NAME})=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
 LOGGED = re.compile(rf"({NAME})\s*=\s*({NUMBER})")
 RESULT = re.compile(rf"({NAME}) ([^:]+): (.+)")
 TRAILER = re.compile(r"Not a sign-off\. (.+); runs in (\S+)")
-ROW = re.compile(rf"row {NAME}, (\w+) .+")
+ROW = re.compile(rf"row {NAME}, (\w+)[ :].*")
 
 
 class RecordError(Exception):

@@ -28,8 +28,10 @@ def test_supply_points_kept_apart():
     assert (low, high) == (pytest.approx(3.351), pytest.approx(3.4875))
 
 
-def test_missed_row_is_a_figure():
-    run = parse("powerup", "tt", ROOT, 1, text("powerup_failed.txt"), "")
+# signoff adds "on the schematic" only while a cell is still a schematic
+@pytest.mark.parametrize("case", ["powerup_failed.txt", "powerup_failed_extracted.txt"])
+def test_missed_row_is_a_figure(case):
+    run = parse("powerup", "tt", ROOT, 1, text(case), "")
     assert run.point("tt", ["idd_ma"])["idd_ma"] == pytest.approx(0.0011)
 
 
