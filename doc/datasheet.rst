@@ -5,7 +5,7 @@ partrack-lna is a 2.4 GHz low-noise amplifier for the receiver of an industrial 
 
 The IP is the drawn core lna_core, the drawn tuned load lna_load and three coils: L_g on the board, L_d as an on-chip spiral outside the drawn cells, and L_s on chip with the downbonds of vss_rf. The coils are lumped models of Q 10, and L_d's inductance and capacitance to substrate are computed from its stated geometry (scripts/load_coil.py).
 
-Two static pins select the mode. hg high gives high gain: the de-Q resistor is switched off the tank and a fourth arm on the bias resistor raises M1's current about 1.4 times, for 1.35 to 2.11 dB more gain (15.51 dB or more at every corner) and up to 0.11 dB less noise. en low powers the amplifier down to a leakage of about 2 nA at tt, and en rising wakes it within 1 us (Modes, from ``make signoff`` on both extracted cells).
+Two static pins select the mode. hg high gives high gain: the de-Q resistor is switched off the tank and a fourth arm on the bias resistor raises M1's current about 1.5 times, for 1.35 to 2.11 dB more gain (15.51 dB or more at every corner) and up to 0.11 dB less noise. en low powers the amplifier down to a leakage of about 2 nA at tt, and en rising wakes it within 1 us (Modes, from ``make signoff`` on both extracted cells).
 
 Block diagram
 -------------
@@ -180,7 +180,7 @@ The mode pins are static levels that the SoC changes between receive slots.
      - normal: every row of the specification, the figures of Performance
    * - high
      - high
-     - high gain: the de-Q resistor is switched off the tank and the fourth arm of Rb is switched in (M1's current about 1.4 times)
+     - high gain: the de-Q resistor is switched off the tank and the fourth arm of Rb is switched in (M1's current about 1.5 times)
    * - either
      - low
      - power-down: pbias is pulled to vdd, nbias and vcas to vss, and the start-up's kick is held off, so M1, M2 and the bias carry leakage only

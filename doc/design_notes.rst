@@ -369,3 +369,12 @@ Cause: widths written as the integer 1 gave zero-width boxes, because Tcl's ``1 
 
 Fix: every width is a float and the procs divide by 2.0, the risers moved to free stripes, the halves' drains are tied on m4, and MCC's gate via sits beside its first drain stripe. Both cells then pass DRC and LVS in ``make signoff``.
 
+
+Mismatch read low on the schematic
+----------------------------------
+
+Symptom: over 16 samples at ss_cold the powerup bench gave a supply-current sigma of 4.1% on the schematic of the four-times replicas, but 7.3% (2.93 to 4.05 mA) on both extracted cells.
+
+Cause: the extraction writes every finger as a device of its own, each with its own mismatch draw, while the schematic holds one device of many fingers. The two give sigmas about 1.8 times apart for the same drawn area.
+
+Fix: figures over mismatch are taken from the extracted cells only. 7.3% still meets the 8% aimed for the bias at ss_cold, against 15% before the replicas were enlarged.

@@ -354,7 +354,7 @@ The first high-gain design missed s21_hg by up to 1.3 dB, because the tank's own
    * - P5
      - The replicas are kept at M1's current density, so the bias branches carry about 2.4 mA of 5.4 mA, and normal mode draws 9.8 mW against the first plan's 6 mW at tt.
      - costs power
-     - Kept. The replicas' mismatch had set the guaranteed gain at ss_cold, and with four times the area the supply current's sigma over 16 samples at ss_cold is about 4% instead of 10% (the signoff run below). Supply power is 9.68 mW in normal mode and 13.85 mW in high gain at tt, against 30 mW.
+     - Kept. The replicas' mismatch had set the guaranteed gain at ss_cold (15% sigma of the current over 16 samples in the first design's review). With four times the area the supply current's sigma over 16 samples at ss_cold is 7.3% on both extracted cells (a hand run of the powerup bench, 2.93 to 4.05 mA), and the lowest sample of the guaranteed gain there is 13.34 dB. Supply power is 9.68 mW in normal mode and 13.85 mW in high gain at tt, against 30 mW.
      - rows power, power_hg, startup_mismatch and s21_guaranteed_mismatch
 
 The coil's spread for P3 was run by hand on both extracted cells with the sparam bench and cld, the coil's capacitance at each end, moved from its 206 fF (not recorded). With cld 16% high at the high-capacitance corners, S22 in high gain reads -8.40 dB at ss_cold and -8.35 dB at ff_hot_rchigh, and S21 in high gain 15.43 and 15.26 dB. Tank code 2 brings S22 back to -9.65 and -9.53 dB there. With cld 11% low at the low-capacitance corners, normal-mode S22 reads -8.97 dB at ff_cold and -9.14 dB at ff_hot, and code 6 brings it to -9.57 and -9.75 dB. Every row still holds at the default code in these cases, and the trim recovers most of the aim.

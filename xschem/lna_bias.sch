@@ -193,7 +193,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l23 lab=tap2}
 C {lab_pin.sym} -20 780 0 0 {name=l24 lab=bias_trim2}
 C {lab_pin.sym} 20 810 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l26 lab=vss}
-T {switch, on resistance near 3% of its arm} 60 770 0 0 0.2 0.2 {}
+T {switch, 21 to 33 ohm on, 4 to 5.5% of its arm over the corners} 60 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 640 0 0 {name=R1A W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 610 0 0 {name=l27 lab=rb}
 C {lab_pin.sym} 400 670 0 0 {name=l28 lab=mid1}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 20 1790 0 0 {name=lpot lab=vdd}
 C {lab_pin.sym} -20 1820 0 0 {name=lpog lab=en}
 C {lab_pin.sym} 20 1850 0 0 {name=lpos lab=pbias}
 C {lab_pin.sym} 20 1820 0 0 {name=lpob lab=vdd}
-T {turns the whole PMOS mirror off} 60 1810 0 0 0.2 0.2 {}
+T {turns the whole PMOS mirror off; small, since it only holds pbias at vdd once en falls} 60 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1820 0 0 {name=MNOFF
 L=0.15
 W=1
@@ -325,7 +325,7 @@ C {lab_pin.sym} 420 1790 0 0 {name=lnot lab=nbias}
 C {lab_pin.sym} 380 1820 0 0 {name=lnog lab=en_b}
 C {lab_pin.sym} 420 1850 0 0 {name=lnos lab=vss}
 C {lab_pin.sym} 420 1820 0 0 {name=lnob lab=vss}
-T {M1, MA and MB off; the gate follows through Rfeed} 460 1810 0 0 0.2 0.2 {}
+T {M1, MA and MB off; the gate follows through Rfeed; near minimum, it holds a node with no current} 460 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=MCOFF
 L=0.15
 W=1
@@ -343,7 +343,7 @@ C {lab_pin.sym} 820 1790 0 0 {name=lcot lab=vcas}
 C {lab_pin.sym} 780 1820 0 0 {name=lcog lab=en_b}
 C {lab_pin.sym} 820 1850 0 0 {name=lcos lab=vss}
 C {lab_pin.sym} 820 1820 0 0 {name=lcob lab=vss}
-T {cascodes off} 860 1810 0 0 0.2 0.2 {}
+T {cascodes off, near minimum for the same reason} 860 1810 0 0 0.2 0.2 {}
 T {Wire loads from the extracted core, simulation only} 1200 400 0 0 0.3 0.3 {}
 C {capa.sym} 1200 500 0 0 {name=Cw1 m=1 value=111f lvs_ignore=open}
 C {lab_pin.sym} 1200 470 0 0 {name=lw0a lab=nbias}

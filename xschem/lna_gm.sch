@@ -23,7 +23,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=Rfeed W=0.35 L=55 model=res_hig
 C {lab_pin.sym} 0 130 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 0 190 0 0 {name=l4 lab=gate}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=vss}
-T {gate feed, about 51 kohm, so its noise current at the gate stays small} 20 140 0 0 0.2 0.2 {}
+T {gate feed, 55.6 kohm at tt (48 to 69 kohm over the corners), so its noise current at the gate stays small} 20 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M1
 L=0.15
 W=50
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 130 0 0 {name=l8 lab=d1}
 C {lab_pin.sym} 580 160 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 620 190 0 0 {name=l10 lab=src}
 C {lab_pin.sym} 620 160 0 0 {name=l11 lab=vss}
-T {M1, 20 fingers of 2.5 um, each contacted at both ends for a gate resistance near 7 ohm: C_gs alone sets Q_s, and 0.35 mA per 5 um keeps the overdrive up for IIP3} 660 170 0 0 0.2 0.2 {}
+T {M1, 20 fingers of 2.5 um, each contacted at both ends for a gate resistance near 7 ohm: C_gs alone sets Q_s, and 0.30 mA per 5 um at tt keeps the overdrive up for IIP3} 660 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
 L=0.15
 W=100

@@ -102,7 +102,7 @@ C {lab_pin.sym} 20 -630 0 0 {name=lipt lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=lipg lab=en}
 C {lab_pin.sym} 20 -570 0 0 {name=lips lab=en_b}
 C {lab_pin.sym} 20 -600 0 0 {name=lipb lab=vdd}
-T {inverter} 60 -610 0 0 0.2 0.2 {}
+T {en inverter, small: it drives only the power-down switch gates} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MINN
 L=0.15
 W=0.42
@@ -137,7 +137,7 @@ C {lab_pin.sym} 420 -630 0 0 {name=lkot lab=kick}
 C {lab_pin.sym} 380 -600 0 0 {name=lkog lab=en_b}
 C {lab_pin.sym} 420 -570 0 0 {name=lkos lab=vss}
 C {lab_pin.sym} 420 -600 0 0 {name=lkob lab=vss}
-T {holds kick low, so pbias stays at vdd; when en rises MPU charges kick and the bias is kicked as at power-up} 460 -610 0 0 0.2 0.2 {}
+T {holds kick low, so pbias stays at vdd; when en rises MPU charges kick and the bias is kicked as at power-up; minimum, against MPU's 1 uA} 460 -610 0 0 0.2 0.2 {}
 T {Wire loads, simulation only} 0 400 0 0 0.3 0.3 {}
 C {capa.sym} 0 500 0 0 {name=Cw1 m=1 value=2.5f lvs_ignore=open}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=kick}

@@ -4,7 +4,7 @@ partrack-lna is the 2.4 GHz low-noise amplifier of an industrial wireless sensor
 
 What sets it apart is the bias. A fixed gate bias lets the input device lose overdrive when the part is slow and cold, and gain and IIP3 then fall together. Here a beta multiplier whose unit device is a replica of eight 2.5 um fingers of the input device M1 holds the transconductance of that device constant, and M1 (20 such fingers) mirrors it through a 55 kohm res_high_po gate feed (55.6 kohm at tt, 59.6 at ss_cold, 68.6 at ff_hot_rchigh). The replicas sit under cascodes of their own on the same cascode bias as M1, so they see M1's drain-source voltage, and that voltage no longer follows vdd. The input loop is sized for a Q_s near 2.25, which bounds the gate-source swing (Q_s times the source voltage) and so the third-order product.
 
-Two static pins give the modes of a sensor-node receiver. hg selects high gain: the de-Q resistor is switched off the tank, which then loads the 5 nH drain coil with little more than the coil's own loss, and a fourth arm on the bias resistor raises M1's current about 1.4 times, for 1.35 to 2.11 dB more gain across the corners and a little less noise (Results). en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
+Two static pins give the modes of a sensor-node receiver. hg selects high gain: the de-Q resistor is switched off the tank, which then loads the 5 nH drain coil with little more than the coil's own loss, and a fourth arm on the bias resistor raises M1's current about 1.5 times, for 1.35 to 2.11 dB more gain across the corners and a little less noise (Results). en low powers the amplifier down to leakage: the PMOS mirror's gate goes to vdd, nbias and vcas to vss, and the start-up's kick is held off until en rises again, when it starts the bias as at power-up.
 
 ## Block diagram
 
@@ -138,6 +138,21 @@ The machine must have ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (i
 | `make test` | the measurement and record tests, then `signoff run` on every configuration in signoff/ (the drawn cells' DRC, LVS and extraction among them), then the pending list |
 
 Both install NumPy, matplotlib and pytest from PyPI where they are missing. `.ci/run` installs the rest that CI uses and calls `make test`.
+
+`make signoff` took 10 min 42 s on 8 cores for the figures above (revision 30120fb): 36 s for lna_core, 4 s for lna_load and 10 min 14 s for partrack_lna, whose benches run side by side. The wall time of one run of each bench, from the first to the last file of its run folder in that run, was:
+
+| Bench | Runs | Time a run (s) |
+|---|---|---|
+| sparam | 10 corners and modes, and 48 mismatch samples | 1 to 2 |
+| noise | 10 | 1 |
+| tone2 | 10 | 18 to 30 |
+| amplify | 5 | 366 to 386 |
+| powerup | 7, and 16 mismatch samples | 2 to 3 |
+| model | 10 | 105 to 128 |
+| mode_settle | 5 | 81 to 110 |
+| wake | 5 | 64 to 81 |
+| load | 10 | under 1 |
+| core (lna_core.toml) | 6 | under 7 in all |
 
 ## Ports of lna
 
