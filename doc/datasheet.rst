@@ -185,7 +185,7 @@ The mode pins are static levels that the SoC changes between receive slots.
      - low
      - power-down: pbias is pulled to vdd, nbias and vcas to vss, and the start-up's kick is held off, so M1, M2 and the bias carry leakage only
 
-High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold) at the five corners, 1.35 to 2.11 dB over normal mode, at 13.85 mW at tt. The step comes from the load: with the de-Q resistor out, the 5.02 nH tank is loaded mostly by the coil's own Q-10 loss and by the 50 ohm load through the tap, and the fourth Rb arm adds about 0.5 dB. The 16 dB aimed for high gain is reached at tt, ff_hot and ff_cold. At ss_cold and ff_hot_rchigh the coil bounds it: a larger spiral would lose less, but its capacitance to substrate leaves too little for the trim and the tap (doc/design_notes.rst, Coil capacitance left out of the tank). NF in high gain is 1.87 to 2.86 dB, IIP3 -4.52 dBm or more, S11 -16.6 dB or lower, S22 -10.51 dB or lower, and mu and mu' stay above 1 at every corner. M1 keeps 0.55 V or more of drain-source voltage in high gain (ss_cold).
+High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold) at the five corners, 1.35 to 2.11 dB over normal mode, at 13.85 mW at tt. The step comes from the load: with the de-Q resistor out, the 5.02 nH tank is loaded mostly by the coil's own Q-10 loss and by the 50 ohm load through the tap, and the fourth Rb arm adds 0.46 to 0.72 dB and takes 0.07 to 0.09 dB off the NF at every corner but ff_hot (0.02 dB there), for 4.2 mW at tt. Without it, in hand runs of the sparam bench on the schematic with the arm's switch held off, high gain at ss_cold and ff_hot_rchigh stands only 0.14 to 0.18 dB over its 15 dB row, so the arm stays. The 16 dB aimed for high gain is reached at tt, ff_hot and ff_cold. At ss_cold and ff_hot_rchigh the coil bounds it: a larger spiral would lose less, but its capacitance to substrate leaves too little for the trim and the tap (doc/design_notes.rst, Coil capacitance left out of the tank). NF in high gain is 1.87 to 2.86 dB, IIP3 -4.52 dBm or more, S11 -16.6 dB or lower, S22 -10.51 dB or lower, and mu and mu' stay above 1 at every corner. M1 keeps 0.55 V or more of drain-source voltage in high gain (ss_cold).
 
 The de-Q switch MDQ is a PMOS from Rdeq to vdd with its well on vdd. Off, its drain follows the tank, and its drain junction starts to conduct once the tank swings about 0.6 V above vdd. In a one-tone sweep at tt in high gain on the schematic (a hand run of benches/compress.sp with the tank's peak printed, not recorded), the tank's peak passes 0.6 V above vdd near -20 dBm of input, the gain is 0.13 dB down at -20 dBm, 0.43 dB at -16 dBm and 1.15 dB at -13 dBm, so P1dB in high gain is near -13 dBm. A bootstrapped switch (gate and well through 50 and 500 kohm) gave back 0.15 dB at -16 and -13 dBm, so the junction costs little next to the input stage's own compression.
 
