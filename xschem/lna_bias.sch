@@ -169,7 +169,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=Rmain W=22.92 L=9 model=res_h
 C {lab_pin.sym} 400 430 0 0 {name=l136 lab=rb}
 C {lab_pin.sym} 400 490 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 380 460 0 0 {name=l138 lab=vss}
-T {Rb body, about 140 ohm, wide to keep its head resistance small} 420 450 0 0 0.2 0.2 {}
+T {Rb body, about 150 ohm, wide to keep its head resistance small} 420 450 0 0 0.2 0.2 {}
 T {Rb trim: each code step adds about 5% of Rb's conductance, code 4 by default} 0 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R2 W=5.64 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l20 lab=rb}
