@@ -378,3 +378,12 @@ Symptom: over 16 samples at ss_cold the powerup bench gave a supply-current sigm
 Cause: the extraction writes every finger as a device of its own, each with its own mismatch draw, while the schematic holds one device of many fingers. The two give sigmas about 1.8 times apart for the same drawn area.
 
 Fix: figures over mismatch are taken from the extracted cells only. 7.3% still meets the 8% aimed for the bias at ss_cold, against 15% before the replicas were enlarged.
+
+Shorter mirror for the larger replicas
+--------------------------------------
+
+Symptom: with the replicas four times wider, the PMOS mirror MP1 and MP2 at 1536 um by 2 um is the largest device in the core, and a schematic study tried it at L 1 um and half the width. The core current then changed by 7.0% from 1.7 to 1.9 V at tt and 8.8% at ff_cold, against 3.7% and 5.5% at L 2 um in the same study.
+
+Cause: the mirror's output conductance, not its headroom, sets how the current follows vdd (Lower vcas did not help the supply rejection), and halving L doubles it.
+
+Fix: the mirror stays at L 2 um and takes its area as the cost of the mismatch. It is split in halves on either side of MP2 in the layout.
