@@ -449,7 +449,7 @@ def main(argv=None):
         "# Trim codes in high gain" if args.hg else "# Trim codes",
         "",
         "The LNA has two static 3-bit trims, both at code 4 unless set otherwise. tank_code "
-        "switches a binary bank of MIM capacitors (30 fF units) onto the drain tank and so "
+        "switches a binary bank of MIM capacitors (units of about 10 fF) onto the drain tank and so "
         "moves the band, and bias_code trims the resistor Rb of the constant-gm bias and so "
         "the bias current. benches/package.spice drives the trim pins from the parameters "
         "tank_code and bias_code.",
