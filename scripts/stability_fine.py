@@ -349,12 +349,12 @@ def main():
         "# Stability on a 1 MHz grid",
         "",
         "The output of the LNA is matched to 50 ohm by a tap on the drain tank in lna_load, a "
-        "series capacitor Ca and a shunt capacitor Cb of 0.8 pF. Cb returns to its own ground "
+        "series capacitor Ca and a shunt capacitor Cb of 0.4 pF. Cb returns to its own ground "
         "pad vss_tap through a 1 nH bond (benches/package.spice), and the two are series "
-        "resonant near 5.6 GHz. Rtap (3 ohm) in series with Cb damps that branch. Without it, "
-        "tank codes 0 to 2 took mu below 1 between 6.92 and 7.50 GHz (doc/design_notes.rst).",
+        "resonant near 8 GHz. Rtap (about 10 ohm) in series with Cb damps that branch. At 3 ohm "
+        "mu' fell to 0.99 near 5 GHz at ff_cold in high gain (doc/design_notes.rst).",
         "",
-        "In high gain (pin hg) the de-Q resistor Rdeq (1.6 kohm) is switched off the tank, "
+        "In high gain (pin hg) the de-Q resistor Rdeq (1.2 kohm) is switched off the tank, "
         "which raises the tank's Q, and the fourth Rb arm raises the bias current. Both modes "
         "are swept here, and a point below is one corner, mode and tank code.",
         "",
