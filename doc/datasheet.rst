@@ -189,7 +189,7 @@ High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold) at the five corne
 
 The de-Q switch MDQ is a PMOS from Rdeq to vdd with its well on vdd. Off, its drain follows the tank, and its drain junction starts to conduct once the tank swings about 0.6 V above vdd. In a one-tone sweep at tt in high gain on the schematic (a hand run of benches/compress.sp with the tank's peak printed, not recorded), the tank's peak passes 0.6 V above vdd near -20 dBm of input, the gain is 0.13 dB down at -20 dBm, 0.43 dB at -16 dBm and 1.15 dB at -13 dBm, so P1dB in high gain is near -13 dBm. A bootstrapped switch (gate and well through 50 and 500 kohm) gave back 0.15 dB at -16 and -13 dBm, so the junction costs little next to the input stage's own compression.
 
-In power-down the supply current is 0.0018 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At ff_hot it is 0.38 uA against an aim of 20 uA, and the highest of the crossings is 1.2 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted).
+In power-down the supply current is 0.0018 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At ff_hot it is 1.53 uA against an aim of 20 uA, and the highest of the crossings is 4.80 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted). The power-down switches and the replicas grew four times with the bias, and their leakage with them.
 
 .. list-table:: Mode changes, same run
    :header-rows: 1
@@ -210,12 +210,12 @@ The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) a
 Linearity
 ---------
 
-IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On the extracted core it ranges from -6.07 dBm at ss_cold to -2.05 dBm at ff_hot in normal mode, and from -6.05 to -0.20 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -5.89 dBm against -4.46 dBm nominal (runs/iip3_mismatch.md, extracted).
+IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On both extracted cells it ranges from -6.20 dBm at ss_cold to -2.50 dBm at ff_hot in normal mode, and from -4.52 to -1.85 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -5.99 dBm against -4.95 dBm nominal, with a sigma of 0.43 dB (runs/iip3_mismatch.md, extracted), and runs/iip3_extracted.md gives -3.86 dBm at tt.
 
 .. image:: plots/twotone.png
    :alt: two-tone output spectrum at ss_cold
 
-Output spectrum of the two-tone test at ss_cold, the corner with the lowest IIP3, the tone2 bench of ``make plots`` on the extracted core.
+Output spectrum of the two-tone test at ss_cold, the corner with the lowest IIP3, the tone2 bench of ``make plots`` on both extracted cells.
 
 The one-tone compression point comes from the model, which runs the long sweeps, and is compared with the transistors at the top of the model bench's own transistor sweep (runs/model_compression.md, ``make model-compression``). P1dB is the available input power at 1 dB of compression.
 
@@ -268,12 +268,12 @@ Stability
 
 mu and mu' (Edwards and Sinsky) stay above 1 from 10 MHz to 20 GHz at every corner, on the 10 MHz grid of the sparam bench. Their lowest values lie at the ends of the sweep. At low frequency mu tends to 1 over the magnitude of S22, and that magnitude tends to 1 because the output is AC-coupled. mu' falls towards 1 at 20 GHz.
 
-Inside the sweep mu is lowest near 4.6 to 5.1 GHz, 1.091 (ff_cold) or more, in both modes. A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 in both modes (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.085 in normal mode and 1.080 in high gain (ff_cold, tank code 7) and mu' no lower than 1.005, at any corner, and no dip between the 10 MHz points. The series resonance of the shunt tap with its bond (near 5.6 GHz) is damped by Rtap and shows no minimum of its own.
+Inside the sweep mu is lowest near 4.1 to 4.8 GHz, 1.055 (ff_cold, high gain) or more. A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 in both modes (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.080 in normal mode and 1.052 in high gain (ff_cold, tank code 7) and mu' no lower than 1.0068, at any corner, and no dip between the 10 MHz points. The shunt tap with its bond is series resonant near 8 GHz, and R_tap (about 10 ohm) damps it. At 3 ohm mu' had fallen to 0.99 near 5 GHz at ff_cold in high gain (doc/design_notes.rst).
 
 .. image:: plots/stability.png
    :alt: mu and mu' less 1 against frequency
 
-mu - 1 and mu' - 1 from 10 MHz to 20 GHz at the five corners, on a logarithmic axis that turns linear within 1e-6 of zero, the sparam bench of ``make plots`` on the extracted core.
+mu - 1 and mu' - 1 from 10 MHz to 20 GHz at the five corners, on a logarithmic axis that turns linear within 1e-6 of zero, the sparam bench of ``make plots`` on both extracted cells.
 
 Trims
 -----
@@ -323,9 +323,9 @@ S21 at 2.44 GHz against the tank code (left) and the bias code (right) at the fi
 Supply
 ------
 
-The core draws 3.49 mA at tt (6.29 mW), 2.29 mA at ss_cold and 5.52 mA at ff_hot after a slow supply ramp from zero, and 5.25 mA at tt in high gain (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.1% of its 1.8 V value at tt and by 5.6% at ff_cold (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a row of normal mode at any of the 28 crossings of process, temperature, supply and passives, and in high gain only S21 misses its 15 dB, at 26 of the 28 (runs/crossings.md).
+The core draws 5.38 mA at tt (9.68 mW), 3.52 mA at ss_cold and 8.48 mA at ff_hot after a slow supply ramp from zero, and 7.70 mA at tt in high gain (13.85 mW) (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.3% at ff_cold in normal mode, and by 3.7% and 5.7% in high gain (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a row of normal mode at any of the 28 crossings of process, temperature, supply and passives. In high gain only S21 misses its 15 dB, at 2 of the 28 (14.84 and 14.88 dB at ss, 105 C, 1.7 V with the passives low and high), and high gain gives 1.15 to 2.19 dB more than normal mode at every crossing (runs/crossings.md). Supply power, which is budgeted at tt only, reaches 19.7 mW in normal mode and 33.9 mW in high gain at the worst crossing (ss, 105 C, 1.9 V, passives low), where the constant-gm loop raises the current against the low bias resistor.
 
-The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 14.8 to 17.7 ohm at 618 to 647 MHz across the corners, with a Q of 1.38 to 1.85 (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.7 to 3.3 ohm.
+The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 14.8 to 17.5 ohm at 603 to 632 MHz across the corners, with a Q of 1.44 to 1.89 (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.6 to 3.0 ohm.
 
 .. image:: plots/supply_impedance.png
    :alt: supply impedance against frequency
@@ -335,7 +335,7 @@ Impedance between the chip's vdd and vss with the bonds and the whole LNA in pla
 Input pad and L_g
 -----------------
 
-The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.0 dB and a pad 30% heavier takes Q_s to 1.95 to 1.99 at every corner (runs/pad_sweep.md). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 14.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 13.5 nH, meets every row of the sparam bench at all five corners.
+The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.2 dB and a pad 30% heavier takes Q_s to 1.94 to 2.00 at every corner (runs/pad_sweep.md, extracted). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 14.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 13.5 nH, meets every row of the sparam bench at all five corners.
 
 Layout
 ------
