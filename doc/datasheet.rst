@@ -335,7 +335,7 @@ Impedance between the chip's vdd and vss with the bonds and the whole LNA in pla
 Input pad and L_g
 -----------------
 
-The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.2 dB and a pad 30% heavier takes Q_s to 1.94 to 2.00 at every corner (runs/pad_sweep.md, extracted). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 14.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 13.5 nH, meets every row of the sparam bench at all five corners.
+The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.2 dB and a pad 30% heavier takes Q_s to 1.94 to 2.00 at every corner (runs/pad_sweep.md, extracted). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 14.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 13.5 nH, keeps S21, S11 and Q_s within their normal-mode rows at all five corners. High gain was not judged in that sweep.
 
 Layout
 ------
