@@ -36,6 +36,8 @@ cld_vdd vdd vss {cld}
 cwire_in in vss_rf 40f
 cwire_src src vss 40f
 cwire_tank tank vss 40f
+
+* rfout from lna_load's edge to its pad, which sits beside the load
 cwire_out rfout vss 10f
 
 * M1's gate resistance, lumped at the core's input with its thermal noise
