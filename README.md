@@ -99,7 +99,7 @@ High gain (hg high), power-down (en low), mode change and wake-up, the project's
 | Lowest mu, lowest mu' in high gain | above 1 | 1.0000014, 1.00058 | 1.0000019, 1.00060 | 1.0000011, 1.00058 | 1.0000010, 1.00054 | 1.0000020, 1.00060 |
 | M1 drain-source voltage in high gain (V), for information | | 0.67 | 0.55 | 0.76 | 0.64 | 0.65 |
 
-Every binding row of the specification is met, both stretch rows too, and so is every project row. High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold), 1.35 to 2.11 dB over normal mode, and the highest S22 over the band is -10.09 dB or lower in normal mode and -10.51 dB or lower in high gain. The 16 dB aim of high gain is met at three corners. What bounds it at ss_cold and ff_hot_rchigh is the coil: in high gain the tank is loaded mostly by L_d's own Q-10 loss (about 1.3 mS at 5.02 nH) and by the 50 ohm load through the tap, and a larger spiral, whose loss would be lower, brings more capacitance to substrate than the tank can take with the tap near the geometric mean of the two modes (doc/design_notes.rst, Coil capacitance left out of the tank). Over 16 mismatch samples at ss_cold the supply current spreads from 2.93 to 4.05 mA with a sigma of 7.3% (3.52 mA nominal, a hand run of the powerup bench with `--samples 16` on both extracted cells), and the guaranteed gain's lowest sample is 13.34 dB there. The supply power away from tt, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu 1.05 or more near 4.1 to 4.6 GHz in both modes). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted cells (doc/datasheet.rst, Real-number model).
+Every binding row of the specification is met, both stretch rows too, and so is every project row. High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold), 1.35 to 2.11 dB over normal mode, and the highest S22 over the band is -10.09 dB or lower in normal mode and -10.51 dB or lower in high gain. The 16 dB aim of high gain is met at three corners. What bounds it at ss_cold and ff_hot_rchigh is the coil: in high gain the tank is loaded mostly by L_d's own Q-10 loss (about 1.3 mS at 5.02 nH) and by the 50 ohm load through the tap, and a larger spiral, whose loss would be lower, brings more capacitance to substrate than the tank can take with the tap near the geometric mean of the two modes (doc/design_notes.rst, Coil capacitance left out of the tank). Over 16 mismatch samples at ss_cold the supply current spreads from 2.93 to 4.05 mA with a sigma of 7.3% (3.52 mA nominal, a hand run of the powerup bench with `--samples 16` on both extracted cells), and the guaranteed gain's lowest sample is 13.34 dB there. Wake-up and the mode change were run without mismatch, so their figures are nominal. The supply power away from tt, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu 1.05 or more near 4.1 to 4.6 GHz in both modes). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted cells (doc/datasheet.rst, Real-number model).
 
 The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
 
