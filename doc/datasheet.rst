@@ -229,37 +229,37 @@ The one-tone compression point comes from the model, which runs the long sweeps,
      - Model compression at -13 dBm (dB)
      - Transistor compression at -13 dBm (dB)
    * - tt
-     - -13.51
-     - -13.36
-     - -1.12
-     - -1.07
+     - -13.66
+     - -13.74
+     - -1.17
+     - -1.16
    * - ss_cold
-     - -15.83
-     - -15.20
-     - -2.02
-     - -1.54
+     - -15.93
+     - -15.45
+     - -2.08
+     - -1.63
    * - ff_hot
-     - -11.84
+     - -12.47
      - not reached by -13 dBm
-     - -0.75
-     - -0.78
+     - -0.86
+     - -0.97
    * - ff_cold
-     - -14.16
-     - -13.96
-     - -1.33
-     - -1.20
+     - -14.61
+     - -14.67
+     - -1.48
+     - -1.47
    * - ff_hot_rchigh
-     - -14.65
-     - -14.03
-     - -1.49
-     - -1.21
+     - -14.88
+     - -14.53
+     - -1.59
+     - -1.38
 
-The transistor P1dB is interpolated between the points of the model bench's sweep (-40, -28, -24, -21, -19, -17, -15 and -13 dBm). At ff_hot the transistors are compressed by only 0.78 dB at -13 dBm, so their P1dB there was not measured. The model tracks the transistors at -13 dBm within 0.05 dB at tt and ff_hot and within 0.49 dB at ss_cold, where it compresses faster.
+The transistor P1dB is interpolated between the points of the model bench's sweep (-40, -28, -24, -21, -19, -17, -15 and -13 dBm). At ff_hot the transistors are compressed by only 0.97 dB at -13 dBm, so their P1dB there was not measured. The model tracks the transistors at -13 dBm within 0.01 dB at tt and ff_cold, 0.11 dB at ff_hot and 0.46 dB at ss_cold, where it compresses faster. These are normal mode (runs/model_compression.md, on both extracted cells).
 
 .. image:: plots/compression.png
    :alt: gain against input power, model and transistors
 
-Gain against available input power, the model (lines, Icarus) and the transistors of the extracted core (markers), from ``make model-compression``.
+Gain against available input power, the model (lines, Icarus) and the transistors of both extracted cells (markers), from ``make model-compression``.
 
 A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.000 to 3.017 dB/dB for the third-order products and 0.970 to 0.989 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
 
@@ -278,42 +278,13 @@ mu - 1 and mu' - 1 from 10 MHz to 20 GHz at the five corners, on a logarithmic a
 Trims
 -----
 
-Both trims are 3-bit binary codes on static pins. The figures come from runs/trim_sweep.md (``make trim-sweep``) and, in high gain, runs/trim_sweep_hg.md (``make trim-sweep-hg``), which run the sparam, noise and tone2 benches at every code of one trim with the other at 4, at the five corners, on the extracted core.
+Both trims are 3-bit binary codes on static pins. The figures come from runs/trim_sweep.md (``make trim-sweep``) and, in high gain, runs/trim_sweep_hg.md (``make trim-sweep-hg``), which run the sparam, noise and tone2 benches at every code of one trim with the other at 4, at the five corners, on both extracted cells.
 
-The tank code switches MIM capacitors onto the drain tank. Each step lowers the S21 peak by about 11 MHz (at tt from 2.471 GHz at code 0 to 2.395 GHz at code 7), and S21 at 2.44 GHz moves by 0.72 dB at most over the codes at any corner (0.79 dB in high gain). The codes that put the S21 peak nearest 2.44 GHz are these, the same in both modes:
+The tank code switches MIM capacitors of about 10 fF a unit onto the drain tank. Each step lowers the S21 peak by about 6 MHz (at tt from 2.447 GHz at code 0 to 2.406 GHz at code 7), and S21 at 2.44 GHz moves by 0.37 dB at most over the codes at any corner, because the loaded tank is broad. The code that puts the S21 peak nearest 2.44 GHz is 1 at tt, 0 at ss_cold and ff_hot_rchigh and 7 at ff_hot and ff_cold. At ss_cold and ff_hot_rchigh, where the capacitors are high, code 0 still leaves the peak 24 and 38 MHz below 2.44 GHz. S22 over the band stays at -10.89 dB or lower over every code at ff_hot_rchigh and -13.10 dB or lower at tt, so the output match does not need the trim at the default corners. The rows hold at code 4 regardless (Performance). About code 4 the bank makes up for L_d from about 1.4% low to 2% high, and it restores most of the S22 aim when the coil's capacitance spreads by +16% or -11% (codes 2 and 6, doc/design_review.rst, P3).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
+The bias code trims the resistor of the beta multiplier. From code 0 to code 7 at tt, M1's V_GS rises from 0.922 to 1.008 V, S21 from 13.54 to 14.94 dB and IIP3 from -6.46 to -1.87 dBm, while NF falls from 2.58 to 2.39 dB. At ff_hot_rchigh code 0 takes NF to 3.11 dB, over the 3 dB stretch, and IIP3 to -6.58 dBm, and over both sweeps S21 at 2.44 GHz lies between 12.87 dB (ss_cold, code 0) and 15.38 dB (ff_cold, code 7), so codes below 4 should not be used to save current. No code of either trim takes mu to 1 or below at any corner (runs/trim_sweep.md, extracted).
 
-   * - Corner
-     - Peak at code 4 (GHz)
-     - Recentring code
-     - Its peak (GHz)
-   * - tt
-     - 2.427
-     - 3
-     - 2.440
-   * - ss_cold
-     - 2.386
-     - 0
-     - 2.439
-   * - ff_hot
-     - 2.457
-     - 6
-     - 2.439
-   * - ff_cold
-     - 2.459
-     - 6
-     - 2.441
-   * - ff_hot_rchigh
-     - 2.374
-     - 0
-     - 2.426
-
-At ff_hot_rchigh, where the capacitors are high, code 0 still leaves the peak 14 MHz below 2.44 GHz in normal mode (19 MHz in high gain, and 7 MHz at ss_cold in high gain), so the bank runs out of range there. The rows hold at code 4 regardless (Performance).
-
-The bias code trims the resistor of the beta multiplier. From code 0 to code 7 at tt, M1's V_GS rises from 0.921 to 1.009 V, S21 from 12.43 to 13.87 dB and IIP3 from -6.33 to -1.74 dBm, while NF falls from 2.59 to 2.40 dB. At ss_cold code 0 takes S21 to 11.63 dB and IIP3 to -8.23 dBm, so codes below 4 should not be used to save current at the slow corner. In high gain the same sweep gives 12.78 dB (ss_cold, code 0) to 15.56 dB (ff_cold, code 7), and NF stays at 3 dB or less except at ff_hot_rchigh with codes 0 and 1 (3.05 and 3.02 dB). No code of either trim takes mu to 1 or below at any corner in either mode.
+HGTRIM
 
 .. image:: plots/trim.png
    :alt: S21 at 2.44 GHz against tank code and bias code

@@ -2,13 +2,13 @@ Written by scripts/stability_fine.py (`make stability-fine`). Do not edit by han
 
 # Stability on a 1 MHz grid
 
-The output of the LNA is matched to 50 ohm by a tap on the drain tank in lna_load, a series capacitor Ca and a shunt capacitor Cb of 0.8 pF. Cb returns to its own ground pad vss_tap through a 1 nH bond (benches/package.spice), and the two are series resonant near 5.6 GHz. Rtap (3 ohm) in series with Cb damps that branch. Without it, tank codes 0 to 2 took mu below 1 between 6.92 and 7.50 GHz (doc/design_notes.rst).
+The output of the LNA is matched to 50 ohm by a tap on the drain tank in lna_load, a series capacitor Ca and a shunt capacitor Cb of 0.4 pF. Cb returns to its own ground pad vss_tap through a 1 nH bond (benches/package.spice), and the two are series resonant near 8 GHz. Rtap (about 10 ohm) in series with Cb damps that branch. At 3 ohm mu' fell to 0.99 near 5 GHz at ff_cold in high gain (doc/design_notes.rst).
 
-In high gain (pin hg) the de-Q resistor Rdeq (1.6 kohm) is switched off the tank, which raises the tank's Q, and the fourth Rb arm raises the bias current. Both modes are swept here, and a point below is one corner, mode and tank code.
+In high gain (pin hg) the de-Q resistor Rdeq (1.2 kohm) is switched off the tank, which raises the tank's Q, and the fourth Rb arm raises the bias current. Both modes are swept here, and a point below is one corner, mode and tank code.
 
 The sparam bench judges mu and mu' from 10 MHz to 20 GHz on a 10 MHz grid, so a dip narrower than that can lie between its points. The bench benches/sparam_fine.sp repeats its S-parameter sweep, with the same package, supply and 50 ohm ports, from 4 to 8 GHz in 1 MHz steps (4001 points). The 10 MHz points of the sparam bench in this range are every tenth point of that sweep, so the 10 MHz columns below are read from the same runs.
 
-It was run at the five corners below with tank_code at 0, 4 and 7 and bias_code 4, each in normal mode (hg 0) and in high gain (hg 1), without mismatch samples, on revision 5aca3e5 of the project, copied at the start of the record (files fingerprint abff1e29fbf0). The runs use the scratch configuration build/records/stability_fine/sparam_fine.toml, which the script writes with the library and cells of signoff/partrack_lna.toml and this bench alone, and which CI never reads. Netlists, as signoff reports them: Schematic of lna_load. lna_core is simulated from the extraction of its layout, by the layout key of signoff/partrack_lna.toml. mu and mu' (Edwards and Sinsky) are computed with measure.sparam from the S-parameters that each run wrote, and the lowest of each must agree with the figures that the bench's post logged. mu above 1 means unconditionally stable, and ✗ marks a value at or below 1.
+It was run at the five corners below with tank_code at 0, 4 and 7 and bias_code 4, each in normal mode (hg 0) and in high gain (hg 1), without mismatch samples, on revision 8392c82 of the project, copied at the start of the record (files fingerprint 705af1af60ea). The runs use the scratch configuration build/records/stability_fine/sparam_fine.toml, which the script writes with the library and cells of signoff/partrack_lna.toml and this bench alone, and which CI never reads. Netlists, as signoff reports them: Configured netlists. lna_core, lna_load are simulated from the extraction of their layout, by the layout key of signoff/partrack_lna.toml. mu and mu' (Edwards and Sinsky) are computed with measure.sparam from the S-parameters that each run wrote, and the lowest of each must agree with the figures that the bench's post logged. mu above 1 means unconditionally stable, and ✗ marks a value at or below 1.
 
 | Corner | Conditions |
 |---|---|
@@ -20,55 +20,55 @@ It was run at the five corners below with tank_code at 0, 4 and 7 and bias_code 
 
 ## Findings
 
-- The lowest mu of every point that ran is 1.079805, at 4.761 GHz (ff_cold, hg 1, tank_code 7).
-- In normal mode (hg 0) the lowest mu is 1.085478, at 4.923 GHz (ff_cold, hg 0, tank_code 7).
-- In high gain (hg 1) the lowest mu is 1.079805, at 4.761 GHz (ff_cold, hg 1, tank_code 7).
-- The lowest mu' of every point that ran is 1.005249, at 8.000 GHz (ff_cold, hg 1, tank_code 0).
-- In normal mode (hg 0) the lowest mu' is 1.006625, at 8.000 GHz (ss_cold, hg 0, tank_code 0).
-- In high gain (hg 1) the lowest mu' is 1.005249, at 8.000 GHz (ff_cold, hg 1, tank_code 0).
-- mu has 1 to 2 local minima from 4 to 8 GHz at a point.
+- The lowest mu of every point that ran is 1.052092, at 4.554 GHz (ff_cold, hg 1, tank_code 7).
+- In normal mode (hg 0) the lowest mu is 1.079660, at 4.785 GHz (ff_cold, hg 0, tank_code 7).
+- In high gain (hg 1) the lowest mu is 1.052092, at 4.554 GHz (ff_cold, hg 1, tank_code 7).
+- The lowest mu' of every point that ran is 1.006754, at 8.000 GHz (ss_cold, hg 1, tank_code 7).
+- In normal mode (hg 0) the lowest mu' is 1.006893, at 8.000 GHz (ss_cold, hg 0, tank_code 7).
+- In high gain (hg 1) the lowest mu' is 1.006754, at 8.000 GHz (ss_cold, hg 1, tank_code 7).
+- At every point mu has exactly one local minimum from 4 to 8 GHz, its lowest, between 4.034 and 4.924 GHz.
 - mu' has no local minimum from 4 to 8 GHz at any point and still falls at 8 GHz, so its lowest lies at the end of the sweep. Above 8 GHz it is judged by the 10 MHz grid of the sparam bench alone.
 - No value of mu or mu' is at or below 1 on the 1 MHz grid, at any point that ran.
-- The 1 MHz grid finds nothing that the 10 MHz grid misses. At each point the lowest mu and mu' lie at most 9e-07 below the lowest of the 10 MHz points, and no local minimum lies more than 0.001 below the 10 MHz points within 20 MHz of it.
-- Between 5.2 and 5.85 GHz, mu has a local minimum at 2 of 30 points, the lowest 1.098198 at 5.297 GHz (ff_cold, hg 0, tank_code 0). Each is the lowest mu of its point from 4 to 8 GHz, not a separate dip.
+- The 1 MHz grid finds nothing that the 10 MHz grid misses. At each point the lowest mu and mu' lie at most 1.3e-06 below the lowest of the 10 MHz points, and no local minimum lies more than 0.001 below the 10 MHz points within 20 MHz of it.
+- Between 5.2 and 5.85 GHz, mu has no local minimum at any point that ran.
 - Between 5.2 and 5.85 GHz, mu' has no local minimum at any point that ran.
-- Between 6.9 and 7.5 GHz, mu has a local minimum at 4 of 30 points, the lowest 1.126963 at 7.374 GHz (tt, hg 1, tank_code 0).
+- Between 6.9 and 7.5 GHz, mu has no local minimum at any point that ran.
 - Between 6.9 and 7.5 GHz, mu' has no local minimum at any point that ran.
 
 ## Lowest mu and mu' from 4 to 8 GHz
 
 | Corner | hg | tank_code | Lowest mu (1 MHz grid) | at (GHz) | Lowest mu (10 MHz grid) | at (GHz) | Lowest mu' (1 MHz grid) | at (GHz) | Lowest mu' (10 MHz grid) | at (GHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 1.122660 | 5.036 | 1.122661 | 5.040 | 1.007088 | 8.000 | 1.007088 | 8.000 |
-| tt | 0 | 4 | 1.115198 | 4.806 | 1.115199 | 4.810 | 1.008693 | 8.000 | 1.008693 | 8.000 |
-| tt | 0 | 7 | 1.109430 | 4.679 | 1.109431 | 4.680 | 1.008302 | 8.000 | 1.008302 | 8.000 |
-| tt | 1 | 0 | 1.121315 | 4.911 | 1.121315 | 4.910 | 1.005709 | 8.000 | 1.005709 | 8.000 |
-| tt | 1 | 4 | 1.112324 | 4.690 | 1.112324 | 4.690 | 1.008260 | 8.000 | 1.008260 | 8.000 |
-| tt | 1 | 7 | 1.105674 | 4.559 | 1.105674 | 4.560 | 1.007981 | 8.000 | 1.007981 | 8.000 |
-| ss_cold | 0 | 0 | 1.137171 | 4.848 | 1.137171 | 4.850 | 1.006625 | 8.000 | 1.006625 | 8.000 |
-| ss_cold | 0 | 4 | 1.129533 | 4.583 | 1.129533 | 4.580 | 1.008170 | 8.000 | 1.008170 | 8.000 |
-| ss_cold | 0 | 7 | 1.123134 | 4.446 | 1.123135 | 4.450 | 1.007904 | 8.000 | 1.007904 | 8.000 |
-| ss_cold | 1 | 0 | 1.136193 | 7.287 | 1.136193 | 7.290 | 1.005418 | 8.000 | 1.005418 | 8.000 |
-| ss_cold | 1 | 4 | 1.127533 | 4.493 | 1.127533 | 4.490 | 1.007866 | 8.000 | 1.007866 | 8.000 |
-| ss_cold | 1 | 7 | 1.120288 | 4.351 | 1.120288 | 4.350 | 1.007686 | 8.000 | 1.007686 | 8.000 |
-| ff_hot | 0 | 0 | 1.111346 | 5.251 | 1.111346 | 5.250 | 1.007826 | 8.000 | 1.007826 | 8.000 |
-| ff_hot | 0 | 4 | 1.104592 | 5.074 | 1.104593 | 5.070 | 1.009533 | 8.000 | 1.009533 | 8.000 |
-| ff_hot | 0 | 7 | 1.099878 | 4.971 | 1.099878 | 4.970 | 1.009094 | 8.000 | 1.009094 | 8.000 |
-| ff_hot | 1 | 0 | 1.108995 | 5.111 | 1.108995 | 5.110 | 1.006499 | 8.000 | 1.006499 | 8.000 |
-| ff_hot | 1 | 4 | 1.100974 | 4.945 | 1.100974 | 4.950 | 1.008873 | 8.000 | 1.008873 | 8.000 |
-| ff_hot | 1 | 7 | 1.095581 | 4.839 | 1.095582 | 4.840 | 1.008580 | 8.000 | 1.008580 | 8.000 |
-| ff_cold | 0 | 0 | 1.098198 | 5.297 | 1.098198 | 5.300 | 1.007082 | 8.000 | 1.007082 | 8.000 |
-| ff_cold | 0 | 4 | 1.090971 | 5.060 | 1.090971 | 5.060 | 1.009086 | 8.000 | 1.009086 | 8.000 |
-| ff_cold | 0 | 7 | 1.085478 | 4.923 | 1.085478 | 4.920 | 1.008508 | 8.000 | 1.008508 | 8.000 |
-| ff_cold | 1 | 0 | 1.093052 | 7.593 | 1.093053 | 7.590 | 1.005249 | 8.000 | 1.005249 | 8.000 |
-| ff_cold | 1 | 4 | 1.086487 | 4.902 | 1.086488 | 4.900 | 1.008393 | 8.000 | 1.008393 | 8.000 |
-| ff_cold | 1 | 7 | 1.079805 | 4.761 | 1.079805 | 4.760 | 1.008007 | 8.000 | 1.008007 | 8.000 |
-| ff_hot_rchigh | 0 | 0 | 1.156388 | 4.826 | 1.156388 | 4.830 | 1.007352 | 8.000 | 1.007352 | 8.000 |
-| ff_hot_rchigh | 0 | 4 | 1.148540 | 4.608 | 1.148540 | 4.610 | 1.009412 | 8.000 | 1.009412 | 8.000 |
-| ff_hot_rchigh | 0 | 7 | 1.142264 | 4.492 | 1.142264 | 4.490 | 1.008990 | 8.000 | 1.008990 | 8.000 |
-| ff_hot_rchigh | 1 | 0 | 1.155737 | 4.731 | 1.155738 | 4.730 | 1.006183 | 8.000 | 1.006183 | 8.000 |
-| ff_hot_rchigh | 1 | 4 | 1.146898 | 4.532 | 1.146898 | 4.530 | 1.009101 | 8.000 | 1.009101 | 8.000 |
-| ff_hot_rchigh | 1 | 7 | 1.140006 | 4.414 | 1.140007 | 4.410 | 1.008738 | 8.000 | 1.008738 | 8.000 |
+| tt | 0 | 0 | 1.139745 | 4.586 | 1.139746 | 4.590 | 1.007840 | 8.000 | 1.007840 | 8.000 |
+| tt | 0 | 4 | 1.130812 | 4.501 | 1.130812 | 4.500 | 1.007565 | 8.000 | 1.007565 | 8.000 |
+| tt | 0 | 7 | 1.125348 | 4.444 | 1.125349 | 4.440 | 1.007397 | 8.000 | 1.007397 | 8.000 |
+| tt | 1 | 0 | 1.112351 | 4.391 | 1.112351 | 4.390 | 1.007553 | 8.000 | 1.007553 | 8.000 |
+| tt | 1 | 4 | 1.104700 | 4.308 | 1.104701 | 4.310 | 1.007312 | 8.000 | 1.007312 | 8.000 |
+| tt | 1 | 7 | 1.100077 | 4.254 | 1.100077 | 4.250 | 1.007165 | 8.000 | 1.007165 | 8.000 |
+| ss_cold | 0 | 0 | 1.183260 | 4.347 | 1.183261 | 4.350 | 1.007365 | 8.000 | 1.007365 | 8.000 |
+| ss_cold | 0 | 4 | 1.169570 | 4.255 | 1.169571 | 4.250 | 1.007066 | 8.000 | 1.007066 | 8.000 |
+| ss_cold | 0 | 7 | 1.161289 | 4.193 | 1.161289 | 4.190 | 1.006893 | 8.000 | 1.006893 | 8.000 |
+| ss_cold | 1 | 0 | 1.156945 | 4.183 | 1.156945 | 4.180 | 1.007169 | 8.000 | 1.007169 | 8.000 |
+| ss_cold | 1 | 4 | 1.144633 | 4.093 | 1.144633 | 4.090 | 1.006905 | 8.000 | 1.006905 | 8.000 |
+| ss_cold | 1 | 7 | 1.137256 | 4.034 | 1.137256 | 4.030 | 1.006754 | 8.000 | 1.006754 | 8.000 |
+| ff_hot | 0 | 0 | 1.105881 | 4.850 | 1.105881 | 4.850 | 1.008207 | 8.000 | 1.008207 | 8.000 |
+| ff_hot | 0 | 4 | 1.100808 | 4.774 | 1.100809 | 4.770 | 1.007997 | 8.000 | 1.007997 | 8.000 |
+| ff_hot | 0 | 7 | 1.097701 | 4.723 | 1.097702 | 4.720 | 1.007865 | 8.000 | 1.007865 | 8.000 |
+| ff_hot | 1 | 0 | 1.080240 | 4.644 | 1.080241 | 4.640 | 1.007796 | 8.000 | 1.007796 | 8.000 |
+| ff_hot | 1 | 4 | 1.076211 | 4.572 | 1.076211 | 4.570 | 1.007619 | 8.000 | 1.007619 | 8.000 |
+| ff_hot | 1 | 7 | 1.073780 | 4.523 | 1.073781 | 4.520 | 1.007508 | 8.000 | 1.007508 | 8.000 |
+| ff_cold | 0 | 0 | 1.088771 | 4.924 | 1.088772 | 4.920 | 1.008123 | 8.000 | 1.008123 | 8.000 |
+| ff_cold | 0 | 4 | 1.083106 | 4.841 | 1.083106 | 4.840 | 1.007891 | 8.000 | 1.007891 | 8.000 |
+| ff_cold | 0 | 7 | 1.079660 | 4.785 | 1.079661 | 4.790 | 1.007746 | 8.000 | 1.007746 | 8.000 |
+| ff_cold | 1 | 0 | 1.059204 | 4.687 | 1.059205 | 4.690 | 1.007753 | 8.000 | 1.007753 | 8.000 |
+| ff_cold | 1 | 4 | 1.054749 | 4.607 | 1.054749 | 4.610 | 1.007551 | 8.000 | 1.007551 | 8.000 |
+| ff_cold | 1 | 7 | 1.052092 | 4.554 | 1.052093 | 4.550 | 1.007425 | 8.000 | 1.007425 | 8.000 |
+| ff_hot_rchigh | 0 | 0 | 1.212228 | 4.315 | 1.212229 | 4.310 | 1.007885 | 8.000 | 1.007885 | 8.000 |
+| ff_hot_rchigh | 0 | 4 | 1.197793 | 4.228 | 1.197793 | 4.230 | 1.007564 | 8.000 | 1.007564 | 8.000 |
+| ff_hot_rchigh | 0 | 7 | 1.188999 | 4.169 | 1.188999 | 4.170 | 1.007377 | 8.000 | 1.007377 | 8.000 |
+| ff_hot_rchigh | 1 | 0 | 1.188224 | 4.181 | 1.188224 | 4.180 | 1.007627 | 8.000 | 1.007627 | 8.000 |
+| ff_hot_rchigh | 1 | 4 | 1.175136 | 4.096 | 1.175137 | 4.100 | 1.007348 | 8.000 | 1.007348 | 8.000 |
+| ff_hot_rchigh | 1 | 7 | 1.167213 | 4.038 | 1.167213 | 4.040 | 1.007186 | 8.000 | 1.007186 | 8.000 |
 
 ## Near the tap's resonance (5.2 to 5.85 GHz)
 
@@ -76,36 +76,36 @@ Local minima are points of the 1 MHz grid inside the window that lie below the p
 
 | Corner | hg | tank_code | Local minima of mu | Local minima of mu' | Lowest mu | Lowest mu' |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0 | none | none | 1.123177 at 5.200 GHz | 1.030194 at 5.850 GHz |
-| tt | 0 | 4 | none | none | 1.118931 at 5.200 GHz | 1.029357 at 5.850 GHz |
-| tt | 0 | 7 | none | none | 1.116221 at 5.200 GHz | 1.028788 at 5.850 GHz |
-| tt | 1 | 0 | none | none | 1.122723 at 5.200 GHz | 1.031109 at 5.850 GHz |
-| tt | 1 | 4 | none | none | 1.118390 at 5.200 GHz | 1.030108 at 5.850 GHz |
-| tt | 1 | 7 | none | none | 1.115651 at 5.200 GHz | 1.029434 at 5.850 GHz |
-| ss_cold | 0 | 0 | none | none | 1.139236 at 5.200 GHz | 1.028789 at 5.850 GHz |
-| ss_cold | 0 | 4 | none | none | 1.138667 at 5.200 GHz | 1.027870 at 5.850 GHz |
-| ss_cold | 0 | 7 | none | none | 1.138215 at 5.200 GHz | 1.027263 at 5.850 GHz |
-| ss_cold | 1 | 0 | none | none | 1.139471 at 5.200 GHz | 1.029816 at 5.850 GHz |
-| ss_cold | 1 | 4 | none | none | 1.138891 at 5.200 GHz | 1.028689 at 5.850 GHz |
-| ss_cold | 1 | 7 | none | none | 1.138432 at 5.200 GHz | 1.027955 at 5.850 GHz |
-| ff_hot | 0 | 0 | 1.111346 at 5.251 GHz | none | 1.111346 at 5.251 GHz | 1.031855 at 5.850 GHz |
-| ff_hot | 0 | 4 | none | none | 1.105001 at 5.200 GHz | 1.031032 at 5.850 GHz |
-| ff_hot | 0 | 7 | none | none | 1.101212 at 5.200 GHz | 1.030477 at 5.850 GHz |
-| ff_hot | 1 | 0 | none | none | 1.109143 at 5.200 GHz | 1.032031 at 5.850 GHz |
-| ff_hot | 1 | 4 | none | none | 1.102633 at 5.200 GHz | 1.031101 at 5.850 GHz |
-| ff_hot | 1 | 7 | none | none | 1.098869 at 5.200 GHz | 1.030479 at 5.850 GHz |
-| ff_cold | 0 | 0 | 1.098198 at 5.297 GHz | none | 1.098198 at 5.297 GHz | 1.032658 at 5.850 GHz |
-| ff_cold | 0 | 4 | none | none | 1.091458 at 5.200 GHz | 1.031711 at 5.850 GHz |
-| ff_cold | 0 | 7 | none | none | 1.087377 at 5.200 GHz | 1.031067 at 5.850 GHz |
-| ff_cold | 1 | 0 | none | none | 1.095874 at 5.200 GHz | 1.033668 at 5.850 GHz |
-| ff_cold | 1 | 4 | none | none | 1.088743 at 5.200 GHz | 1.032537 at 5.850 GHz |
-| ff_cold | 1 | 7 | none | none | 1.084678 at 5.200 GHz | 1.031775 at 5.850 GHz |
-| ff_hot_rchigh | 0 | 0 | none | none | 1.158842 at 5.200 GHz | 1.029143 at 5.850 GHz |
-| ff_hot_rchigh | 0 | 4 | none | none | 1.157893 at 5.200 GHz | 1.028255 at 5.850 GHz |
-| ff_hot_rchigh | 0 | 7 | none | none | 1.157173 at 5.200 GHz | 1.027679 at 5.850 GHz |
-| ff_hot_rchigh | 1 | 0 | none | none | 1.159111 at 5.200 GHz | 1.029944 at 5.850 GHz |
-| ff_hot_rchigh | 1 | 4 | none | none | 1.158150 at 5.200 GHz | 1.028907 at 5.850 GHz |
-| ff_hot_rchigh | 1 | 7 | none | none | 1.157422 at 5.200 GHz | 1.028239 at 5.850 GHz |
+| tt | 0 | 0 | none | none | 1.153005 at 5.200 GHz | 1.026955 at 5.850 GHz |
+| tt | 0 | 4 | none | none | 1.146836 at 5.200 GHz | 1.026661 at 5.850 GHz |
+| tt | 0 | 7 | none | none | 1.143263 at 5.200 GHz | 1.026479 at 5.850 GHz |
+| tt | 1 | 0 | none | none | 1.134879 at 5.200 GHz | 1.027678 at 5.850 GHz |
+| tt | 1 | 4 | none | none | 1.130286 at 5.200 GHz | 1.027338 at 5.850 GHz |
+| tt | 1 | 7 | none | none | 1.127700 at 5.200 GHz | 1.027131 at 5.850 GHz |
+| ss_cold | 0 | 0 | none | none | 1.212792 at 5.200 GHz | 1.026593 at 5.850 GHz |
+| ss_cold | 0 | 4 | none | none | 1.202942 at 5.200 GHz | 1.026267 at 5.850 GHz |
+| ss_cold | 0 | 7 | none | none | 1.197154 at 5.200 GHz | 1.026061 at 5.850 GHz |
+| ss_cold | 1 | 0 | none | none | 1.198068 at 5.200 GHz | 1.027804 at 5.850 GHz |
+| ss_cold | 1 | 4 | none | none | 1.189611 at 5.200 GHz | 1.027411 at 5.850 GHz |
+| ss_cold | 1 | 7 | none | none | 1.184697 at 5.200 GHz | 1.027165 at 5.850 GHz |
+| ff_hot | 0 | 0 | none | none | 1.109701 at 5.200 GHz | 1.027143 at 5.850 GHz |
+| ff_hot | 0 | 4 | none | none | 1.106156 at 5.200 GHz | 1.026901 at 5.850 GHz |
+| ff_hot | 0 | 7 | none | none | 1.104167 at 5.200 GHz | 1.026759 at 5.850 GHz |
+| ff_hot | 1 | 0 | none | none | 1.089585 at 5.200 GHz | 1.026889 at 5.850 GHz |
+| ff_hot | 1 | 4 | none | none | 1.087574 at 5.200 GHz | 1.026640 at 5.850 GHz |
+| ff_hot | 1 | 7 | none | none | 1.086545 at 5.200 GHz | 1.026497 at 5.850 GHz |
+| ff_cold | 0 | 0 | none | none | 1.091100 at 5.200 GHz | 1.026770 at 5.850 GHz |
+| ff_cold | 0 | 4 | none | none | 1.086849 at 5.200 GHz | 1.026487 at 5.850 GHz |
+| ff_cold | 0 | 7 | none | none | 1.084480 at 5.200 GHz | 1.026326 at 5.850 GHz |
+| ff_cold | 1 | 0 | none | none | 1.067149 at 5.200 GHz | 1.026662 at 5.850 GHz |
+| ff_cold | 1 | 4 | none | none | 1.064820 at 5.200 GHz | 1.026369 at 5.850 GHz |
+| ff_cold | 1 | 7 | none | none | 1.063651 at 5.200 GHz | 1.026212 at 5.850 GHz |
+| ff_hot_rchigh | 0 | 0 | none | none | 1.246896 at 5.200 GHz | 1.027075 at 5.850 GHz |
+| ff_hot_rchigh | 0 | 4 | none | none | 1.236223 at 5.200 GHz | 1.026746 at 5.850 GHz |
+| ff_hot_rchigh | 0 | 7 | none | none | 1.229882 at 5.200 GHz | 1.026538 at 5.850 GHz |
+| ff_hot_rchigh | 1 | 0 | none | none | 1.233091 at 5.200 GHz | 1.028034 at 5.850 GHz |
+| ff_hot_rchigh | 1 | 4 | none | none | 1.223718 at 5.200 GHz | 1.027650 at 5.850 GHz |
+| ff_hot_rchigh | 1 | 7 | none | none | 1.218191 at 5.200 GHz | 1.027408 at 5.850 GHz |
 
 ## Near the former dip (6.9 to 7.5 GHz)
 
@@ -113,36 +113,36 @@ Local minima and lowest values as above.
 
 | Corner | hg | tank_code | Local minima of mu | Local minima of mu' | Lowest mu | Lowest mu' |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0 | none | none | 1.147093 at 6.900 GHz | 1.010699 at 7.500 GHz |
-| tt | 0 | 4 | none | none | 1.221299 at 6.900 GHz | 1.011377 at 7.500 GHz |
-| tt | 0 | 7 | none | none | 1.321411 at 6.900 GHz | 1.011904 at 7.500 GHz |
-| tt | 1 | 0 | 1.126963 at 7.374 GHz | none | 1.126963 at 7.374 GHz | 1.008975 at 7.500 GHz |
-| tt | 1 | 4 | none | none | 1.206260 at 6.900 GHz | 1.010586 at 7.500 GHz |
-| tt | 1 | 7 | none | none | 1.306583 at 6.900 GHz | 1.011497 at 7.500 GHz |
-| ss_cold | 0 | 0 | none | none | 1.161568 at 6.900 GHz | 1.009826 at 7.500 GHz |
-| ss_cold | 0 | 4 | none | none | 1.323303 at 6.900 GHz | 1.011081 at 7.500 GHz |
-| ss_cold | 0 | 7 | none | none | 1.617318 at 6.900 GHz | 1.011076 at 7.500 GHz |
-| ss_cold | 1 | 0 | 1.136193 at 7.287 GHz | none | 1.136193 at 7.287 GHz | 1.007926 at 7.500 GHz |
-| ss_cold | 1 | 4 | none | none | 1.298133 at 6.900 GHz | 1.010490 at 7.500 GHz |
-| ss_cold | 1 | 7 | none | none | 1.593240 at 6.900 GHz | 1.010781 at 7.500 GHz |
-| ff_hot | 0 | 0 | none | none | 1.137945 at 6.900 GHz | 1.011955 at 7.500 GHz |
-| ff_hot | 0 | 4 | none | none | 1.171755 at 6.900 GHz | 1.012034 at 7.500 GHz |
-| ff_hot | 0 | 7 | none | none | 1.206232 at 6.900 GHz | 1.012466 at 7.500 GHz |
-| ff_hot | 1 | 0 | 1.131654 at 7.257 GHz | none | 1.131654 at 7.257 GHz | 1.010560 at 7.500 GHz |
-| ff_hot | 1 | 4 | none | none | 1.166138 at 6.900 GHz | 1.011104 at 7.500 GHz |
-| ff_hot | 1 | 7 | none | none | 1.201361 at 6.900 GHz | 1.011794 at 7.500 GHz |
-| ff_cold | 0 | 0 | none | none | 1.117266 at 6.900 GHz | 1.011063 at 7.500 GHz |
-| ff_cold | 0 | 4 | none | none | 1.142640 at 6.900 GHz | 1.011120 at 7.500 GHz |
-| ff_cold | 0 | 7 | none | none | 1.171605 at 6.900 GHz | 1.011797 at 7.500 GHz |
-| ff_cold | 1 | 0 | none | none | 1.093949 at 7.500 GHz | 1.009268 at 7.500 GHz |
-| ff_cold | 1 | 4 | none | none | 1.133257 at 6.900 GHz | 1.009997 at 7.500 GHz |
-| ff_cold | 1 | 7 | none | none | 1.162206 at 6.900 GHz | 1.011124 at 7.500 GHz |
-| ff_hot_rchigh | 0 | 0 | none | none | 1.187793 at 6.900 GHz | 1.011179 at 7.500 GHz |
-| ff_hot_rchigh | 0 | 4 | none | none | 1.363223 at 6.900 GHz | 1.012215 at 7.500 GHz |
-| ff_hot_rchigh | 0 | 7 | none | none | 1.627733 at 6.900 GHz | 1.012555 at 7.500 GHz |
-| ff_hot_rchigh | 1 | 0 | 1.168828 at 7.293 GHz | none | 1.168828 at 7.293 GHz | 1.009764 at 7.500 GHz |
-| ff_hot_rchigh | 1 | 4 | none | none | 1.345377 at 6.900 GHz | 1.011700 at 7.500 GHz |
-| ff_hot_rchigh | 1 | 7 | none | none | 1.613983 at 6.900 GHz | 1.012269 at 7.500 GHz |
+| tt | 0 | 0 | none | none | 1.295430 at 6.900 GHz | 1.011673 at 7.500 GHz |
+| tt | 0 | 4 | none | none | 1.287786 at 6.900 GHz | 1.011320 at 7.500 GHz |
+| tt | 0 | 7 | none | none | 1.282980 at 6.900 GHz | 1.011088 at 7.500 GHz |
+| tt | 1 | 0 | none | none | 1.290347 at 6.900 GHz | 1.011333 at 7.500 GHz |
+| tt | 1 | 4 | none | none | 1.283310 at 6.900 GHz | 1.010989 at 7.500 GHz |
+| tt | 1 | 7 | none | none | 1.278903 at 6.900 GHz | 1.010764 at 7.500 GHz |
+| ss_cold | 0 | 0 | none | none | 1.424088 at 6.900 GHz | 1.011352 at 7.500 GHz |
+| ss_cold | 0 | 4 | none | none | 1.410221 at 6.900 GHz | 1.010898 at 7.500 GHz |
+| ss_cold | 0 | 7 | none | none | 1.401044 at 6.900 GHz | 1.010603 at 7.500 GHz |
+| ss_cold | 1 | 0 | none | none | 1.421613 at 6.900 GHz | 1.011112 at 7.500 GHz |
+| ss_cold | 1 | 4 | none | none | 1.408050 at 6.900 GHz | 1.010664 at 7.500 GHz |
+| ss_cold | 1 | 7 | none | none | 1.399094 at 6.900 GHz | 1.010376 at 7.500 GHz |
+| ff_hot | 0 | 0 | none | none | 1.208989 at 6.900 GHz | 1.011890 at 7.500 GHz |
+| ff_hot | 0 | 4 | none | none | 1.206245 at 6.900 GHz | 1.011635 at 7.500 GHz |
+| ff_hot | 0 | 7 | none | none | 1.204659 at 6.900 GHz | 1.011463 at 7.500 GHz |
+| ff_hot | 1 | 0 | none | none | 1.201863 at 6.900 GHz | 1.011347 at 7.500 GHz |
+| ff_hot | 1 | 4 | none | none | 1.199845 at 6.900 GHz | 1.011108 at 7.500 GHz |
+| ff_hot | 1 | 7 | none | none | 1.198716 at 6.900 GHz | 1.010949 at 7.500 GHz |
+| ff_cold | 0 | 0 | none | none | 1.182476 at 6.900 GHz | 1.011677 at 7.500 GHz |
+| ff_cold | 0 | 4 | none | none | 1.179927 at 6.900 GHz | 1.011405 at 7.500 GHz |
+| ff_cold | 0 | 7 | none | none | 1.178497 at 6.900 GHz | 1.011220 at 7.500 GHz |
+| ff_cold | 1 | 0 | none | none | 1.174771 at 6.900 GHz | 1.011252 at 7.500 GHz |
+| ff_cold | 1 | 4 | none | none | 1.173041 at 6.900 GHz | 1.010989 at 7.500 GHz |
+| ff_cold | 1 | 7 | none | none | 1.172127 at 6.900 GHz | 1.010813 at 7.500 GHz |
+| ff_hot_rchigh | 0 | 0 | none | none | 1.485797 at 6.900 GHz | 1.011965 at 7.500 GHz |
+| ff_hot_rchigh | 0 | 4 | none | none | 1.468596 at 6.900 GHz | 1.011520 at 7.500 GHz |
+| ff_hot_rchigh | 0 | 7 | none | none | 1.457351 at 6.900 GHz | 1.011226 at 7.500 GHz |
+| ff_hot_rchigh | 1 | 0 | none | none | 1.482235 at 6.900 GHz | 1.011688 at 7.500 GHz |
+| ff_hot_rchigh | 1 | 4 | none | none | 1.465430 at 6.900 GHz | 1.011248 at 7.500 GHz |
+| ff_hot_rchigh | 1 | 7 | none | none | 1.454482 at 6.900 GHz | 1.010960 at 7.500 GHz |
 
 ## Failed runs
 
