@@ -334,8 +334,8 @@ The first high-gain design missed s21_hg by up to 1.3 dB, because the tank's own
    * - P1
      - The plan's tank table counted lna_load with rfout unloaded (265 fF). With rfout on 50 ohm and the pad the tap presents 411 fF, and the review's deck then centred the tank at 2.554 GHz at code 4 with a trim range of only plus or minus 1.9%.
      - costs margin
-     - The tank is centred on the project's own benches, not on the table: S21 peaks and S22 at every code and corner are in the trim sweeps. The trim units were cut from 3.75 to 2.2 um so that the switches reach Q 17 at code 7 at ff_hot_rchigh (28 at tt, hand AC runs of the bank alone on the schematic), which leaves 63 to 80 fF between codes 0 and 7.
-     - runs/trim_sweep.md and runs/trim_sweep_hg.md (S21 peak at every code and corner)
+     - The tank is centred on the project's own benches, not on the table: S21 peaks and S22 of every code are in the trim sweeps, in full at tt and ff_hot_rchigh, with the code nearest 2.44 GHz named at every corner. About code 4 the bank moves the S21 peak by +24 and -17 MHz at tt (+1.0% and -0.7%), narrower than the plus or minus 2.5% of the plan. The rows hold at code 4 at every corner regardless. The trim units were cut from 3.75 to 2.2 um so that the switches reach Q 17 at code 7 at ff_hot_rchigh (28 at tt, hand AC runs of the bank alone on the schematic), which leaves 63 to 80 fF between codes 0 and 7.
+     - runs/trim_sweep.md and runs/trim_sweep_hg.md (S21 peak and S22 at every code)
    * - P2
      - mu' was shown only at the default code, 0.005 above 1, and the review's deck lost 0.015 of it from code 4 to code 7 in high gain.
      - may block mu_prime_hg
