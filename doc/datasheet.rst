@@ -261,7 +261,7 @@ The transistor P1dB is interpolated between the points of the model bench's swee
 
 Gain against available input power, the model (lines, Icarus) and the transistors of both extracted cells (markers), from ``make model-compression``.
 
-A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.000 to 3.017 dB/dB for the third-order products and 0.970 to 0.989 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
+A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.000 to 3.046 dB/dB for the third-order products and 0.969 to 0.987 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
 
 Stability
 ---------
