@@ -264,7 +264,7 @@ Symptom: with a fourth Rb arm and the de-Q resistor switched out, hand runs of t
 
 Cause: M1's transconductance saturates. Operating-point runs of the schematic at tt gave 18.5 mS at 3.4 mA, 21.7 mS at 6.4 mA, 22.5 mS at 8.2 mA and 23.2 mS at 12.2 mA, since a 0.15 um device is velocity saturated at these overdrives. The constant-gm loop then pushes the current up to find a g_m that the device cannot give, and at ff_hot the high-gain gain even falls as V_GS reaches 1.4 V. The stage's transconductance is also bounded near 1/(omega L_s), about 69 mS with L_s at 0.95 nH. Switching the de-Q resistor out gives 0.6 dB, and retuning the tap in high gain gave less than 0.1 dB more.
 
-First fix, which fell short: none of the attempts on the input stage reached the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.25 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md holds three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.70 dB at its worst corner (the arm of 1.1 kohm, ff_hot) and 15.36 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stood out of reach in signoff/pending.
+First fix, which fell short: none of the attempts on the input stage reached the 15 dB of s21_hg. The arm is one 2.3 kohm unit, like bit 2 of the trim, which raises the current about 1.5 times (5.25 mA at tt) and gave the best lowest-corner gain of the arms tried. With M1 redrawn as 20 fingers of 2.5 um (Gate resistance counted nowhere) and the L_s strap shortened (Q_s low after the gate resistance), ``make signoff`` reads 13.67 to 15.27 dB in high gain on the extracted core, 0.67 to 1.10 dB over normal mode, so 15 dB is met at ff_cold only. runs/hg_attempts.md held three attempts on the schematic (the design; an arm of 1.1 kohm; an arm of 0.55 kohm with Rfeed doubled and the on-chip part of L_s cut to 0.05 nH), whose best is 13.70 dB at its worst corner (the arm of 1.1 kohm, ff_hot) and 15.36 dB at ff_cold alone. s21_hg and mode_settle_hg, which reads the same gain at the end of a mode change, stood out of reach in signoff/pending.
 
 Second cause: a breakdown of the tank at tt measured its own conductance at 3.09 mS, of which L_d took 1.85 mS and Rdeq only 0.45 mS, against 3.51 mS reflected from the 50 ohm load. Switching Rdeq out therefore removed only 15% of the tank's own loss.
 

@@ -245,7 +245,7 @@ The Modes section of the plan went to a reviewer who had the specification and t
      - The de-Q resistor is worth 0.6 to 0.7 dB, not 1.3 dB, and degeneration compresses the g_m lever, so 1.5 times the g_m reaches only 13.9 to 15.2 dB in high gain from the 12.31 dB corner.
      - blocks s21_hg
      - The step was budgeted at 1.7 times the g_m, which the device does not have (M6). High gain takes 1.5 times the current and switches the de-Q resistor out. S21 in high gain is 13.67 to 15.27 dB, 15 dB being met at ff_cold only, and s21_hg stands out of reach.
-     - rows s21_hg and power_hg; runs/hg_attempts.md
+     - rows s21_hg and power_hg; the attempts record left the tree when the load gave the step (doc/design_notes.rst, High-gain step far short of its budget)
    * - M2
      - With only the de-Q switch inverted, a design with margin still gives 15.5 dB in high gain at tt, so the first mode fault would pass.
      - fault not caught
@@ -275,7 +275,7 @@ The Modes section of the plan went to a reviewer who had the specification and t
      - M1's transconductance flattens near 22 mS at tt and 18 mS at ff_hot, so the planned 30 mS does not exist at any current. A toy of the whole amplifier gave 13.55 to 15.30 dB in high gain. The reviewer proposed setting s21_hg near 13 dB.
      - blocks s21_hg and mode_settle_hg
      - Confirmed on the project's benches. The row was not eased. Three attempts (the design, more current, and every lever together) reach 15.36 dB at best at one corner (ff_cold) and 13.70 dB at best at their worst corner, on the schematic. The design's arm gives 13.67 to 15.27 dB extracted. s21_hg and mode_settle_hg stand out of reach with their best figures.
-     - runs/hg_attempts.md (make hg-attempts); rows s21_hg and mode_settle_hg, listed in signoff/pending
+     - rows s21_hg and mode_settle_hg, now met through the load (Review of high gain through the load); the attempts record left the tree
    * - M7
      - The PMOS feeding vcas has only 0.15 V or less at some corners, under its own V_dsat, so in high gain vcas follows vdd and M1's drain-source voltage falls.
      - costs margin
