@@ -284,7 +284,7 @@ The tank code switches MIM capacitors of about 10 fF a unit onto the drain tank.
 
 The bias code trims the resistor of the beta multiplier. From code 0 to code 7 at tt, M1's V_GS rises from 0.922 to 1.008 V, S21 from 13.54 to 14.94 dB and IIP3 from -6.46 to -1.87 dBm, while NF falls from 2.58 to 2.39 dB. At ff_hot_rchigh code 0 takes NF to 3.11 dB, over the 3 dB stretch, and IIP3 to -6.58 dBm, and over both sweeps S21 at 2.44 GHz lies between 12.87 dB (ss_cold, code 0) and 15.38 dB (ff_cold, code 7), so codes below 4 should not be used to save current. No code of either trim takes mu to 1 or below at any corner (runs/trim_sweep.md, extracted).
 
-HGTRIM
+In high gain (runs/trim_sweep_hg.md, extracted) the S21 peak sits lower, because the de-Q resistor no longer damps the tank's own susceptance, and each tank step moves it by about 7 MHz (at tt from 2.429 GHz at code 0 to 2.383 GHz at code 7). S21 at 2.44 GHz moves by 0.53 dB at most over the tank codes. At ff_hot_rchigh S22 runs from -14.31 dB at code 0 to -8.69 dB at code 7, so in high gain the high codes should not be used at the high-capacitance corners. The bias code moves high-gain S21 from 15.76 to 16.55 dB at tt and from 14.93 to 16.06 dB at ss_cold, where code 0 is the one point of the 80 that misses the 15 dB of s21_hg, and IIP3 from -5.98 to -2.55 dBm at ss_cold. No code takes mu to 1 or below in high gain.
 
 .. image:: plots/trim.png
    :alt: S21 at 2.44 GHz against tank code and bias code

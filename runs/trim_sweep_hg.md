@@ -2,175 +2,107 @@ Written by scripts/trim_sweep.py (`make trim-sweep-hg`). Do not edit by hand.
 
 # Trim codes in high gain
 
-The LNA has two static 3-bit trims, both at code 4 unless set otherwise. tank_code switches a binary bank of MIM capacitors (30 fF units) onto the drain tank and so moves the band, and bias_code trims the resistor Rb of the constant-gm bias and so the bias current. benches/package.spice drives the trim pins from the parameters tank_code and bias_code.
+The LNA has two static 3-bit trims, both at code 4 unless set otherwise. tank_code switches a binary bank of MIM capacitors (units of about 10 fF) onto the drain tank and so moves the band, and bias_code trims the resistor Rb of the constant-gm bias and so the bias current. benches/package.spice drives the trim pins from the parameters tank_code and bias_code.
 
-The sparam, noise and tone2 benches were run at the five corners with tank_code swept over 0 to 7 at bias_code 4, and with bias_code swept over 0 to 7 at tank_code 4, without mismatch samples, in high gain (hg 1), on revision 5aca3e5 of the project, copied at the start of the record (files fingerprint abff1e29fbf0). Netlists, as signoff reports them: Schematic of lna_load. lna_core is simulated from the extraction of its layout, by the layout key of signoff/partrack_lna.toml. The figures are those that each run logged. The S21 peak is found over the wide (10 MHz steps) and in-band (0.5 MHz steps) sweeps of the sparam run, from a parabola through the highest point and its two neighbours. The lowest mu is taken from 10 MHz to 20 GHz, and mu below 1 means potentially unstable. ✗ marks a figure that misses a row.
+The sparam, noise and tone2 benches were run at the five corners with tank_code swept over 0 to 7 at bias_code 4, and with bias_code swept over 0 to 7 at tank_code 4, without mismatch samples, in high gain (hg 1), on revision 8392c82 of the project, copied at the start of the record (files fingerprint 8bd9f55dcf4b). Netlists, as signoff reports them: Configured netlists. lna_core, lna_load are simulated from the extraction of their layout, by the layout key of signoff/partrack_lna.toml. The figures are those that each run logged. The S21 peak is found over the wide (10 MHz steps) and in-band (0.5 MHz steps) sweeps of the sparam run, from a parabola through the highest point and its two neighbours. The lowest mu is taken from 10 MHz to 20 GHz, and mu below 1 means potentially unstable. ✗ marks a figure that misses a row.
 
-Every run is in high gain: hg is 1, so the fourth Rb arm RH is switched in and the de-Q resistor Rdeq is switched off the tank. The figures are judged against the high-gain rows of signoff/partrack_lna.toml (iip3_hg, mu_hg, nf_hg, s11_hg, s21_hg). The same sweeps in normal mode are in runs/trim_sweep.md.
+Every run is in high gain: hg is 1, so the fourth Rb arm RH is switched in and the de-Q resistor Rdeq is switched off the tank. The figures are judged against the high-gain rows of signoff/partrack_lna.toml (iip3_hg, mu_hg, nf_hg, s11_hg, s21_hg, s22_hg). The same sweeps in normal mode are in runs/trim_sweep.md.
 
 The runs use the scratch configuration build/records/trim_sweep_hg/trim_sweep_hg.toml, which the script writes with the library, cells and benches of signoff/partrack_lna.toml and none of its rows, so that each run holds only the points asked for. CI never reads it.
 
 ## Findings
 
-- A higher tank_code lowers the S21 peak, by about 12 MHz a code at tt (2.468 GHz at code 0, 2.387 GHz at code 7).
-- The code that puts the S21 peak nearest 2.44 GHz is 3 at tt; 0 at ss_cold and ff_hot_rchigh; 6 at ff_hot and ff_cold.
-- At ss_cold even code 0 leaves the peak 7 MHz below 2.44 GHz, so the bank runs out of range there.
-- At ff_hot_rchigh even code 0 leaves the peak 19 MHz below 2.44 GHz, so the bank runs out of range there.
-- S21 at 2.44 GHz changes by at most 0.79 dB over the tank codes at any corner.
+- A higher tank_code lowers the S21 peak, by about 7 MHz a code at tt (2.429 GHz at code 0, 2.383 GHz at code 7).
+- The code that puts the S21 peak nearest 2.44 GHz is 0 at tt, ss_cold and ff_hot_rchigh; 3 at ff_hot and ff_cold.
+- At tt even code 0 leaves the peak 11 MHz below 2.44 GHz, so the bank runs out of range there.
+- At ss_cold even code 0 leaves the peak 46 MHz below 2.44 GHz, so the bank runs out of range there.
+- At ff_hot_rchigh even code 0 leaves the peak 61 MHz below 2.44 GHz, so the bank runs out of range there.
+- S21 at 2.44 GHz changes by at most 0.53 dB over the tank codes at any corner.
 - A higher bias_code raises V_GS of M1 at tt, and S21 rises, NF falls and IIP3 rises with it.
-- From bias_code 0 to 7 at tt, V_GS of M1 goes from 0.994 to 1.117 V, S21 from 13.60 to 14.72 dB, NF from 2.48 to 2.34 dB and IIP3 from -6.34 to -0.09 dBm.
-- From bias_code 0 to 7 at ss_cold, V_GS of M1 goes from 0.993 to 1.060 V, S21 from 12.78 to 14.21 dB, NF from 2.13 to 1.98 dB and IIP3 from -9.61 to -3.61 dBm.
-- The bias code moves IIP3 the most at tt, by 6.25 dB over the codes.
+- From bias_code 0 to 7 at tt, V_GS of M1 goes from 0.964 to 1.096 V, S21 from 15.76 to 16.55 dB, NF from 2.43 to 2.32 dB and IIP3 from -3.97 to -0.63 dBm.
+- From bias_code 0 to 7 at ss_cold, V_GS of M1 goes from 0.971 to 1.039 V, S21 from 14.93 to 16.06 dB, NF from 2.08 to 1.95 dB and IIP3 from -5.98 to -2.55 dBm.
+- The bias code moves IIP3 the most at ss_cold, by 3.44 dB over the codes.
 - Every bias_code keeps mu above 1 at every corner that ran.
-- The lowest mu of both sweeps is 1.000002, at 0.01 GHz (bias_code=5 at ff_cold).
-- S21 at 2.44 GHz lies between 12.78 dB (bias_code=0 at ss_cold) and 15.56 dB (bias_code=7 at ff_cold) over both sweeps.
+- The lowest mu of both sweeps is 1.000001, at 0.01 GHz (bias_code=0 at ff_cold).
+- S21 at 2.44 GHz lies between 14.93 dB (bias_code=0 at ss_cold) and 17.27 dB (bias_code=7 at ff_cold) over both sweeps.
 
 ## Choice of corner
 
 | Corner | S21 peak at tank_code 4 (GHz) | Offset (MHz) | tank_code nearest 2.44 GHz | Its S21 peak (GHz) | IIP3 range over bias_code (dB) | S21 range over bias_code (dB) | Least margin over bias_code (dB) |
 |---|---|---|---|---|---|---|---|
-| tt (tt, 25 C, 1.8 V) | 2.422 | -18 | 3 | 2.435 | 6.25 | 1.11 | -1.40 (S21, code 0) |
-| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 2.377 | -63 | 0 | 2.433 | 6.00 | 1.43 | -2.22 (S21, code 0) |
-| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 2.455 | +15 | 6 | 2.436 | 3.60 | 0.34 | -0.92 (S21, code 0) |
-| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 2.456 | +16 | 6 | 2.437 | 5.23 | 0.93 | -0.37 (S21, code 0) |
-| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 2.366 | -74 | 0 | 2.421 | 4.62 | 0.94 | -1.98 (S21, code 0) |
+| tt (tt, 25 C, 1.8 V) | 2.402 | -38 | 0 | 2.429 | 3.34 | 0.79 | 0.57 (NF, code 0) |
+| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 2.361 | -79 | 0 | 2.394 | 3.44 | 1.13 | -0.07 (S21, code 0) |
+| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 2.434 | -6 | 3 | 2.441 | 2.14 | 0.28 | 0.18 (NF, code 0) |
+| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 2.436 | -4 | 3 | 2.442 | 2.70 | 0.62 | 1.09 (NF, code 0) |
+| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 2.348 | -92 | 0 | 2.379 | 2.32 | 0.70 | 0.02 (S21, code 0) |
 
-The tank sweep is shown in full at tt and at ff_hot_rchigh, the corner whose S21 peak at the default code lies farthest from 2.44 GHz (-74 MHz), so it needs the largest correction. The bias sweep is shown in full at tt and at ss_cold, the corner where a bias code takes S21, NF or IIP3 nearest its limit (S21 2.22 dB beyond it at code 0).
+The tank sweep is shown in full at tt and at ff_hot_rchigh, the corner whose S21 peak at the default code lies farthest from 2.44 GHz (-92 MHz), so it needs the largest correction. The bias sweep is shown in full at tt and at ss_cold, the corner where a bias code takes S21, NF or IIP3 nearest its limit (S21 0.07 dB beyond it at code 0).
 
 ## tank_code at tt
 
 tt, 25 C, 1.8 V, bias_code 4.
 
-| tank_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.468 | 14.23 ✗ | -18.43 | 1.000003 | 0.01 | 2.38 | -2.65 | 1.053 |
-| 1 | 2.457 | 14.29 ✗ | -18.98 | 1.000003 | 0.01 | 2.38 | -2.57 | 1.053 |
-| 2 | 2.445 | 14.34 ✗ | -19.66 | 1.000003 | 0.01 | 2.38 | -2.47 | 1.053 |
-| 3 | 2.435 | 14.36 ✗ | -20.24 | 1.000003 | 0.01 | 2.38 | -2.38 | 1.053 |
-| 4 | 2.422 | 14.37 ✗ | -20.95 | 1.000003 | 0.01 | 2.39 | -2.28 | 1.053 |
-| 5 | 2.411 | 14.35 ✗ | -21.37 | 1.000003 | 0.01 | 2.39 | -2.19 | 1.053 |
-| 6 | 2.398 | 14.31 ✗ | -21.42 | 1.000003 | 0.01 | 2.39 | -2.09 | 1.053 |
-| 7 | 2.387 | 14.25 ✗ | -21.47 | 1.000003 | 0.01 | 2.39 | -1.98 | 1.053 |
+| tank_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | S22 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.429 | 16.33 | -18.86 | -16.49 | 1.000001 | 0.01 | 2.36 | -2.07 | 1.027 |
+| 1 | 2.423 | 16.33 | -18.87 | -17.95 | 1.000001 | 0.01 | 2.36 | -2.02 | 1.027 |
+| 2 | 2.416 | 16.33 | -18.87 | -19.44 | 1.000001 | 0.01 | 2.36 | -1.97 | 1.027 |
+| 3 | 2.410 | 16.32 | -18.87 | -17.78 | 1.000001 | 0.01 | 2.36 | -1.93 | 1.027 |
+| 4 | 2.402 | 16.30 | -18.87 | -15.91 | 1.000001 | 0.01 | 2.36 | -1.85 | 1.027 |
+| 5 | 2.396 | 16.28 | -18.88 | -14.75 | 1.000001 | 0.01 | 2.36 | -1.80 | 1.027 |
+| 6 | 2.389 | 16.24 | -18.88 | -13.50 | 1.000001 | 0.01 | 2.36 | -1.72 | 1.027 |
+| 7 | 2.383 | 16.21 | -18.89 | -12.66 | 1.000001 | 0.01 | 2.36 | -1.66 | 1.027 |
 
 ## tank_code at ff_hot_rchigh
 
 ff, 105 C, 1.7 V, resistors and capacitors high, bias_code 4.
 
-| tank_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.421 | 13.98 ✗ | -19.28 | 1.000004 | 0.01 | 2.89 | -4.68 | 0.965 |
-| 1 | 2.409 | 13.95 ✗ | -19.54 | 1.000004 | 0.01 | 2.90 | -4.60 | 0.965 |
-| 2 | 2.394 | 13.88 ✗ | -19.83 | 1.000004 | 0.01 | 2.90 | -4.49 | 0.965 |
-| 3 | 2.381 | 13.79 ✗ | -20.11 | 1.000004 | 0.01 | 2.90 | -4.39 | 0.965 |
-| 4 | 2.366 | 13.67 ✗ | -20.42 | 1.000004 | 0.01 | 2.91 | -4.28 | 0.965 |
-| 5 | 2.353 | 13.53 ✗ | -20.70 | 1.000004 | 0.01 | 2.91 | -4.18 | 0.965 |
-| 6 | 2.339 | 13.37 ✗ | -20.99 | 1.000004 | 0.01 | 2.91 | -4.07 | 0.965 |
-| 7 | 2.326 | 13.19 ✗ | -21.26 | 1.000004 | 0.01 | 2.92 | -3.96 | 0.965 |
+| tank_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | S22 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.379 | 15.77 | -18.16 | -14.31 | 1.000002 | 0.01 | 2.86 | -4.79 | 0.947 |
+| 1 | 2.372 | 15.72 | -18.25 | -13.31 | 1.000002 | 0.01 | 2.86 | -4.74 | 0.947 |
+| 2 | 2.364 | 15.66 | -18.35 | -12.19 | 1.000002 | 0.01 | 2.86 | -4.66 | 0.947 |
+| 3 | 2.357 | 15.60 | -18.44 | -11.43 | 1.000002 | 0.01 | 2.86 | -4.61 | 0.947 |
+| 4 | 2.348 | 15.51 | -18.56 | -10.51 | 1.000002 | 0.01 | 2.86 | -4.52 | 0.947 |
+| 5 | 2.341 | 15.43 | -18.65 | -9.89 | 1.000002 | 0.01 | 2.86 | -4.46 | 0.947 |
+| 6 | 2.332 | 15.33 | -18.76 | -9.19 | 1.000002 | 0.01 | 2.86 | -4.37 | 0.947 |
+| 7 | 2.326 | 15.25 | -18.85 | -8.69 | 1.000002 | 0.01 | 2.86 | -4.31 | 0.947 |
 
 ## bias_code at tt
 
 tt, 25 C, 1.8 V, tank_code 4.
 
-| bias_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.431 | 13.60 ✗ | -19.06 | 1.000003 | 0.01 | 2.48 | -6.34 | 0.994 |
-| 1 | 2.428 | 13.82 ✗ | -19.53 | 1.000003 | 0.01 | 2.45 | -5.27 | 1.007 |
-| 2 | 2.426 | 14.02 ✗ | -20.01 | 1.000003 | 0.01 | 2.43 | -4.23 | 1.022 |
-| 3 | 2.424 | 14.20 ✗ | -20.48 | 1.000003 | 0.01 | 2.41 | -3.23 | 1.037 |
-| 4 | 2.422 | 14.37 ✗ | -20.95 | 1.000003 | 0.01 | 2.39 | -2.28 | 1.053 |
-| 5 | 2.420 | 14.51 ✗ | -21.07 | 1.000003 | 0.01 | 2.37 | -1.41 | 1.071 |
-| 6 | 2.418 | 14.63 ✗ | -20.85 | 1.000003 | 0.01 | 2.35 | -0.67 | 1.092 |
-| 7 | 2.416 | 14.72 ✗ | -20.65 | 1.000003 | 0.01 | 2.34 | -0.09 | 1.117 |
+| bias_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | S22 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.410 | 15.76 | -19.93 | -16.88 | 1.000001 | 0.01 | 2.43 | -3.97 | 0.964 |
+| 1 | 2.408 | 15.92 | -19.62 | -16.59 | 1.000001 | 0.01 | 2.41 | -3.42 | 0.977 |
+| 2 | 2.405 | 16.07 | -19.33 | -16.33 | 1.000001 | 0.01 | 2.39 | -2.88 | 0.992 |
+| 3 | 2.404 | 16.19 | -19.09 | -16.11 | 1.000001 | 0.01 | 2.37 | -2.36 | 1.008 |
+| 4 | 2.402 | 16.30 | -18.87 | -15.91 | 1.000001 | 0.01 | 2.36 | -1.85 | 1.027 |
+| 5 | 2.401 | 16.39 | -18.69 | -15.74 | 1.000001 | 0.01 | 2.34 | -1.38 | 1.047 |
+| 6 | 2.399 | 16.48 | -18.53 | -15.58 | 1.000001 | 0.01 | 2.33 | -0.97 | 1.070 |
+| 7 | 2.398 | 16.55 | -18.40 | -15.44 | 1.000001 | 0.01 | 2.32 | -0.63 | 1.096 |
 
 ## bias_code at ss_cold
 
 ss, -40 C, 1.7 V, resistors and capacitors high, tank_code 4.
 
-| bias_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.386 | 12.78 ✗ | -20.22 | 1.000004 | 0.01 | 2.13 | -9.61 | 0.993 |
-| 1 | 2.384 | 13.04 ✗ | -20.68 | 1.000004 | 0.01 | 2.10 | -8.71 | 1.001 |
-| 2 | 2.381 | 13.28 ✗ | -21.12 | 1.000004 | 0.01 | 2.07 | -7.81 | 1.010 |
-| 3 | 2.379 | 13.50 ✗ | -21.53 | 1.000004 | 0.01 | 2.05 | -6.92 | 1.019 |
-| 4 | 2.377 | 13.70 ✗ | -21.92 | 1.000004 | 0.01 | 2.03 | -6.05 | 1.029 |
-| 5 | 2.375 | 13.88 ✗ | -21.70 | 1.000004 | 0.01 | 2.01 | -5.21 | 1.039 |
-| 6 | 2.373 | 14.05 ✗ | -21.29 | 1.000004 | 0.01 | 1.99 | -4.39 | 1.049 |
-| 7 | 2.372 | 14.21 ✗ | -20.87 | 1.000004 | 0.01 | 1.98 | -3.61 | 1.060 |
+| bias_code | S21 peak (GHz) | S21 (dB) | S11 (dB) | S22 (dB) | Lowest mu | at (GHz) | NF (dB) | IIP3 (dBm) | V_GS of M1 (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.370 | 14.93 ✗ | -22.11 | -10.96 | 1.000002 | 0.01 | 2.08 | -5.98 | 0.971 |
+| 1 | 2.367 | 15.14 | -22.25 | -10.88 | 1.000002 | 0.01 | 2.05 | -5.47 | 0.979 |
+| 2 | 2.365 | 15.34 | -21.66 | -10.80 | 1.000002 | 0.01 | 2.03 | -4.96 | 0.987 |
+| 3 | 2.363 | 15.51 | -21.12 | -10.72 | 1.000002 | 0.01 | 2.01 | -4.47 | 0.996 |
+| 4 | 2.361 | 15.67 | -20.63 | -10.66 | 1.000002 | 0.01 | 2.00 | -3.99 | 1.005 |
+| 5 | 2.360 | 15.81 | -20.20 | -10.59 | 1.000002 | 0.01 | 1.98 | -3.51 | 1.015 |
+| 6 | 2.358 | 15.94 | -19.81 | -10.54 | 1.000002 | 0.01 | 1.97 | -3.03 | 1.027 |
+| 7 | 2.357 | 16.06 | -19.47 | -10.49 | 1.000002 | 0.01 | 1.95 | -2.55 | 1.039 |
 
 ## Misses
 
-Row s21_hg is missed at 68 of the 80 points that ran.
-Row nf_hg is missed at 1 of the 80 points that ran.
+Row s21_hg is missed at 1 of the 80 points that ran.
 
-- tank_code=0 at tt: S21 14.23 dB (row s21_hg)
-- tank_code=1 at tt: S21 14.29 dB (row s21_hg)
-- tank_code=2 at tt: S21 14.34 dB (row s21_hg)
-- tank_code=3 at tt: S21 14.36 dB (row s21_hg)
-- tank_code=4 at tt: S21 14.37 dB (row s21_hg)
-- tank_code=5 at tt: S21 14.35 dB (row s21_hg)
-- tank_code=6 at tt: S21 14.31 dB (row s21_hg)
-- tank_code=7 at tt: S21 14.25 dB (row s21_hg)
-- tank_code=0 at ss_cold: S21 13.88 dB (row s21_hg)
-- tank_code=1 at ss_cold: S21 13.88 dB (row s21_hg)
-- tank_code=2 at ss_cold: S21 13.85 dB (row s21_hg)
-- tank_code=3 at ss_cold: S21 13.79 dB (row s21_hg)
-- tank_code=4 at ss_cold: S21 13.70 dB (row s21_hg)
-- tank_code=5 at ss_cold: S21 13.59 dB (row s21_hg)
-- tank_code=6 at ss_cold: S21 13.44 dB (row s21_hg)
-- tank_code=7 at ss_cold: S21 13.29 dB (row s21_hg)
-- tank_code=0 at ff_hot: S21 14.16 dB (row s21_hg)
-- tank_code=1 at ff_hot: S21 14.24 dB (row s21_hg)
-- tank_code=2 at ff_hot: S21 14.32 dB (row s21_hg)
-- tank_code=3 at ff_hot: S21 14.37 dB (row s21_hg)
-- tank_code=4 at ff_hot: S21 14.43 dB (row s21_hg)
-- tank_code=5 at ff_hot: S21 14.45 dB (row s21_hg)
-- tank_code=6 at ff_hot: S21 14.48 dB (row s21_hg)
-- tank_code=7 at ff_hot: S21 14.48 dB (row s21_hg)
-- tank_code=0 at ff_cold: S21 14.92 dB (row s21_hg)
-- tank_code=0 at ff_hot_rchigh: S21 13.98 dB (row s21_hg)
-- tank_code=1 at ff_hot_rchigh: S21 13.95 dB (row s21_hg)
-- tank_code=2 at ff_hot_rchigh: S21 13.88 dB (row s21_hg)
-- tank_code=3 at ff_hot_rchigh: S21 13.79 dB (row s21_hg)
-- tank_code=4 at ff_hot_rchigh: S21 13.67 dB (row s21_hg)
-- tank_code=5 at ff_hot_rchigh: S21 13.53 dB (row s21_hg)
-- tank_code=6 at ff_hot_rchigh: S21 13.37 dB (row s21_hg)
-- tank_code=7 at ff_hot_rchigh: S21 13.19 dB (row s21_hg)
-- bias_code=0 at tt: S21 13.60 dB (row s21_hg)
-- bias_code=1 at tt: S21 13.82 dB (row s21_hg)
-- bias_code=2 at tt: S21 14.02 dB (row s21_hg)
-- bias_code=3 at tt: S21 14.20 dB (row s21_hg)
-- bias_code=4 at tt: S21 14.37 dB (row s21_hg)
-- bias_code=5 at tt: S21 14.51 dB (row s21_hg)
-- bias_code=6 at tt: S21 14.63 dB (row s21_hg)
-- bias_code=7 at tt: S21 14.72 dB (row s21_hg)
-- bias_code=0 at ss_cold: S21 12.78 dB (row s21_hg)
-- bias_code=1 at ss_cold: S21 13.04 dB (row s21_hg)
-- bias_code=2 at ss_cold: S21 13.28 dB (row s21_hg)
-- bias_code=3 at ss_cold: S21 13.50 dB (row s21_hg)
-- bias_code=4 at ss_cold: S21 13.70 dB (row s21_hg)
-- bias_code=5 at ss_cold: S21 13.88 dB (row s21_hg)
-- bias_code=6 at ss_cold: S21 14.05 dB (row s21_hg)
-- bias_code=7 at ss_cold: S21 14.21 dB (row s21_hg)
-- bias_code=0 at ff_hot: S21 14.08 dB (row s21_hg)
-- bias_code=1 at ff_hot: S21 14.23 dB (row s21_hg)
-- bias_code=2 at ff_hot: S21 14.34 dB (row s21_hg)
-- bias_code=3 at ff_hot: S21 14.40 dB (row s21_hg)
-- bias_code=4 at ff_hot: S21 14.43 dB (row s21_hg)
-- bias_code=5 at ff_hot: S21 14.40 dB (row s21_hg)
-- bias_code=6 at ff_hot: S21 14.34 dB (row s21_hg)
-- bias_code=7 at ff_hot: S21 14.25 dB (row s21_hg)
-- bias_code=0 at ff_cold: S21 14.63 dB (row s21_hg)
-- bias_code=1 at ff_cold: S21 14.82 dB (row s21_hg)
-- bias_code=2 at ff_cold: S21 14.98 dB (row s21_hg)
-- bias_code=0 at ff_hot_rchigh: S21 13.02 dB (row s21_hg)
-- bias_code=0 at ff_hot_rchigh: NF 3.02 dB (row nf_hg)
-- bias_code=1 at ff_hot_rchigh: S21 13.20 dB (row s21_hg)
-- bias_code=2 at ff_hot_rchigh: S21 13.37 dB (row s21_hg)
-- bias_code=3 at ff_hot_rchigh: S21 13.53 dB (row s21_hg)
-- bias_code=4 at ff_hot_rchigh: S21 13.67 dB (row s21_hg)
-- bias_code=5 at ff_hot_rchigh: S21 13.79 dB (row s21_hg)
-- bias_code=6 at ff_hot_rchigh: S21 13.88 dB (row s21_hg)
-- bias_code=7 at ff_hot_rchigh: S21 13.96 dB (row s21_hg)
+- bias_code=0 at ss_cold: S21 14.93 dB (row s21_hg)
 
 ## Failed runs
 
