@@ -13,6 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+ABSTRACTS := $(LEAVES:%=build/layout/%.lef)
 
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
@@ -37,13 +38,13 @@ build/lvs/%.spice: xschem/%.sch $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%
 	@test -s $@
 	@sleep 1
 
-# the drawn leaves; Magic's errors go to each one's log
-layout: $(LAYOUTS)
+# the drawn leaves and their LEF abstracts, both from one Magic run; its errors go to each one's log
+layout: $(LAYOUTS) $(ABSTRACTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds build/layout/%.lef: layout/%.tcl
 	@mkdir -p $(@D)
-	rm -f $@
-	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1 && test -s $@ \
+	rm -f $(@D)/$*.gds $(@D)/$*.lef
+	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1 && test -s $(@D)/$*.gds && test -s $(@D)/$*.lef \
 	  || { tail -20 $(@D)/$*.log; exit 1; }
 
 layout-png: $(LAYOUTS)
@@ -70,7 +71,7 @@ test: deps pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUTS)
+signoff: netlists $(LAYOUTS) $(ABSTRACTS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

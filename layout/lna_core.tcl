@@ -813,4 +813,5 @@ pin vdd m5 [expr {$xright - 2}] [expr {[dict get $dev(Cbulk) y] + 1}] $xright [e
 
 file mkdir $root/build/layout
 gds write $root/build/layout/lna_core.gds
+lef write $root/build/layout/lna_core.lef
 quit -noprompt

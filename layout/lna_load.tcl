@@ -221,4 +221,5 @@ pin hg m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1
 
 file mkdir $root/build/layout
 gds write $root/build/layout/lna_load.gds
+lef write $root/build/layout/lna_load.lef
 quit -noprompt

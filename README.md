@@ -103,7 +103,7 @@ Every binding row of the specification is met, both stretch rows too, and so is 
 
 The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
 
-The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC errors (KLayout deck and Magic's full rules), an LVS match against the schematic without wire loads, the capacitance-only extraction, and the rows core_current (supply current of lna_core after a ramp, benches/core.sp, 3.51 to 8.46 mA at the five corners) and core_current_hg (7.68 mA at tt in high gain, 7.0 mA or more). The core is 370.2 by 187.5 um (lna_core.area_um2 of that run, 69416 um^2; doc/lna_core_layout.png), most of it the 60 pF of supply decoupling and the PMOS mirror. MA and its cascode are split in halves on either side of MB and MBC, and MP1 in halves on either side of MP2, so each pair shares its centroid.
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC errors (KLayout deck and Magic's full rules), an LVS match against the schematic without wire loads, the capacitance-only extraction, the LEF abstract (its size, each pin on its own net's metal and every other piece of metal under an obstruction), and the rows core_current (supply current of lna_core after a ramp, benches/core.sp, 3.51 to 8.46 mA at the five corners) and core_current_hg (7.68 mA at tt in high gain, 7.0 mA or more). The core is 370.2 by 187.5 um (lna_core.area_um2 of that run, 69416 um^2; doc/lna_core_layout.png), most of it the 60 pF of supply decoupling and the PMOS mirror. MA and its cascode are split in halves on either side of MB and MBC, and MP1 in halves on either side of MP2, so each pair shares its centroid.
 
 The drawn load alone is judged by `signoff run signoff/lna_load.toml` in the same way, with its row load_conductance on benches/load.sp (0.781 to 0.940 mS at the five corners, 0.62 to 1.13 mS). lna_load is 44.7 by 20.8 um (lna_load.area_um2, 928 um^2; doc/lna_load_layout.png): C_a and C_b side by side over Rdeq, MDQ in its own well under R_tap, a substrate ring on vss, tank and rfout on met4 and met5. The coils stay outside both cells as lumped models.
 
@@ -126,7 +126,7 @@ Records made outside CI are in runs/, each written by a script under scripts/ th
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what the project has built: it runs the benches at the corners and with mismatch samples, holds each figure to the specification's limits and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. lna_core, lna_load and partrack_lna each end in SIGNOFF PASS, with every row on the extracted layouts and the four planted faults of partrack_lna (startup_drain, deq_quarter, deq_gate_inverted, hg_arm_inverted) and the one of lna_core (replica_net) caught. signoff/pending keeps the supply sensitivity of the bias, an aim of the architecture and no row, out of reach of this bias after four attempts (doc/design_notes.rst). The limits are an unchanged copy of the locked file signoff/partrack_lna.limits.toml.
+The project needs the `signoff` command, which judges what the project has built: it runs the benches at the corners and with mismatch samples, holds each figure to the specification's limits and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. lna_core, lna_load and partrack_lna each end in SIGNOFF PASS, with every row on the extracted layouts and the four planted faults of partrack_lna (startup_drain, deq_quarter, deq_gate_inverted, hg_arm_inverted) and the one of lna_core (replica_net) caught. The two drawn cells are also judged on the LEF abstract that Magic writes beside each GDS (build/layout/lna_core.lef and lna_load.lef). signoff/pending keeps the supply sensitivity of the bias, an aim of the architecture and no row, out of reach of this bias after four attempts (doc/design_notes.rst). The limits are an unchanged copy of the locked file signoff/partrack_lna.limits.toml.
 
 ## Running
 
@@ -178,7 +178,7 @@ The trim and mode pins are CMOS levels on vss, driven by the SoC, and stay stati
 | xschem/ | leaf schematics lna_core (with lna_gm, lna_bias, lna_startup, lna_trim) and lna_load; the subcell symbols come from xschem/make_symbol.tcl (`make symbols`) |
 | spice/ | hand-written lna and coil levels, gate_resistance.spice, written by scripts/gate_resistance.py, and load_coil.spice, L_d and its capacitance written by scripts/load_coil.py |
 | benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, mode_settle (hg toggled both ways) and wake (en rising with the supply up), package.spice with the pads' bonds and the trim and mode drivers that they share, supply_bonds.spice with the supply bondwires, core.sp, the bench of lna_core alone, load.sp, the bench of lna_load alone, compress.sp (one-tone sweep of the model bench) and settle_tc.sp (the mode steps with no tone, for the model's time constants), model.py (the model bench, a command), and supply_impedance.sp and sparam_fine.sp of the records |
-| layout/ | lna_core.tcl and lna_load.tcl, the Magic scripts that draw the two cells with the kit's device generators (`make layout`), and lna_core_png.py for their pictures (`make layout-png`) |
+| layout/ | lna_core.tcl and lna_load.tcl, the Magic scripts that draw the two cells with the kit's device generators and write their GDS and LEF (`make layout`), and lna_core_png.py for their pictures (`make layout-png`) |
 | scripts/ | the scripts behind the records in runs/, the datasheet's plots (plots.py) and its corner table (datasheet_table.py), gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`), and load_coil.py, which writes spice/load_coil.spice from the spiral's geometry and the kit's metal figures (`make load-coil`) |
 | runs/ | records made outside CI, failures too |
 | measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model and the time constants of the mode steps |
@@ -187,4 +187,4 @@ The trim and mode pins are CMOS levels on vss, driven by the SoC, and stay stati
 | signoff/ | the sign-off configurations (partrack_lna for the whole amplifier, lna_core and lna_load for the drawn cells), the locked limits and the pending list |
 | doc/ | datasheet.rst with datasheet_figures.rst and plots/, design_review.rst (faults found in the plan and their fixes), design_notes.rst (failures met while designing), lna_core_layout.png and lna_load_layout.png |
 
-The xschem netlists are written twice into build/: build/sim with the wire-load and bottom-plate capacitors for simulation, and build/lvs without them. The GDS of both cells goes to build/layout/. Every bench simulates lna_core and lna_load from their extraction; `signoff sim ... --schematic` forces the schematics.
+The xschem netlists are written twice into build/: build/sim with the wire-load and bottom-plate capacitors for simulation, and build/lvs without them. The GDS and the LEF abstract of both cells go to build/layout/. Every bench simulates lna_core and lna_load from their extraction; `signoff sim ... --schematic` forces the schematics.
