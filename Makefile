@@ -1,6 +1,8 @@
 # partrack-lna
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/partrack_lna.toml
 LEAVES := lna_core lna_load
@@ -9,6 +11,10 @@ BENCHES := sparam noise tone2 amplify powerup model mode_settle wake load
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The benches' post commands and the model bench call python3 from PATH, so the
+# environment's bin goes first for everything that make runs
+export PATH := $(VENV)/bin:$(PATH)
 
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
@@ -47,7 +53,7 @@ build/layout/%.gds build/layout/%.lef: layout/%.tcl
 	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1 && test -s $(@D)/$*.gds && test -s $(@D)/$*.lef \
 	  || { tail -20 $(@D)/$*.log; exit 1; }
 
-layout-png: $(LAYOUTS)
+layout-png: deps $(LAYOUTS)
 	$(PYTHON) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png
 	$(PYTHON) layout/lna_core_png.py build/layout/lna_load.gds doc/lna_load_layout.png 900 420
 
@@ -58,9 +64,17 @@ symbols:
 	cd xschem && tclsh make_symbol.tcl lna_startup nbias pbias vcas vdd vss en:in en_b
 	cd xschem && tclsh make_symbol.tcl lna_trim tank vss tank_trim0:in tank_trim1:in tank_trim2:in
 
-# Python packages that the measurements and tests import
-deps:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy matplotlib
+# Python packages that the measurements and tests import. They go into a virtual
+# environment under build/ because a distribution's python3 refuses installs outside one
+# (PEP 668). The list of what was installed marks it as complete.
+deps: build/venv/packages.txt
+
+build/venv/packages.txt:
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
+	$(PYTHON) -m pip freeze > $@.part
+	mv $@.part $@
 
 # every bench at the typical corner
 sim: deps netlists $(LAYOUTS)
@@ -68,10 +82,10 @@ sim: deps netlists $(LAYOUTS)
 
 test: deps pytest signoff pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUTS) $(ABSTRACTS)
+signoff: deps netlists $(LAYOUTS) $(ABSTRACTS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -121,7 +135,7 @@ plots: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/plots.py
 
 # the datasheet's corner table, from the last `make signoff`
-datasheet-table:
+datasheet-table: deps
 	$(PYTHON) scripts/datasheet_table.py
 
 stability-fine: deps netlists $(LAYOUTS)
@@ -132,9 +146,9 @@ leakage: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/leakage.py
 
 # M1 and M2's gate resistance, from the drawn fingers and the kit's tech file
-gate-resistance:
+gate-resistance: deps
 	$(PYTHON) scripts/gate_resistance.py
 
 # L_d and its capacitance to substrate, from the spiral's geometry and the kit's tech file
-load-coil:
+load-coil: deps
 	$(PYTHON) scripts/load_coil.py

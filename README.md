@@ -130,14 +130,14 @@ The project needs the `signoff` command, which judges what the project has built
 
 ## Running
 
-The machine must have ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (iverilog and vvp), the sky130A PDK under $PDK_ROOT, Tcl, Python 3 with NumPy, matplotlib and pytest, and `signoff`. Two commands do everything from a fresh clone:
+The machine must have ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (iverilog and vvp), the sky130A PDK under $PDK_ROOT, Tcl, Python 3 with its venv module (python3-venv on Debian), and `signoff`. Two commands do everything from a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics, draws both cells and runs every bench at the typical corner, printing its figures |
 | `make test` | the measurement and record tests, then `signoff run` on every configuration in signoff/ (the drawn cells' DRC, LVS and extraction among them), then the pending list |
 
-Both install NumPy, matplotlib and pytest from PyPI where they are missing. `.ci/run` installs the rest that CI uses and calls `make test`.
+Both start by creating a virtual environment in build/venv with the python3 found on PATH (`make BASE_PYTHON=...` names another) and installing pytest, NumPy and matplotlib into it from PyPI. This is done once, and `make clean` removes it with the rest of build/. A distribution's own python3 refuses installs outside such an environment. Make puts build/venv/bin first on PATH for everything it runs, so the benches' post commands, which call python3, find the packages, while `signoff` keeps its own Python. To run `signoff` by hand, put the environment first on PATH in the same way, for example `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/partrack_lna.toml sparam --corner tt`. `.ci/run` installs the rest that CI uses (python3-venv where the ensurepip module is missing) and calls `make test`.
 
 `make signoff` took 10 min 42 s on 8 cores for the figures above (revision 30120fb): 36 s for lna_core, 4 s for lna_load and 10 min 14 s for partrack_lna, whose benches run side by side. The wall time of one run of each bench, from the first to the last file of its run folder in that run, was:
 
