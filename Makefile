@@ -6,6 +6,7 @@ PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/partrack_lna.toml
 LEAVES := lna_core lna_load
+CORNERS := tt,ss_cold,ff_hot,ff_cold,ff_hot_rchigh
 SUBCELLS := lna_gm lna_bias lna_startup lna_trim
 BENCHES := sparam noise tone2 amplify powerup model mode_settle wake load
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
@@ -23,7 +24,7 @@ ABSTRACTS := $(LEAVES:%=build/layout/%.lef)
 
 .PHONY: all deps netlists symbols sim test pytest signoff pending clean \
 	crossings supply-sweep iip3-mismatch iip3-extracted pad-sweep layout layout-png \
-	trim-sweep supply-impedance model-compression model-slope plots \
+	trim-sweep supply-impedance model-curves datasheet-model model-faults plots \
 	datasheet-table stability-fine gate-resistance trim-sweep-hg leakage load-coil
 .NOTPARALLEL:
 
@@ -125,11 +126,42 @@ trim-sweep-hg: deps netlists $(LAYOUTS)
 supply-impedance: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_impedance.py
 
-model-compression: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py compression
+# the model's fitted sets, its errors and its long sweeps at the five corners in both modes
+model-curves: deps netlists $(LAYOUTS)
+	@git diff --quiet HEAD -- || { echo "model-curves: commit first, the record names its revision"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --at hg=0,1 -j 3 --out build/records/model
+	$(PYTHON) scripts/model_curves.py build/records/model/spec --revision $$(git rev-parse --short HEAD) \
+	  --command "make model-curves" > build/records/model_curves.md
+	mv build/records/model_curves.md runs/model_curves.md
 
-model-slope: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py slope
+# the datasheet's table of the fitted sets, from the last `make signoff`
+datasheet-model: deps
+	$(PYTHON) scripts/model_curves.py build/signoff/partrack_lna/spec --parameters \
+	  --revision $$(git rev-parse --short HEAD) --command "make datasheet-model" > build/datasheet_model.rst
+	mv build/datasheet_model.rst doc/datasheet_model.rst
+
+# each planted model fault on a copy at tt in both modes, against the model rows
+model-faults: deps netlists $(LAYOUTS)
+	@git diff --quiet HEAD -- || { echo "model-faults: commit first, the record names its revision"; exit 1; }
+	rm -rf build/model_faults
+	@for patch in tests/faults/model/*.patch; do \
+	  name=$$(basename $$patch .patch); copy=build/model_faults/$$name; \
+	  mkdir -p $$copy/build && git archive HEAD | tar -x -C $$copy && cp -r build/sim build/layout $$copy/build/ \
+	    && patch -s -d $$copy -p1 < $$patch || exit 1; \
+	  echo "model-faults: $$name"; \
+	  (cd $$copy && $(SIGNOFF) sim signoff/partrack_lna.toml model --corner tt --at hg=0,1 -j 2 --out out) \
+	    > $$copy/sim.log 2>&1; \
+	done
+	@{ echo "Written by \`make model-faults\` on revision $$(git rev-parse --short HEAD). Do not edit by hand."; \
+	  echo; echo "# Planted model faults"; echo; \
+	  echo "Each patch of tests/faults/model was applied to a copy of the tree, and the model bench ran at tt in both modes. A fault is caught when a row is missed."; \
+	  for patch in tests/faults/model/*.patch; do \
+	    name=$$(basename $$patch .patch); table=build/model_faults/$$name/out/spec/table.md; \
+	    echo; echo "## $$name"; echo; sed -n '1,/^$$/p' $$patch; \
+	    if [ -s $$table ]; then echo "Rows missed: $$(grep -c '| missed |' $$table)."; echo; cat $$table; \
+	    else echo "The run left no table: failed."; fi; \
+	  done; } > build/model_faults.md
+	mv build/model_faults.md runs/model_faults.md
 
 plots: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/plots.py

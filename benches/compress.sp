@@ -17,13 +17,14 @@ rload rfout 0 50
 set numdgt=15
 * each point is its own transient from the operating point: 10 ns for the tone to settle,
 * then 25 ns (61 cycles) for the DFT; the loop runs over the available power below 0 dBm
-foreach below 40 28 24 21 19 17 15 13
+foreach below 40 30 25 22 19 17 15 13 11 9 7 5 3
   let amp = 2 * sqrt(2 * 50 * 1e-3 * 10^(-$below / 10))
   alterparam vamp = $&amp
   reset
   tran 5p 35n 0 5p
-  linearize v(rfout)
+  linearize v(rfout) v(xdut.xcore.gate) v(xdut.src)
   wrdata compress_{$below}.txt v(rfout)
+  wrdata vgs_{$below}.txt v(xdut.xcore.gate)-v(xdut.src)
 end
 .endc
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Model bench: the transistors at this corner and mode, the fit, then the model's own runs."""
+"""Model bench: the transistors in both modes and in power-down, the fit, then the model's runs."""
 
 import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,36 +14,57 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from measure import compression, noise, settling, sparam, twotone  # noqa: E402
+from measure import band, compression, noise, settling, twotone  # noqa: E402
 from measure.cli import run  # noqa: E402
 from measure.dft import Window, dbm  # noqa: E402
 from measure.onetone import check_settled  # noqa: E402
+from measure.sparam import BAND_FILE, WIDE_FILE, read_sweep  # noqa: E402
 from measure.wrdata import MeasureError, read_real  # noqa: E402
 
 BENCHES = ROOT / "benches"
 MODEL_SOURCES = [ROOT / "model" / "lna_model.sv", ROOT / "model" / "lna_model_tb.sv"]
+PARAMETER_FILE = "model_parameters.txt"
 
 TONE_HZ = 2.44e9
 COMPRESS_START_NS = 10.0
 COMPRESS_WINDOW_NS = 25.0
 TONE2_ARGS = ["--pin-dbm", "-30", "--start-ns", "10", "--window-ns", "50"]
 
-# the small-signal gain is taken at the sweep's lowest power, where a3 costs 0.001 dB
-SMALL_SIGNAL_DBM = -40.0
-
-# the model runs on the transistor transients' 5 ps grid, 60 ns like tone2
+# the model runs on the transistor transients' 5 ps grid; the mode steps at the lowest rate
 SAMPLE_HZ = 200e9
+LOWEST_SAMPLE_HZ = 50e9
+TONE_SAMPLES = 7001
 TONE2_SAMPLES = 12001
-NOISE_SAMPLES = 200000
+NOISE_SAMPLES = 800000
+NOISE_SKIP = 2000
 SEED = 1
 R0_OHM = 50.0
 BOLTZMANN = 1.380649e-23
 T0_K = 290.0
 
+# band edges of the model against S21, each with a window of whole cycles
+BAND_TONES = ((2.0e9, 25.0), (2.9e9, 20.0))
+SMALL_SIGNAL_DBM = -40.0
+
+# the mode steps: hg toggles at 100 ns, each state then lasts this many of its time constants
+STEP_START_S = 100e-9
+HG_SPAN = 12
+WAKE_SPAN = 14
+STEP_WINDOW_S = 25e-9
+STEP_GUARD_S = 5e-9
+
+# the kit's limit on a thin-oxide device's gate-source voltage
+VGS_LIMIT_V = 1.8
+
 # the transient's small-signal gain must agree with S21, or its time step is too coarse
 S21_TOLERANCE_DB = 0.1
 
+# ngspice runs side by side, one thread each
+WORKERS = 3
+
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+MODES = {"normal": (0, 1), "high": (1, 1), "off": (0, 0)}
 
 
 class BenchError(MeasureError):
@@ -93,7 +115,8 @@ def write_deck(source, folder, header, netlist, tail=()):
     return deck
 
 
-def ngspice(deck, folder):
+def ngspice(deck):
+    folder = deck.parent
     log = folder / (deck.stem + ".log")
     with open(log, "w", encoding="utf-8") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
@@ -131,10 +154,6 @@ def deck_parameters(deck, names):
     return [spice_number(found[name]) for name in names]
 
 
-def figures_of(measure, argv):
-    return dict(measure(argv))
-
-
 def compression_points(deck):
     """Available powers (dBm) of the sweep, from the deck's foreach line."""
     for line in deck.read_text(encoding="ascii").splitlines():
@@ -158,12 +177,45 @@ def measure_compression(folder, deck):
     return record
 
 
-def run_model(folder, name, parameters, tones, samples):
-    """Compile the model with these parameters and run its testbench; returns the record."""
+def gate_source_limit_dbm(folder, deck):
+    """Available input power at which M1's gate-source voltage first peaks at VGS_LIMIT_V.
+
+    Returns the power, interpolated between sweep points, or None if the sweep stays below.
+    """
+    powers, labels = compression_points(deck)
+    peaks = []
+    for label in labels:
+        time, value = read_real(str(folder / f"vgs_{label}.txt"))
+        window = value[time >= COMPRESS_START_NS * 1e-9]
+        if window.size == 0:
+            raise BenchError(f"vgs_{label}.txt: no samples after {COMPRESS_START_NS:g} ns")
+        peaks.append(float(np.max(np.abs(window))))
+    over = [index for index, peak in enumerate(peaks) if peak >= VGS_LIMIT_V]
+    if not over:
+        return None, peaks[-1]
+    upper = over[0]
+    if upper == 0:
+        raise BenchError(f"M1's gate-source voltage is {peaks[0]:.3f} V at the sweep's lowest power")
+    share = (VGS_LIMIT_V - peaks[upper - 1]) / (peaks[upper] - peaks[upper - 1])
+    return powers[upper - 1] + share * (powers[upper] - powers[upper - 1]), peaks[upper]
+
+
+def s21_at(folder):
+    """Frequencies and S21 of both sweeps of a sparam run, in frequency order."""
+    _, wide_freq, _, wide_s21, _, _ = read_sweep(folder, WIDE_FILE)
+    _, band_freq, _, band_s21, _, _ = read_sweep(folder, BAND_FILE)
+    freq = np.concatenate([wide_freq, band_freq])
+    s21 = np.concatenate([wide_s21, band_s21])
+    freq, first = np.unique(freq, return_index=True)
+    return freq, s21[first]
+
+
+def compile_model(folder, name, parameters, sample_hz, clock_hz=None):
+    """An Icarus image of the testbench with this set of the model."""
     image = folder / f"{name}.vvp"
-    record = folder / f"{name}.txt"
-    overrides = dict(parameters, TONES=tones, SAMPLES=samples, SAMPLE_HZ=SAMPLE_HZ,
-                     R0_OHM=R0_OHM, SEED=SEED)
+    overrides = dict(parameters, SAMPLE_HZ=sample_hz, R0_OHM=R0_OHM, SEED=SEED)
+    if clock_hz is not None:
+        overrides["CLOCK_HZ"] = clock_hz
     command = ["iverilog", "-g2012", "-Wall", "-s", "lna_model_tb", "-o", str(image)]
     command += [f"-Plna_model_tb.{key}={float(value)!r}" if isinstance(value, float)
                 else f"-Plna_model_tb.{key}={int(value)}" for key, value in overrides.items()]
@@ -173,9 +225,16 @@ def run_model(folder, name, parameters, tones, samples):
         message = (compiled.stderr or compiled.stdout).strip().splitlines()
         raise BenchError(f"iverilog {name}: " + (message[0] if message else
                                                  f"exit code {compiled.returncode}"))
+    return image
 
-    ran = subprocess.run(["vvp", "-n", str(image), f"+record={record}"], cwd=folder,
-                         capture_output=True, text=True, check=False)
+
+def run_model(image, name, **stimulus):
+    """Run an image with the testbench's plusargs; returns the record."""
+    record = image.parent / f"{name}.txt"
+    plusargs = [f"+{key}={value!r}" if isinstance(value, float) else f"+{key}={value}"
+                for key, value in stimulus.items()]
+    ran = subprocess.run(["vvp", "-n", str(image), f"+record={record}", *plusargs],
+                         cwd=image.parent, capture_output=True, text=True, check=False)
     unexpected = [line for line in ran.stdout.splitlines() + ran.stderr.splitlines()
                   if line.strip() and "$finish called" not in line]
     if ran.returncode != 0 or unexpected or not record.is_file():
@@ -184,31 +243,99 @@ def run_model(folder, name, parameters, tones, samples):
     return record
 
 
-def model_parameters(fit, nf_db, hg, en, tau_hg_s, tau_wake_s):
-    """Parameters of a model run held in the mode of the pins hg and en.
-
-    Only that mode is fitted, so both enabled sets are the fitted one, and the
-    power-down feed-through is the fitted gain in power-down and 0 otherwise.
-    """
-    fitted = {"A1": fit.a1, "A3": fit.a3, "LIMIT_V": fit.limit_v, "NF_DB": nf_db}
-    high_gain = {f"{key}_HG": value for key, value in fitted.items()}
-    return dict(fitted, **high_gain, A1_OFF=0.0 if en else fit.a1, TAU_HG_S=tau_hg_s,
-                TAU_WAKE_S=tau_wake_s, HG=hg, EN=en)
+def tone_gain_db(record, pin_dbm, freq=TONE_HZ, window_ns=COMPRESS_WINDOW_NS):
+    window = Window(str(record), COMPRESS_START_NS * 1e-9, window_ns * 1e-9)
+    check_settled(window, freq)
+    return dbm(window.amplitude(freq)) - pin_dbm
 
 
-def model_gain_db(folder, parameters):
-    """Small-signal gain of the model from a single tone."""
-    record = run_model(folder, "model_gain", dict(parameters, PIN_DBM=SMALL_SIGNAL_DBM), 1,
-                       TONE2_SAMPLES)
-    window = Window(str(record), COMPRESS_START_NS * 1e-9, COMPRESS_WINDOW_NS * 1e-9)
-    return dbm(window.amplitude(TONE_HZ)) - SMALL_SIGNAL_DBM
+def model_set(fit, bands, nf_db, a1_off, taus):
+    """Parameters of the model from the fits of both modes and of power-down."""
+    parameters = {}
+    for mode, suffix in (("normal", ""), ("high", "_HG")):
+        result, shape = fit[mode], bands[mode]
+        parameters.update({
+            "A1" + suffix: result.a1, "A3" + suffix: result.a3,
+            "LIMIT_V" + suffix: result.limit_v, "SMOOTH" + suffix: result.smooth,
+            "NF_DB" + suffix: nf_db[mode],
+            "F_IN_HZ" + suffix: shape.f_in_hz, "Q_IN" + suffix: shape.q_in,
+            "F_TANK_HZ" + suffix: shape.f_tank_hz, "Q_TANK" + suffix: shape.q_tank,
+        })
+    parameters.update(A1_OFF=a1_off, TAU_HG_S=taus[0], TAU_WAKE_S=taus[1],
+                      DELAY_S=(bands["normal"].delay_s + bands["high"].delay_s) / 2)
+    return {key: float(value) for key, value in parameters.items()}
 
 
-def model_noise_figure_db(record, a1):
-    """Noise figure of the model from its output with no input."""
+def noise_figure_db(record, a1, shape):
+    """Noise figure of the model from its output with no input, over its own noise bandwidth."""
     _, output = read_real(str(record))
-    excess = np.var(output) / a1 ** 2 / (BOLTZMANN * T0_K * R0_OHM * SAMPLE_HZ / 2)
-    return 10 * math.log10(1 + excess)
+    if output.size <= 2 * NOISE_SKIP:
+        raise BenchError(f"{record.name}: {output.size} samples, too few for the noise figure")
+    variance = np.var(output[NOISE_SKIP:])
+    bandwidth = shape.noise_bandwidth_hz(SAMPLE_HZ / 2)
+    return 10 * math.log10(1 + variance / (a1 ** 2 * BOLTZMANN * T0_K * R0_OHM * bandwidth))
+
+
+def mode_steps(image, taus, hg):
+    """Gains of the model through a toggle of hg, power-down and wake-up, at the lowest rate.
+
+    Returns the settled gains (row's mode, other mode, power-down, other mode after wake)
+    and the model's own time constants, read where one time constant of each step has passed.
+    """
+    tau_hg, tau_wake = taus
+    toggle = STEP_START_S
+    off = toggle + HG_SPAN * tau_hg
+    on = off + WAKE_SPAN * tau_wake
+    end = on + WAKE_SPAN * tau_wake
+
+    def sample(time):
+        return int(round(time * LOWEST_SAMPLE_HZ))
+
+    record = run_model(image, "model_steps", samples=sample(end), tones=1,
+                       pin_dbm=SMALL_SIGNAL_DBM, hg=hg, en=1, hg_toggle=sample(toggle),
+                       en_off=sample(off), en_on=sample(on))
+    time, value = read_real(str(record))
+
+    def amplitude(start):
+        window = Window.from_samples(record.name, time, value, start, STEP_WINDOW_S)
+        return window.amplitude(TONE_HZ)
+
+    def settled(at):
+        return amplitude(at - STEP_GUARD_S - STEP_WINDOW_S)
+
+    levels = [settled(toggle), settled(off), settled(on), settled(end)]
+    hg_share = (amplitude(toggle + tau_hg - STEP_WINDOW_S / 2) - levels[0]) / (levels[1] - levels[0])
+    wake_share = (amplitude(on + tau_wake - STEP_WINDOW_S / 2) - levels[2]) / (levels[3] - levels[2])
+    for share in (hg_share, wake_share):
+        if not 0 < share < 1:
+            raise BenchError(f"model_steps: a step is {share:.3f} of the way one time constant "
+                             "after its edge")
+    taus_model = (-tau_hg / math.log(1 - hg_share), -tau_wake / math.log(1 - wake_share))
+    gains = [dbm(level) - SMALL_SIGNAL_DBM for level in levels]
+    return gains, taus_model
+
+
+def transistor_runs(folder, header, netlist, hg):
+    """Every ngspice run of the bench, side by side; returns the folder of each mode."""
+    jobs = [write_deck(BENCHES / "settle_tc.sp", folder, header, netlist)]
+    folders = {}
+    for mode, (mode_hg, mode_en) in MODES.items():
+        place = folder / mode
+        place.mkdir(exist_ok=True)
+        folders[mode] = place
+        tail = [f".param hg={mode_hg} en={mode_en}"]
+        names = ["sparam"] if mode == "off" else ["compress", "sparam", "noise"]
+        if mode != "off" and mode_hg == hg:
+            names.append("tone2")
+        jobs += [write_deck(BENCHES / f"{name}.sp", place, header, netlist, tail)
+                 for name in names]
+
+    # the two sweeps first, as they take longest
+    jobs.sort(key=lambda deck: deck.stem != "compress")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for result in [pool.submit(ngspice, deck) for deck in jobs]:
+            result.result()
+    return folders
 
 
 def bench():
@@ -221,71 +348,124 @@ def bench():
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
     hg = mode_pin("SIGNOFF_HG", 0)
-    en = mode_pin("SIGNOFF_EN", 1)
+    if mode_pin("SIGNOFF_EN", 1) != 1:
+        raise BenchError("the model bench runs with en high; it fits power-down in every run")
+    row_mode, other_mode = ("high", "normal") if hg else ("normal", "high")
 
-    # time constants of the mode pins, from a deck that steps them itself
-    settle = write_deck(BENCHES / "settle_tc.sp", folder, header, netlist)
-    ngspice(settle, folder)
+    folders = transistor_runs(folder, header, netlist, hg)
+
+    # time constants of the mode pins
     steps = deck_parameters(BENCHES / "settle_tc.sp", ("en_at", "hg_at", "hg_back"))
-    taus = dict(settling.mode_time_constants(folder, *steps, vdd))
-    settle_figures = [(name, taus[name]) for name in ("tau_hg_us", "tau_wake_us")]
-    tau_hg_s, tau_wake_s = (value * 1e-6 for _, value in settle_figures)
+    taus_us = dict(settling.mode_time_constants(folder, *steps, vdd))
+    taus = (taus_us["tau_hg_us"] * 1e-6, taus_us["tau_wake_us"] * 1e-6)
 
-    # transistors in the row's mode, which the last .param sets
-    mode = [f".param hg={hg} en={en}"]
-    names = ("sparam", "noise", "compress", "tone2") if en else ("sparam", "compress")
-    decks = {name: write_deck(BENCHES / f"{name}.sp", folder, header, netlist, mode)
-             for name in names}
-    for deck in decks.values():
-        ngspice(deck, folder)
+    # fits of each mode
+    sweeps, fits, bands, nf_db, s21 = {}, {}, {}, {}, {}
+    for mode, place in folders.items():
+        freq, s21[mode] = s21_at(place)
+        if mode == "off":
+            continue
+        record = measure_compression(place, place / "compress.sp")
+        sweeps[mode] = compression.read_sweep(str(record))
+        fits[mode] = compression.fit_saturation(compression.fit(*sweeps[mode]), *sweeps[mode])
+        small_db = sweeps[mode][1][0]
+        s21_db = 20 * math.log10(abs(s21[mode][np.argmin(abs(freq - TONE_HZ))]))
+        if abs(small_db - s21_db) > S21_TOLERANCE_DB:
+            raise BenchError(f"{mode}: the one-tone gain at {SMALL_SIGNAL_DBM:g} dBm "
+                             f"{small_db:.3f} dB differs from S21 {s21_db:.3f} dB by more than "
+                             f"{S21_TOLERANCE_DB:g} dB")
+        bands[mode] = band.fit(freq, s21[mode])
+        nf_db[mode] = dict(noise.measure(["--dir", str(place)]))["nf_db"]
+    a1_off = float(abs(s21["off"][np.argmin(abs(freq - TONE_HZ))]))
+    parameters = model_set(fits, bands, nf_db, a1_off, taus)
+    (folder / PARAMETER_FILE).write_text(
+        "".join(f"{key} = {value!r}\n" for key, value in parameters.items()), encoding="ascii")
+
+    # the model, noiseless for its tones as the transistor transients are
+    quiet = dict(parameters, NF_DB=0.0, NF_DB_HG=0.0)
+    tones = compile_model(folder, "model_tones", quiet, SAMPLE_HZ)
+    powers, gains = sweeps[row_mode]
+    if powers[0] != SMALL_SIGNAL_DBM:
+        raise BenchError(f"the sweep starts at {powers[0]:g} dBm, not {SMALL_SIGNAL_DBM:g} dBm")
+    model_gains = np.array([
+        tone_gain_db(run_model(tones, "model_tone", samples=TONE_SAMPLES, tones=1,
+                               pin_dbm=float(pin), hg=hg), pin)
+        for pin in powers])
+    span = compression.compressed_range(powers, gains)
+    model_p1db = compression.input_p1db_dbm(powers, model_gains)
+    transistor_p1db = compression.input_p1db_dbm(powers, gains)
+
+    band_errors = []
+    for tone_hz, window_ns in BAND_TONES:
+        record = run_model(tones, "model_band", samples=TONE_SAMPLES, tones=1,
+                           pin_dbm=SMALL_SIGNAL_DBM, f1_hz=tone_hz, hg=hg)
+        model_db = tone_gain_db(record, SMALL_SIGNAL_DBM, tone_hz, window_ns)
+        band_errors.append(model_db - 20 * math.log10(abs(s21[row_mode][np.argmin(abs(freq - tone_hz))])))
+
+    tone2_record = run_model(tones, "model_tone2", samples=TONE2_SAMPLES, tones=2,
+                             pin_dbm=-30.0, hg=hg)
     where = ["--dir", str(folder)]
-    s21_db = figures_of(sparam.measure, where)["s21_db"]
+    model_tone2 = dict(twotone.measure(where + ["--file", tone2_record.name] + TONE2_ARGS))
+    transistor_iip3 = dict(twotone.measure(["--dir", str(folders[row_mode])] + TONE2_ARGS))["iip3_dbm"]
 
-    record = measure_compression(folder, decks["compress"])
-    fit = compression.fit(*compression.read_sweep(str(record)))
-    small_signal_db = 20 * math.log10(fit.a1)
-    if abs(small_signal_db - s21_db) > S21_TOLERANCE_DB:
-        raise BenchError(
-            f"the fitted small-signal gain {small_signal_db:.3f} dB differs from S21 "
-            f"{s21_db:.3f} dB by more than {S21_TOLERANCE_DB:g} dB")
+    noisy = compile_model(folder, "model_noise", parameters, SAMPLE_HZ)
+    noise_record = run_model(noisy, "model_noise", samples=NOISE_SAMPLES, tones=0, hg=hg)
+    model_nf_db = noise_figure_db(noise_record, fits[row_mode].a1, bands[row_mode])
 
-    # power-down is a linear feed-through, so its gain is all that the model takes from it
-    if not en:
-        parameters = model_parameters(fit, 0.0, hg, en, tau_hg_s, tau_wake_s)
-        return [("gain_db", model_gain_db(folder, parameters)), ("a1", fit.a1),
-                ("s21_db", s21_db), *settle_figures]
+    lowest = compile_model(folder, "model_steps", quiet, LOWEST_SAMPLE_HZ)
+    step_gains, model_taus = mode_steps(lowest, taus, hg)
+    off_db = 20 * math.log10(a1_off)
+    references = [sweeps[row_mode][1][0], sweeps[other_mode][1][0], off_db,
+                  sweeps[other_mode][1][0]]
 
-    nf_db = figures_of(noise.measure, where)["nf_db"]
-    transistor_iip3 = figures_of(twotone.measure, where + TONE2_ARGS)["iip3_dbm"]
+    vgs_limit_dbm, vgs_peak = gate_source_limit_dbm(folders[row_mode],
+                                                    folders[row_mode] / "compress.sp")
+    group_delay = band.group_delay_s(freq, s21[row_mode])
+    model_delay = band.group_delay_s(freq, bands[row_mode].response(freq))
 
-    # the model: its two-tone is noiseless like the transistor transient, its noise run has no tone
-    parameters = model_parameters(fit, 0.0, hg, en, tau_hg_s, tau_wake_s)
-    model_gain = model_gain_db(folder, parameters)
-    tone2_record = run_model(folder, "model_tone2", parameters, 2, TONE2_SAMPLES)
-    model = figures_of(twotone.measure, where + ["--file", tone2_record.name] + TONE2_ARGS)
-    noise_record = run_model(folder, "model_noise",
-                             model_parameters(fit, nf_db, hg, en, tau_hg_s, tau_wake_s), 0,
-                             NOISE_SAMPLES)
-    model_nf_db = model_noise_figure_db(noise_record, fit.a1)
-
-    return [
-        ("gain_db", model_gain),
-        ("iip3_error_db", abs(model["iip3_dbm"] - transistor_iip3)),
-        ("model_iip3_dbm", model["iip3_dbm"]),
+    figures = [
+        ("gain_db", model_gains[0]),
+        ("gain_error_db", abs(model_gains[0] - gains[0])),
+        ("compression_error_db", float(np.max(np.abs(model_gains[span] - gains[span])))),
+        ("p1db_error_db", abs(model_p1db - transistor_p1db)),
+        ("band_error_db", max(abs(error) for error in band_errors)),
+        ("nf_error_db", abs(model_nf_db - nf_db[row_mode])),
+        ("iip3_error_db", abs(model_tone2["iip3_dbm"] - transistor_iip3)),
+        ("mode_error_db", max(abs(a - b) for a, b in zip(step_gains, references))),
+        ("tau_error_pct", 100 * max(abs(model / set_ - 1) for model, set_ in zip(model_taus, taus))),
+        ("transistor_gain_db", gains[0]),
+        ("transistor_p1db_dbm", transistor_p1db),
+        ("model_p1db_dbm", model_p1db),
+        ("transistor_p1db_other_dbm", compression.input_p1db_dbm(*sweeps[other_mode])),
+        ("compression_points", span.stop),
+        ("band_error_2g0_db", band_errors[0]),
+        ("band_error_2g9_db", band_errors[1]),
+        ("band_fit_error_db", bands[row_mode].error_db),
+        ("group_delay_ns", group_delay * 1e9),
+        ("model_group_delay_ns", model_delay * 1e9),
         ("transistor_iip3_dbm", transistor_iip3),
-        ("model_tone2_gain_db", model["gain_db"]),
-        ("fit_iip3_dbm", fit.iip3_dbm()),
-        ("a1", fit.a1),
-        ("a3", fit.a3),
-        ("a5", fit.a5),
-        ("limit_v", fit.limit_v),
-        ("fit_points", fit.points),
-        ("fit_residual_db", fit.residual_db),
-        ("s21_db", s21_db),
-        ("nf_db", nf_db),
+        ("model_iip3_dbm", model_tone2["iip3_dbm"]),
+        ("nf_db", nf_db[row_mode]),
         ("model_nf_db", model_nf_db),
-        *settle_figures,
+        ("model_gain_steps_db", step_gains[0]),
+        ("model_gain_other_db", step_gains[1]),
+        ("model_gain_off_db", step_gains[2]),
+        ("model_gain_woken_db", step_gains[3]),
+        ("gain_off_db", off_db),
+        ("model_tau_hg_us", model_taus[0] * 1e6),
+        ("model_tau_wake_us", model_taus[1] * 1e6),
+        ("a5", fits[row_mode].a5),
+        ("fit_points", fits[row_mode].points),
+        ("fit_residual_db", fits[row_mode].residual_db),
+        ("saturation_fit_error_db", fits[row_mode].saturation_error_db),
+        ("tau_hg_us", taus_us["tau_hg_us"]),
+        ("tau_wake_us", taus_us["tau_wake_us"]),
     ]
+    if vgs_limit_dbm is None:
+        figures.append(("vgs_peak_top_v", vgs_peak))
+    else:
+        figures.append(("vgs_limit_dbm", vgs_limit_dbm))
+    return figures + [("set_" + key.lower(), value) for key, value in parameters.items()]
 
 
 def measure_bench(argv=None):

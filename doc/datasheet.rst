@@ -324,44 +324,49 @@ lna_load is drawn by a second short Magic script (layout/lna_load.tcl). C_a and 
 Real-number model
 -----------------
 
-model/lna_model.sv is a passband model in real numbers for system simulation. It is clocked at SAMPLE_HZ, takes the incident voltage wave x at rfin and gives the voltage y across a 50 ohm load at rfout, with one sample of delay. Each sample is
+model/lna_model.sv is a passband model in real numbers for system simulation. It is clocked at SAMPLE_HZ, takes the incident voltage wave x at rfin and gives the voltage y across a 50 ohm load at rfout. Each sample passes the input match, a compressive stage, a soft limit and the drain tank, then a fixed delay:
 
 .. math::
 
-   u = x + n, \qquad p = a_1 u + a_3 u^3, \qquad y = \frac{p}{\left(1 + (p/L)^4\right)^{1/4}}
+   u = H_{in}(x + n), \qquad v = \frac{a_1 u}{\left(1 + k u^2\right)^{1/2}}, \quad k = -\frac{2 a_3}{a_1}, \qquad
+   w = \frac{v}{\left(1 + |v/L|^{2S}\right)^{1/(2S)}}, \qquad y = H_{tank}(w)\, e^{-s D}
 
-where n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 drawn from a fixed seed (the source's own noise belongs to the testbench), u is held at the cubic's turning point sqrt(-a1 / (3 a3)) when a3 is negative, and the soft limit L (Rapp's form with smoothness 2) adds nothing below fifth order, so a1 and a3 stay as fitted. L = 0 leaves the limit out.
+n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 from the instance's own seed (the source's noise belongs to the testbench). The stage v has exactly a1 and a3 as its first two terms, and for a positive a3 it is written with the power +1/2, so an expanding part expands. The soft limit L with smoothness S takes the gain on beyond the cubic to 3 dB of compression and saturates there. H_in and H_tank are second-order band-pass sections, bilinear with their centres prewarped and scaled to unit gain at 2.44 GHz, so a1 is the gain at 2.44 GHz. The model holds from 2.0 to 2.9 GHz, where the fitted sections stay within 0.2 dB of S21 at every corner, and the band row checks it at both ends. It needs a clock of 50 GHz or more, exactly SAMPLE_HZ: it stops with an error when a clock period differs from 1/SAMPLE_HZ by more than 0.1%, or when SAMPLE_HZ is lower than 50 GHz. At 50 GHz the fifth harmonic of the band still lies under half the rate, and the model bench runs its mode steps there.
 
 .. list-table:: Parameters, given at elaboration
    :header-rows: 1
-   :widths: 20 80
+   :widths: 26 74
 
    * - Parameter
      - Meaning
-   * - A1
-     - small-signal gain, output volts per incident volt
-   * - A3
-     - third-order coefficient (1/V^2)
-   * - LIMIT_V
-     - soft limit of the output in volts peak, 0 for none
+   * - A1, A3
+     - small-signal gain (output volts per incident volt) and third-order coefficient (1/V^2)
+   * - LIMIT_V, SMOOTH
+     - soft limit L of the output in volts peak (0 for none) and its smoothness S (1 or more)
    * - NF_DB
      - noise figure at 290 K
-   * - R0_OHM
-     - port reference impedance
-   * - SAMPLE_HZ
-     - rate of the clock, the noise is white up to half of it
-   * - SEED
-     - seed of the noise
-   * - A1_HG, A3_HG, LIMIT_V_HG, NF_DB_HG
-     - the same four in high gain
+   * - F_IN_HZ, Q_IN, F_TANK_HZ, Q_TANK
+     - centre and Q of the input section and of the tank section
+   * - the same nine with _HG
+     - high gain
    * - A1_OFF
-     - feed-through gain in power-down, no noise of its own
+     - feed-through gain in power-down, through the normal sections, no noise of its own
    * - TAU_HG_S, TAU_WAKE_S
      - time constants of a change of hg, and of a change of en
+   * - DELAY_S
+     - delay D beyond the two sections
+   * - F_CENTER_HZ, R0_OHM
+     - centre of unit gain (2.44 GHz) and port reference impedance (50 ohm)
+   * - SAMPLE_HZ, SEED
+     - rate of the clock, and the seed of the noise, which each instance takes for its own
 
-The model takes the pins hg and en as logic inputs. On a change of mode every coefficient (a1, a3, the input noise and 1/L) moves from one mode's value to the other's by first-order settling with the time constant of the pin that changed last, and a model whose mode never changes gives the same samples as one without the pins.
+The pins hg and en pick the normal, high-gain or power-down set. On a change every coefficient, the sections' too, moves to the new set by first-order settling with the time constant of the pin that changed last. Stepping the sections' coefficients keeps them inside the triangle of stable second-order sections, because that triangle is convex.
 
-The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml) fits the parameters of the mode that signoff gives it (SIGNOFF_HG and SIGNOFF_EN, from a row's ``at``) at each corner from its own runs of both extracted cells, and the two time constants from its own transient with no tone (Modes): S21 and .noise at 2.44 GHz, a one-tone sweep from -40 to -13 dBm, and the two-tone test. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain, and L follows from the fifth-order term when it compresses. The model then runs in Icarus with its noise off, like the transistor transient. Its gain (the row model_gain) is taken from one tone at -40 dBm, and its two-tone test is measured by the same DFT as the transistors'. In ``make signoff`` its IIP3 lies within 0.02 to 0.32 dB of the transistors' at every corner in normal mode and within 0.04 to 0.40 dB in high gain (row model_iip3_hg), against the 1.5 dB limit, and its NF, taken from its own output with no input, agrees with .noise to 0.01 dB. The fitted parameters are in the second table of Performance.
+The model bench (benches/model.py) fits both modes' sets and power-down's gain at every corner from its own runs of both extracted cells: S21 in both modes and with en low, .noise in both modes, a one-tone sweep from -40 to -3 dBm in both modes, the two-tone test in the row's mode, and the transient of the mode pins with no tone. a1, a3 and a fifth-order term come from a least-squares fit of the describing function to the points within 1 dB of the small-signal gain. L and S then minimise the largest gain error over the sweep up to its first point at 3 dB of compression or more, whatever the sign of the fifth-order term. The sections and D are fitted to S21 from 1.9 to 3.0 GHz, magnitude and phase, the section of lower Q taken as the input match. A1_OFF is the magnitude of S21 at 2.44 GHz with en low. The bench writes every parameter to model_parameters.txt in its run folder and prints them with the prefix set\_.
+
+The model then runs in Icarus, noiseless for its tones as the transistor transients are: its one-tone sweep at the transistors' powers, one tone at 2.0 and at 2.9 GHz, the two-tone test, 4 us with no input for its noise figure, and, at 50 GHz, one run through an hg toggle, en low and en high again. The rows judge it against the transistors at the same corner, in the mode that signoff gives.
+
+.. include:: datasheet_model.rst
 
 Open items
 ----------

@@ -387,3 +387,12 @@ Symptom: with the replicas four times wider, the PMOS mirror MP1 and MP2 at 1536
 Cause: the mirror's output conductance, not its headroom, sets how the current follows vdd (Lower vcas did not help the supply rejection), and halving L doubles it.
 
 Fix: the mirror stays at L 2 um and takes its area as the cost of the mismatch. It is split in halves on either side of MP2 in the layout.
+
+Model rows blind to the model's own faults
+------------------------------------------
+
+Symptom: with a3's sign flipped, the output scaled by 0.85, the noise removed, or hg decoded inverted with the time constants swapped, every model row still passed at tt. With a3 flipped the model's gain rose with drive (24.08 dB at 0 dBm against the transistors' 2.01 dB). The model also clipped early (P3dB 1.45 dB early at tt and 2.22 dB at ss_cold), gave its in-band gain at every frequency (41 dB too much at the third harmonic), and took its clock on trust (at half the rate its NF read 4.04 dB against 2.46 dB set).
+
+Cause: IIP3 does not see a3's sign and a gain scale cancels out of it, model_gain asked only 10 dB, and the bench loaded one fitted set into both mode slots and never moved a pin. The cubic was held at its turning point, which clips where the transistors, whose fifth-order term is often positive, still compress slowly. The model had no sections, and nothing compared its clock with SAMPLE_HZ.
+
+Fix: the model's rows are now errors against the transistors at the same corner in each mode: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, the states of a run through hg and en, and the time constants. The compressive stage keeps a1 and a3 for either sign and a fitted soft limit takes it to 3 dB, two band-pass sections and a delay fitted to S21 give the band, and the model stops on a wrong clock. The bench fits both modes and power-down in every run and loads distinct sets.

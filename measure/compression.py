@@ -14,6 +14,8 @@ PROG = "measure.compression"
 SWEEP_FILE = "compression.txt"
 R0_OHM = 50.0
 COMPRESSION_LIMIT_DB = 1.0
+SATURATION_DEPTH_DB = 3.0
+SMOOTHNESS = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
 MIN_POINTS = 4
 
 
@@ -24,7 +26,10 @@ def amplitude_v(pin_dbm, r0_ohm=R0_OHM):
 
 @dataclass
 class Fit:
-    """y = a1 x + a3 x^3 + a5 x^5 about the small-signal point, x the incident wave."""
+    """Small-signal a1 and a3 of the sweep, and the soft limit of the model fitted above them.
+
+    a5 is the fifth-order term of the small-signal fit, printed and not used.
+    """
 
     a1: float
     a3: float
@@ -32,17 +37,10 @@ class Fit:
     points: int
     residual_db: float
     r0_ohm: float = R0_OHM
-
-    @property
-    def limit_v(self):
-        """Soft limit L of y = p / (1 + (p/L)^4)^(1/4), whose fifth-order term is a5; 0 for none.
-
-        The limit's expansion is p - p^5 / (4 L^4), so a5 = -a1^5 / (4 L^4). A sweep
-        that compresses no faster than its cubic (a5 >= 0) gets no limit.
-        """
-        if self.a5 >= 0:
-            return 0.0
-        return (self.a1 ** 5 / (4 * -self.a5)) ** 0.25
+    limit_v: float = 0.0
+    smooth: float = 1.0
+    saturation_points: int = 0
+    saturation_error_db: float = math.nan
 
     def iip3_dbm(self):
         if self.a3 == 0:
@@ -55,6 +53,87 @@ class Fit:
         amplitude = amplitude_v(pin_dbm, self.r0_ohm)
         gain = self.a1 + 0.75 * self.a3 * amplitude ** 2 + 0.625 * self.a5 * amplitude ** 4
         return 20 * np.log10(np.abs(gain))
+
+    def model_gain_db(self, pin_dbm):
+        """One-tone gain of the model's compressive stage and limit at these powers."""
+        return model_gain_db(self.a1, self.a3, self.limit_v, self.smooth,
+                             amplitude_v(pin_dbm, self.r0_ohm))
+
+
+# phases of one cycle for the describing function
+PHASES = (np.arange(512) + 0.5) / 512 * 2 * np.pi
+
+
+def model_stage(u, a1, a3, limit_v, smooth):
+    """The model's memoryless part: v = a1 u (1 + |k| u^2)^(-sign(k)/2), then the soft limit."""
+    k = -2 * a3 / a1
+    v = a1 * u / np.sqrt(1 + k * u * u) if k > 0 else a1 * u * np.sqrt(1 - k * u * u)
+    if limit_v > 0:
+        v = v / (1 + np.abs(v / limit_v) ** (2 * smooth)) ** (0.5 / smooth)
+    return v
+
+
+def model_gain_db(a1, a3, limit_v, smooth, amplitude):
+    """Describing function of model_stage at each peak amplitude, in dB."""
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    sine = np.sin(PHASES)
+    output = model_stage(amplitude[:, None] * sine, a1, a3, limit_v, smooth)
+    return 20 * np.log10(2 * np.mean(output * sine, axis=1) / amplitude)
+
+
+def compressed_range(pin_dbm, gain_db, depth_db=SATURATION_DEPTH_DB):
+    """Points of the sweep up to the first one compressed by depth_db or more."""
+    compression = gain_db[0] - np.asarray(gain_db)
+    beyond = np.flatnonzero(compression >= depth_db)
+    if beyond.size == 0:
+        raise MeasureError(
+            f"the sweep compresses by {compression.max():.2f} dB at most, it must reach "
+            f"{depth_db:g} dB")
+    return slice(0, int(beyond[0]) + 1)
+
+
+def input_p1db_dbm(pin_dbm, gain_db):
+    """Available input power at 1 dB of compression, interpolated between sweep points."""
+    pin_dbm = np.asarray(pin_dbm, dtype=float)
+    compression = gain_db[0] - np.asarray(gain_db, dtype=float)
+    beyond = np.flatnonzero(compression >= 1.0)
+    if beyond.size == 0 or beyond[0] == 0:
+        raise MeasureError("the sweep does not cross 1 dB of compression")
+    upper = int(beyond[0])
+    lower = upper - 1
+    share = (1.0 - compression[lower]) / (compression[upper] - compression[lower])
+    return float(pin_dbm[lower] + share * (pin_dbm[upper] - pin_dbm[lower]))
+
+
+def fit_saturation(result, pin_dbm, gain_db):
+    """Soft limit and smoothness that bring the model nearest the sweep to 3 dB of compression.
+
+    a1 and a3 stay as fitted below 1 dB; the worst gain error over the range is minimised
+    on a grid of smoothness and a logarithmic grid of limits refined once.
+    """
+    pin_dbm = np.asarray(pin_dbm, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    used = compressed_range(pin_dbm, gain_db)
+    amplitude = amplitude_v(pin_dbm[used], result.r0_ohm)
+    target = gain_db[used]
+
+    def error(limit_v, smooth):
+        model = model_gain_db(result.a1, result.a3, limit_v, smooth, amplitude)
+        return float(np.max(np.abs(model - target)))
+
+    best = (error(0.0, 1.0), 0.0, 1.0)
+    for smooth in SMOOTHNESS:
+        limits = np.geomspace(0.02, 20.0, 121)
+        errors = [error(limit, smooth) for limit in limits]
+        centre = int(np.argmin(errors))
+        fine = np.geomspace(limits[max(centre - 1, 0)], limits[min(centre + 1, limits.size - 1)],
+                            41)
+        for limit in fine:
+            candidate = (error(limit, smooth), float(limit), smooth)
+            best = min(best, candidate)
+    result.saturation_error_db, result.limit_v, result.smooth = best
+    result.saturation_points = int(target.size)
+    return result
 
 
 def read_sweep(path):
@@ -113,12 +192,15 @@ def measure(argv=None):
     folder = result_dir(args)
 
     pin_dbm, gain_db = read_sweep(os.path.join(folder, args.file))
-    result = fit(pin_dbm, gain_db)
+    result = fit_saturation(fit(pin_dbm, gain_db), pin_dbm, gain_db)
     return [
         ("a1", result.a1),
         ("a3", result.a3),
         ("a5", result.a5),
         ("limit_v", result.limit_v),
+        ("smooth", result.smooth),
+        ("saturation_error_db", result.saturation_error_db),
+        ("p1db_dbm", input_p1db_dbm(pin_dbm, gain_db)),
         ("fit_iip3_dbm", result.iip3_dbm()),
         ("fit_points", result.points),
         ("fit_residual_db", result.residual_db),

@@ -94,6 +94,7 @@ def measure(argv=None):
 
     s11_db = float(np.max(db20(b11[low:high + 1])))
     s22_db = float(np.max(db20(b22[low:high + 1])))
+    s21_band = db20(b21[low:high + 1])
 
     # stability over both sweeps
     freq = np.concatenate([wide[1], band_freq])
@@ -111,6 +112,8 @@ def measure(argv=None):
         ("s11_db", s11_db),
         ("s22_db", s22_db),
         ("s12_db", float(db20(b12[center]))),
+        ("s12_band_db", float(np.max(db20(b12[low:high + 1])))),
+        ("s21_flatness_db", float(np.max(s21_band) - np.min(s21_band))),
         ("mu_min", float(figures.mu[worst_mu])),
         ("mu_min_ghz", float(freq[worst_mu] / 1e9)),
         ("mu_prime_min", float(figures.mu_prime[worst_mu_prime])),

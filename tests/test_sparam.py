@@ -76,13 +76,17 @@ def test_cli_band_worst_both_orders(run_cli, case, mu_ghz):
     result = run_cli("sparam", "--dir", SPARAM_CASES / case)
     assert result.returncode == 0, result.stderr
     figures = result.figures
-    assert list(figures) == ["s21_db", "s11_db", "s22_db", "s12_db", "mu_min", "mu_min_ghz",
+    assert list(figures) == ["s21_db", "s11_db", "s22_db", "s12_db", "s12_band_db",
+                             "s21_flatness_db", "mu_min", "mu_min_ghz",
                              "mu_prime_min", "mu_prime_min_ghz", "mu_inner_min",
                              "mu_inner_min_ghz", "mu_prime_inner_min", "mu_prime_inner_min_ghz"]
     assert figures["s21_db"] == pytest.approx(6.020599913, abs=1e-8)
     assert figures["s11_db"] == pytest.approx(-1.938200260, abs=1e-8)
     assert figures["s22_db"] == pytest.approx(-3.098039200, abs=1e-8)
     assert figures["s12_db"] == pytest.approx(-26.02059991, abs=1e-7)
+    # S12 peaks at 0.1 at one edge, S21 runs from 2 at the centre to 4 at the other
+    assert figures["s12_band_db"] == pytest.approx(-20.0, abs=1e-7)
+    assert figures["s21_flatness_db"] == pytest.approx(6.020599913, abs=1e-8)
     assert figures["mu_min"] == pytest.approx(0.4459236186, rel=1e-9)
     assert figures["mu_min_ghz"] == pytest.approx(mu_ghz, abs=1e-9)
     assert figures["mu_prime_min"] == pytest.approx(0.5699359797, rel=1e-9)
