@@ -25,14 +25,17 @@ ERRORS = (("gain_error_db", "Gain"), ("nf_error_db", "NF"), ("compression_error_
           ("mode_error_db", "Modes"), ("tau_error_pct", "Time constants (%)"))
 CURVE_POWERS = np.arange(-40.0, 5.5, 1.0)
 SHOWN_POWERS = (-40.0, -20.0, -15.0, -10.0, -5.0, 0.0, 5.0)
-SLOPE_POWERS = np.arange(-50.0, -9.0, 5.0)
+SLOPE_POWERS = np.arange(-50.0, -19.0, 5.0)
 SLOPE_FIT_HIGHEST = -20.0
 FOLDER = re.compile(r"(?P<corner>[a-z_]+?)(?:_hg_(?P<hg>[01])(?:\.0)?)?")
 LINE = re.compile(r"([a-z_0-9]+) = (\S+)")
 
 
 def read_runs(folder):
-    """Figures and parameters of every model run under folder/model, by corner and hg."""
+    """Figures and parameters of every model run under folder/model, by corner and hg.
+
+    Each run's transistor sweep in its own mode is kept as the figure "sweep", where present.
+    """
     runs = {}
     for place in sorted((folder / "model").glob("*")):
         match = FOLDER.fullmatch(place.name)
@@ -47,6 +50,9 @@ def read_runs(folder):
             if not found:
                 raise MeasureError(f"{log}: unparsed line {line!r}")
             figures[found[1]] = float(found[2])
+        sweep = place / ("high" if match["hg"] == "1" else "normal") / "compression.txt"
+        if sweep.is_file():
+            figures["sweep"] = np.loadtxt(sweep, ndmin=2)
         runs[match["corner"], int(match["hg"] or 0)] = figures
     missing = [f"{corner} hg={hg}" for corner in CORNERS for hg in (0, 1) if (corner, hg) not in runs]
     if missing:
@@ -120,10 +126,16 @@ def record(runs, scratch, revision, command):
                        header="pin_dbm,model_gain_db", comments="")
             compression = gains[0] - gains
             figures = runs[corner, hg]
+            if "sweep" not in figures:
+                raise MeasureError(f"{corner} hg={hg}: the transistor sweep is missing")
+            powers, measured = figures["sweep"].T
+            model_at = np.interp(powers, CURVE_POWERS, gains)
             summary.append([corner, "high gain" if hg else "normal", f"{gains[0]:.2f}",
                             f"{crossing(compression, 1.0):.2f}",
                             f"{figures['transistor_p1db_dbm']:.2f}",
                             f"{crossing(compression, 3.0):.2f}",
+                            f"{np.max(np.abs(model_at - measured)):.2f} at "
+                            f"{powers[np.argmax(np.abs(model_at - measured))]:g} dBm",
                             f"{gains[-1] + CURVE_POWERS[-1]:.2f}"])
         points, tone_slope, im3_slope = slopes(image, folder)
         slope_rows.append([corner, f"{tone_slope:.3f}", f"{im3_slope:.3f}"])
@@ -133,9 +145,11 @@ def record(runs, scratch, revision, command):
     lines += ["## Compression", "",
               f"Each set ran one tone from {CURVE_POWERS[0]:g} to {CURVE_POWERS[-1]:g} dBm in "
               "1 dB steps in Icarus (noise off, 25 ns DFT window after 10 ns). P1dB and P3dB "
-              "are interpolated between steps; the transistor P1dB is the bench's own sweep.", ""]
+              "are interpolated between steps; the transistor P1dB is the bench's own sweep, which runs "
+              "from -40 dBm to its last point, beyond the 3 dB to which the set is fitted.", ""]
     lines += table(["Corner", "Mode", "Gain (dB)", "Model P1dB (dBm)", "Transistor P1dB (dBm)",
-                    "Model P3dB (dBm)", f"Output at {CURVE_POWERS[-1]:g} dBm in (dBm)"], summary)
+                    "Model P3dB (dBm)", "Largest difference over the transistor sweep (dB)",
+                    f"Output at {CURVE_POWERS[-1]:g} dBm in (dBm)"], summary)
     lines += table(["Input (dBm)"] + [f"{corner} {'hg' if hg else 'normal'} (dB)"
                                       for corner in CORNERS for hg in (0, 1)],
                    [[f"{pin:g}"] + [f"{curves[corner, hg][np.argmin(abs(CURVE_POWERS - pin))]:.2f}"
