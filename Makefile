@@ -83,32 +83,106 @@ pending:
 clean:
 	rm -rf build
 
-# records kept in runs/, made outside CI
+# records kept in runs/, made outside CI from runs/records.toml
+RECORDS := runs/records.toml
+CORNERS := tt,ss_cold,ff_hot,ff_cold,ff_hot_rchigh
+# the 28 crossings of runs/records.toml
+CROSSINGS := tt_cold_1v7,tt_cold_1v9,tt_hot_1v7,tt_hot_1v9,ss_cold_1v7_rchigh,ss_cold_1v7_rclow,ss_cold_1v9_rchigh
+CROSSINGS := $(CROSSINGS),ss_cold_1v9_rclow,ss_hot_1v7_rchigh,ss_hot_1v7_rclow,ss_hot_1v9_rchigh,ss_hot_1v9_rclow,ff_cold_1v7_rchigh,ff_cold_1v7_rclow
+CROSSINGS := $(CROSSINGS),ff_cold_1v9_rchigh,ff_cold_1v9_rclow,ff_hot_1v7_rchigh,ff_hot_1v7_rclow,ff_hot_1v9_rchigh,ff_hot_1v9_rclow,sf_cold_1v7
+CROSSINGS := $(CROSSINGS),sf_cold_1v9,sf_hot_1v7,sf_hot_1v9,fs_cold_1v7,fs_cold_1v9,fs_hot_1v7,fs_hot_1v9
+CODES := 0,1,2,3,4,5,6,7
+RECORD_DIR = build/records/$@
+
+# A record starts from a committed tree and names its revision, so a dirty tree is refused.
+define record_start
+	@test -z "$$(git status --porcelain)" || { echo "$@: the work tree is dirty, commit first" >&2; exit 1; }
+	rm -rf $(RECORD_DIR) && mkdir -p $(RECORD_DIR)
+	git rev-parse --short HEAD > $(RECORD_DIR)/revision
+endef
+
+# $(RECORD_SIM) FOLDER BENCH OPTIONS: one signoff sim on 3 cores, with its command line,
+# output and exit status kept beside its folder for the formatter
+RECORD_SIM = record_sim() { folder=$$1; shift; \
+	command="$(SIGNOFF) sim $(RECORDS) $$* -j 3 --out $(RECORD_DIR)/$$folder"; \
+	echo "$$command" > $(RECORD_DIR)/$$folder.command; \
+	$$command > $(RECORD_DIR)/$$folder.log 2>&1; echo $$? > $(RECORD_DIR)/$$folder.status; }; record_sim
+
+# $(call record_tables,NAME): the formatter, writing runs/NAME.md
+record_tables = $(PYTHON) scripts/record_tables.py runs/$(1).md --target $@ \
+	--revision "$$(cat $(RECORD_DIR)/revision)"
+
 crossings: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/crossings.py
+	$(record_start)
+	$(foreach bench,sparam powerup tone2,$(RECORD_SIM) $(bench) $(bench) --corner $(CROSSINGS) --at hg=0,1 --samples 0;)
+	$(call record_tables,crossings) --title "Crossings" \
+	  --about "The sparam, powerup and tone2 benches at 28 crossings of process (tt, ss, ff, sf, fs), -40 and 105 C and 1.7 and 1.9 V, with the resistors and capacitors high and low against ss and ff, in normal mode and in high gain." \
+	  --not-run "mismatch samples; the rows that hold at tt only (power, current_hg, power_hg) are not judged at the crossings" \
+	  --figures sparam.s21_db,sparam.s11_db,sparam.s22_db,sparam.mu_min,sparam.mu_prime_min,sparam.qs,sparam.vds_m1,powerup.idd_ma,powerup.power_mw,tone2.iip3_dbm \
+	  $(RECORD_DIR)/sparam $(RECORD_DIR)/powerup $(RECORD_DIR)/tone2
 
 supply-sweep: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_sweep.py
+	$(record_start)
+	$(RECORD_SIM) powerup powerup --corner tt,ff_cold --at vdd=1.7,1.8,1.9 --at hg=0,1 --samples 0
+	$(call record_tables,supply_sweep) --title "Supply current against supply voltage" \
+	  --about "The powerup bench at tt and ff_cold with vdd at 1.7, 1.8 and 1.9 V, in both modes. The design aims at a change of 5% or less of the 1.8 V current from 1.7 to 1.9 V." \
+	  --not-run "mismatch samples" --figures powerup.idd_ma,powerup.power_mw $(RECORD_DIR)/powerup
 
 pad-sweep: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/pad_sweep.py
+	$(record_start)
+	$(RECORD_SIM) sparam sparam --corner $(CORNERS) --at pad_in=70f,100f,130f --at lg=13n,13.5n,14n,14.5n,15n,15.5n,16n,16.5n,17n --at hg=0 --samples 0
+	$(call record_tables,pad_sweep) --title "Match against the input pad's capacitance" \
+	  --about "The sparam bench with the input pad and its ESD (pad_in, 100 fF estimated) 30% lighter and heavier, and L_g (lg, 14.5 nH in the design) from 13 to 17 nH, at the five corners in normal mode." \
+	  --not-run "high gain, mismatch samples" \
+	  --figures sparam.s11_db,sparam.s21_db,sparam.qs,sparam.mu_min $(RECORD_DIR)/sparam
 
 iip3-extracted: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner tt \
-	  --target iip3-extracted --output runs/iip3_extracted.md --title "IIP3 of the extracted core at tt"
+	$(record_start)
+	$(RECORD_SIM) tone2 tone2 --corner tt --samples 0
+	$(call record_tables,iip3_extracted) --title "IIP3 of the extracted core at tt" \
+	  --about "The tone2 bench at tt, in normal mode and in high gain." --not-run "mismatch samples" \
+	  --figures tone2.iip3_dbm,tone2.iip3_low_dbm,tone2.iip3_high_dbm,tone2.gain_db $(RECORD_DIR)/tone2
 
 iip3-mismatch: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/iip3.py --corner ff_cold --samples 16 \
-	  --target iip3-mismatch --output runs/iip3_mismatch.md --title "IIP3 over mismatch at ff_cold"
+	$(record_start)
+	$(RECORD_SIM) tone2 tone2 --corner ff_cold --at hg=0 --samples 16
+	$(call record_tables,iip3_mismatch) --title "IIP3 over mismatch at ff_cold" \
+	  --about "The tone2 bench at ff_cold in normal mode, nominal and over 16 mismatch samples of signoff's fixed seeds." \
+	  --not-run "high gain, and the samples of the other tone2 figures" \
+	  --figures tone2.iip3_dbm,tone2.iip3_low_dbm,tone2.iip3_high_dbm,tone2.gain_db $(RECORD_DIR)/tone2
 
-trim-sweep: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py
-
-trim-sweep-hg: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/trim_sweep.py --hg 1
+trim-sweep: HG = 0
+trim-sweep-hg: HG = 1
+trim-sweep trim-sweep-hg: deps netlists $(LAYOUTS)
+	$(record_start)
+	$(foreach trim,tank_code bias_code,$(foreach bench,sparam noise tone2,$(RECORD_SIM) $(bench)_$(trim) $(bench) --corner $(CORNERS) --at hg=$(HG) --at $(trim)=$(CODES) --samples 0;))
+	$(call record_tables,$(subst -,_,$@)) --title "Trim codes$(if $(filter 1,$(HG)), in high gain)" \
+	  --about "The sparam, noise and tone2 benches at the five corners with hg at $(HG), tank_code from 0 to 7 at bias_code 4 and bias_code from 0 to 7 at tank_code 4. A higher tank_code adds capacitance to the drain tank, and a higher bias_code raises the bias current." \
+	  --not-run "mismatch samples, $(if $(filter 1,$(HG)),normal mode,high gain)" \
+	  --figures sparam.s21_db,sparam.s11_db,sparam.s22_db,sparam.mu_min,sparam.mu_prime_min,sparam.vgs_m1,noise.nf_db,tone2.iip3_dbm \
+	  $(foreach trim,tank_code bias_code,$(foreach bench,sparam noise tone2,$(RECORD_DIR)/$(bench)_$(trim)))
 
 supply-impedance: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/supply_impedance.py
+	$(record_start)
+	$(RECORD_SIM) supply_impedance supply_impedance --corner $(CORNERS) --samples 0
+	$(call record_tables,supply_impedance) --title "Supply impedance at the chip" \
+	  --about "benches/supply_impedance.sp drives 1 A of AC current from the chip's vss into its vdd with the whole LNA, its supply bonds and 50 ohm ports in place and the board's supply an AC short, from 1 MHz to 20 GHz at 100 points a decade. The voltage between the two nodes is the impedance in ohm. The 60 pF of decoupling and the 1 nH bonds form one parallel resonance, whose peak is a point of the sweep." \
+	  --not-run "mismatch samples, high gain" $(RECORD_DIR)/supply_impedance
+
+stability-fine: deps netlists $(LAYOUTS)
+	$(record_start)
+	$(RECORD_SIM) sparam_fine sparam_fine --corner $(CORNERS) --at hg=0,1 --at tank_code=0,4,7 --samples 0
+	$(call record_tables,stability_fine) --title "Stability on a 1 MHz grid" \
+	  --about "benches/sparam_fine.sp repeats the S-parameter sweep of the sparam bench from 4 to 8 GHz in 1 MHz steps, between the 10 MHz points at which the sparam bench judges mu and mu'. It was run at the five corners at tank codes 0, 4 and 7, in both modes. scripts/fine_stability.py gives the lowest mu and mu' of the sweep and their frequencies." \
+	  --not-run "mismatch samples, the bias codes other than 4" $(RECORD_DIR)/sparam_fine
+
+# power-down current at the corners and crossings
+leakage: deps netlists $(LAYOUTS)
+	$(record_start)
+	$(RECORD_SIM) powerup powerup --corner $(CORNERS),$(CROSSINGS) --at en=0 --samples 0
+	$(call record_tables,leakage) --title "Supply current in power-down" \
+	  --about "The powerup bench with en at 0 at the five corners and the 28 crossings of runs/crossings.md. It ramps the supply from zero in 10 us and averages the supply current from 19 to 20 us. The row pd_current judges it at tt, and the design aims at 20 uA or less at ff_hot." \
+	  --not-run "mismatch samples" --figures powerup.idd_ua $(RECORD_DIR)/powerup
 
 model-compression: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py compression
@@ -116,19 +190,17 @@ model-compression: deps netlists $(LAYOUTS)
 model-slope: deps netlists $(LAYOUTS)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/model_curves.py slope
 
+# the datasheet's plots, from runs of their own and the records of the trim sweep,
+# the supply impedance and the model's compression
 plots: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/plots.py
+	$(record_start)
+	$(foreach bench,sparam noise,$(RECORD_SIM) $(bench) $(bench) --corner $(CORNERS) --samples 0;)
+	$(RECORD_SIM) tone2 tone2 --corner ss_cold --samples 0
+	$(PYTHON) scripts/plots.py $(RECORD_DIR)
 
 # the datasheet's corner table, from the last `make signoff`
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py
-
-stability-fine: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/stability_fine.py
-
-# power-down current at the corners and crossings
-leakage: deps netlists $(LAYOUTS)
-	SIGNOFF="$(SIGNOFF)" $(PYTHON) scripts/leakage.py
 
 # M1 and M2's gate resistance, from the drawn fingers and the kit's tech file
 gate-resistance:

@@ -1,8 +1,9 @@
-"""Writes the PNG plots of the datasheet into doc/plots/ (`make plots`)."""
+"""Writes the PNG plots of the datasheet into doc/plots/ (`make plots`) from signoff sim runs."""
 
 import argparse
 import sys
 import time
+from pathlib import Path
 
 import matplotlib
 
@@ -12,8 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
-from records import BUILD, ROOT, Job, Record, RecordError, start  # noqa: E402
-
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.dft import LOAD_OHM, Window, dbm  # noqa: E402
 from measure.noise import NOISE_FILE, noise_figure_db  # noqa: E402
@@ -42,12 +42,28 @@ STABILITY_LINEAR = 1e-6
 TRIMS = ("tank_code", "bias_code")
 CODES = tuple(range(8))
 
+# the records whose runs are drawn too
+BUILD = ROOT / "build" / "records"
 COMPRESSION = BUILD / "model_compression" / "model"
-TRIM_RUNS = BUILD / "trim_sweep" / "runs" / "sparam"
-IMPEDANCE = BUILD / "supply_impedance"
+TRIM_RUNS = BUILD / "trim-sweep"
+IMPEDANCE = BUILD / "supply-impedance" / "supply_impedance"
+
+
+class RecordError(Exception):
+    pass
 
 
 # readers
+def run_folder(runs, bench, corner, settings=None, target="plots"):
+    """The folder of one point of a signoff sim run, which signoff names after the point,
+    such as tt_hg_0.0_tank_code_3.0 for the place "tt hg=0.0 tank_code=3.0"."""
+    parts = [corner] + [f"{key}_{float(value)!r}" for key, value in sorted((settings or {}).items())]
+    folder = runs / "spec" / bench / "_".join(parts)
+    if not folder.is_dir():
+        raise RecordError(f"{folder} is missing, run `make {target}` first")
+    return folder
+
+
 def measured(reader, *args):
     """A reader of the measure package, its MeasureError turned into a RecordError."""
     try:
@@ -82,58 +98,10 @@ def csv_columns(path, header, target):
     return table.T
 
 
-def code_folders(corner, trim):
-    """The run folder of every code of one trim at one corner in the trim-sweep record.
-
-    signoff names a point's folder after the point, such as tt_tank_code_4.0.
-    """
-    parent = TRIM_RUNS / corner / "spec" / "sparam"
-    if not parent.is_dir():
-        raise RecordError(f"{parent} is missing, run `make trim-sweep` first")
-    found = {}
-    prefix = f"{corner}_{trim}_"
-    for folder in parent.iterdir():
-        if not folder.name.startswith(prefix):
-            continue
-        try:
-            code = float(folder.name[len(prefix):])
-        except ValueError:
-            continue
-        found.setdefault(code, []).append(folder)
-    if not found:
-        raise RecordError(f"{parent} holds no {trim} run folders of `make trim-sweep`")
-    missing = [code for code in CODES if len(found.get(code, [])) != 1]
-    if missing:
-        raise RecordError(f"{parent}: no single run folder for {trim} "
-                          f"{', '.join(map(str, missing))}, run `make trim-sweep`")
-    return [found[code][0] for code in CODES]
-
-
 def s21_center_db(path):
     freq, values = sparameters(path)
     row = measured(row_at, str(path), freq, CENTER_HZ, FREQ_TOLERANCE_HZ, "2.44 GHz (within 1 kHz)")
     return 20 * np.log10(abs(values[1][row]))
-
-
-class Runs:
-    """The benches of one plots record, simulated when a plot first asks for them."""
-
-    def __init__(self, jobs):
-        self.jobs = jobs
-        self.results = None
-
-    def folder(self, bench, corner):
-        if self.results is None:
-            record = Record("plots")
-            outcomes = record.simulate_all(self.jobs)
-            self.results = {(job.bench, job.corner): outcome
-                            for job, outcome in zip(self.jobs, outcomes)}
-        result = self.results.get((bench, corner))
-        if result is None:
-            raise RecordError(f"{bench} {corner}: not among the runs of this record")
-        if isinstance(result, RecordError):
-            raise result
-        return result.out / "spec" / bench / corner
 
 
 # drawing
@@ -167,7 +135,7 @@ def save(plot, name):
 def sparam_plot(runs):
     plot, (gain, match) = figure(2)
     for corner in CORNERS:
-        freq, (s11, s21, _, s22) = sparameters(runs.folder("sparam", corner) / WIDE_FILE)
+        freq, (s11, s21, _, s22) = sparameters(run_folder(runs / "sparam", "sparam", corner) / WIDE_FILE)
         shown = (freq >= 1e9) & (freq <= 4e9)
         ghz = freq[shown] / 1e9
         color = COLORS[corner]
@@ -191,7 +159,7 @@ def sparam_plot(runs):
 def noise_plot(runs):
     plot, (ax,) = figure()
     for corner in CORNERS:
-        path = runs.folder("noise", corner) / NOISE_FILE
+        path = run_folder(runs / "noise", "noise", corner) / NOISE_FILE
         freq, inoise = measured(read_real, str(path))
         measured(require_increasing, str(path), freq)
         if np.any(inoise < 0):
@@ -213,7 +181,7 @@ def stability_plot(runs):
     plot, axes = figure(2, sharey=True)
     lowest = np.inf
     for corner in CORNERS:
-        folder = runs.folder("sparam", corner)
+        folder = run_folder(runs / "sparam", "sparam", corner)
         wide_freq, wide = sparameters(folder / WIDE_FILE)
         band_freq, band = sparameters(folder / BAND_FILE)
         freq = np.concatenate([wide_freq, band_freq])
@@ -239,7 +207,7 @@ def stability_plot(runs):
 
 
 def twotone_plot(runs):
-    path = runs.folder("tone2", TONE2_CORNER) / RECORD_FILE
+    path = run_folder(runs / "tone2", "tone2", TONE2_CORNER) / RECORD_FILE
     window = measured(Window, str(path), TONE2_START, TONE2_WINDOW)
 
     # The tones and IM3 lie on bins of the 50 ns window (20 MHz apart), so a
@@ -300,8 +268,10 @@ def compression_plot(runs):
 
 
 def trim_plot(runs):
-    gains = {(corner, trim): [s21_center_db(folder / BAND_FILE)
-                              for folder in code_folders(corner, trim)]
+    gains = {(corner, trim): [s21_center_db(run_folder(TRIM_RUNS / f"sparam_{trim}", "sparam", corner,
+                                                       {"hg": 0, trim: code}, "trim-sweep")
+                                            / BAND_FILE)
+                              for code in CODES]
              for trim in TRIMS for corner in CORNERS}
 
     plot, axes = figure(2, sharey=True)
@@ -320,8 +290,10 @@ def trim_plot(runs):
 def supply_impedance_plot(runs):
     plot, (ax,) = figure()
     for corner in CORNERS:
-        freq, impedance = csv_columns(IMPEDANCE / f"impedance_{corner}.csv", "freq_hz,z_ohm",
-                                      "supply-impedance")
+        path = run_folder(IMPEDANCE, "supply_impedance", corner, target="supply-impedance")
+        path = str(path / "supply_impedance.txt")
+        freq, impedance = measured(read_real, path)
+        measured(require_increasing, path, freq)
         ax.plot(freq, impedance, color=COLORS[corner], linewidth=1)
 
     ax.axvline(CENTER_HZ, color="0.5", linewidth=0.8, linestyle=":")
@@ -333,32 +305,23 @@ def supply_impedance_plot(runs):
     return save(plot, "supply_impedance")
 
 
-# files first, so that a missing input is reported before the simulations start
+# the records' plots first, so that a missing record is reported early
 PLOTS = {
-    "compression": (compression_plot, ()),
-    "trim": (trim_plot, ()),
-    "supply_impedance": (supply_impedance_plot, ()),
-    "sparam": (sparam_plot, ("sparam",)),
-    "stability": (stability_plot, ("sparam",)),
-    "noise": (noise_plot, ("noise",)),
-    "twotone": (twotone_plot, ("tone2",)),
+    "compression": compression_plot,
+    "trim": trim_plot,
+    "supply_impedance": supply_impedance_plot,
+    "sparam": sparam_plot,
+    "stability": stability_plot,
+    "noise": noise_plot,
+    "twotone": twotone_plot,
 }
 
 
-def jobs_for(names):
-    benches = {bench for name in names for bench in PLOTS[name][1]}
-    jobs = []
-    for bench in ("tone2", "sparam", "noise"):
-        if bench in benches:
-            corners = (TONE2_CORNER,) if bench == "tone2" else CORNERS
-            jobs += [Job(bench, corner) for corner in corners]
-    return jobs
-
-
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots")
+    parser.add_argument("runs", type=Path, help="folder of the sparam, noise and tone2 runs")
     parser.add_argument("--only", help="comma-separated plots, of " + ", ".join(PLOTS))
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     names = list(PLOTS)
     if args.only:
         asked = args.only.split(",")
@@ -368,11 +331,10 @@ def main():
         names = [name for name in PLOTS if name in asked]
 
     started = time.monotonic()
-    runs = Runs(jobs_for(names))
     failed = []
     for name in names:
         try:
-            path = PLOTS[name][0](runs)
+            path = PLOTS[name](args.runs)
         except RecordError as error:
             failed.append(name)
             sys.stderr.write(f"plots: error: {name}.png: {error}\n")
@@ -385,4 +347,8 @@ def main():
 
 
 if __name__ == "__main__":
-    start(main, "plots")
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        sys.stderr.write(f"plots: error: {error}\n")
+        sys.exit(1)

@@ -1,7 +1,6 @@
-"""Runs of `signoff sim` for the records in runs/, and the figures that they print."""
+"""Runs of `signoff sim` for the model records (scripts/model_curves.py), and the figures that they print."""
 
 import hashlib
-import json
 import math
 import os
 import re
@@ -21,13 +20,6 @@ RUNS = ROOT / "runs"
 
 # never more than three ngspice runs on the shared machine
 WORKERS = 3
-
-# design aims, tighter than the specification's limits
-AIMS = {
-    "sparam.s21_db": (11.0, None),
-    "sparam.s11_db": (None, -10.0),
-    "tone2.iip3_dbm": (-7.0, None),
-}
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NAME = r"[A-Za-z_]\w*"
@@ -259,16 +251,6 @@ class Record:
                     return entry
         raise RecordError(f"{config}: no corner {name}")
 
-    def limits(self, config=CONFIG, at=None):
-        """Bounds on bench figures that hold at every corner in one mode, from a configuration
-        and its includes. Returns {figure: [(row, min, max), ...]}.
-
-        at names the mode's parameters, such as {"hg": 1}. A row counts when its own at sets
-        exactly those parameters to those values, so the rows without at are normal mode's.
-        Rows limited to some corners, stretch rows and sample rows are left out.
-        """
-        return mode_limits(self.documents(config), at)
-
     def drawn(self, config=CONFIG):
         """A sentence naming the cells that the runs simulate from their extracted layout."""
         cells = sorted(entry["name"] for document in self.documents(config)
@@ -279,138 +261,11 @@ class Record:
                 f"extraction of {'its' if len(cells) == 1 else 'their'} layout, by the layout "
                 f"key of {config}.")
 
-    def scratch(self, name, title, corners, benches=None):
-        """A configuration of kind models that CI never reads: the project's library and cells,
-        its benches or the given ones, at the given [[corner]] entries. Returns its path."""
-        config = self.read_toml(CONFIG)
-        kit = next((document["kit"] for document in self.documents() if "kit" in document), None)
-        if kit is None:
-            raise RecordError(f"{CONFIG}: no kit")
-        copied_keys = ["vars", "spice", "library", "cell"] + ([] if benches else ["bench"])
-
-        lines = [f"# {title}, written by a script of scripts/ and kept out of CI",
-                 'kind = "models"', f"kit = {toml_value(kit)}", ""]
-        lines += toml_table("[models]", {"no_liberty": "a scratch run of benches, with no Liberty"})
-        for key in copied_keys:
-            value = config.get(key)
-            if isinstance(value, dict):
-                lines += toml_table(f"[{key}]", value)
-            elif isinstance(value, list):
-                for table in value:
-                    lines += toml_table(f"[[{key}]]", table)
-            elif value is not None:
-                raise RecordError(f"{CONFIG}: {key} is neither a table nor a list of tables")
-        for bench in benches or ():
-            lines += toml_table("[[bench]]", bench)
-        for corner in corners:
-            lines += toml_table("[[corner]]", corner)
-        text = "\n".join(lines)
-
-        path = self.folder / f"{name}.toml"
-        copied = tomllib.loads(text)
-        for key in copied_keys:
-            if copied.get(key) != config.get(key):
-                raise RecordError(f"{path}: [{key}] does not read back as in {CONFIG}")
-
-        path.write_text(text)
-        completed = subprocess.run([SIGNOFF, "validate", str(path)], cwd=self.tree,
-                                   capture_output=True, text=True)
-        if completed.returncode != 0:
-            raise RecordError(f"{path}: {(completed.stdout + completed.stderr).strip()}")
-        return path
-
     def write(self, script, target, lines):
         """Write runs/NAME.md with the line that names its generator on top."""
         RUNS.mkdir(exist_ok=True)
         header = f"Written by scripts/{script} (`make {target}`). Do not edit by hand."
         (RUNS / f"{self.name}.md").write_text("\n".join([header, ""] + lines) + "\n")
-
-
-def same_value(first, second):
-    try:
-        return float(first) == float(second)
-    except (TypeError, ValueError):
-        return str(first) == str(second)
-
-
-def in_mode(row_at, at):
-    """Whether a row's at, whose lists stand for every combination, covers the mode at."""
-    if set(row_at) != set(at):
-        return False
-    for name, wanted in at.items():
-        values = row_at[name] if isinstance(row_at[name], list) else [row_at[name]]
-        if not any(same_value(value, wanted) for value in values):
-            return False
-    return True
-
-
-def mode_limits(documents, at=None):
-    """The bounds of Record.limits from parsed configuration documents."""
-    found = {}
-    for document in documents:
-        for row in document.get("spec", []):
-            if row.get("stretch") or "corners" in row or "samples" in row:
-                continue
-            if not in_mode(row.get("at", {}), at or {}):
-                continue
-            bounds = (row["name"], row.get("min"), row.get("max"))
-            if bounds[1:] != (None, None):
-                found.setdefault(row["figure"], []).append(bounds)
-    return found
-
-
-def point_key(run, corner, settings):
-    """The name under which a run printed the point of one corner with exactly these settings.
-
-    signoff writes a value from --at as a float and one from a row's at as given, so
-    "tt hg=1 tank_code=4.0" is found for {"tank_code": 4, "hg": 1}.
-    """
-    found = []
-    for key in run.points:
-        name, *parts = key.split(" ")
-        if name != corner:
-            continue
-        printed = {}
-        for part in parts:
-            parameter, equals, value = part.partition("=")
-            if equals:
-                printed[parameter] = value
-        if len(printed) != len(parts) or set(printed) != set(settings):
-            continue
-        if all(same_value(printed[name], value) for name, value in settings.items()):
-            found.append(key)
-    if len(found) != 1:
-        wanted = " ".join(f"{name}={value}" for name, value in settings.items()) or "no setting"
-        raise RecordError(f"{run.bench} {corner}: {len(found)} points printed for {wanted}")
-    return found[0]
-
-
-def mode_text(hg):
-    return "high gain (hg 1)" if hg else "normal mode (hg 0)"
-
-
-def toml_key(key):
-    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}"
-                               for key, item in value.items()) + "}"
-    raise RecordError(f"{CONFIG}: cannot copy {value!r}")
-
-
-def toml_table(header, table):
-    entries = [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items()]
-    return [header] + entries + [""]
 
 
 def describe(entry, supply=True):
@@ -422,18 +277,6 @@ def describe(entry, supply=True):
     if passives != {"nominal"}:
         text += ", resistors and capacitors " + " and ".join(sorted(passives))
     return text
-
-
-def misses(value, low, high):
-    return (low is not None and value < low) or (high is not None and value > high)
-
-
-def bound_text(low, high):
-    if high is None:
-        return f"at least {low:g}"
-    if low is None:
-        return f"at most {high:g}"
-    return f"{low:g} to {high:g}"
 
 
 def revision():

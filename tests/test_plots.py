@@ -10,7 +10,7 @@ from conftest import ROOT, write_columns
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import plots  # noqa: E402
-from records import RecordError  # noqa: E402
+from plots import RecordError  # noqa: E402
 
 
 def write_csv(path, header, rows):
@@ -54,32 +54,17 @@ def test_compression_plot_fails_without_its_record(tmp_path, monkeypatch):
     assert not (tmp_path / "plots").exists()
 
 
-# trim-sweep folders
-def make_points(parent, corner, trim, codes):
-    for code in codes:
-        (parent / corner / "spec" / "sparam" / f"{corner}_{trim}_{code:.1f}").mkdir(parents=True)
+# run folders
+def test_run_folder_named_after_the_point(tmp_path):
+    folder = tmp_path / "spec" / "sparam" / "tt_hg_0.0_tank_code_3.0"
+    folder.mkdir(parents=True)
+    assert plots.run_folder(tmp_path, "sparam", "tt", {"tank_code": 3, "hg": 0}) == folder
 
 
-def test_code_folders_in_code_order(tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "TRIM_RUNS", tmp_path)
-    make_points(tmp_path, "tt", "tank_code", reversed(plots.CODES))
-    make_points(tmp_path, "tt", "bias_code", plots.CODES)
-    folders = plots.code_folders("tt", "tank_code")
-    assert [folder.name for folder in folders] == [f"tt_tank_code_{code}.0" for code in plots.CODES]
-
-
-def test_missing_code_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "TRIM_RUNS", tmp_path)
-    make_points(tmp_path, "tt", "tank_code", [0, 1, 2, 4, 5, 6, 7])
-    with pytest.raises(RecordError, match="tank_code 3, run `make trim-sweep`"):
-        plots.code_folders("tt", "tank_code")
-
-
-def test_other_trim_alone_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "TRIM_RUNS", tmp_path)
-    make_points(tmp_path, "tt", "bias_code", plots.CODES)
-    with pytest.raises(RecordError, match="no tank_code run folders"):
-        plots.code_folders("tt", "tank_code")
+def test_missing_run_folder_names_its_target(tmp_path):
+    (tmp_path / "spec" / "sparam" / "tt_hg_0.0_tank_code_3.0").mkdir(parents=True)
+    with pytest.raises(RecordError, match="make trim-sweep"):
+        plots.run_folder(tmp_path, "sparam", "tt", {"tank_code": 4, "hg": 0}, "trim-sweep")
 
 
 def test_s21_at_center(tmp_path):
@@ -96,7 +81,7 @@ def test_s21_at_center(tmp_path):
 # command line
 def test_unknown_plot_fails_on_one_line():
     completed = subprocess.run([sys.executable, str(ROOT / "scripts" / "plots.py"),
-                                "--only", "sparam,smith"],
+                                str(ROOT / "build"), "--only", "sparam,smith"],
                                capture_output=True, text=True, timeout=60)
     assert completed.returncode == 1
     lines = completed.stderr.strip().splitlines()
