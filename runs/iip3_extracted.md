@@ -1,14 +1,52 @@
-Written by scripts/iip3.py (`make iip3-extracted`). Do not edit by hand.
+Written by scripts/record_tables.py (`make iip3-extracted`) from the values that signoff sim wrote. Do not edit by hand.
 
 # IIP3 of the extracted core at tt
 
-The tone2 bench of signoff/partrack_lna.toml was run at tt (tt, 25 C, 1.8 V) with no mismatch samples, on revision 5b161f5 of the project, copied at the start of the record (files fingerprint e25825938eff). Netlists, as signoff reports them: Configured netlists. lna_core, lna_load are simulated from the extraction of their layout, by the layout key of signoff/partrack_lna.toml.
+The tone2 bench at tt, in normal mode and in high gain.
 
-| Figure | Value |
+The runs were made on revision 9980692 by `make iip3-extracted`, which ran:
+
+    signoff sim runs/records.toml tone2 --corner tt --samples 0 -j 3 --out build/records/iip3-extracted/tone2
+
+Not run: mismatch samples.
+
+| Corner | Process | Temperature (C) | vdd (V) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 25 | 1.8 | nominal |
+
+Each figure is judged by the rows of runs/records.toml and the files that it includes that hold in its mode and at its corner. ✗ marks a figure that misses a row, ○ one that misses only a stretch row. A run that failed reads failed.
+
+## Normal mode
+
+| Point | iip3_dbm | iip3_low_dbm | iip3_high_dbm | gain_db |
+|---|---|---|---|---|
+| tt | -3.86 | -3.86 | -3.80 | 14.39 |
+
+Range over the points of normal mode:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| tone2.iip3_dbm | -3.86 (tt) | -3.86 (tt) | iip3 at least -10; iip3_stretch at least -7 (stretch) |
+| tone2.iip3_low_dbm | -3.86 (tt) | -3.86 (tt) | no row |
+| tone2.iip3_high_dbm | -3.80 (tt) | -3.80 (tt) | no row |
+| tone2.gain_db | 14.39 (tt) | 14.39 (tt) | no row |
+
+## High gain
+
+| Point | iip3_dbm |
 |---|---|
-| IIP3, worse side (dBm) | -3.86 |
-| IIP3 from the lower product (dBm) | -3.86 |
-| IIP3 from the upper product (dBm) | -3.80 |
-| Two-tone gain (dB) | 14.39 |
+| tt | -1.85 |
 
-The worst IIP3 is -3.86 dBm, which meets the limit of at least -10 dBm (row iip3) and meets the design aim of at least -7 dBm.
+Range over the points of high gain:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| tone2.iip3_dbm | -1.85 (tt) | -1.85 (tt) | iip3_hg at least -15 |
+
+## Misses
+
+None.
+
+## Failed runs
+
+None.
