@@ -1,30 +1,51 @@
-Written by scripts/supply_impedance.py (`make supply-impedance`). Do not edit by hand.
+Written by scripts/record_tables.py (`make supply-impedance`) from the values that signoff sim wrote. Do not edit by hand.
 
 # Supply impedance at the chip
 
-The supply reaches the chip through two bondwires, 1 nH and 0.1 ohm each on vdd and on vss (benches/supply_bonds.spice). On the chip, lna_core holds 60 pF of MIM decoupling between vdd and vss, 20 pF of it direct and 40 pF in series with a damping resistor (net damp). The bond inductance and this decoupling form a parallel resonance as seen from the chip, and the damping resistor sets its height.
+benches/supply_impedance.sp drives 1 A of AC current from the chip's vss into its vdd with the whole LNA, its supply bonds and 50 ohm ports in place and the board's supply an AC short, from 1 MHz to 20 GHz at 100 points a decade. The voltage between the two nodes is the impedance in ohm. The 60 pF of decoupling and the 1 nH bonds form one parallel resonance, whose peak is a point of the sweep.
 
-The bench benches/supply_impedance.sp drives an AC current of 1 A from the chip's vss into its vdd (the nodes vdd and vss of benches/package.spice), with the whole LNA in place, the supply source an AC short at the board, both RF ports in 50 ohm and the trims at code 4. The voltage between the two nodes is the impedance in ohm. The sweep runs from 1 MHz to 20 GHz at 100 points a decade. It was run once at each corner of signoff/partrack_lna.toml, without mismatch samples, on revision 8392c82 of the project, copied at the start of the record (files fingerprint a8720f26da2c). The runs use the scratch configuration build/records/supply_impedance/supply_impedance.toml, which the script writes with the library and cells of signoff/partrack_lna.toml and this bench alone, and which CI never reads. Netlists, as signoff reports them: Configured netlists. lna_core, lna_load are simulated from the extraction of their layout, by the layout key of signoff/partrack_lna.toml.
+The runs were made on revision b2e766a by `make supply-impedance`, which ran:
 
-## Impedance
+    signoff sim runs/records.toml supply_impedance --corner tt,ss_cold,ff_hot,ff_cold,ff_hot_rchigh --samples 0 -j 3 --out build/records/supply-impedance/supply_impedance
 
-The peak frequency is a point of the sweep, whose steps are 2.3 % apart. Q is the peak frequency over the width of the band in which |Z| stays above 1/sqrt(2) of the peak.
+Not run: mismatch samples, high gain.
 
-| Corner | 1 MHz (ohm) | 10 MHz (ohm) | 100 MHz (ohm) | 1 GHz (ohm) | 2.44 GHz (ohm) | 5 GHz (ohm) | Peak (ohm) | Peak at (MHz) | Q | Peak over 1 MHz |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 25 C, 1.8 V) | 0.200 | 0.236 | 1.335 | 8.716 | 2.788 | 1.365 | 15.55 | 632 | 1.58 | 78 |
-| ss_cold (ss, -40 C, 1.7 V, resistors and capacitors high) | 0.200 | 0.236 | 1.339 | 8.237 | 2.559 | 1.236 | 16.15 | 618 | 1.72 | 81 |
-| ff_hot (ff, 105 C, 1.9 V, resistors and capacitors low) | 0.200 | 0.236 | 1.329 | 9.172 | 3.044 | 1.507 | 15.39 | 632 | 1.48 | 77 |
-| ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) | 0.200 | 0.236 | 1.330 | 8.493 | 3.002 | 1.506 | 14.81 | 603 | 1.44 | 74 |
-| ff_hot_rchigh (ff, 105 C, 1.7 V, resistors and capacitors high) | 0.200 | 0.236 | 1.337 | 8.646 | 2.584 | 1.238 | 17.51 | 632 | 1.89 | 87 |
+| Corner | Process | Temperature (C) | vdd (V) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 25 | 1.8 | nominal |
+| ss_cold | ss | -40 | 1.7 | high |
+| ff_hot | ff | 105 | 1.9 | low |
+| ff_cold | ff | -40 | 1.7 | low |
+| ff_hot_rchigh | ff | 105 | 1.7 | high |
 
-## Damping
+Each figure is judged by the rows of runs/records.toml and the files that it includes that hold in its mode and at its corner. ✗ marks a figure that misses a row, ○ one that misses only a stretch row. A run that failed reads failed.
 
-At 1 MHz |Z| is only 0.200 to 0.200 ohm, the resistance of the supply path to the board's short, so the ratio of the peak to it says little about the damping. The damping is judged by Q instead. A resonance is called underdamped here when its Q is above 1, that is when its half-power band is narrower than its centre frequency.
+## Normal mode
 
-|Z| has exactly one local maximum inside the sweep at every corner that ran, the peak of the table. It is underdamped at every corner, with Q from 1.44 (ff_cold) to 1.89 (ff_hot_rchigh) and a peak of 14.8 to 17.5 ohm between 603 and 632 MHz.
+| Point | z_peak_ohm | f_peak_mhz | z_1mhz_ohm | z_10mhz_ohm | z_100mhz_ohm | z_1ghz_ohm | z_2g44_ohm | z_5ghz_ohm |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.54563 | 631.9325 | 0.2004637 | 0.2363443 | 1.334654 | 8.716214 | 2.788267 | 1.364596 |
+| ss_cold | 16.14889 | 617.5446 | 0.2004543 | 0.2363633 | 1.338972 | 8.236811 | 2.558808 | 1.23635 |
+| ff_hot | 15.38833 | 631.9325 | 0.2004656 | 0.2363091 | 1.329367 | 9.171907 | 3.044428 | 1.507405 |
+| ff_cold | 14.81435 | 603.4842 | 0.2004896 | 0.2363292 | 1.330377 | 8.493406 | 3.001863 | 1.506135 |
+| ff_hot_rchigh | 17.51254 | 631.9325 | 0.2004312 | 0.2363399 | 1.336752 | 8.646047 | 2.584023 | 1.238496 |
 
-A CSV of |Z| against frequency (every 10th point of the sweep and the peak, columns freq_hz and z_ohm) is written for each corner to build/records/supply_impedance/impedance_CORNER.csv, outside runs/.
+Range over the points of normal mode:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| supply_impedance.z_peak_ohm | 14.81435 (ff_cold) | 17.51254 (ff_hot_rchigh) | no row |
+| supply_impedance.f_peak_mhz | 603.4842 (ff_cold) | 631.9325 (tt) | no row |
+| supply_impedance.z_1mhz_ohm | 0.2004312 (ff_hot_rchigh) | 0.2004896 (ff_cold) | no row |
+| supply_impedance.z_10mhz_ohm | 0.2363091 (ff_hot) | 0.2363633 (ss_cold) | no row |
+| supply_impedance.z_100mhz_ohm | 1.329367 (ff_hot) | 1.338972 (ss_cold) | no row |
+| supply_impedance.z_1ghz_ohm | 8.236811 (ss_cold) | 9.171907 (ff_hot) | no row |
+| supply_impedance.z_2g44_ohm | 2.558808 (ss_cold) | 3.044428 (ff_hot) | no row |
+| supply_impedance.z_5ghz_ohm | 1.23635 (ss_cold) | 1.507405 (ff_hot) | no row |
+
+## Misses
+
+None.
 
 ## Failed runs
 
