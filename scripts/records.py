@@ -24,7 +24,6 @@ WORKERS = 3
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NAME = r"[A-Za-z_]\w*"
 FIGURE = re.compile(rf"({NAME})=({NUMBER})")
-SPREAD = re.compile(rf"({NAME})=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
 LOGGED = re.compile(rf"({NAME})\s*=\s*({NUMBER})")
 RESULT = re.compile(rf"({NAME}) ([^:]+): (.+)")
 TRAILER = re.compile(r"Not a sign-off\. (.+); runs in (\S+)")
@@ -42,23 +41,15 @@ class Run:
     out: Path
     netlists: str = ""
     points: dict = field(default_factory=dict)
-    spreads: dict = field(default_factory=dict)
 
     def point(self, where, names):
         """Figures of one point (such as "tt" or "tt vdd=1.7"), every one of names present."""
-        return self.pick(self.points, where, names, "figures")
-
-    def spread(self, where, names):
-        """Lowest, highest and sigma over the mismatch samples at one point."""
-        return self.pick(self.spreads, f"{where} mismatch", names, "mismatch spread")
-
-    def pick(self, table, key, names, what):
-        if key not in table:
-            raise RecordError(f"{self.bench} {key}: no {what} printed")
-        missing = [name for name in names if name not in table[key]]
+        if where not in self.points:
+            raise RecordError(f"{self.bench} {where}: no figures printed")
+        missing = [name for name in names if name not in self.points[where]]
         if missing:
-            raise RecordError(f"{self.bench} {key}: {', '.join(missing)} not printed")
-        return {name: table[key][name] for name in names}
+            raise RecordError(f"{self.bench} {where}: {', '.join(missing)} not printed")
+        return {name: self.points[where][name] for name in names}
 
     def full_precision(self, where, names):
         """The figures of a point as its run folder logged them, beyond the five printed digits.
@@ -116,19 +107,11 @@ def parse(bench, corner, out, returncode, stdout, stderr):
         if not match or match[1] != bench:
             unparsed.append(line)
             continue
-        where, items = match[2], match[3].split(", ")
-        if where.endswith(" mismatch"):
-            spreads = [SPREAD.fullmatch(item) for item in items]
-            if all(spreads):
-                run.spreads[where] = {
-                    item[1]: (float(item[2]), float(item[3]), float(item[4])) for item in spreads}
-                continue
+        figures = [FIGURE.fullmatch(item) for item in match[3].split(", ")]
+        if all(figures):
+            run.points[match[2]] = {item[1]: float(item[2]) for item in figures}
         else:
-            figures = [FIGURE.fullmatch(item) for item in items]
-            if all(figures):
-                run.points[where] = {item[1]: float(item[2]) for item in figures}
-                continue
-        failures.append(f"{where}: {match[3]}")
+            failures.append(f"{match[2]}: {match[3]}")
 
     # A bench that fails prints its reason in place of its figures. signoff also
     # exits with 1 when a row of the configuration is missed, which is a figure.
@@ -151,11 +134,6 @@ class Job:
     bench: str
     corner: str
     config: str = CONFIG
-    samples: int = 0
-    at: str | tuple = None
-    cores: int = 1
-    schematic: bool = False
-    tree: Path = None
 
 
 def ignored(folder, names):
@@ -195,21 +173,12 @@ class Record:
                 f"(files fingerprint {self.fingerprint})")
 
     def simulate(self, job):
-        """One `signoff sim` of a bench at one corner, in its own folder.
-
-        A job may name another copy of the project (an edited one) to run in, and its runs
-        then go beside that copy.
-        """
-        tree = job.tree or self.tree
-        out = tree.parent / "runs" / job.bench / job.corner
+        """One `signoff sim` of a bench at one corner, in its own folder."""
+        out = self.folder / "runs" / job.bench / job.corner
         command = [SIGNOFF, "sim", str(job.config), job.bench, "--corner", job.corner,
-                   "--samples", str(job.samples), "-j", str(job.cores), "--out", str(out)]
-        if job.schematic:
-            command.append("--schematic")
-        for sweep in [job.at] if isinstance(job.at, str) else job.at or ():
-            command += ["--at", sweep]
+                   "--samples", "0", "-j", "1", "--out", str(out)]
         try:
-            completed = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+            completed = subprocess.run(command, cwd=self.tree, capture_output=True, text=True)
         except OSError as error:
             raise RecordError(
                 f"{job.bench} {job.corner}: cannot start {SIGNOFF} ({error})") from None
@@ -228,19 +197,16 @@ class Record:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return list(pool.map(attempt, jobs))
 
-    def read_toml(self, path):
-        try:
-            with open(self.tree / path, "rb") as handle:
-                return tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RecordError(f"{path}: {error}") from None
-
     def documents(self, config=CONFIG):
         """A configuration and the files that it includes, parsed."""
-        found = [self.read_toml(config)]
-        included = found[0].get("include", [])
-        for path in [included] if isinstance(included, str) else included:
-            found.append(self.read_toml(path))
+        found = []
+        try:
+            while config:
+                with open(self.tree / config, "rb") as handle:
+                    found.append(tomllib.load(handle))
+                config = found[-1].get("include")
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RecordError(f"{config}: {error}") from None
         return found
 
     def corner(self, name, config=CONFIG):
