@@ -155,12 +155,12 @@ trim-sweep: HG = 0
 trim-sweep-hg: HG = 1
 trim-sweep trim-sweep-hg: deps netlists $(LAYOUTS)
 	$(record_start)
-	$(foreach trim,tank_code bias_code,$(foreach bench,sparam noise tone2,$(RECORD_SIM) $(bench)_$(trim) $(bench) --corner $(CORNERS) --at hg=$(HG) --at $(trim)=$(CODES) --samples 0;))
+	$(foreach trim,tank_code bias_code,$(foreach bench,sparam sparam_peak noise tone2,$(RECORD_SIM) $(bench)_$(trim) $(bench) --corner $(CORNERS) --at hg=$(HG) --at $(trim)=$(CODES) --samples 0;))
 	$(call record_tables,$(subst -,_,$@)) --title "Trim codes$(if $(filter 1,$(HG)), in high gain)" \
-	  --about "The sparam, noise and tone2 benches at the five corners with hg at $(HG), tank_code from 0 to 7 at bias_code 4 and bias_code from 0 to 7 at tank_code 4. A higher tank_code adds capacitance to the drain tank, and a higher bias_code raises the bias current." \
+	  --about "The sparam, noise and tone2 benches at the five corners with hg at $(HG), tank_code from 0 to 7 at bias_code 4 and bias_code from 0 to 7 at tank_code 4. A higher tank_code adds capacitance to the drain tank, and a higher bias_code raises the bias current. The sparam_peak bench runs the sparam deck again and places the S21 peak (scripts/s21_peak.py)." \
 	  --not-run "mismatch samples, $(if $(filter 1,$(HG)),normal mode,high gain)" \
-	  --figures sparam.s21_db,sparam.s11_db,sparam.s22_db,sparam.mu_min,sparam.mu_prime_min,sparam.vgs_m1,noise.nf_db,tone2.iip3_dbm \
-	  $(foreach trim,tank_code bias_code,$(foreach bench,sparam noise tone2,$(RECORD_DIR)/$(bench)_$(trim)))
+	  --figures sparam_peak.s21_peak_ghz,sparam.s21_db,sparam.s11_db,sparam.s22_db,sparam.mu_min,sparam.mu_prime_min,sparam.vgs_m1,noise.nf_db,tone2.iip3_dbm \
+	  $(foreach trim,tank_code bias_code,$(foreach bench,sparam sparam_peak noise tone2,$(RECORD_DIR)/$(bench)_$(trim)))
 
 supply-impedance: deps netlists $(LAYOUTS)
 	$(record_start)
