@@ -1,16 +1,46 @@
-Written by scripts/iip3.py (`make iip3-mismatch`). Do not edit by hand.
+Written by scripts/record_tables.py (`make iip3-mismatch`) from the values that signoff sim wrote. Do not edit by hand.
 
 # IIP3 over mismatch at ff_cold
 
-The tone2 bench of signoff/partrack_lna.toml was run at ff_cold (ff, -40 C, 1.7 V, resistors and capacitors low) with 16 mismatch samples drawn from signoff's fixed seeds, on revision a9fdd2a of the project, copied at the start of the record (files fingerprint 97ee162110cc). Netlists, as signoff reports them: Configured netlists. lna_core, lna_load are simulated from the extraction of their layout, by the layout key of signoff/partrack_lna.toml.
+The tone2 bench at ff_cold in normal mode, nominal and over 16 mismatch samples of signoff's fixed seeds.
 
-signoff prints the range and sigma of each figure over the samples, not each sample's figure, so the samples are given by their range.
+The runs were made on revision a0743f3 by `make iip3-mismatch`, which ran:
 
-| Figure | Nominal | Lowest sample | Highest sample | Sigma |
+    signoff sim runs/records.toml tone2 --corner ff_cold --at hg=0 --samples 16 -j 3 --out build/records/iip3-mismatch/tone2
+
+Not run: high gain, and the samples of the other tone2 figures.
+
+| Corner | Process | Temperature (C) | vdd (V) | Resistors and capacitors |
 |---|---|---|---|---|
-| IIP3, worse side (dBm) | -4.95 | -5.99 | -4.15 | 0.426 |
-| IIP3 from the lower product (dBm) | -4.85 | -5.92 | -4.03 | 0.437 |
-| IIP3 from the upper product (dBm) | -4.95 | -5.99 | -4.15 | 0.426 |
-| Two-tone gain (dB) | 14.91 | 14.54 | 15.21 | 0.148 |
+| ff_cold | ff | -40 | 1.7 | low |
 
-The worst IIP3 is -5.99 dBm, which meets the limit of at least -10 dBm (row iip3) and meets the design aim of at least -7 dBm.
+Each figure is judged by the rows of runs/records.toml and the files that it includes that hold in its mode and at its corner. ✗ marks a figure that misses a row, ○ one that misses only a stretch row. A run that failed reads failed.
+
+## Normal mode
+
+| Point | iip3_dbm | iip3_low_dbm | iip3_high_dbm | gain_db |
+|---|---|---|---|---|
+| ff_cold | -4.95 | -4.85 | -4.95 | 14.91 |
+
+Range over the points of normal mode:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| tone2.iip3_dbm | -4.95 (ff_cold) | -4.95 (ff_cold) | iip3 at least -10; iip3_stretch at least -7 (stretch) |
+| tone2.iip3_low_dbm | -4.85 (ff_cold) | -4.85 (ff_cold) | no row |
+| tone2.iip3_high_dbm | -4.95 (ff_cold) | -4.95 (ff_cold) | no row |
+| tone2.gain_db | 14.91 (ff_cold) | 14.91 (ff_cold) | no row |
+
+## Mismatch samples
+
+| Point | Figure | Samples | Nominal | Lowest | Highest |
+|---|---|---|---|---|---|
+| ff_cold | tone2.iip3_dbm | 16 | -4.95 | -5.99 (sample 6) | -4.15 (sample 7) |
+
+## Misses
+
+None.
+
+## Failed runs
+
+None.
