@@ -18,8 +18,9 @@ MODE_NAMES = {("hg", 1.0): "high gain", ("en", 0.0): "power-down"}
 MISS = "✗"
 STRETCH_MISS = "○"
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
-ITEM = rf"\w+={NUMBER}(?:\.\.{NUMBER}\(sigma {NUMBER}\))?"
+ITEM = rf"(\w+)=({NUMBER})(?:\.\.{NUMBER}\(sigma {NUMBER}\))?"
 FIGURES = re.compile(rf"{ITEM}(?:, {ITEM})*")
+FIGURE = re.compile(ITEM)
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CLOSING = "Not a sign-off."
 
@@ -37,6 +38,7 @@ class Row:
     stretch: bool = False
     corners: tuple = ()
     at: tuple = ()
+    unit: str = ""
 
     def judges(self, point):
         if self.corners and point.corner not in self.corners:
@@ -93,6 +95,7 @@ class Run:
     command: str
     points: list = field(default_factory=list)
     failed: dict = field(default_factory=dict)
+    printed: dict = field(default_factory=dict)
 
 
 def same(first, second):
@@ -137,7 +140,7 @@ def load_rows(config):
                           if not isinstance(value, list)))
         rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("min"),
                                   entry.get("max"), entry.get("stretch", False),
-                                  tuple(entry.get("corners", ())), at)
+                                  tuple(entry.get("corners", ())), at, entry.get("unit", ""))
     return rows
 
 
@@ -175,13 +178,16 @@ def read_run(folder):
             run.points.append(point)
         if not FIGURES.fullmatch(rest):
             run.failed[point] = f"{where}: {rest}"
+        elif not where.endswith(" mismatch"):
+            run.printed[point] = {f"{run.bench}.{item[1]}": float(item[2])
+                                  for item in FIGURE.finditer(rest)}
     if not closed:
         raise RecordError(f"{folder}.log: no closing line, signoff sim did not finish")
     return run
 
 
 def read_values(path, rows):
-    """{(figure, point): [nominal value or None, sample values]} and the unit of every figure."""
+    """{(figure, point): [nominal value or None, {sample: value}]}."""
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             table = list(csv.reader(handle))
@@ -191,11 +197,10 @@ def read_values(path, rows):
         raise RecordError(f"{path}: header {table[0] if table else None}, expected {HEADER}")
 
     values = {}
-    units = {}
     for line, entry in enumerate(table[1:], start=2):
         if len(entry) != len(HEADER):
             raise RecordError(f"{path}: line {line}: {len(entry)} fields, expected {len(HEADER)}")
-        name, where, text, unit, _ = entry
+        name, where, text, _, _ = entry
         if name not in rows:
             raise RecordError(f"{path}: line {line}: no row {name} in the configuration")
         try:
@@ -207,7 +212,6 @@ def read_values(path, rows):
 
         where, _, sample = where.partition(" sample ")
         figure = rows[name].figure
-        units[figure] = unit
         slot = values.setdefault((figure, Point.parse(where)), [None, {}])
         if sample:
             slot[1][sample] = value
@@ -216,7 +220,7 @@ def read_values(path, rows):
         elif slot[0] != value:
             raise RecordError(f"{path}: line {line}: {figure} at {where} is both {slot[0]} "
                               f"and {value}")
-    return values, units
+    return values
 
 
 # judging
@@ -241,8 +245,9 @@ def mode_title(mode):
     return ", ".join(MODE_NAMES.get(item, f"{item[0]} {item[1]:g}") for item in mode).capitalize()
 
 
-def tables(runs, values, units, rows, figures):
+def tables(runs, values, rows, figures):
     """The Markdown of every mode, the mismatch samples, the misses and the failed runs."""
+    units = {row.figure: row.unit for row in rows.values()}
     points = list(dict.fromkeys(point for run in runs for point in run.points))
     known = set(points)
     for _, point in values:
@@ -358,11 +363,16 @@ def main(argv=None):
     config = configs.pop()
     rows = load_rows(config)
     values = {}
-    units = {}
     for folder in args.folders:
-        found, found_units = read_values(folder / "spec" / "values.csv", rows)
-        values.update(found)
-        units.update(found_units)
+        values.update(read_values(folder / "spec" / "values.csv", rows))
+
+    # signoff writes no value of a row that one of its runs failed, so those come from
+    # the figures that it printed, to five digits
+    units = {row.figure: row.unit for row in rows.values()}
+    borrowed = {(figure, point): [value, {}] for run in runs
+                for point, printed in run.printed.items() for figure, value in printed.items()
+                if figure in units and (figure, point) not in values}
+    values.update(borrowed)
     figures = [figure for figure in args.figures.split(",") if figure]
     unknown = [figure for figure in figures if figure not in {row.figure for row in rows.values()}]
     if unknown:
@@ -386,7 +396,10 @@ def main(argv=None):
         f"Each figure is judged by the rows of {config} and the files that it includes that hold "
         f"in its mode and at its corner. {MISS} marks a figure that misses a row, {STRETCH_MISS} "
         "one that misses only a stretch row. A run that failed reads failed.",
-        *tables(runs, values, units, rows, figures),
+        *(["", f"signoff wrote no values for the rows of a bench with a failed run, so "
+            f"{len(borrowed)} figures come from the lines that signoff sim printed, to five "
+            "significant digits."] if borrowed else []),
+        *tables(runs, values, rows, figures),
     ]
     output = ROOT / args.output
     output.write_text("\n".join(lines) + "\n", encoding="utf-8")
