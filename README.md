@@ -107,22 +107,39 @@ The drawn core alone is judged by `signoff run signoff/lna_core.toml`: zero DRC 
 
 The drawn load alone is judged by `signoff run signoff/lna_load.toml` in the same way, with its row load_conductance on benches/load.sp (0.781 to 0.940 mS at the five corners, 0.62 to 1.13 mS). lna_load is 44.7 by 20.8 um (lna_load.area_um2, 928 um^2; doc/lna_load_layout.png): C_a and C_b side by side over Rdeq, MDQ in its own well under R_tap, a substrate ring on vss, tank and rfout on met4 and met5. The coils stay outside both cells as lumped models.
 
-Records made outside CI are in runs/, each written by a script under scripts/ that its first line names:
+Records made outside CI are in runs/. Each is one make target that runs `signoff sim` on runs/records.toml with `--at` sweeps and `--samples`, one simulation at a time on 3 cores, into build/records/TARGET/, and then scripts/record_tables.py, which writes the record's tables from the spec/values.csv of those runs. runs/records.toml includes signoff/partrack_lna.toml and adds the 28 crossings as corners, the benches of the supply impedance, the 1 MHz stability grid and the S21 peak, and rows without a limit for figures that no row of the specification holds (vds_m1, vgs_m1, the two IIP3 sides and the two-tone gain). `make signoff` never reads it.
+
+A record target refuses to start on a work tree with uncommitted changes. The record names the revision it was made on, the commands that made it and what was not run. Every figure is judged by the rows that hold in its mode and at its corner. Normal mode is judged by the rows without `at`, high gain by the rows at hg 1 and power-down by the rows at en 0, and a row with `corners` only at those corners. ✗ marks a figure that misses a row and ○ one that misses a stretch row only. A run that fails reads failed in its cells and is listed with its reason, and the target then exits with an error. signoff writes no value of a row that one of its runs failed, so in that case the formatter takes the other runs' figures from the lines that signoff printed, to five significant digits, and says so in the record.
 
 | Record | Make target | What it holds |
 |---|---|---|
-| runs/crossings.md | `make crossings` | sparam, powerup and tone2 at 28 crossings of process, temperature, supply and passives, in normal mode and in high gain, each judged by its own rows |
-| runs/supply_sweep.md | `make supply-sweep` | core current at 1.7, 1.8 and 1.9 V at tt and ff_cold, in both modes |
-| runs/iip3_mismatch.md | `make iip3-mismatch` | IIP3 over 16 mismatch samples at ff_cold |
-| runs/iip3_extracted.md | `make iip3-extracted` | IIP3 of the extracted core at tt |
-| runs/pad_sweep.md | `make pad-sweep` | the match with the input pad's estimate 30% lower and higher, and the L_g that suits each |
-| runs/trim_sweep.md | `make trim-sweep` | S21 and its peak, S11, S22, mu, NF and IIP3 at every tank and bias code at the five corners, in normal mode |
-| runs/trim_sweep_hg.md | `make trim-sweep-hg` | the same in high gain, judged by the high-gain rows |
-| runs/supply_impedance.md | `make supply-impedance` | impedance between the chip's vdd and vss against frequency at the five corners |
-| runs/stability_fine.md | `make stability-fine` | mu and mu' from 4 to 8 GHz on a 1 MHz grid at tank codes 0, 4 and 7, in both modes |
+| runs/crossings.md | `make crossings` | sparam, powerup and tone2 at 28 crossings of process, temperature, supply and passives, in normal mode and in high gain |
+| runs/supply_sweep.md | `make supply-sweep` | supply current and power at 1.7, 1.8 and 1.9 V at tt and ff_cold, in both modes |
+| runs/iip3_mismatch.md | `make iip3-mismatch` | IIP3 at ff_cold, nominal and the lowest and highest of 16 mismatch samples |
+| runs/iip3_extracted.md | `make iip3-extracted` | IIP3 of the extracted core at tt, both sides and the two-tone gain, in both modes |
+| runs/pad_sweep.md | `make pad-sweep` | S11, S21, Q_s and mu with the input pad's estimate 30% lower and higher, for L_g from 13 to 17 nH |
+| runs/trim_sweep.md | `make trim-sweep` | S21 peak, S21, S11, S22, mu, mu', V_GS of M1, NF and IIP3 at every tank and bias code at the five corners, in normal mode |
+| runs/trim_sweep_hg.md | `make trim-sweep-hg` | the same in high gain |
+| runs/supply_impedance.md | `make supply-impedance` | the peak of the impedance between the chip's vdd and vss, its frequency, and the impedance at six frequencies, at the five corners |
+| runs/stability_fine.md | `make stability-fine` | lowest mu and mu' from 4 to 8 GHz on a 1 MHz grid, and their frequencies, at tank codes 0, 4 and 7 in both modes |
 | runs/leakage.md | `make leakage` | supply current in power-down (en 0) at the five corners and the 28 crossings |
 | runs/model_compression.md | `make model-compression` | the model's compression curve and P1dB at the five corners, against the transistors |
 | runs/model_slope.md | `make model-slope` | two-tone slopes of the model from -50 to -20 dBm per tone |
+
+The last two are written by scripts/model_curves.py, which runs its own simulations through scripts/records.py.
+
+The records used to be written by a script each, which searched and summed up more than the short form does. These parts were dropped:
+
+| Record | Left out |
+|---|---|
+| runs/crossings.md | the design aim of -10 dB on S11, which is no row, and the summary of the misses by figure (every miss is listed instead) |
+| runs/supply_sweep.md | the change of the current from 1.7 to 1.9 V as a share of its 1.8 V value, and its verdict against the 5% aim |
+| runs/pad_sweep.md | the choice of the L_g that suits each pad (the table holds every L_g, so the choice can be read from it) |
+| runs/iip3_mismatch.md | the sigma over the samples, and the samples of the two IIP3 sides and the two-tone gain |
+| runs/trim_sweep.md, runs/trim_sweep_hg.md | the findings, the code that puts the S21 peak nearest 2.44 GHz at each corner, and the ranges over the codes by corner |
+| runs/supply_impedance.md | the Q of the resonance from its half-power width, the count of local maxima, and the CSV files of the impedance (the plot reads the runs' sweeps) |
+| runs/stability_fine.md | the comparison with the 10 MHz grid of the sparam bench and the count of local minima |
+| runs/leakage.md | the findings, which the range table replaces |
 
 ## Sign-off
 
@@ -179,11 +196,11 @@ The trim and mode pins are CMOS levels on vss, driven by the SoC, and stay stati
 | spice/ | hand-written lna and coil levels, gate_resistance.spice, written by scripts/gate_resistance.py, and load_coil.spice, L_d and its capacitance written by scripts/load_coil.py |
 | benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, mode_settle (hg toggled both ways) and wake (en rising with the supply up), package.spice with the pads' bonds and the trim and mode drivers that they share, supply_bonds.spice with the supply bondwires, core.sp, the bench of lna_core alone, load.sp, the bench of lna_load alone, compress.sp (one-tone sweep of the model bench) and settle_tc.sp (the mode steps with no tone, for the model's time constants), model.py (the model bench, a command), and supply_impedance.sp and sparam_fine.sp of the records |
 | layout/ | lna_core.tcl and lna_load.tcl, the Magic scripts that draw the two cells with the kit's device generators (`make layout`), and lna_core_png.py for their pictures (`make layout-png`) |
-| scripts/ | the scripts behind the records in runs/, the datasheet's plots (plots.py) and its corner table (datasheet_table.py), gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`), and load_coil.py, which writes spice/load_coil.spice from the spiral's geometry and the kit's metal figures (`make load-coil`) |
-| runs/ | records made outside CI, failures too |
+| scripts/ | record_tables.py, the formatter of the records in runs/, fine_stability.py and s21_peak.py, which post-process the sparam_fine and sparam_peak benches of runs/records.toml, model_curves.py and records.py behind the model records, plots.py and datasheet_table.py for the datasheet's plots (`make plots`) and corner table (`make datasheet-table`), gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`), and load_coil.py, which writes spice/load_coil.spice from the spiral's geometry and the kit's metal figures (`make load-coil`) |
+| runs/ | records made outside CI, failures too, and records.toml, the configuration of their runs |
 | measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model and the time constants of the mode steps |
 | model/ | lna_model.sv, the real-number model, and lna_model_tb.sv, the testbench that the model bench and the records run in Icarus |
-| tests/ | tests of the measurements, the model, the records' readers and the plots' inputs, their inputs in tests/cases/, and the planted fault patches in tests/faults/ |
+| tests/ | tests of the measurements, the model, the records' formatter and readers and the plots' inputs, their inputs in tests/cases/, and the planted fault patches in tests/faults/ |
 | signoff/ | the sign-off configurations (partrack_lna for the whole amplifier, lna_core and lna_load for the drawn cells), the locked limits and the pending list |
 | doc/ | datasheet.rst with datasheet_figures.rst and plots/, design_review.rst (faults found in the plan and their fixes), design_notes.rst (failures met while designing), lna_core_layout.png and lna_load_layout.png |
 
