@@ -210,7 +210,7 @@ The gain is read from -30 dBm tone bursts before each change, 1 us (wake only) a
 Linearity
 ---------
 
-IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On both extracted cells it ranges from -6.20 dBm at ss_cold to -2.50 dBm at ff_hot in normal mode, and from -4.52 to -1.85 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the worst sample reads -5.99 dBm against -4.95 dBm nominal, with a sigma of 0.43 dB (runs/iip3_mismatch.md, extracted), and runs/iip3_extracted.md gives -3.86 dBm at tt.
+IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DFT of a 50 ns window that starts 10 ns after the tones, on the worse of the two third-order products. On both extracted cells it ranges from -6.20 dBm at ss_cold to -2.50 dBm at ff_hot in normal mode, and from -4.52 to -1.85 dBm in high gain (tables above). Over 16 mismatch samples at ff_cold the samples read -5.99 to -4.15 dBm against -4.95 dBm nominal (runs/iip3_mismatch.md, extracted), and runs/iip3_extracted.md gives -3.86 dBm at tt.
 
 .. image:: plots/twotone.png
    :alt: two-tone output spectrum at ss_cold
@@ -268,7 +268,7 @@ Stability
 
 mu and mu' (Edwards and Sinsky) stay above 1 from 10 MHz to 20 GHz at every corner, on the 10 MHz grid of the sparam bench. Their lowest values lie at the ends of the sweep. At low frequency mu tends to 1 over the magnitude of S22, and that magnitude tends to 1 because the output is AC-coupled. mu' falls towards 1 at 20 GHz.
 
-Inside the sweep mu is lowest near 4.1 to 4.8 GHz, 1.055 (ff_cold, high gain) or more. A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 in both modes (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.080 in normal mode and 1.052 in high gain (ff_cold, tank code 7) and mu' no lower than 1.0068, at any corner, and no dip between the 10 MHz points. The shunt tap with its bond is series resonant near 8 GHz, and R_tap (about 10 ohm) damps it. At 3 ohm mu' had fallen to 0.99 near 5 GHz at ff_cold in high gain (doc/design_notes.rst).
+Inside the sweep mu is lowest near 4.1 to 4.8 GHz, 1.055 (ff_cold, high gain) or more. A 1 MHz grid from 4 to 8 GHz at tank codes 0, 4 and 7 in both modes (runs/stability_fine.md, ``make stability-fine``, extracted) finds mu no lower than 1.080 in normal mode and 1.052 in high gain (ff_cold, tank code 7) and mu' no lower than 1.0068, at any corner. mu' is lowest at 8 GHz, the end of that grid, at every point. The shunt tap with its bond is series resonant near 8 GHz, and R_tap (about 10 ohm) damps it. At 3 ohm mu' had fallen to 0.99 near 5 GHz at ff_cold in high gain (doc/design_notes.rst).
 
 .. image:: plots/stability.png
    :alt: mu and mu' less 1 against frequency
@@ -294,9 +294,9 @@ S21 at 2.44 GHz against the tank code (left) and the bias code (right) at the fi
 Supply
 ------
 
-The core draws 5.38 mA at tt (9.68 mW), 3.52 mA at ss_cold and 8.48 mA at ff_hot after a slow supply ramp from zero, and 7.70 mA at tt in high gain (13.85 mW) (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.3% at ff_cold in normal mode, and by 3.7% and 5.7% in high gain (runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a row of normal mode at any of the 28 crossings of process, temperature, supply and passives. In high gain only S21 misses its 15 dB, at 2 of the 28 (14.84 and 14.88 dB at ss, 105 C, 1.7 V with the passives low and high), and high gain gives 1.15 to 2.19 dB more than normal mode at every crossing (runs/crossings.md). Supply power, which is budgeted at tt only, reaches 19.7 mW in normal mode and 33.9 mW in high gain at the worst crossing (ss, 105 C, 1.9 V, passives low), where the constant-gm loop raises the current against the low bias resistor.
+The core draws 5.38 mA at tt (9.68 mW), 3.52 mA at ss_cold and 8.48 mA at ff_hot after a slow supply ramp from zero, and 7.70 mA at tt in high gain (13.85 mW) (powerup bench of ``make signoff``, extracted). The start-up brings the bias up at every corner and over 16 mismatch samples at tt. From 1.7 to 1.9 V the current changes by 4.0% of its 1.8 V value at tt and by 5.3% at ff_cold in normal mode, and by 3.7% and 5.7% in high gain (from the currents of runs/supply_sweep.md), against a design aim of 5%. No figure of the sparam, powerup or tone2 benches misses a row of normal mode at any of the 28 crossings of process, temperature, supply and passives. In high gain only S21 misses its 15 dB, at 2 of the 28 (14.84 and 14.88 dB at ss, 105 C, 1.7 V with the passives low and high), and high gain gives 1.15 to 2.19 dB more than normal mode at every crossing (runs/crossings.md). Supply power, which is budgeted at tt only, reaches 19.7 mW in normal mode and 33.9 mW in high gain at the worst crossing (ss, 105 C, 1.9 V, passives low), where the constant-gm loop raises the current against the low bias resistor.
 
-The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 14.8 to 17.5 ohm at 603 to 632 MHz across the corners, with a Q of 1.44 to 1.89 (runs/supply_impedance.md, ``make supply-impedance``, extracted). At 2.44 GHz the impedance is 2.6 to 3.0 ohm.
+The on-chip decoupling is 60 pF of MIM, 20 pF direct and 40 pF behind a 13 ohm damping resistor. With the two 1 nH supply bonds it forms one resonance, whose peak impedance between the chip's vdd and vss is 14.8 to 17.5 ohm at 603 to 632 MHz across the corners (runs/supply_impedance.md, ``make supply-impedance``, extracted), a point of its sweep at 100 points a decade. At 2.44 GHz the impedance is 2.6 to 3.0 ohm.
 
 .. image:: plots/supply_impedance.png
    :alt: supply impedance against frequency
