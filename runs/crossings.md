@@ -1,111 +1,232 @@
-Written by scripts/crossings.py (`make crossings`). Do not edit by hand.
+Written by scripts/record_tables.py (`make crossings`) from the values that signoff sim wrote. Do not edit by hand.
 
 # Crossings
 
-The sparam, powerup and tone2 benches were run at each of 28 crossings of the ranges, in normal mode (hg 0) and in high gain (hg 1), on revision 3ba0ada of the project, copied at the start of the record (files fingerprint b319d7461900). Every process (tt, ss, ff, sf, fs) is run at -40 and 105 C and at 1.7 and 1.9 V. The resistors and capacitors are set high and low against ff and ss, and nominal against the others. Netlists, as signoff reports them: Configured netlists. lna_core, lna_load are simulated from the extraction of their layout, by the layout key of signoff/partrack_lna.toml.
+The sparam, powerup and tone2 benches at 28 crossings of process (tt, ss, ff, sf, fs), -40 and 105 C and 1.7 and 1.9 V, with the resistors and capacitors high and low against ss and ff, in normal mode and in high gain.
 
-In high gain the fourth Rb arm RH raises the bias current and the de-Q resistor Rdeq is switched off the tank. Each run sets hg to 0 and then to 1 through the parameter hg of benches/package.spice, with en at 1. The I_DD and power columns of the high-gain table are the supply current and power in high gain.
+The runs were made on revision 1bb373d by `make crossings`, which ran:
 
-The runs use the scratch configuration build/records/crossings/crossings.toml, which scripts/crossings.py writes with the library and benches of signoff/partrack_lna.toml and which CI never reads. The figures are those that each run logged, without mismatch samples.
+    signoff sim runs/records.toml sparam --corner tt_cold_1v7,tt_cold_1v9,tt_hot_1v7,tt_hot_1v9,ss_cold_1v7_rchigh,ss_cold_1v7_rclow,ss_cold_1v9_rchigh,ss_cold_1v9_rclow,ss_hot_1v7_rchigh,ss_hot_1v7_rclow,ss_hot_1v9_rchigh,ss_hot_1v9_rclow,ff_cold_1v7_rchigh,ff_cold_1v7_rclow,ff_cold_1v9_rchigh,ff_cold_1v9_rclow,ff_hot_1v7_rchigh,ff_hot_1v7_rclow,ff_hot_1v9_rchigh,ff_hot_1v9_rclow,sf_cold_1v7,sf_cold_1v9,sf_hot_1v7,sf_hot_1v9,fs_cold_1v7,fs_cold_1v9,fs_hot_1v7,fs_hot_1v9 --at hg=0,1 --samples 0 -j 3 --out build/records/crossings/sparam
+    signoff sim runs/records.toml powerup --corner tt_cold_1v7,tt_cold_1v9,tt_hot_1v7,tt_hot_1v9,ss_cold_1v7_rchigh,ss_cold_1v7_rclow,ss_cold_1v9_rchigh,ss_cold_1v9_rclow,ss_hot_1v7_rchigh,ss_hot_1v7_rclow,ss_hot_1v9_rchigh,ss_hot_1v9_rclow,ff_cold_1v7_rchigh,ff_cold_1v7_rclow,ff_cold_1v9_rchigh,ff_cold_1v9_rclow,ff_hot_1v7_rchigh,ff_hot_1v7_rclow,ff_hot_1v9_rchigh,ff_hot_1v9_rclow,sf_cold_1v7,sf_cold_1v9,sf_hot_1v7,sf_hot_1v9,fs_cold_1v7,fs_cold_1v9,fs_hot_1v7,fs_hot_1v9 --at hg=0,1 --samples 0 -j 3 --out build/records/crossings/powerup
+    signoff sim runs/records.toml tone2 --corner tt_cold_1v7,tt_cold_1v9,tt_hot_1v7,tt_hot_1v9,ss_cold_1v7_rchigh,ss_cold_1v7_rclow,ss_cold_1v9_rchigh,ss_cold_1v9_rclow,ss_hot_1v7_rchigh,ss_hot_1v7_rclow,ss_hot_1v9_rchigh,ss_hot_1v9_rclow,ff_cold_1v7_rchigh,ff_cold_1v7_rclow,ff_cold_1v9_rchigh,ff_cold_1v9_rclow,ff_hot_1v7_rchigh,ff_hot_1v7_rclow,ff_hot_1v9_rchigh,ff_hot_1v9_rclow,sf_cold_1v7,sf_cold_1v9,sf_hot_1v7,sf_hot_1v9,fs_cold_1v7,fs_cold_1v9,fs_hot_1v7,fs_hot_1v9 --at hg=0,1 --samples 0 -j 3 --out build/records/crossings/tone2
 
-A name such as ff_cold_1v7_rchigh stands for ff transistors at the cold end and 1.7 V with high resistors and capacitors. Each mode is judged by its own rows, normal mode by the rows that name no mode and high gain by the rows at hg 1. ✗ marks a figure that misses a row of its mode, and ○ one of normal mode that meets its rows but misses the design aim. A run that failed reads failed.
+Not run: mismatch samples; the rows that hold at tt only (power, current_hg, power_hg) are not judged at the crossings.
+
+| Corner | Process | Temperature (C) | vdd (V) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt_cold_1v7 | tt | -40 | 1.7 | nominal |
+| tt_cold_1v9 | tt | -40 | 1.9 | nominal |
+| tt_hot_1v7 | tt | 105 | 1.7 | nominal |
+| tt_hot_1v9 | tt | 105 | 1.9 | nominal |
+| ss_cold_1v7_rchigh | ss | -40 | 1.7 | high |
+| ss_cold_1v7_rclow | ss | -40 | 1.7 | low |
+| ss_cold_1v9_rchigh | ss | -40 | 1.9 | high |
+| ss_cold_1v9_rclow | ss | -40 | 1.9 | low |
+| ss_hot_1v7_rchigh | ss | 105 | 1.7 | high |
+| ss_hot_1v7_rclow | ss | 105 | 1.7 | low |
+| ss_hot_1v9_rchigh | ss | 105 | 1.9 | high |
+| ss_hot_1v9_rclow | ss | 105 | 1.9 | low |
+| ff_cold_1v7_rchigh | ff | -40 | 1.7 | high |
+| ff_cold_1v7_rclow | ff | -40 | 1.7 | low |
+| ff_cold_1v9_rchigh | ff | -40 | 1.9 | high |
+| ff_cold_1v9_rclow | ff | -40 | 1.9 | low |
+| ff_hot_1v7_rchigh | ff | 105 | 1.7 | high |
+| ff_hot_1v7_rclow | ff | 105 | 1.7 | low |
+| ff_hot_1v9_rchigh | ff | 105 | 1.9 | high |
+| ff_hot_1v9_rclow | ff | 105 | 1.9 | low |
+| sf_cold_1v7 | sf | -40 | 1.7 | nominal |
+| sf_cold_1v9 | sf | -40 | 1.9 | nominal |
+| sf_hot_1v7 | sf | 105 | 1.7 | nominal |
+| sf_hot_1v9 | sf | 105 | 1.9 | nominal |
+| fs_cold_1v7 | fs | -40 | 1.7 | nominal |
+| fs_cold_1v9 | fs | -40 | 1.9 | nominal |
+| fs_hot_1v7 | fs | 105 | 1.7 | nominal |
+| fs_hot_1v9 | fs | 105 | 1.9 | nominal |
+
+Each figure is judged by the rows of runs/records.toml and the files that it includes that hold in its mode and at its corner. ✗ marks a figure that misses a row, ○ one that misses only a stretch row. A run that failed reads failed.
+
+signoff wrote no values for the rows of a bench with a failed run, so 168 figures come from the lines that signoff sim printed, to five significant digits.
 
 ## Normal mode
 
-| Crossing | S21 (dB) | S11 (dB) | S22 (dB) | mu | mu' | Q_s | V_DS of M1 (V) | I_DD (mA) | Power (mW) | IIP3 (dBm) |
+| Point | s21_db | s11_db | s22_db | mu_min | mu_prime_min | qs | vds_m1 | idd_ma | power_mw | iip3_dbm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold_1v7 | 14.57 | -20.35 | -16.08 | 1.000001 | 1.000602 | 2.175 | 0.488 | 4.361 | 7.41 | -5.43 |
-| tt_cold_1v9 | 14.71 | -20.43 | -15.95 | 1.000001 | 1.000595 | 2.164 | 0.522 | 4.571 | 8.68 | -5.06 |
-| tt_hot_1v7 | 14.17 | -18.85 | -16.54 | 1.000001 | 1.000622 | 2.236 | 0.589 | 6.142 | 10.4 | -3.52 |
-| tt_hot_1v9 | 14.35 | -19.21 | -16.53 | 1.000001 | 1.000614 | 2.219 | 0.696 | 6.344 | 12.1 | -2.96 |
-| ss_cold_1v7_rchigh | 13.95 | -19.90 | -13.90 | 1.000002 | 1.000634 | 2.197 | 0.439 | 3.521 | 5.99 | -6.20 |
-| ss_cold_1v7_rclow | 14.58 | -18.01 | -9.95 | 1.000001 | 1.000587 | 2.199 | 0.518 | 6.029 | 10.2 | -3.70 |
-| ss_cold_1v9_rchigh | 14.10 | -20.07 | -13.97 | 1.000002 | 1.000628 | 2.185 | 0.468 | 3.686 | 7.00 | -5.82 |
-| ss_cold_1v9_rclow | 14.70 | -18.17 | -9.90 | 1.000001 | 1.000579 | 2.186 | 0.583 | 6.313 | 12.0 | -3.08 |
-| ss_hot_1v7_rchigh | 13.53 | -18.07 | -14.26 | 1.000002 | 1.000652 | 2.264 | 0.567 | 5.059 | 8.60 | -3.89 |
-| ss_hot_1v7_rclow | 13.69 | -15.73 | -9.68 | 1.000001 | 1.000631 | 2.319 | 0.539 | 10.04 | 17.1 | -2.11 |
-| ss_hot_1v9_rchigh | 13.70 | -18.36 | -14.33 | 1.000002 | 1.000645 | 2.249 | 0.659 | 5.216 | 9.91 | -3.37 |
-| ss_hot_1v9_rclow | 14.00 | -16.21 | -9.75 | 1.000001 | 1.000614 | 2.291 | 0.682 | 10.34 | 19.7 | 0.38 |
-| ff_cold_1v7_rchigh | 14.48 | -21.89 | -13.70 | 1.000002 | 1.000607 | 2.152 | 0.482 | 3.541 | 6.02 | -6.44 |
-| ff_cold_1v7_rclow | 14.99 | -19.54 | -10.09 | 1.000001 | 1.000561 | 2.159 | 0.566 | 5.776 | 9.82 | -4.95 |
-| ff_cold_1v9_rchigh | 14.67 | -21.89 | -13.80 | 1.000002 | 1.000599 | 2.140 | 0.512 | 3.718 | 7.06 | -6.12 |
-| ff_cold_1v9_rclow | 15.14 | -19.48 | -10.03 | 1.000001 | 1.000553 | 2.148 | 0.614 | 6.094 | 11.6 | -4.48 |
-| ff_hot_1v7_rchigh | 14.16 | -21.57 | -13.39 | 1.000002 | 1.000622 | 2.157 | 0.613 | 4.828 | 8.21 | -5.21 |
-| ff_hot_1v7_rclow | 14.47 | -19.24 | -10.30 | 1.000001 | 1.000589 | 2.207 | 0.615 | 8.134 | 13.8 | -3.27 |
-| ff_hot_1v9_rchigh | 14.35 | -21.55 | -13.52 | 1.000002 | 1.000613 | 2.146 | 0.680 | 5.028 | 9.55 | -4.89 |
-| ff_hot_1v9_rclow | 14.68 | -19.64 | -10.33 | 1.000001 | 1.000577 | 2.188 | 0.744 | 8.480 | 16.1 | -2.50 |
-| sf_cold_1v7 | 14.56 | -20.05 | -15.55 | 1.000001 | 1.000603 | 2.188 | 0.475 | 4.264 | 7.25 | -5.62 |
-| sf_cold_1v9 | 14.71 | -20.16 | -15.44 | 1.000001 | 1.000596 | 2.176 | 0.508 | 4.486 | 8.52 | -5.24 |
-| sf_hot_1v7 | 14.24 | -18.72 | -15.79 | 1.000001 | 1.000620 | 2.242 | 0.611 | 5.991 | 10.2 | -3.65 |
-| sf_hot_1v9 | 14.39 | -19.01 | -15.80 | 1.000001 | 1.000612 | 2.228 | 0.699 | 6.209 | 11.8 | -3.17 |
-| fs_cold_1v7 | 14.56 | -20.60 | -16.14 | 1.000001 | 1.000601 | 2.164 | 0.496 | 4.455 | 7.57 | -5.26 |
-| fs_cold_1v9 | 14.70 | -20.67 | -16.20 | 1.000001 | 1.000594 | 2.153 | 0.536 | 4.654 | 8.84 | -4.90 |
-| fs_hot_1v7 | 14.10 | -18.87 | -16.99 | 1.000001 | 1.000625 | 2.233 | 0.561 | 6.377 | 10.8 | -3.38 |
-| fs_hot_1v9 | 14.30 | -19.31 | -17.01 | 1.000001 | 1.000615 | 2.214 | 0.682 | 6.566 | 12.5 | -2.65 |
+| tt_cold_1v7 | 14.57 | -20.35 | -16.08 | 1.000001 | 1.000602 | 2.17491 | 0.48817 | 4.361109 | 7.413886 | -5.43 |
+| tt_cold_1v9 | 14.71 | -20.43 | -15.95 | 1.000001 | 1.000595 | 2.164047 | 0.5220938 | 4.570862 | 8.684637 | -5.06 |
+| tt_hot_1v7 | 14.17 | -18.85 | -16.54 | 1.000001 | 1.000622 | 2.235512 | 0.5886862 | 6.142242 | 10.44181 | -3.52 |
+| tt_hot_1v9 | 14.35 | -19.21 | -16.53 | 1.000001 | 1.000614 | 2.219383 | 0.6956403 | 6.343617 | 12.05287 | -2.96 |
+| ss_cold_1v7_rchigh | 13.95 | -19.90 | -13.90 | 1.000002 | 1.000634 | 2.196764 | 0.4393203 | 3.521457 | 5.986477 | -6.20 |
+| ss_cold_1v7_rclow | 14.58 | -18.01 | -9.95 | 1.000001 | 1.000587 | 2.199447 | 0.5175344 | 6.029053 | 10.24939 | -3.70 |
+| ss_cold_1v9_rchigh | 14.10 | -20.07 | -13.97 | 1.000002 | 1.000628 | 2.184513 | 0.4675463 | 3.685817 | 7.003053 | -5.82 |
+| ss_cold_1v9_rclow | 14.70 | -18.17 | -9.90 | 1.000001 | 1.000579 | 2.186022 | 0.5828179 | 6.312581 | 11.9939 | -3.08 |
+| ss_hot_1v7_rchigh | 13.53 | -18.07 | -14.26 | 1.000002 | 1.000652 | 2.263685 | 0.5667384 | 5.058537 | 8.599513 | -3.89 |
+| ss_hot_1v7_rclow | 13.69 | -15.73 | -9.68 | 1.000001 | 1.000631 | 2.318861 | 0.539301 | 10.03503 | 17.05954 | -2.11 |
+| ss_hot_1v9_rchigh | 13.70 | -18.36 | -14.33 | 1.000002 | 1.000645 | 2.248977 | 0.6587237 | 5.215677 | 9.909787 | -3.37 |
+| ss_hot_1v9_rclow | 14.00 | -16.21 | -9.75 | 1.000001 | 1.000614 | 2.29065 | 0.682307 | 10.34272 | 19.65118 | 0.38 |
+| ff_cold_1v7_rchigh | 14.48 | -21.89 | -13.70 | 1.000002 | 1.000607 | 2.151789 | 0.4819523 | 3.541385 | 6.020354 | -6.44 |
+| ff_cold_1v7_rclow | 14.99 | -19.54 | -10.09 | 1.000001 | 1.000561 | 2.159291 | 0.5662034 | 5.776291 | 9.819694 | -4.95 |
+| ff_cold_1v9_rchigh | 14.67 | -21.89 | -13.80 | 1.000002 | 1.000599 | 2.139598 | 0.5115684 | 3.718047 | 7.064289 | -6.12 |
+| ff_cold_1v9_rclow | 15.14 | -19.48 | -10.03 | 1.000001 | 1.000553 | 2.148431 | 0.6142423 | 6.093982 | 11.57857 | -4.48 |
+| ff_hot_1v7_rchigh | 14.16 | -21.57 | -13.39 | 1.000002 | 1.000622 | 2.156914 | 0.6129355 | 4.827543 | 8.206824 | -5.21 |
+| ff_hot_1v7_rclow | 14.47 | -19.24 | -10.30 | 1.000001 | 1.000589 | 2.20678 | 0.6150755 | 8.134302 | 13.82831 | -3.27 |
+| ff_hot_1v9_rchigh | 14.35 | -21.55 | -13.52 | 1.000002 | 1.000613 | 2.145991 | 0.6799828 | 5.027561 | 9.552366 | -4.89 |
+| ff_hot_1v9_rclow | 14.68 | -19.64 | -10.33 | 1.000001 | 1.000577 | 2.188385 | 0.7438541 | 8.479597 | 16.11124 | -2.50 |
+| sf_cold_1v7 | 14.56 | -20.05 | -15.55 | 1.000001 | 1.000603 | 2.188204 | 0.4750137 | 4.264207 | 7.249152 | -5.62 |
+| sf_cold_1v9 | 14.71 | -20.16 | -15.44 | 1.000001 | 1.000596 | 2.176093 | 0.5075917 | 4.485942 | 8.52329 | -5.24 |
+| sf_hot_1v7 | 14.24 | -18.72 | -15.79 | 1.000001 | 1.00062 | 2.24193 | 0.6110741 | 5.991216 | 10.18507 | -3.65 |
+| sf_hot_1v9 | 14.39 | -19.01 | -15.80 | 1.000001 | 1.000612 | 2.227726 | 0.6993363 | 6.209487 | 11.79803 | -3.17 |
+| fs_cold_1v7 | 14.56 | -20.60 | -16.14 | 1.000001 | 1.000601 | 2.163753 | 0.4959498 | 4.454719 | 7.573022 | -5.26 |
+| fs_cold_1v9 | 14.70 | -20.67 | -16.20 | 1.000001 | 1.000594 | 2.153411 | 0.535608 | 4.654426 | 8.843408 | -4.90 |
+| fs_hot_1v7 | 14.10 | -18.87 | -16.99 | 1.000001 | 1.000625 | 2.232501 | 0.5613085 | 6.377273 | 10.84136 | -3.38 |
+| fs_hot_1v9 | 14.30 | -19.31 | -17.01 | 1.000001 | 1.000615 | 2.213686 | 0.6821598 | 6.566059 | 12.47551 | -2.65 |
+
+Range over the points of normal mode:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| sparam.s21_db | 13.53 (ss_hot_1v7_rchigh) | 15.14 (ff_cold_1v9_rclow) | s21 at least 10; s21_guaranteed at least 11; s21_highest at most 40 (stretch); s21_mismatch at least 10 |
+| sparam.s11_db | -21.89 (ff_cold_1v9_rchigh) | -15.73 (ss_hot_1v7_rclow) | s11 at most -8 |
+| sparam.s22_db | -17.01 (fs_hot_1v9) | -9.68 (ss_hot_1v7_rclow) | s22 at most -8 |
+| sparam.mu_min | 1.000001 (ff_cold_1v7_rclow) | 1.000002 (ss_hot_1v7_rchigh) | mu at least 1 |
+| sparam.mu_prime_min | 1.000553 (ff_cold_1v9_rclow) | 1.000652 (ss_hot_1v7_rchigh) | mu_prime at least 1 |
+| sparam.qs | 2.139598 (ff_cold_1v9_rchigh) | 2.318861 (ss_hot_1v7_rclow) | qs 2 to 2.5 |
+| sparam.vds_m1 | 0.4393203 (ss_cold_1v7_rchigh) | 0.7438541 (ff_hot_1v9_rclow) | no row |
+| powerup.idd_ma | 3.521457 (ss_cold_1v7_rchigh) | 10.34272 (ss_hot_1v9_rclow) | startup at least 1; startup_mismatch at least 1 |
+| powerup.power_mw | 5.986477 (ss_cold_1v7_rchigh) | 19.65118 (ss_hot_1v9_rclow) | no row |
+| tone2.iip3_dbm | -6.44 (ff_cold_1v7_rchigh) | 0.38 (ss_hot_1v9_rclow) | iip3 at least -10; iip3_stretch at least -7 (stretch) |
 
 ## High gain
 
-| Crossing | S21 (dB) | S11 (dB) | S22 (dB) | mu | mu' | Q_s | V_DS of M1 (V) | I_DD (mA) | Power (mW) | IIP3 (dBm) |
+| Point | s21_db | s11_db | s22_db | mu_min | mu_prime_min | qs | vds_m1 | idd_ma | power_mw | iip3_dbm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold_1v7 | 16.54 | -18.28 | -15.60 | 1.000001 | 1.000573 | 2.049 | 0.589 | 6.049 | 10.3 | -3.10 |
-| tt_cold_1v9 | 16.70 | -18.03 | -15.61 | 1.000001 | 1.000564 | 2.032 | 0.682 | 6.343 | 12.1 | -2.60 |
-| tt_hot_1v7 | 15.72 | -20.36 | -16.60 | 1.000001 | 1.000610 | 2.153 | 0.596 | 9.156 | 15.6 | -2.84 |
-| tt_hot_1v9 | 15.96 | -19.78 | -16.44 | 1.000001 | 1.000597 | 2.127 | 0.743 | 9.417 | 17.9 | -2.05 |
-| ss_cold_1v7_rchigh | 15.67 | -20.63 | -10.66 | 1.000002 | 1.000603 | 2.068 | 0.547 | 4.822 | 8.20 | -3.99 |
-| ss_cold_1v7_rclow | 16.69 | -19.56 | -12.86 | 1.000001 | 1.000567 | 2.114 | 0.546 | 9.104 | 15.5 | -1.92 |
-| ss_cold_1v9_rchigh | 15.83 | -20.21 | -10.68 | 1.000002 | 1.000596 | 2.052 | 0.615 | 5.052 | 9.60 | -3.50 |
-| ss_cold_1v9_rclow | 16.89 | -19.15 | -12.97 | 1.000001 | 1.000554 | 2.091 | 0.687 | 9.502 | 18.1 | -0.75 |
-| ss_hot_1v7_rchigh | 14.88 ✗ | -20.61 | -11.07 | 1.000002 | 1.000635 | 2.174 | 0.581 | 7.414 | 12.6 | -2.20 |
-| ss_hot_1v7_rclow | 14.84 ✗ | -16.32 | -11.53 | 1.000001 | 1.000649 | 2.310 | 0.509 | 14.38 | 24.4 | -5.16 |
-| ss_hot_1v9_rchigh | 15.11 | -21.31 | -11.03 | 1.000002 | 1.000624 | 2.149 | 0.725 | 7.598 | 14.4 | -1.40 |
-| ss_hot_1v9_rclow | 15.31 | -17.18 | -11.78 | 1.000001 | 1.000629 | 2.265 | 0.634 | 17.82 | 33.9 | -3.00 |
-| ff_cold_1v7_rchigh | 16.17 | -18.15 | -10.48 | 1.000002 | 1.000576 | 2.005 | 0.604 | 4.751 | 8.08 | -5.14 |
-| ff_cold_1v7_rclow | 17.10 | -16.68 | -14.01 | 1.000001 | 1.000541 | 2.058 | 0.644 | 8.248 | 14.0 | -3.82 |
-| ff_cold_1v9_rchigh | 16.38 | -18.01 | -10.53 | 1.000002 | 1.000567 | 1.991 | 0.657 | 5.008 | 9.51 | -4.75 |
-| ff_cold_1v9_rclow | 17.29 | -16.51 | -14.10 | 1.000001 | 1.000530 | 2.039 | 0.771 | 8.735 | 16.6 | -3.46 |
-| ff_hot_1v7_rchigh | 15.51 | -18.56 | -10.51 | 1.000002 | 1.000599 | 2.042 | 0.654 | 6.512 | 11.1 | -4.52 |
-| ff_hot_1v7_rclow | 15.99 | -16.95 | -13.58 | 1.000001 | 1.000591 | 2.153 | 0.603 | 12.50 | 21.2 | -4.57 |
-| ff_hot_1v9_rchigh | 15.73 | -18.12 | -10.48 | 1.000002 | 1.000588 | 2.020 | 0.787 | 6.808 | 12.9 | -4.23 |
-| ff_hot_1v9_rclow | 16.27 | -16.59 | -13.85 | 1.000001 | 1.000575 | 2.124 | 0.756 | 13.22 | 25.1 | -3.35 |
-| sf_cold_1v7 | 16.54 | -18.26 | -16.71 | 1.000001 | 1.000573 | 2.060 | 0.602 | 5.895 | 10.0 | -3.24 |
-| sf_cold_1v9 | 16.70 | -18.08 | -16.71 | 1.000001 | 1.000565 | 2.045 | 0.673 | 6.215 | 11.8 | -2.76 |
-| sf_hot_1v7 | 15.82 | -19.99 | -17.92 | 1.000001 | 1.000605 | 2.154 | 0.631 | 8.820 | 15.0 | -2.44 |
-| sf_hot_1v9 | 16.04 | -19.51 | -17.65 | 1.000001 | 1.000593 | 2.131 | 0.776 | 9.109 | 17.3 | -1.80 |
-| fs_cold_1v7 | 16.51 | -18.35 | -14.74 | 1.000001 | 1.000574 | 2.041 | 0.565 | 6.196 | 10.5 | -3.04 |
-| fs_cold_1v9 | 16.69 | -18.02 | -14.74 | 1.000001 | 1.000564 | 2.023 | 0.678 | 6.473 | 12.3 | -2.50 |
-| fs_hot_1v7 | 15.58 | -20.77 | -15.87 | 1.000001 | 1.000617 | 2.158 | 0.558 | 9.561 | 16.3 | -3.44 |
-| fs_hot_1v9 | 15.87 | -20.08 | -15.70 | 1.000001 | 1.000601 | 2.127 | 0.706 | 9.897 | 18.8 | -2.37 |
+| tt_cold_1v7 | 16.54 | -18.28 | -15.60 | 1.000001 | 1.000573 | 2.048879 | 0.588526 | 6.048629 | 10.28267 | -3.10 |
+| tt_cold_1v9 | 16.70 | -18.03 | -15.61 | 1.000001 | 1.000564 | 2.032232 | 0.6816323 | 6.343387 | 12.05244 | -2.60 |
+| tt_hot_1v7 | 15.72 | -20.36 | -16.60 | 1.000001 | 1.00061 | 2.152527 | 0.5956236 | 9.15606 | 15.5653 | -2.84 |
+| tt_hot_1v9 | 15.96 | -19.78 | -16.44 | 1.000001 | 1.000597 | 2.126574 | 0.7430204 | 9.417421 | 17.8931 | -2.05 |
+| ss_cold_1v7_rchigh | 15.67 | -20.63 | -10.66 | 1.000002 | 1.000603 | 2.067537 | 0.5471751 | 4.82217 | 8.19769 | -3.99 |
+| ss_cold_1v7_rclow | 16.69 | -19.56 | -12.86 | 1.000001 | 1.000567 | 2.113658 | 0.5456705 | 9.104423 | 15.47752 | -1.92 |
+| ss_cold_1v9_rchigh | 15.83 | -20.21 | -10.68 | 1.000002 | 1.000596 | 2.051651 | 0.6153108 | 5.052148 | 9.599081 | -3.50 |
+| ss_cold_1v9_rclow | 16.89 | -19.15 | -12.97 | 1.000001 | 1.000554 | 2.091494 | 0.6869062 | 9.501609 | 18.05306 | -0.75 |
+| ss_hot_1v7_rchigh | 14.88 ✗ | -20.61 | -11.07 | 1.000002 | 1.000635 | 2.173933 | 0.5814853 | 7.414379 | 12.60444 | -2.20 |
+| ss_hot_1v7_rclow | 14.84 ✗ | -16.32 | -11.53 | 1.000001 | 1.000649 | 2.310448 | 0.5094891 | 14.38154 | 24.44861 | -5.16 |
+| ss_hot_1v9_rchigh | 15.11 | -21.31 | -11.03 | 1.000002 | 1.000624 | 2.149226 | 0.7245456 | 7.598014 | 14.43623 | -1.40 |
+| ss_hot_1v9_rclow | 15.31 | -17.18 | -11.78 | 1.000001 | 1.000629 | 2.265289 | 0.6341903 | 17.82048 | 33.85892 | -3.00 |
+| ff_cold_1v7_rchigh | 16.17 | -18.15 | -10.48 | 1.000002 | 1.000576 | 2.005361 | 0.6042142 | 4.75075 | 8.076275 | -5.14 |
+| ff_cold_1v7_rclow | 17.10 | -16.68 | -14.01 | 1.000001 | 1.000541 | 2.058433 | 0.6436387 | 8.248139 | 14.02184 | -3.82 |
+| ff_cold_1v9_rchigh | 16.38 | -18.01 | -10.53 | 1.000002 | 1.000567 | 1.99137 | 0.656747 | 5.007614 | 9.514467 | -4.75 |
+| ff_cold_1v9_rclow | 17.29 | -16.51 | -14.10 | 1.000001 | 1.00053 | 2.039102 | 0.7714589 | 8.735103 | 16.5967 | -3.46 |
+| ff_hot_1v7_rchigh | 15.51 | -18.56 | -10.51 | 1.000002 | 1.000599 | 2.042285 | 0.6542212 | 6.511814 | 11.07008 | -4.52 |
+| ff_hot_1v7_rclow | 15.99 | -16.95 | -13.58 | 1.000001 | 1.000591 | 2.153314 | 0.6033551 | 12.49577 | 21.24281 | -4.57 |
+| ff_hot_1v9_rchigh | 15.73 | -18.12 | -10.48 | 1.000002 | 1.000588 | 2.020152 | 0.7874728 | 6.808274 | 12.93572 | -4.23 |
+| ff_hot_1v9_rclow | 16.27 | -16.59 | -13.85 | 1.000001 | 1.000575 | 2.124112 | 0.7561355 | 13.2238 | 25.12522 | -3.35 |
+| sf_cold_1v7 | 16.54 | -18.26 | -16.71 | 1.000001 | 1.000573 | 2.060411 | 0.6018875 | 5.894534 | 10.02071 | -3.24 |
+| sf_cold_1v9 | 16.70 | -18.08 | -16.71 | 1.000001 | 1.000565 | 2.045116 | 0.672567 | 6.215439 | 11.80933 | -2.76 |
+| sf_hot_1v7 | 15.82 | -19.99 | -17.92 | 1.000001 | 1.000605 | 2.154287 | 0.6311817 | 8.820061 | 14.9941 | -2.44 |
+| sf_hot_1v9 | 16.04 | -19.51 | -17.65 | 1.000001 | 1.000593 | 2.130546 | 0.7764114 | 9.109103 | 17.3073 | -1.80 |
+| fs_cold_1v7 | 16.51 | -18.35 | -14.74 | 1.000001 | 1.000574 | 2.041022 | 0.5645395 | 6.196071 | 10.53332 | -3.04 |
+| fs_cold_1v9 | 16.69 | -18.02 | -14.74 | 1.000001 | 1.000564 | 2.022505 | 0.6775706 | 6.473227 | 12.29913 | -2.50 |
+| fs_hot_1v7 | 15.58 | -20.77 | -15.87 | 1.000001 | 1.000617 | 2.157652 | 0.5579578 | 9.560911 | 16.25355 | -3.44 |
+| fs_hot_1v9 | 15.87 | -20.08 | -15.70 | 1.000001 | 1.000601 | 2.126675 | 0.7063049 | 9.896615 | 18.80357 | -2.37 |
 
-## Rows and aims
+Range over the points of high gain:
 
-| Figure | Normal mode | High gain | Design aim, normal mode |
+| Figure | Lowest | Highest | Judged by |
 |---|---|---|---|
-| S21 (dB) | at least 11 (row s21_guaranteed); at least 10 (row s21) | at least 15 (row s21_hg) | at least 11 |
-| S11 (dB) | at most -8 (row s11) | at most -8 (row s11_hg) | at most -10 |
-| S22 (dB) | at most -8 (row s22) | at most -8 (row s22_hg) |  |
-| mu | at least 1 (row mu) | at least 1 (row mu_hg) |  |
-| mu' | at least 1 (row mu_prime) | at least 1 (row mu_prime_hg) |  |
-| Q_s | 2 to 2.5 (row qs) | none |  |
-| V_DS of M1 (V) | none | none |  |
-| I_DD (mA) | at least 1 (row startup) | none |  |
-| Power (mW) | none | none |  |
-| IIP3 (dBm) | at least -10 (row iip3) | at least -15 (row iip3_hg) | at least -7 |
+| sparam.s21_db | 14.84 (ss_hot_1v7_rclow) | 17.29 (ff_cold_1v9_rclow) | s21_hg at least 15 |
+| sparam.s11_db | -21.31 (ss_hot_1v9_rchigh) | -16.32 (ss_hot_1v7_rclow) | s11_hg at most -8 |
+| sparam.s22_db | -17.92 (sf_hot_1v7) | -10.48 (ff_cold_1v7_rchigh) | s22_hg at most -8 |
+| sparam.mu_min | 1.000001 (ff_cold_1v7_rclow) | 1.000002 (ss_hot_1v7_rchigh) | mu_hg at least 1 |
+| sparam.mu_prime_min | 1.00053 (ff_cold_1v9_rclow) | 1.000649 (ss_hot_1v7_rclow) | mu_prime_hg at least 1 |
+| sparam.qs | 1.99137 (ff_cold_1v9_rchigh) | 2.310448 (ss_hot_1v7_rclow) | no row |
+| sparam.vds_m1 | 0.5094891 (ss_hot_1v7_rclow) | 0.7874728 (ff_hot_1v9_rchigh) | no row |
+| powerup.idd_ma | 4.75075 (ff_cold_1v7_rchigh) | 17.82048 (ss_hot_1v9_rclow) | no row |
+| powerup.power_mw | 8.076275 (ff_cold_1v7_rchigh) | 33.85892 (ss_hot_1v9_rclow) | no row |
+| tone2.iip3_dbm | -5.16 (ss_hot_1v7_rclow) | -0.75 (ss_cold_1v9_rclow) | iip3_hg at least -15 |
 
-The rows current_hg, power, power_hg, s21_guaranteed_mismatch hold at some corners only and are not judged at the crossings.
+## Power-down
+
+| Point | idd_ma | power_mw |
+|---|---|---|
+| tt_cold_1v7 | 2.0918e-07 | 3.5561e-07 |
+| tt_cold_1v9 | 2.3441e-07 | 4.4539e-07 |
+| tt_hot_1v7 | 0.00026464 | 0.0004499 |
+| tt_hot_1v9 | 0.00027298 | 0.00051866 |
+| ss_cold_1v7_rchigh | 2.0758e-07 | 3.5289e-07 |
+| ss_cold_1v7_rclow | 2.0706e-07 | 3.5199e-07 |
+| ss_cold_1v9_rchigh | 2.3266e-07 | 4.4205e-07 |
+| ss_cold_1v9_rclow | 2.3245e-07 | 4.4165e-07 |
+| ss_hot_1v7_rchigh | 4.3804e-05 | 7.4467e-05 |
+| ss_hot_1v7_rclow | 4.3767e-05 | 7.4404e-05 |
+| ss_hot_1v9_rchigh | 4.52e-05 | 8.5879e-05 |
+| ss_hot_1v9_rclow | 4.5155e-05 | 8.5794e-05 |
+| ff_cold_1v7_rchigh | 2.4469e-07 | 4.1598e-07 |
+| ff_cold_1v7_rclow | 2.4446e-07 | 4.1558e-07 |
+| ff_cold_1v9_rchigh | 2.7168e-07 | 5.1618e-07 |
+| ff_cold_1v9_rclow | 2.7123e-07 | 5.1534e-07 |
+| ff_hot_1v7_rchigh | 0.0014822 | 0.0025197 |
+| ff_hot_1v7_rclow | 0.001482 | 0.0025194 |
+| ff_hot_1v9_rchigh | 0.0015287 | 0.0029045 |
+| ff_hot_1v9_rclow | 0.0015285 | 0.0029041 |
+| sf_cold_1v7 | 2.0747e-07 | 3.5269e-07 |
+| sf_cold_1v9 | 2.3279e-07 | 4.423e-07 |
+| sf_hot_1v7 | 1.5283e-05 | 2.598e-05 |
+| sf_hot_1v9 | 1.5713e-05 | 2.9854e-05 |
+| fs_cold_1v7 | 5.352e-07 | 9.0985e-07 |
+| fs_cold_1v9 | 5.7464e-07 | 1.0918e-06 |
+| fs_hot_1v7 | 0.0046622 | 0.0079257 |
+| fs_hot_1v9 | 0.0048027 | 0.009125 |
+
+Range over the points of power-down:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| powerup.idd_ma | 2.0706e-07 (ss_cold_1v7_rclow) | 0.0048027 (fs_hot_1v9) | no row |
+| powerup.power_mw | 3.5199e-07 (ss_cold_1v7_rclow) | 0.009125 (fs_hot_1v9) | no row |
+
+## Power-down, high gain
+
+| Point | idd_ma | power_mw |
+|---|---|---|
+| tt_cold_1v7 | 2.0932e-07 | 3.5584e-07 |
+| tt_cold_1v9 | 2.3445e-07 | 4.4545e-07 |
+| tt_hot_1v7 | 0.00026465 | 0.0004499 |
+| tt_hot_1v9 | 0.00027298 | 0.00051866 |
+| ss_cold_1v7_rchigh | 2.0753e-07 | 3.528e-07 |
+| ss_cold_1v7_rclow | 2.071e-07 | 3.5206e-07 |
+| ss_cold_1v9_rchigh | 2.3268e-07 | 4.4209e-07 |
+| ss_cold_1v9_rclow | 2.3223e-07 | 4.4123e-07 |
+| ss_hot_1v7_rchigh | 4.3805e-05 | 7.4468e-05 |
+| ss_hot_1v7_rclow | 4.3767e-05 | 7.4405e-05 |
+| ss_hot_1v9_rchigh | 4.52e-05 | 8.5879e-05 |
+| ss_hot_1v9_rclow | 4.5155e-05 | 8.5794e-05 |
+| ff_cold_1v7_rchigh | 2.4493e-07 | 4.1639e-07 |
+| ff_cold_1v7_rclow | 2.4458e-07 | 4.1578e-07 |
+| ff_cold_1v9_rchigh | 2.7185e-07 | 5.1652e-07 |
+| ff_cold_1v9_rclow | 2.7123e-07 | 5.1534e-07 |
+| ff_hot_1v7_rchigh | 0.0014822 | 0.0025197 |
+| ff_hot_1v7_rclow | 0.001482 | 0.0025194 |
+| ff_hot_1v9_rchigh | 0.0015287 | 0.0029045 |
+| ff_hot_1v9_rclow | 0.0015285 | 0.0029041 |
+| sf_cold_1v7 | 2.0758e-07 | 3.5289e-07 |
+| sf_cold_1v9 | 2.328e-07 | 4.4231e-07 |
+| sf_hot_1v7 | 1.5283e-05 | 2.598e-05 |
+| sf_hot_1v9 | 1.5713e-05 | 2.9854e-05 |
+| fs_cold_1v7 | 5.3492e-07 | 9.0936e-07 |
+| fs_cold_1v9 | 5.7463e-07 | 1.0918e-06 |
+| fs_hot_1v7 | 0.0046622 | 0.0079257 |
+| fs_hot_1v9 | 0.0048027 | 0.009125 |
+
+Range over the points of power-down, high gain:
+
+| Figure | Lowest | Highest | Judged by |
+|---|---|---|---|
+| powerup.idd_ma | 2.071e-07 (ss_cold_1v7_rclow) | 0.0048027 (fs_hot_1v9) | no row |
+| powerup.power_mw | 3.5206e-07 (ss_cold_1v7_rclow) | 0.009125 (fs_hot_1v9) | no row |
 
 ## Misses
 
-### Normal mode
-
-No figure misses a row of normal mode.
-
-### High gain
-
-- S21 (dB) misses at least 15 (row s21_hg) at 2 of 28 crossings: ss_hot_1v7_rclow (14.84), ss_hot_1v7_rchigh (14.88).
-
-## Missed aims
-
-Every figure of normal mode meets its design aim.
+- sparam.s21_db 14.88 at ss_hot_1v7_rchigh (high gain): s21_hg at least 15
+- sparam.s21_db 14.84 at ss_hot_1v7_rclow (high gain): s21_hg at least 15
 
 ## Failed runs
 
