@@ -41,11 +41,13 @@ class Row:
     unit: str = ""
 
     def judges(self, point):
-        if self.corners and point.corner not in self.corners:
-            return False
+        return (not self.corners or point.corner in self.corners) and self.holds(point)
+
+    def holds(self, point, swept=()):
+        """Whether the row's mode is the point's, leaving out the parameters that --at sweeps."""
         at = dict(self.at)
         return all(same(at.get(key, DEFAULTS.get(key)), point.setting(key))
-                   for key in set(DEFAULTS) | set(at))
+                   for key in set(DEFAULTS) | set(at) if key not in swept)
 
     def misses(self, value):
         return (self.low is not None and value < self.low) or \
@@ -93,9 +95,11 @@ class Point:
 class Run:
     bench: str
     command: str
+    swept: tuple = ()
     points: list = field(default_factory=list)
     failed: dict = field(default_factory=dict)
     printed: dict = field(default_factory=dict)
+    unmeasured: set = field(default_factory=set)
 
 
 def same(first, second):
@@ -161,10 +165,17 @@ def read_run(folder):
     if status not in ("0", "1"):
         raise RecordError(f"{folder}: signoff sim exited with {status!r}, see {folder}.log")
 
-    run = Run(words[3], command)
+    swept = tuple(after.partition("=")[0] for before, after in zip(words, words[1:])
+                  if before == "--at")
+    run = Run(words[3], command, swept)
     closed = False
     for line in read_text(folder.with_suffix(".log")).splitlines():
-        if not line.strip() or line.startswith("row "):
+        if line.startswith("row "):
+            name, _, status = line[4:].partition(", ")
+            if status.startswith("not measured"):
+                run.unmeasured.add(name)
+            continue
+        if not line.strip():
             continue
         if line.startswith(CLOSING):
             closed = True
@@ -366,17 +377,22 @@ def main(argv=None):
     for folder in args.folders:
         values.update(read_values(folder / "spec" / "values.csv", rows))
 
-    # signoff writes no value of a row that one of its runs failed, so those come from
-    # the figures that it printed, to five digits
-    units = {row.figure: row.unit for row in rows.values()}
-    borrowed = {(figure, point): [value, {}] for run in runs
-                for point, printed in run.printed.items() for figure, value in printed.items()
-                if figure in units and (figure, point) not in values}
-    values.update(borrowed)
     figures = [figure for figure in args.figures.split(",") if figure]
     unknown = [figure for figure in figures if figure not in {row.figure for row in rows.values()}]
     if unknown:
         raise RecordError(f"no row of {config} reads {', '.join(unknown)}")
+
+    # signoff writes no value of a row that it reports as not measured (one of its runs
+    # failed, or a figure seemed to lack its unit), so those come from its printed lines
+    borrowed = {}
+    for run in runs:
+        missing = [rows[name] for name in run.unmeasured if name in rows]
+        for point, printed in run.printed.items():
+            for figure, value in printed.items():
+                if (figure, point) not in values and figure in (figures or [figure]) and any(
+                        row.figure == figure and row.holds(point, run.swept) for row in missing):
+                    borrowed[(figure, point)] = [value, {}]
+    values.update(borrowed)
 
     lines = [
         f"Written by scripts/record_tables.py (`make {args.target}`) from the values that "
@@ -396,7 +412,7 @@ def main(argv=None):
         f"Each figure is judged by the rows of {config} and the files that it includes that hold "
         f"in its mode and at its corner. {MISS} marks a figure that misses a row, {STRETCH_MISS} "
         "one that misses only a stretch row. A run that failed reads failed.",
-        *(["", f"signoff wrote no values for the rows of a bench with a failed run, so "
+        *(["", f"signoff wrote no values for the rows that it reported as not measured, so "
             f"{len(borrowed)} figures come from the lines that signoff sim printed, to five "
             "significant digits."] if borrowed else []),
         *tables(runs, values, rows, figures),

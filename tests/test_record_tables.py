@@ -109,3 +109,18 @@ def test_configuration_error_fails(tmp_path):
     folder = run_folder(tmp_path)
     (tmp_path / "run.status").write_text("2\n")
     expect_no_record(tmp_path, folder, "exited with '2'")
+
+
+def test_unmeasured_row_from_the_printed_lines(tmp_path):
+    folder = run_folder(tmp_path)
+    path = folder / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("s21")))
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("row s21, met: 10.5 dB",
+                                           "row s21, not measured: 1 of 4 runs gave no value"))
+    _, output = format_record(tmp_path, folder)
+    text = output.read_text()
+    assert "so 3 figures come from the lines that signoff sim printed" in text
+    assert "| ff_hot | 10.50 ○ | -7.50 ✗ |" in text
+    assert "| tt | 16.30 | -18.87 |" in text
