@@ -45,8 +45,6 @@ Not run: mismatch samples; the rows that hold at tt only (power, current_hg, pow
 
 Each figure is judged by the rows of runs/records.toml and the files that it includes that hold in its mode and at its corner. ✗ marks a figure that misses a row, ○ one that misses only a stretch row. A run that failed reads failed.
 
-signoff wrote no values for the rows of a bench with a failed run, so 168 figures come from the lines that signoff sim printed, to five significant digits.
-
 ## Normal mode
 
 | Point | s21_db | s11_db | s22_db | mu_min | mu_prime_min | qs | vds_m1 | idd_ma | power_mw | iip3_dbm |
@@ -142,86 +140,6 @@ Range over the points of high gain:
 | powerup.idd_ma | 4.75075 (ff_cold_1v7_rchigh) | 17.82048 (ss_hot_1v9_rclow) | no row |
 | powerup.power_mw | 8.076275 (ff_cold_1v7_rchigh) | 33.85892 (ss_hot_1v9_rclow) | no row |
 | tone2.iip3_dbm | -5.16 (ss_hot_1v7_rclow) | -0.75 (ss_cold_1v9_rclow) | iip3_hg at least -15 |
-
-## Power-down
-
-| Point | idd_ma | power_mw |
-|---|---|---|
-| tt_cold_1v7 | 2.0918e-07 | 3.5561e-07 |
-| tt_cold_1v9 | 2.3441e-07 | 4.4539e-07 |
-| tt_hot_1v7 | 0.00026464 | 0.0004499 |
-| tt_hot_1v9 | 0.00027298 | 0.00051866 |
-| ss_cold_1v7_rchigh | 2.0758e-07 | 3.5289e-07 |
-| ss_cold_1v7_rclow | 2.0706e-07 | 3.5199e-07 |
-| ss_cold_1v9_rchigh | 2.3266e-07 | 4.4205e-07 |
-| ss_cold_1v9_rclow | 2.3245e-07 | 4.4165e-07 |
-| ss_hot_1v7_rchigh | 4.3804e-05 | 7.4467e-05 |
-| ss_hot_1v7_rclow | 4.3767e-05 | 7.4404e-05 |
-| ss_hot_1v9_rchigh | 4.52e-05 | 8.5879e-05 |
-| ss_hot_1v9_rclow | 4.5155e-05 | 8.5794e-05 |
-| ff_cold_1v7_rchigh | 2.4469e-07 | 4.1598e-07 |
-| ff_cold_1v7_rclow | 2.4446e-07 | 4.1558e-07 |
-| ff_cold_1v9_rchigh | 2.7168e-07 | 5.1618e-07 |
-| ff_cold_1v9_rclow | 2.7123e-07 | 5.1534e-07 |
-| ff_hot_1v7_rchigh | 0.0014822 | 0.0025197 |
-| ff_hot_1v7_rclow | 0.001482 | 0.0025194 |
-| ff_hot_1v9_rchigh | 0.0015287 | 0.0029045 |
-| ff_hot_1v9_rclow | 0.0015285 | 0.0029041 |
-| sf_cold_1v7 | 2.0747e-07 | 3.5269e-07 |
-| sf_cold_1v9 | 2.3279e-07 | 4.423e-07 |
-| sf_hot_1v7 | 1.5283e-05 | 2.598e-05 |
-| sf_hot_1v9 | 1.5713e-05 | 2.9854e-05 |
-| fs_cold_1v7 | 5.352e-07 | 9.0985e-07 |
-| fs_cold_1v9 | 5.7464e-07 | 1.0918e-06 |
-| fs_hot_1v7 | 0.0046622 | 0.0079257 |
-| fs_hot_1v9 | 0.0048027 | 0.009125 |
-
-Range over the points of power-down:
-
-| Figure | Lowest | Highest | Judged by |
-|---|---|---|---|
-| powerup.idd_ma | 2.0706e-07 (ss_cold_1v7_rclow) | 0.0048027 (fs_hot_1v9) | no row |
-| powerup.power_mw | 3.5199e-07 (ss_cold_1v7_rclow) | 0.009125 (fs_hot_1v9) | no row |
-
-## Power-down, high gain
-
-| Point | idd_ma | power_mw |
-|---|---|---|
-| tt_cold_1v7 | 2.0932e-07 | 3.5584e-07 |
-| tt_cold_1v9 | 2.3445e-07 | 4.4545e-07 |
-| tt_hot_1v7 | 0.00026465 | 0.0004499 |
-| tt_hot_1v9 | 0.00027298 | 0.00051866 |
-| ss_cold_1v7_rchigh | 2.0753e-07 | 3.528e-07 |
-| ss_cold_1v7_rclow | 2.071e-07 | 3.5206e-07 |
-| ss_cold_1v9_rchigh | 2.3268e-07 | 4.4209e-07 |
-| ss_cold_1v9_rclow | 2.3223e-07 | 4.4123e-07 |
-| ss_hot_1v7_rchigh | 4.3805e-05 | 7.4468e-05 |
-| ss_hot_1v7_rclow | 4.3767e-05 | 7.4405e-05 |
-| ss_hot_1v9_rchigh | 4.52e-05 | 8.5879e-05 |
-| ss_hot_1v9_rclow | 4.5155e-05 | 8.5794e-05 |
-| ff_cold_1v7_rchigh | 2.4493e-07 | 4.1639e-07 |
-| ff_cold_1v7_rclow | 2.4458e-07 | 4.1578e-07 |
-| ff_cold_1v9_rchigh | 2.7185e-07 | 5.1652e-07 |
-| ff_cold_1v9_rclow | 2.7123e-07 | 5.1534e-07 |
-| ff_hot_1v7_rchigh | 0.0014822 | 0.0025197 |
-| ff_hot_1v7_rclow | 0.001482 | 0.0025194 |
-| ff_hot_1v9_rchigh | 0.0015287 | 0.0029045 |
-| ff_hot_1v9_rclow | 0.0015285 | 0.0029041 |
-| sf_cold_1v7 | 2.0758e-07 | 3.5289e-07 |
-| sf_cold_1v9 | 2.328e-07 | 4.4231e-07 |
-| sf_hot_1v7 | 1.5283e-05 | 2.598e-05 |
-| sf_hot_1v9 | 1.5713e-05 | 2.9854e-05 |
-| fs_cold_1v7 | 5.3492e-07 | 9.0936e-07 |
-| fs_cold_1v9 | 5.7463e-07 | 1.0918e-06 |
-| fs_hot_1v7 | 0.0046622 | 0.0079257 |
-| fs_hot_1v9 | 0.0048027 | 0.009125 |
-
-Range over the points of power-down, high gain:
-
-| Figure | Lowest | Highest | Judged by |
-|---|---|---|---|
-| powerup.idd_ma | 2.071e-07 (ss_cold_1v7_rclow) | 0.0048027 (fs_hot_1v9) | no row |
-| powerup.power_mw | 3.5206e-07 (ss_cold_1v7_rclow) | 0.009125 (fs_hot_1v9) | no row |
 
 ## Misses
 
