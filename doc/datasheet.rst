@@ -366,7 +366,7 @@ The model bench (benches/model.py, the bench model of signoff/partrack_lna.toml)
 Open items
 ----------
 
-- The supply sensitivity of the bias misses its design aim at ff_cold (runs/supply_sweep.md) after four attempts. It is no row of the specification.
+- The supply sensitivity of the bias misses its design aim at ff_cold (from the currents of runs/supply_sweep.md) after four attempts. It is no row of the specification.
 - The 16 dB aimed for high gain is missed at ss_cold and ff_hot_rchigh (15.67 and 15.51 dB), bounded by the coil (Modes).
 
 What was not run
