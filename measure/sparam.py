@@ -102,10 +102,18 @@ def measure(argv=None):
     worst_mu = int(np.argmin(figures.mu))
     worst_mu_prime = int(np.argmin(figures.mu_prime))
 
-    # the ends tend to 1 where the ports are nearly lossless, so the dips inside are printed too
+    # the ends tend to 1 where the ports are nearly lossless, so the dips inside are printed
+    # too, where there are any
     order = np.argsort(freq, kind="stable")
-    inner_mu = int(order[inner_minimum(figures.mu[order])])
-    inner_mu_prime = int(order[inner_minimum(figures.mu_prime[order])])
+    inner = []
+    for name, values in (("mu", figures.mu), ("mu_prime", figures.mu_prime)):
+        try:
+            index = int(order[inner_minimum(values[order])])
+        except MeasureError:
+            inner.append((f"{name}_inner_minima", 0))
+            continue
+        inner += [(f"{name}_inner_minima", 1), (f"{name}_inner_min", float(values[index])),
+                  (f"{name}_inner_min_ghz", float(freq[index] / 1e9))]
 
     return [
         ("s21_db", float(db20(b21[center]))),
@@ -118,10 +126,7 @@ def measure(argv=None):
         ("mu_min_ghz", float(freq[worst_mu] / 1e9)),
         ("mu_prime_min", float(figures.mu_prime[worst_mu_prime])),
         ("mu_prime_min_ghz", float(freq[worst_mu_prime] / 1e9)),
-        ("mu_inner_min", float(figures.mu[inner_mu])),
-        ("mu_inner_min_ghz", float(freq[inner_mu] / 1e9)),
-        ("mu_prime_inner_min", float(figures.mu_prime[inner_mu_prime])),
-        ("mu_prime_inner_min_ghz", float(freq[inner_mu_prime] / 1e9)),
+        *inner,
     ]
 
 

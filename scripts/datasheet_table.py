@@ -32,7 +32,14 @@ ROWS = (
     ("startup", "Supply current after a slow ramp (mA)", ".2f"),
     ("startup_mismatch", "Same, lowest of 16 mismatch samples (mA)", ".2f"),
     ("model_gain", "Model gain (dB)", ".2f"),
+    ("model_gain_error", "Model gain against the transistors (dB)", ".3f"),
+    ("model_nf_error", "Model NF against .noise (dB)", ".3f"),
+    ("model_compression_error", "Model compression error to 3 dB (dB)", ".3f"),
+    ("model_p1db", "Model P1dB against the transistors (dB)", ".3f"),
+    ("model_band", "Model gain against S21 at 2.0 and 2.9 GHz (dB)", ".3f"),
     ("model_iip3", "Model IIP3 against the transistors (dB)", ".2f"),
+    ("model_modes", "Model gain through hg and en steps (dB)", ".3f"),
+    ("model_settling", "Model time constants against the transistors (%)", ".2f"),
     ("load_conductance", "Conductance of lna_load at the tank port (mS)", ".3f"),
 )
 
@@ -47,7 +54,14 @@ MODE_ROWS = (
     ("iip3_hg", "IIP3, tones at 2.440 and 2.460 GHz (dBm)", ".2f"),
     ("power_hg", "Supply power (mW)", ".2f"),
     ("current_hg", "Supply current after a slow ramp (mA)", ".2f"),
+    ("model_gain_error_hg", "Model gain against the transistors (dB)", ".3f"),
+    ("model_nf_error_hg", "Model NF against .noise (dB)", ".3f"),
+    ("model_compression_error_hg", "Model compression error to 3 dB (dB)", ".3f"),
+    ("model_p1db_hg", "Model P1dB against the transistors (dB)", ".3f"),
+    ("model_band_hg", "Model gain against S21 at 2.0 and 2.9 GHz (dB)", ".3f"),
     ("model_iip3_hg", "Model IIP3 against the transistors (dB)", ".2f"),
+    ("model_modes_hg", "Model gain through hg and en steps (dB)", ".3f"),
+    ("model_settling_hg", "Model time constants against the transistors (%)", ".2f"),
     ("load_conductance_hg", "Conductance of lna_load at the tank port (mS)", ".3f"),
     ("mode_settle", "Gain 2 us after hg changes, from its final value (dB)", ".4f"),
     ("mode_settle_normal", "Final gain after hg falls (dB)", ".2f"),
@@ -67,24 +81,25 @@ MODE_FOLDERS = {"hg=1": "_hg_1", "en=0": "_en_0"}
 # figures that no row judges, from the run logs of the same run
 INFORMATION = (
     ("sparam", "post.log", "s12_db", "S12 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "s12_band_db", "Highest S12, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "s21_flatness_db", "S21 flatness, 2.400 to 2.4835 GHz (dB)", ".2f"),
     ("sparam", "post.log", "mu_inner_min", "Lowest mu inside the sweep", ".4f"),
     ("sparam", "post.log", "mu_prime_inner_min", "Lowest mu' inside the sweep", ".4f"),
     ("sparam", "run.log", "vds_m1", "Drain-source voltage of M1 (V)", ".3f"),
     ("powerup", "run.log", "power_mw", "Supply power (mW)", ".2f"),
-    ("model", "command.log", "transistor_iip3_dbm", "Transistor IIP3, model bench (dBm)", ".2f"),
+    ("model", "command.log", "transistor_p1db_dbm", "Input P1dB, model bench's sweep (dBm)",
+     ".2f"),
     ("model", "command.log", "model_iip3_dbm", "Model IIP3 (dBm)", ".2f"),
-    ("model", "command.log", "a1", "Model a1 (V/V)", ".4f"),
-    ("model", "command.log", "a3", "Model a3 (1/V^2)", ".1f"),
-    ("model", "command.log", "limit_v", "Model soft limit (V, 0 for none)", ".3f"),
-    ("model", "command.log", "nf_db", "Model NF, from .noise (dB)", ".2f"),
 )
 
 STRETCH = {"nf_stretch": "nf", "iip3_stretch": "iip3"}
 
 SOURCES = {
     "model_gain": "model",
-    "model_iip3": "model and extracted",
-    "model_iip3_hg": "model and extracted",
+    **{name + suffix: "model and extracted"
+       for name in ("model_gain_error", "model_nf_error", "model_compression_error", "model_p1db",
+                    "model_band", "model_iip3", "model_modes", "model_settling")
+       for suffix in ("", "_hg")},
     "tau_hg": "extracted",
     "tau_wake": "extracted",
 }
@@ -92,6 +107,10 @@ SOURCES = {
 # the high-gain figures for information, from the same run's logs
 MODE_INFORMATION = (
     ("sparam", "post.log", "s12_db", "S12 at 2.44 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "s12_band_db", "Highest S12, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("sparam", "post.log", "s21_flatness_db", "S21 flatness, 2.400 to 2.4835 GHz (dB)", ".2f"),
+    ("model", "command.log", "transistor_p1db_dbm", "Input P1dB, model bench's sweep (dBm)",
+     ".2f"),
     ("sparam", "run.log", "vds_m1", "Drain-source voltage of M1 (V)", ".3f"),
     ("sparam", "run.log", "vgs_m1", "Gate-source voltage of M1 (V)", ".3f"),
     ("sparam", "run.log", "qs", "Q_s at 2.44 GHz", ".3f"),

@@ -1,5 +1,4 @@
 import os
-import tomllib
 import subprocess
 import sys
 from pathlib import Path
@@ -51,27 +50,3 @@ def write_columns(path, *columns):
     with open(path, "w") as handle:
         for row in zip(*columns):
             handle.write("".join(f" {value: .15e}" for value in row) + " \n")
-
-
-def logged_run(folder, bench, corner, points):
-    """A Run of the records whose points are logged in their run folders under folder, as
-    `signoff sim` leaves them for Run.full_precision."""
-    sys.path.insert(0, str(ROOT / "scripts"))
-    from records import Run
-
-    for key, figures in points.items():
-        point = folder / "spec" / bench / key.replace(" ", "_").replace("=", "_")
-        point.mkdir(parents=True, exist_ok=True)
-        (point / "run.log").write_text("".join(f"{name} = {value!r}\n"
-                                               for name, value in figures.items()))
-    return Run(bench, corner, folder, points=points)
-
-
-def configuration():
-    """The sign-off configuration and its locked limits, as parsed TOML."""
-    documents = []
-    for path in ("signoff/partrack_lna.toml", "signoff/partrack_lna.limits.toml"):
-        with open(ROOT / path, "rb") as handle:
-            documents.append(tomllib.load(handle))
-    return documents
-

@@ -10,7 +10,7 @@ from conftest import ROOT, write_columns
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import plots  # noqa: E402
-from records import RecordError  # noqa: E402
+from plots import RecordError  # noqa: E402
 
 
 def write_csv(path, header, rows):
@@ -28,58 +28,43 @@ def test_csv_columns(tmp_path):
 
 
 def test_missing_csv_names_its_target(tmp_path):
-    with pytest.raises(RecordError, match="run `make model-compression` first"):
-        plots.csv_columns(tmp_path / "curve.csv", "pin_dbm,model_gain_db", "model-compression")
+    with pytest.raises(RecordError, match="run `make model-curves` first"):
+        plots.csv_columns(tmp_path / "curve.csv", "pin_dbm,model_gain_db", "model-curves")
 
 
 def test_wrong_header_fails(tmp_path):
     path = tmp_path / "curve.csv"
     write_csv(path, "pin_dbm,gain_db", [(-40, 12.0), (-39, 12.0)])
     with pytest.raises(RecordError, match="header"):
-        plots.csv_columns(path, "pin_dbm,model_gain_db", "model-compression")
+        plots.csv_columns(path, "pin_dbm,model_gain_db", "model-curves")
 
 
 def test_garbled_csv_fails(tmp_path):
     path = tmp_path / "curve.csv"
     path.write_text("pin_dbm,model_gain_db\n-40,12.0\n-39,twelve\n")
     with pytest.raises(RecordError, match="cannot read"):
-        plots.csv_columns(path, "pin_dbm,model_gain_db", "model-compression")
+        plots.csv_columns(path, "pin_dbm,model_gain_db", "model-curves")
 
 
 def test_compression_plot_fails_without_its_record(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "COMPRESSION", tmp_path)
     monkeypatch.setattr(plots, "OUTPUT", tmp_path / "plots")
-    with pytest.raises(RecordError, match="make model-compression"):
+    with pytest.raises(RecordError, match="make model-curves"):
         plots.compression_plot(None)
     assert not (tmp_path / "plots").exists()
 
 
-# trim-sweep folders
-def make_points(parent, corner, trim, codes):
-    for code in codes:
-        (parent / corner / "spec" / "sparam" / f"{corner}_{trim}_{code:.1f}").mkdir(parents=True)
+# run folders
+def test_run_folder_named_after_the_point(tmp_path):
+    folder = tmp_path / "spec" / "sparam" / "tt_hg_0.0_tank_code_3.0"
+    folder.mkdir(parents=True)
+    assert plots.run_folder(tmp_path, "sparam", "tt", {"tank_code": 3, "hg": 0}) == folder
 
 
-def test_code_folders_in_code_order(tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "TRIM_RUNS", tmp_path)
-    make_points(tmp_path, "tt", "tank_code", reversed(plots.CODES))
-    make_points(tmp_path, "tt", "bias_code", plots.CODES)
-    folders = plots.code_folders("tt", "tank_code")
-    assert [folder.name for folder in folders] == [f"tt_tank_code_{code}.0" for code in plots.CODES]
-
-
-def test_missing_code_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "TRIM_RUNS", tmp_path)
-    make_points(tmp_path, "tt", "tank_code", [0, 1, 2, 4, 5, 6, 7])
-    with pytest.raises(RecordError, match="tank_code 3, run `make trim-sweep`"):
-        plots.code_folders("tt", "tank_code")
-
-
-def test_other_trim_alone_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "TRIM_RUNS", tmp_path)
-    make_points(tmp_path, "tt", "bias_code", plots.CODES)
-    with pytest.raises(RecordError, match="no tank_code run folders"):
-        plots.code_folders("tt", "tank_code")
+def test_missing_run_folder_names_its_target(tmp_path):
+    (tmp_path / "spec" / "sparam" / "tt_hg_0.0_tank_code_3.0").mkdir(parents=True)
+    with pytest.raises(RecordError, match="make trim-sweep"):
+        plots.run_folder(tmp_path, "sparam", "tt", {"tank_code": 4, "hg": 0}, "trim-sweep")
 
 
 def test_s21_at_center(tmp_path):
@@ -96,7 +81,7 @@ def test_s21_at_center(tmp_path):
 # command line
 def test_unknown_plot_fails_on_one_line():
     completed = subprocess.run([sys.executable, str(ROOT / "scripts" / "plots.py"),
-                                "--only", "sparam,smith"],
+                                str(ROOT / "build"), "--only", "sparam,smith"],
                                capture_output=True, text=True, timeout=60)
     assert completed.returncode == 1
     lines = completed.stderr.strip().splitlines()

@@ -78,8 +78,9 @@ def test_cli_band_worst_both_orders(run_cli, case, mu_ghz):
     figures = result.figures
     assert list(figures) == ["s21_db", "s11_db", "s22_db", "s12_db", "s12_band_db",
                              "s21_flatness_db", "mu_min", "mu_min_ghz",
-                             "mu_prime_min", "mu_prime_min_ghz", "mu_inner_min",
-                             "mu_inner_min_ghz", "mu_prime_inner_min", "mu_prime_inner_min_ghz"]
+                             "mu_prime_min", "mu_prime_min_ghz", "mu_inner_minima",
+                             "mu_inner_min", "mu_inner_min_ghz", "mu_prime_inner_minima",
+                             "mu_prime_inner_min", "mu_prime_inner_min_ghz"]
     assert figures["s21_db"] == pytest.approx(6.020599913, abs=1e-8)
     assert figures["s11_db"] == pytest.approx(-1.938200260, abs=1e-8)
     assert figures["s22_db"] == pytest.approx(-3.098039200, abs=1e-8)
@@ -122,6 +123,22 @@ def test_cli_worst_mu_in_wide_sweep(run_cli):
     assert figures["mu_min_ghz"] == pytest.approx(5.0, abs=1e-9)
     assert figures["mu_prime_min"] == pytest.approx(0.4459236186, rel=1e-9)
     assert figures["mu_prime_min_ghz"] == pytest.approx(2.4835, abs=1e-9)
+
+
+def test_cli_without_inner_minimum(run_cli, tmp_path):
+    # nearly matched ports and a reverse gain that grows with frequency, so mu and mu'
+    # fall from end to end, with no dip inside
+    for name, freqs in (("sparam_wide.txt", [1e9, 2e9, 5e9]),
+                        ("sparam_band.txt", [2.4e9, 2.44e9, 2.4835e9])):
+        rows = [[f, 0.1, 0, f, 2, 0, f, 0.05 * (f / 1e9) ** 0.1, 0, f, 0.1, 0] for f in freqs]
+        (tmp_path / name).write_text("".join(" ".join(f"{v:.15e}" for v in row) + "\n"
+                                             for row in rows))
+    result = run_cli("sparam", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["mu_inner_minima"] == 0
+    assert result.figures["mu_prime_inner_minima"] == 0
+    assert "mu_inner_min" not in result.figures
+    assert result.figures["mu_min_ghz"] == pytest.approx(5.0)
 
 
 def test_cli_band_short_of_upper_edge(run_cli):
