@@ -224,7 +224,7 @@ model-faults: deps netlists $(LAYOUTS)
 	    && patch -s -d $$copy -p1 < $$patch || exit 1; \
 	  echo "model-faults: $$name"; \
 	  (cd $$copy && $(SIGNOFF) sim signoff/partrack_lna.toml model --corner tt --at hg=0,1 -j 2 --out out) \
-	    > $$copy/sim.log 2>&1; \
+	    > $$copy/sim.log 2>&1 || echo "model-faults: $$name missed a row or failed"; \
 	done
 	@{ echo "Written by \`make model-faults\` on revision $$(git rev-parse --short HEAD). Do not edit by hand."; \
 	  echo; echo "# Planted model faults"; echo; \

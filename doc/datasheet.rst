@@ -217,51 +217,21 @@ IIP3 is taken from two tones of -30 dBm each at 2.440 and 2.460 GHz, from the DF
 
 Output spectrum of the two-tone test at ss_cold, the corner with the lowest IIP3, the tone2 bench of ``make plots`` on both extracted cells.
 
-The one-tone compression point comes from the model, which runs the long sweeps, and is compared with the transistors at the top of the model bench's own transistor sweep (runs/model_compression.md, ``make model-compression``). P1dB is the available input power at 1 dB of compression.
-
-.. list-table:: Compression, model and transistors
-   :header-rows: 1
-   :widths: 22 18 20 20 20
-
-   * - Corner
-     - Model P1dB (dBm)
-     - Transistor P1dB (dBm)
-     - Model compression at -13 dBm (dB)
-     - Transistor compression at -13 dBm (dB)
-   * - tt
-     - -13.66
-     - -13.74
-     - -1.17
-     - -1.16
-   * - ss_cold
-     - -15.93
-     - -15.45
-     - -2.08
-     - -1.63
-   * - ff_hot
-     - -12.47
-     - not reached by -13 dBm
-     - -0.86
-     - -0.97
-   * - ff_cold
-     - -14.61
-     - -14.67
-     - -1.48
-     - -1.47
-   * - ff_hot_rchigh
-     - -14.88
-     - -14.53
-     - -1.59
-     - -1.38
-
-The transistor P1dB is interpolated between the points of the model bench's sweep (-40, -28, -24, -21, -19, -17, -15 and -13 dBm). At ff_hot the transistors are compressed by only 0.97 dB at -13 dBm, so their P1dB there was not measured. The model tracks the transistors at -13 dBm within 0.01 dB at tt and ff_cold, 0.11 dB at ff_hot and 0.46 dB at ss_cold, where it compresses faster. These are normal mode (runs/model_compression.md, on both extracted cells).
+The one-tone compression point is taken from the transistors at every corner in both modes. The model bench sweeps one tone from -40 to -3 dBm on both extracted cells in each mode, and P1dB, the available input power at 1 dB of compression, is interpolated between its points. It lies between -15.45 dBm (ss_cold) and -12.93 dBm (ff_hot) in normal mode and between -14.93 dBm (ff_cold) and -13.66 dBm (tt) in high gain (Real-number model, second table, from ``make signoff``). The model's own P1dB lies within 0.15 dB of the transistors' at every corner in both modes (row model_p1db, 1 dB), and its gain within 0.06 dB over the sweep to 3 dB of compression (row model_compression_error, 0.5 dB).
 
 .. image:: plots/compression.png
    :alt: gain against input power, model and transistors
 
-Gain against available input power, the model (lines, Icarus) and the transistors of both extracted cells (markers), from ``make model-compression``.
+Gain against available input power in normal mode, the model (lines, Icarus) and the transistors of both extracted cells (markers), from ``make model-curves`` and ``make plots``.
 
-A two-tone sweep of the model from -50 to -20 dBm per tone (runs/model_slope.md, ``make model-slope``) gives slopes of 3.000 to 3.046 dB/dB for the third-order products and 0.969 to 0.987 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
+Beyond 3 dB of compression the model saturates at 3.5 to 4.6 dBm of output and stays within 0.38 dB of the transistors down to -3 dBm of input, the end of their sweep (runs/model_curves.md, ``make model-curves``). A two-tone sweep of the model from -50 to -20 dBm per tone in the same record gives slopes of 2.95 to 3.07 dB/dB for the third-order products and 0.97 to 0.99 dB/dB for the tones, whose fit includes the first signs of compression at -20 dBm.
+
+Absolute maximum ratings
+------------------------
+
+The ratings are the kit's device limits. The core and the load use the kit's 1.8 V devices (nfet_01v8, pfet_01v8), and the specification runs them from 1.7 to 1.9 V. No stress or lifetime simulation was made above 1.9 V, so 1.9 V is the highest supply that this datasheet covers.
+
+At the RF input, M1's gate-source voltage swings with Q_s times the source voltage on top of its bias. The model bench records the peak of v(gate) - v(src) over each point of its one-tone sweep on both extracted cells, and the available input power at which that peak first reaches 1.8 V is the input rating. It is -7.7 dBm at ff_hot in high gain, the lowest of the corners, and -5.3 dBm or more in normal mode at ff_hot_rchigh (Real-number model, second table). The amplifier is already 3 dB or more into compression there, so the rating lies above any level at which the gain is specified.
 
 Stability
 ---------
@@ -383,6 +353,6 @@ What was not run
 - The gate resistance of M1 (7.38 ohm) is a computed resistor at the core's input. That of M2 (10.73 ohm), on vcas inside the core, was simulated once by hand and moved no figure by more than 0.02 dB, and is not in the benches.
 - The mode pins were simulated with ideal 1 ns edges from the chip's vss. hg and en changing together, or during a slow supply ramp with en high, were not run.
 - ngspice has no periodic steady-state analysis. The noise figure is a small-signal .noise at the operating point, devices are silent in transient, and no noise under a large signal or blocker was simulated.
-- The model is memoryless. It has no AM-to-PM conversion and no frequency response, and its compression beyond the transistor sweep (-13 dBm) is compared with the transistors at that one point only.
+- The model has no AM-to-PM conversion, and its sections hold from 2.0 to 2.9 GHz only. Its band was compared with S21 at 2.0 and 2.9 GHz in the rows and fitted from 1.9 to 3.0 GHz, and its compression with the transistors down to -3 dBm of input, the end of their sweep. The model was run at 50 and 200 GHz only.
 - The model rows are judged at the five corners without mismatch samples. Mismatch was run on S21 and the start-up current at tt, on S21 at ss_cold and ff_hot_rchigh, on the supply current at ss_cold by hand, and on IIP3 at ff_cold (16 samples each). Wake-up and the mode change were not run over mismatch.
 - No ESD, latch-up, electromigration or ageing check was made.

@@ -396,3 +396,12 @@ Symptom: with a3's sign flipped, the output scaled by 0.85, the noise removed, o
 Cause: IIP3 does not see a3's sign and a gain scale cancels out of it, model_gain asked only 10 dB, and the bench loaded one fitted set into both mode slots and never moved a pin. The cubic was held at its turning point, which clips where the transistors, whose fifth-order term is often positive, still compress slowly. The model had no sections, and nothing compared its clock with SAMPLE_HZ.
 
 Fix: the model's rows are now errors against the transistors at the same corner in each mode: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, the states of a run through hg and en, and the time constants. The compressive stage keeps a1 and a3 for either sign and a fitted soft limit takes it to 3 dB, two band-pass sections and a delay fitted to S21 give the band, and the model stops on a wrong clock. The bench fits both modes and power-down in every run and loads distinct sets.
+
+Pad sweep stopped by a missing dip of mu
+----------------------------------------
+
+Symptom: the first run of the new pad-sweep target failed at two of its points (tt and ss_cold with L_g at 14 nH and the 100 fF pad) with "no local minimum inside the sweep" from the sparam post.
+
+Cause: the post printed the lowest dip of mu and mu' inside the sweep for information and stopped when there was none. At those points mu falls from end to end between 10 MHz and 20 GHz, so there is no dip to print.
+
+Fix: the post prints the number of inner minima of mu and of mu' (0 or 1), and the lowest one's value and frequency only where there is one. No row reads them.

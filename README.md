@@ -99,7 +99,7 @@ High gain (hg high), power-down (en low), mode change and wake-up, the project's
 | Lowest mu, lowest mu' in high gain | above 1 | 1.0000014, 1.00058 | 1.0000019, 1.00060 | 1.0000011, 1.00058 | 1.0000010, 1.00054 | 1.0000020, 1.00060 |
 | M1 drain-source voltage in high gain (V), for information | | 0.67 | 0.55 | 0.76 | 0.64 | 0.65 |
 
-Every binding row of the specification is met, both stretch rows too, and so is every project row. High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold), 1.35 to 2.11 dB over normal mode, and the highest S22 over the band is -10.09 dB or lower in normal mode and -10.51 dB or lower in high gain. The 16 dB aim of high gain is met at three corners. What bounds it at ss_cold and ff_hot_rchigh is the coil: in high gain the tank is loaded mostly by L_d's own Q-10 loss (about 1.3 mS at 5.02 nH) and by the 50 ohm load through the tap, and a larger spiral, whose loss would be lower, brings more capacitance to substrate than the tank can take with the tap near the geometric mean of the two modes (doc/design_notes.rst, Coil capacitance left out of the tank). Over 16 mismatch samples at ss_cold the supply current spreads from 2.93 to 4.05 mA with a sigma of 7.3% (3.52 mA nominal, a hand run of the powerup bench with `--samples 16` on both extracted cells), and the guaranteed gain's lowest sample is 13.34 dB there. Wake-up and the mode change were run without mismatch, so their figures are nominal. The supply power away from tt, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu 1.05 or more near 4.1 to 4.6 GHz in both modes). The model rows come from the model bench, which fits the real-number model at each corner from its own runs of the extracted cells (doc/datasheet.rst, Real-number model).
+Every binding row of the specification is met, both stretch rows too, and so is every project row. High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold), 1.35 to 2.11 dB over normal mode, and the highest S22 over the band is -10.09 dB or lower in normal mode and -10.51 dB or lower in high gain. The 16 dB aim of high gain is met at three corners. What bounds it at ss_cold and ff_hot_rchigh is the coil: in high gain the tank is loaded mostly by L_d's own Q-10 loss (about 1.3 mS at 5.02 nH) and by the 50 ohm load through the tap, and a larger spiral, whose loss would be lower, brings more capacitance to substrate than the tank can take with the tap near the geometric mean of the two modes (doc/design_notes.rst, Coil capacitance left out of the tank). Over 16 mismatch samples at ss_cold the supply current spreads from 2.93 to 4.05 mA with a sigma of 7.3% (3.52 mA nominal, a hand run of the powerup bench with `--samples 16` on both extracted cells), and the guaranteed gain's lowest sample is 13.34 dB there. Wake-up and the mode change were run without mismatch, so their figures are nominal. The supply power away from tt, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu 1.05 or more near 4.1 to 4.6 GHz in both modes). The model rows come from the model bench, which fits the real-number model's sets for both modes and power-down at each corner from its own runs of the extracted cells, and judges the model against those same transistor runs in the mode that the row gives: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, IIP3, the states of a run through hg and en, and the time constants (doc/datasheet.rst, Real-number model). The five planted model faults of tests/faults/model each miss at least one of these rows at tt (runs/model_faults.md).
 
 The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
 
@@ -198,9 +198,9 @@ The trim and mode pins are CMOS levels on vss, driven by the SoC, and stay stati
 | layout/ | lna_core.tcl and lna_load.tcl, the Magic scripts that draw the two cells with the kit's device generators and write their GDS and LEF (`make layout`), and lna_core_png.py for their pictures (`make layout-png`) |
 | scripts/ | record_tables.py, the formatter of the records in runs/, fine_stability.py and s21_peak.py, which post-process the sparam_fine and sparam_peak benches of runs/records.toml, model_curves.py behind the model record and the datasheet's model tables, plots.py and datasheet_table.py for the datasheet's plots (`make plots`) and corner table (`make datasheet-table`), gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`), and load_coil.py, which writes spice/load_coil.spice from the spiral's geometry and the kit's metal figures (`make load-coil`) |
 | runs/ | records made outside CI, failures too, and records.toml, the configuration of their runs |
-| measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model and the time constants of the mode steps |
-| model/ | lna_model.sv, the real-number model, and lna_model_tb.sv, the testbench that the model bench and the records run in Icarus |
-| tests/ | tests of the measurements, the model, the records' formatter and readers and the plots' inputs, their inputs in tests/cases/, and the planted fault patches in tests/faults/ |
+| measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model, the band fit of its sections and the time constants of the mode steps |
+| model/ | lna_model.sv, the real-number model, and lna_model_tb.sv, the testbench that the model bench and the model record run in Icarus |
+| tests/ | tests of the measurements, the model, the records' formatter and readers and the plots' inputs, their inputs in tests/cases/, the planted fault patches of signoff in tests/faults/ and those of the model in tests/faults/model/ |
 | signoff/ | the sign-off configurations (partrack_lna for the whole amplifier, lna_core and lna_load for the drawn cells), the locked limits and the pending list |
 | doc/ | datasheet.rst with datasheet_figures.rst and plots/, design_review.rst (faults found in the plan and their fixes), design_notes.rst (failures met while designing), lna_core_layout.png and lna_load_layout.png |
 
