@@ -173,7 +173,7 @@ trim-sweep trim-sweep-hg: deps netlists $(LAYOUTS)
 	$(record_start)
 	$(foreach trim,tank_code bias_code,$(foreach bench,sparam sparam_peak noise tone2,$(RECORD_SIM) $(bench)_$(trim) $(bench) --corner $(CORNERS) --at hg=$(HG) --at $(trim)=$(CODES) --samples 0;))
 	$(call record_tables,$(subst -,_,$@)) --title "Trim codes$(if $(filter 1,$(HG)), in high gain)" \
-	  --about "The sparam, noise and tone2 benches at the five corners with hg at $(HG), tank_code from 0 to 7 at bias_code 4 and bias_code from 0 to 7 at tank_code 4. A higher tank_code adds capacitance to the drain tank, and a higher bias_code raises the bias current. The sparam_peak bench runs the sparam deck again and places the S21 peak (scripts/s21_peak.py)." \
+	  --about "The sparam, noise and tone2 benches at the five corners with hg at $(HG), tank_code from 0 to 7 at bias_code 4 and bias_code from 0 to 7 at tank_code 4. A higher tank_code adds capacitance to the drain tank, and a higher bias_code raises the bias current. The sparam_peak bench runs the sparam deck again and places the S21 peak (measure/s21_peak.py)." \
 	  --not-run "mismatch samples, $(if $(filter 1,$(HG)),normal mode,high gain)" \
 	  --figures sparam_peak.s21_peak_ghz,sparam.s21_db,sparam.s11_db,sparam.s22_db,sparam.mu_min,sparam.mu_prime_min,sparam.vgs_m1,noise.nf_db,tone2.iip3_dbm \
 	  $(foreach trim,tank_code bias_code,$(foreach bench,sparam sparam_peak noise tone2,$(RECORD_DIR)/$(bench)_$(trim)))
@@ -189,7 +189,7 @@ stability-fine: deps netlists $(LAYOUTS)
 	$(record_start)
 	$(RECORD_SIM) sparam_fine sparam_fine --corner $(CORNERS) --at hg=0,1 --at tank_code=0,4,7 --samples 0
 	$(call record_tables,stability_fine) --title "Stability on a 1 MHz grid" \
-	  --about "benches/sparam_fine.sp repeats the S-parameter sweep of the sparam bench from 4 to 8 GHz in 1 MHz steps, between the 10 MHz points at which the sparam bench judges mu and mu'. It was run at the five corners at tank codes 0, 4 and 7, in both modes. scripts/fine_stability.py gives the lowest mu and mu' of the sweep and their frequencies." \
+	  --about "benches/sparam_fine.sp repeats the S-parameter sweep of the sparam bench from 4 to 8 GHz in 1 MHz steps, between the 10 MHz points at which the sparam bench judges mu and mu'. It was run at the five corners at tank codes 0, 4 and 7, in both modes. measure/fine_stability.py gives the lowest mu and mu' of the sweep and their frequencies." \
 	  --not-run "mismatch samples, the bias codes other than 4" $(RECORD_DIR)/sparam_fine
 
 # power-down current at the corners and crossings
@@ -208,10 +208,11 @@ model-curves: deps netlists $(LAYOUTS)
 	  --command "make model-curves" > build/records/model_curves.md
 	mv build/records/model_curves.md runs/model_curves.md
 
-# the datasheet's table of the fitted sets, from the last `make signoff`
+# the datasheet's model tables, from the last `make signoff`; SIGNED names its revision
+SIGNED ?= $$(git rev-parse --short HEAD)
 datasheet-model: deps
 	$(PYTHON) scripts/model_curves.py build/signoff/partrack_lna/spec --parameters \
-	  --revision $$(git rev-parse --short HEAD) --command "make datasheet-model" > build/datasheet_model.rst
+	  --revision $(SIGNED) --command "make datasheet-model" > build/datasheet_model.rst
 	mv build/datasheet_model.rst doc/datasheet_model.rst
 
 # each planted model fault on a copy at tt in both modes, against the model rows

@@ -143,7 +143,7 @@ The corners of the sign-off are these. Resistors and capacitors follow the kit's
 Performance
 -----------
 
-The table holds every row of the specification at the five corners, from one run of ``make signoff`` (``signoff run signoff/partrack_lna.toml``, which CI makes too) on revision 30120fb. "extracted" means the benches simulated the capacitance-only extraction of the drawn lna_core and lna_load together with the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice. "model" means the real-number model, fitted at that corner by the model bench from runs of the same extracted netlists. An empty cell is a corner that the row does not ask for: the mismatch rows run 16 samples at tt, the guaranteed gain's mismatch row at ss_cold and ff_hot_rchigh, and the supply power is budgeted at tt only. The table is written by scripts/datasheet_table.py from that run's values and logs.
+The table holds every row of the specification at the five corners, from one run of ``make signoff`` (``signoff run signoff/partrack_lna.toml``, which CI makes too) on revision 1545d50. "extracted" means the benches simulated the capacitance-only extraction of the drawn lna_core and lna_load together with the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice. "model" means the real-number model, fitted at that corner by the model bench from runs of the same extracted netlists. An empty cell is a corner that the row does not ask for: the mismatch rows run 16 samples at tt, the guaranteed gain's mismatch row at ss_cold and ff_hot_rchigh, and the supply power is budgeted at tt only. The table is written by scripts/datasheet_table.py from that run's values and logs.
 
 .. include:: datasheet_figures.rst
 
@@ -151,7 +151,7 @@ The gain spread across the corners, the highest S21 less the lowest, is 1.03 dB 
 
 Over those 16 samples at ss_cold the supply current spreads from 2.93 to 4.05 mA, with a sigma of 0.258 mA (7.3%) about 3.52 mA nominal (a hand run of the powerup bench with ``--samples 16`` on both extracted cells). The replicas of the bias are four times the area of the first design's for this, and the schematic of the same design gives only 4.1%, because the extraction writes every finger as its own device with its own mismatch draw. Wake-up and the mode change were run without mismatch, so their figures are nominal.
 
-The third and fourth tables give high gain, power-down, the mode change and wake-up from the same run (Modes). The highest S22 over the band is -10.09 dB or lower in normal mode (ff_cold) and -10.51 dB or lower in high gain (ff_hot_rchigh), with -8 dB as the limit and -10 dB as the aim, and S12 is -28.5 dB or lower in both modes.
+The third and fourth tables give high gain, power-down, the mode change and wake-up from the same run (Modes). The highest S22 over the band is -10.09 dB or lower in normal mode (ff_cold) and -10.51 dB or lower in high gain (ff_hot_rchigh), with -8 dB as the limit and -10 dB as the aim, and S12 is -28.5 dB or lower over the whole band in both modes. S21 varies by 0.10 to 0.39 dB over the band in normal mode and by 0.10 to 0.58 dB in high gain, the most at ff_hot_rchigh, where the tank sits lowest (figures for information of the same run).
 
 .. image:: plots/sparam.png
    :alt: S21, S11 and S22 against frequency at the five corners
@@ -231,7 +231,7 @@ Absolute maximum ratings
 
 The ratings are the kit's device limits. The core and the load use the kit's 1.8 V devices (nfet_01v8, pfet_01v8), and the specification runs them from 1.7 to 1.9 V. No stress or lifetime simulation was made above 1.9 V, so 1.9 V is the highest supply that this datasheet covers.
 
-At the RF input, M1's gate-source voltage swings with Q_s times the source voltage on top of its bias. The model bench records the peak of v(gate) - v(src) over each point of its one-tone sweep on both extracted cells, and the available input power at which that peak first reaches 1.8 V is the input rating. It is -7.7 dBm at ff_hot in high gain, the lowest of the corners, and -5.3 dBm or more in normal mode at ff_hot_rchigh (Real-number model, second table). The amplifier is already 3 dB or more into compression there, so the rating lies above any level at which the gain is specified.
+At the RF input, M1's gate-source voltage swings with Q_s times the source voltage on top of its bias. The model bench records the peak of v(gate) - v(src) over each point of its one-tone sweep on both extracted cells, and the available input power at which that peak first reaches 1.8 V is the input rating. It is -7.7 dBm at ff_hot in high gain, the lowest of the corners, and -6.3 dBm or more in normal mode (ff_hot), from the sign-off run of the Real-number model's second table. The amplifier is already 3 dB or more into compression there, so the rating lies above any level at which the gain is specified.
 
 Stability
 ---------
@@ -276,7 +276,7 @@ Impedance between the chip's vdd and vss with the bonds and the whole LNA in pla
 Input pad and L_g
 -----------------
 
-The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.2 dB and a pad 30% heavier takes Q_s to 1.94 to 2.00 at every corner (runs/pad_sweep.md, extracted). L_g is a board part, so it must be chosen for the extracted pad. The same record shows that a pad of 70 fF with L_g of 14.5 to 17 nH, and a pad of 130 fF with L_g of 13 to 13.5 nH, keeps S21, S11 and Q_s within their normal-mode rows at all five corners. High gain was not judged in that sweep.
+The match depends on the capacitance of the input pad and its ESD, which is an estimate of 100 fF until the pad cell is drawn. With L_g at 14.5 nH, a pad 30% lighter takes S11 to -9.2 dB and a pad 30% heavier takes Q_s to 1.94 to 2.00 at every corner (runs/pad_sweep.md, extracted). L_g is a board part, so it must be chosen for the extracted pad. With the estimated 100 fF pad, any L_g from 13 nH (the lowest swept) to 16.5 nH keeps S21, S11, Q_s and mu within their normal-mode rows at all five corners, and 17 nH misses S11 and Q_s. A pad of 70 fF needs L_g of 14.5 to 17 nH, and a pad of 130 fF 13 to 13.5 nH (runs/pad_sweep.md, ``make pad-sweep``, extracted). High gain was not judged in that sweep.
 
 Layout
 ------
@@ -284,6 +284,8 @@ Layout
 lna_core is drawn by a Magic script with the kit's device generators. M1 and M2 are contacted at both ends of every finger. MA and its cascode are split in halves on either side of MB and MBC, right over M1, and MP1 in halves on either side of MP2, so each pair shares its centroid. The mode switches, the en inverter and the fourth Rb arm sit in the bias and start-up area. It measures 370.2 by 187.5 um, most of it the decoupling and the PMOS mirror, and ``signoff run signoff/lna_core.toml`` (part of ``make signoff``) reports an area of 69416 um^2 (lna_core.area_um2) and finds zero DRC errors (KLayout deck and Magic's full rules) and an LVS match against the schematic without wire loads.
 
 lna_load is drawn by a second short Magic script (layout/lna_load.tcl). C_a and C_b sit side by side over Rdeq, MDQ has its own well under R_tap, a substrate ring ties the cell's substrate to vss, and tank and rfout run on met4 and met5. It measures 44.7 by 20.8 um (lna_load.area_um2, 928 um^2), and ``signoff run signoff/lna_load.toml`` finds zero DRC errors, an LVS match, and a tank-port conductance of 0.781 to 0.940 mS at the five corners (row load_conductance, 0.62 to 1.13 mS). Its extraction counts the m4 over m3 overlap under each MIM's top-plate contact (about 20 fF), which the MIM's own plate may partly screen, so the extracted load reads about 3% above its schematic. The coils and pads are outside both cells.
+
+For integration, the same Magic run that writes each cell's GDS writes its LEF abstract (build/layout/lna_core.lef and lna_load.lef). Both are listed in the cells' configurations, and signoff's lef check passes on both in ``make signoff``: the size matches the layout, every pin lies on its own net's metal, and all metal is covered by a PIN or an OBS.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core
@@ -301,7 +303,7 @@ model/lna_model.sv is a passband model in real numbers for system simulation. It
    u = H_{in}(x + n), \qquad v = \frac{a_1 u}{\left(1 + k u^2\right)^{1/2}}, \quad k = -\frac{2 a_3}{a_1}, \qquad
    w = \frac{v}{\left(1 + |v/L|^{2S}\right)^{1/(2S)}}, \qquad y = H_{tank}(w)\, e^{-s D}
 
-n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 from the instance's own seed (the source's noise belongs to the testbench). The stage v has exactly a1 and a3 as its first two terms, and for a positive a3 it is written with the power +1/2, so an expanding part expands. The soft limit L with smoothness S takes the gain on beyond the cubic to 3 dB of compression and saturates there. H_in and H_tank are second-order band-pass sections, bilinear with their centres prewarped and scaled to unit gain at 2.44 GHz, so a1 is the gain at 2.44 GHz. The model holds from 2.0 to 2.9 GHz, where the fitted sections stay within 0.2 dB of S21 at every corner, and the band row checks it at both ends. It needs a clock of 50 GHz or more, exactly SAMPLE_HZ: it stops with an error when a clock period differs from 1/SAMPLE_HZ by more than 0.1%, or when SAMPLE_HZ is lower than 50 GHz. At 50 GHz the fifth harmonic of the band still lies under half the rate, and the model bench runs its mode steps there.
+n is Gaussian noise of variance (F - 1) k T0 R0 SAMPLE_HZ / 2 from the instance's own seed (the source's noise belongs to the testbench). The stage v has exactly a1 and a3 as its first two terms, and for a positive a3 it is written with the power +1/2, so an expanding part expands. The soft limit L with smoothness S takes the gain on beyond the cubic to 3 dB of compression and saturates there. H_in and H_tank are second-order band-pass sections, bilinear with their centres prewarped and scaled to unit gain at 2.44 GHz, so a1 is the gain at 2.44 GHz. The model holds from 2.0 to 2.9 GHz. The fitted sections stay within 0.14 dB of S21 from 1.9 to 3.0 GHz at every corner in both modes, the band rows check the model itself at 2.0 and 2.9 GHz, and its group delay at 2.44 GHz (0.66 to 0.73 ns) is within 0.01 ns of S21's (band_fit_error_db, group_delay_ns and model_group_delay_ns of the sign-off run's model bench). It needs a clock of 50 GHz or more, exactly SAMPLE_HZ: it stops with an error when a clock period differs from 1/SAMPLE_HZ by more than 0.1%, or when SAMPLE_HZ is lower than 50 GHz. At 50 GHz the fifth harmonic of the band still lies under half the rate, and the model bench runs its mode steps there.
 
 .. list-table:: Parameters, given at elaboration
    :header-rows: 1

@@ -133,14 +133,70 @@
      - 14.67
      - 14.98
      - 14.14
+   * - Model gain against the transistors (dB)
+     - 0.2 or less
+     - model and extracted
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.001
+     - 0.000
+   * - Model NF against .noise (dB)
+     - 0.2 or less
+     - model and extracted
+     - 0.021
+     - 0.017
+     - 0.024
+     - 0.018
+     - 0.022
+   * - Model compression error to 3 dB (dB)
+     - 0.5 or less
+     - model and extracted
+     - 0.030
+     - 0.005
+     - 0.046
+     - 0.038
+     - 0.009
+   * - Model P1dB against the transistors (dB)
+     - 1 or less
+     - model and extracted
+     - 0.082
+     - 0.012
+     - 0.128
+     - 0.012
+     - 0.007
+   * - Model gain against S21 at 2.0 and 2.9 GHz (dB)
+     - 2 or less
+     - model and extracted
+     - 0.021
+     - 0.014
+     - 0.028
+     - 0.025
+     - 0.012
    * - Model IIP3 against the transistors (dB)
      - 1.5 or less
      - model and extracted
-     - 0.11
-     - 0.15
-     - 0.32
+     - 0.06
+     - 0.10
+     - 0.42
+     - 0.03
      - 0.02
-     - 0.08
+   * - Model gain through hg and en steps (dB)
+     - 0.2 or less
+     - model and extracted
+     - 0.003
+     - 0.001
+     - 0.003
+     - 0.004
+     - 0.002
+   * - Model time constants against the transistors (%)
+     - 10 or less
+     - model and extracted
+     - 1.26
+     - 3.51
+     - 0.27
+     - 0.32
+     - 3.12
    * - Conductance of lna_load at the tank port (mS)
      - 0.62 or more, 1.13 or less
      - extracted
@@ -168,6 +224,20 @@
      - -29.67
      - -30.16
      - -29.89
+   * - Highest S12, 2.400 to 2.4835 GHz (dB)
+     - sparam
+     - -30.06
+     - -30.48
+     - -29.66
+     - -30.16
+     - -29.66
+   * - S21 flatness, 2.400 to 2.4835 GHz (dB)
+     - sparam
+     - 0.13
+     - 0.32
+     - 0.10
+     - 0.12
+     - 0.39
    * - Lowest mu inside the sweep
      - sparam
      - 1.1308
@@ -196,48 +266,20 @@
      - 16.11
      - 9.82
      - 8.21
-   * - Transistor IIP3, model bench (dBm)
+   * - Input P1dB, model bench's sweep (dBm)
      - model
-     - -3.86
-     - -6.20
-     - -2.50
-     - -4.95
-     - -5.21
+     - -13.74
+     - -15.45
+     - -12.93
+     - -14.67
+     - -14.53
    * - Model IIP3 (dBm)
      - model
-     - -3.97
-     - -6.35
-     - -2.19
-     - -4.97
-     - -5.29
-   * - Model a1 (V/V)
-     - model
-     - 5.2917
-     - 4.9800
-     - 5.4131
-     - 5.6132
-     - 5.0976
-   * - Model a3 (1/V^2)
-     - model
-     - -174.0
-     - -283.1
-     - -115.3
-     - -232.3
-     - -227.5
-   * - Model soft limit (V, 0 for none)
-     - model
-     - 0.862
-     - 0.000
-     - 0.604
-     - 1.046
-     - 0.000
-   * - Model NF, from .noise (dB)
-     - model
-     - 2.45
-     - 2.09
-     - 2.84
-     - 1.93
-     - 2.97
+     - -3.92
+     - -6.30
+     - -2.08
+     - -4.92
+     - -5.23
 
 .. list-table:: High gain, power-down, mode change and wake-up, same run
    :header-rows: 1
@@ -323,14 +365,70 @@
      -
      -
      -
+   * - Model gain against the transistors (dB)
+     - 0.2 or less
+     - model and extracted
+     - 0.003
+     - 0.001
+     - 0.003
+     - 0.004
+     - 0.002
+   * - Model NF against .noise (dB)
+     - 0.2 or less
+     - model and extracted
+     - 0.020
+     - 0.016
+     - 0.024
+     - 0.018
+     - 0.021
+   * - Model compression error to 3 dB (dB)
+     - 0.5 or less
+     - model and extracted
+     - 0.052
+     - 0.028
+     - 0.054
+     - 0.056
+     - 0.016
+   * - Model P1dB against the transistors (dB)
+     - 1 or less
+     - model and extracted
+     - 0.147
+     - 0.029
+     - 0.084
+     - 0.022
+     - 0.001
+   * - Model gain against S21 at 2.0 and 2.9 GHz (dB)
+     - 2 or less
+     - model and extracted
+     - 0.017
+     - 0.011
+     - 0.026
+     - 0.022
+     - 0.011
    * - Model IIP3 against the transistors (dB)
      - 1.5 or less
      - model and extracted
-     - 0.40
-     - 0.11
+     - 0.25
      - 0.07
-     - 0.10
-     - 0.04
+     - 0.08
+     - 0.17
+     - 0.03
+   * - Model gain through hg and en steps (dB)
+     - 0.2 or less
+     - model and extracted
+     - 0.003
+     - 0.001
+     - 0.003
+     - 0.004
+     - 0.002
+   * - Model time constants against the transistors (%)
+     - 10 or less
+     - model and extracted
+     - 1.73
+     - 3.69
+     - 1.00
+     - 1.13
+     - 3.29
    * - Conductance of lna_load at the tank port (mS)
      - 0.074 or more, 0.42 or less
      - extracted
@@ -438,6 +536,27 @@
      - -28.55
      - -28.94
      - -29.48
+   * - Highest S12, 2.400 to 2.4835 GHz (dB)
+     - sparam
+     - -29.27
+     - -30.03
+     - -28.53
+     - -28.92
+     - -29.15
+   * - S21 flatness, 2.400 to 2.4835 GHz (dB)
+     - sparam
+     - 0.27
+     - 0.50
+     - 0.10
+     - 0.10
+     - 0.58
+   * - Input P1dB, model bench's sweep (dBm)
+     - model
+     - -13.66
+     - -14.09
+     - -14.12
+     - -14.93
+     - -14.22
    * - Drain-source voltage of M1 (V)
      - sparam
      - 0.671

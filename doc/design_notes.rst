@@ -395,7 +395,7 @@ Symptom: with a3's sign flipped, the output scaled by 0.85, the noise removed, o
 
 Cause: IIP3 does not see a3's sign and a gain scale cancels out of it, model_gain asked only 10 dB, and the bench loaded one fitted set into both mode slots and never moved a pin. The cubic was held at its turning point, which clips where the transistors, whose fifth-order term is often positive, still compress slowly. The model had no sections, and nothing compared its clock with SAMPLE_HZ.
 
-Fix: the model's rows are now errors against the transistors at the same corner in each mode: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, the states of a run through hg and en, and the time constants. The compressive stage keeps a1 and a3 for either sign and a fitted soft limit takes it to 3 dB, two band-pass sections and a delay fitted to S21 give the band, and the model stops on a wrong clock. The bench fits both modes and power-down in every run and loads distinct sets.
+Fix: the model's rows are now errors against the transistors at the same corner in each mode: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, the states of a run through hg and en, and the time constants. The compressive stage keeps a1 and a3 for either sign and a fitted soft limit takes it to 3 dB, two band-pass sections and a delay fitted to S21 give the band, and the model stops on a wrong clock. The bench fits both modes and power-down in every run and loads distinct sets. Each of the five faults, as a patch of tests/faults/model applied to a copy and run at tt in both modes by ``make model-faults``, now misses rows (runs/model_faults.md): a3 flipped misses compression (1.37 dB against 0.5) and P1dB (3.23 dB against 1), a3 at zero misses IIP3 (23.9 dB), compression and P1dB, hg inverted with the time constants swapped misses gain (1.82 dB against 0.2), NF, compression, modes, settling (88% against 10%) and IIP3, the noise removed misses NF (2.45 dB against 0.2), and the output at 0.85 misses gain (1.41 dB), NF and compression. tests/test_compression.py fits a sweep made with a3 flipped and finds the flipped sign, whose curve differs from the true one by more than 0.5 dB.
 
 Pad sweep stopped by a missing dip of mu
 ----------------------------------------

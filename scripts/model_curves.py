@@ -112,7 +112,7 @@ def record(runs, scratch, revision, command):
                     + [f"{runs[corner, hg][name]:.3f}" for name, _ in ERRORS]
                     for corner in CORNERS for hg in (0, 1)])
 
-    curves, summary, slope_rows, tt_points = {}, [], [], None
+    curves, summary, slope_rows = {}, [], []
     for corner in CORNERS:
         folder = scratch / corner
         folder.mkdir(parents=True, exist_ok=True)
@@ -137,10 +137,8 @@ def record(runs, scratch, revision, command):
                             f"{np.max(np.abs(model_at - measured)):.2f} at "
                             f"{powers[np.argmax(np.abs(model_at - measured))]:g} dBm",
                             f"{gains[-1] + CURVE_POWERS[-1]:.2f}"])
-        points, tone_slope, im3_slope = slopes(image, folder)
+        _, tone_slope, im3_slope = slopes(image, folder)
         slope_rows.append([corner, f"{tone_slope:.3f}", f"{im3_slope:.3f}"])
-        if corner == "tt":
-            tt_points = points
 
     lines += ["## Compression", "",
               f"Each set ran one tone from {CURVE_POWERS[0]:g} to {CURVE_POWERS[-1]:g} dBm in "
@@ -159,10 +157,7 @@ def record(runs, scratch, revision, command):
               f"Tones at 2.440 and 2.460 GHz from {SLOPE_POWERS[0]:g} to {SLOPE_POWERS[-1]:g} "
               "dBm per tone in 5 dB steps, the worse IM3 side. Slopes are straight-line fits up "
               f"to {SLOPE_FIT_HIGHEST:g} dBm per tone; a cubic gives 1 and 3.", ""]
-    lines += table(["Corner", "Tone slope (dB/dB)", "IM3 slope (dB/dB)"], slope_rows)
-    lines += table(["Input per tone at tt (dBm)", "Tone out (dBm)", "IM3 out (dBm)"],
-                   [[f"{pin:g}", f"{tone:.2f}", f"{im3:.2f}"] for pin, tone, im3 in tt_points])
-    return lines
+    return lines + table(["Corner", "Tone slope (dB/dB)", "IM3 slope (dB/dB)"], slope_rows)
 
 
 def rst_table(title, head, rows):

@@ -9,8 +9,8 @@ import pytest
 from conftest import ROOT, write_columns
 
 
-def run_post(script, folder):
-    completed = subprocess.run([sys.executable, str(ROOT / "scripts" / script), "--dir", str(folder)],
+def run_post(module, folder):
+    completed = subprocess.run([sys.executable, "-m", f"measure.{module}", "--dir", str(folder)],
                                cwd=ROOT, capture_output=True, text=True, timeout=60)
     figures = {}
     for line in completed.stdout.splitlines():
@@ -38,7 +38,7 @@ def fine_sweep(folder, dip_hz, freq=None):
 @pytest.mark.parametrize("dip_hz", [4.5e9, 7.25e9])
 def test_lowest_mu_and_its_frequency(tmp_path, dip_hz):
     fine_sweep(tmp_path, dip_hz)
-    completed, figures = run_post("fine_stability.py", tmp_path)
+    completed, figures = run_post("fine_stability", tmp_path)
     assert completed.returncode == 0, completed.stderr
     assert figures["mu_min"] == pytest.approx(1 / 0.6, rel=1e-9)
     assert figures["mu_prime_min"] == pytest.approx(1 / 0.6, rel=1e-9)
@@ -48,13 +48,13 @@ def test_lowest_mu_and_its_frequency(tmp_path, dip_hz):
 
 def test_sweep_off_the_grid_fails(tmp_path):
     fine_sweep(tmp_path, 5e9, np.linspace(4e9, 8e9, 2001))
-    completed, figures = run_post("fine_stability.py", tmp_path)
+    completed, figures = run_post("fine_stability", tmp_path)
     assert completed.returncode == 1 and not figures
     assert "2001 rows, expected 4001" in completed.stderr
 
 
 def test_missing_fine_sweep_fails(tmp_path):
-    completed, figures = run_post("fine_stability.py", tmp_path)
+    completed, figures = run_post("fine_stability", tmp_path)
     assert completed.returncode == 1 and not figures
 
 
@@ -70,13 +70,13 @@ def peak_sweeps(folder, peak_hz):
 @pytest.mark.parametrize("peak_hz", [2.4312e9, 2.9e9])
 def test_s21_peak(tmp_path, peak_hz):
     peak_sweeps(tmp_path, peak_hz)
-    completed, figures = run_post("s21_peak.py", tmp_path)
+    completed, figures = run_post("s21_peak", tmp_path)
     assert completed.returncode == 0, completed.stderr
     assert figures["s21_peak_ghz"] == pytest.approx(peak_hz / 1e9, abs=1e-6)
 
 
 def test_peak_at_the_end_of_the_sweep_fails(tmp_path):
     peak_sweeps(tmp_path, 5e9)
-    completed, figures = run_post("s21_peak.py", tmp_path)
+    completed, figures = run_post("s21_peak", tmp_path)
     assert completed.returncode == 1 and not figures
     assert "end of the sweep" in completed.stderr

@@ -1,18 +1,14 @@
 """Post of the sparam_peak bench of runs/records.toml: the frequency of the S21 peak."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-# signoff starts the post from the project's root, which must be on the path for measure
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from .cli import Parser, result_dir, run
+from .sparam import BAND_FILE, WIDE_FILE, db20, read_sweep
+from .wrdata import MeasureError
 
-from measure.cli import Parser, result_dir, run  # noqa: E402
-from measure.sparam import BAND_FILE, WIDE_FILE, db20, read_sweep  # noqa: E402
-from measure.wrdata import MeasureError  # noqa: E402
-
-PROG = "scripts/s21_peak.py"
+PROG = "measure.s21_peak"
 
 
 def measure(argv=None):

@@ -2,18 +2,14 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-# signoff starts the post from the project's root, which must be on the path for measure
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from .cli import Parser, result_dir, run
+from .sparam import stability
+from .wrdata import MeasureError, read_complex, require_increasing
 
-from measure.cli import Parser, result_dir, run  # noqa: E402
-from measure.sparam import stability  # noqa: E402
-from measure.wrdata import MeasureError, read_complex, require_increasing  # noqa: E402
-
-PROG = "scripts/fine_stability.py"
+PROG = "measure.fine_stability"
 SWEEP_FILE = "sparam_fine.txt"
 START_HZ = 4e9
 STEP_HZ = 1e6

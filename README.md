@@ -38,7 +38,7 @@ Each loop returns on its own ground. The input pad's ESD, L_s and its downbonds 
 
 ## Results
 
-Every figure below comes from the extracted layouts of lna_core and lna_load (capacitance only), the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice, and M1's gate resistance at the core's input. They are from the run `signoff run signoff/partrack_lna.toml`, which `make test` calls and which writes build/signoff/partrack_lna/spec/table.md and values.csv, made on revision 30120fb. Each run's cells.spice holds both extracted cells. All corners are at the default trim codes.
+Every figure below comes from the extracted layouts of lna_core and lna_load (capacitance only), the lumped coils, pads and bonds of spice/lna.spice and benches/package.spice, and M1's gate resistance at the core's input. They are from the run `signoff run signoff/partrack_lna.toml`, which `make test` calls and which writes build/signoff/partrack_lna/spec/table.md and values.csv, made on revision 1545d50. Each run's cells.spice holds both extracted cells. All corners are at the default trim codes.
 
 | Corner | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -66,11 +66,21 @@ Normal mode (hg low, en high):
 | Same, 16 mismatch samples at tt, lowest (mA) | 1 or more | 4.63 |  |  |  |  |
 | Supply power (mW) | 30 or less, tt | 9.68 |  |  |  |  |
 | Model gain (dB), real-number model | 10 or more (11, project row) | 14.47 | 13.94 | 14.67 | 14.98 | 14.14 |
-| Model IIP3 against the transistors (dB) | 1.5 or less | 0.11 | 0.15 | 0.32 | 0.02 | 0.08 |
+| Model gain against the transistors (dB), project row | 0.2 or less | 0.001 | 0.001 | 0.002 | 0.001 | 0.000 |
+| Model NF against .noise (dB), project row | 0.2 or less | 0.021 | 0.017 | 0.024 | 0.018 | 0.022 |
+| Model compression error to 3 dB (dB), project row | 0.5 or less | 0.030 | 0.005 | 0.046 | 0.038 | 0.009 |
+| Model P1dB against the transistors (dB), project row | 1 or less | 0.082 | 0.012 | 0.128 | 0.012 | 0.007 |
+| Model gain against S21 at 2.0 and 2.9 GHz (dB), project row | 2 or less | 0.021 | 0.014 | 0.028 | 0.025 | 0.012 |
+| Model IIP3 against the transistors (dB) | 1.5 or less | 0.06 | 0.10 | 0.42 | 0.03 | 0.02 |
+| Model gain through hg and en steps (dB), project row | 0.2 or less | 0.003 | 0.001 | 0.003 | 0.004 | 0.002 |
+| Model time constants against the transistors (%), project row | 10 or less | 1.26 | 3.51 | 0.27 | 0.32 | 3.12 |
 | Q_s (project row) | 2.0 to 2.5 | 2.19 | 2.20 | 2.19 | 2.16 | 2.16 |
 | lna_load's tank-port conductance (mS), project row | 0.62 to 1.13 | 0.827 | 0.796 | 0.862 | 0.940 | 0.781 |
 | Supply power away from tt (mW), for information | | 9.68 | 5.99 | 16.11 | 9.82 | 8.21 |
 | S12 at 2.44 GHz (dB), for information | | -30.14 | -30.69 | -29.67 | -30.16 | -29.89 |
+| Highest S12, 2.400 to 2.4835 GHz (dB), for information | | -30.06 | -30.48 | -29.66 | -30.16 | -29.66 |
+| S21 flatness, 2.400 to 2.4835 GHz (dB), for information | | 0.13 | 0.32 | 0.10 | 0.12 | 0.39 |
+| Input P1dB, transistors (dBm), for information | | -13.74 | -15.45 | -12.93 | -14.67 | -14.53 |
 | M1 drain-source voltage (V), for information | | 0.59 | 0.44 | 0.74 | 0.57 | 0.61 |
 
 High gain (hg high), power-down (en low), mode change and wake-up, the project's own rows:
@@ -84,7 +94,14 @@ High gain (hg high), power-down (en low), mode change and wake-up, the project's
 | IIP3 in high gain (dBm) | -15 or more | -1.85 | -3.99 | -3.35 | -3.82 | -4.52 |
 | Supply power in high gain (mW) | 30 or less, tt | 13.85 |  |  |  |  |
 | Supply current in high gain (mA) | 7.0 or more, tt | 7.70 |  |  |  |  |
-| Model IIP3 against the transistors in high gain (dB) | 1.5 or less | 0.40 | 0.11 | 0.07 | 0.10 | 0.04 |
+| Model gain against the transistors in high gain (dB) | 0.2 or less | 0.003 | 0.001 | 0.003 | 0.004 | 0.002 |
+| Model NF against .noise in high gain (dB) | 0.2 or less | 0.020 | 0.016 | 0.024 | 0.018 | 0.021 |
+| Model compression error to 3 dB in high gain (dB) | 0.5 or less | 0.052 | 0.028 | 0.054 | 0.056 | 0.016 |
+| Model P1dB against the transistors in high gain (dB) | 1 or less | 0.147 | 0.029 | 0.084 | 0.022 | 0.001 |
+| Model gain against S21 at 2.0 and 2.9 GHz in high gain (dB) | 2 or less | 0.017 | 0.011 | 0.026 | 0.022 | 0.011 |
+| Model IIP3 against the transistors in high gain (dB) | 1.5 or less | 0.25 | 0.07 | 0.08 | 0.17 | 0.03 |
+| Model gain through hg and en steps in high gain (dB) | 0.2 or less | 0.003 | 0.001 | 0.003 | 0.004 | 0.002 |
+| Model time constants against the transistors in high gain (%) | 10 or less | 1.73 | 3.69 | 1.00 | 1.13 | 3.29 |
 | lna_load's tank-port conductance in high gain (mS) | 0.074 to 0.42 | 0.178 | 0.233 | 0.135 | 0.121 | 0.248 |
 | Gain 2 us after hg changes, from its final value (dB) | 0.5 or less | 0.0002 | 0.0006 | 0.0000 | 0.0000 | 0.0011 |
 | Final gain after hg falls (dB) | 10 or more | 14.46 | 13.91 | 14.66 | 14.96 | 14.12 |
@@ -98,8 +115,11 @@ High gain (hg high), power-down (en low), mode change and wake-up, the project's
 | Time constant after en rises (us) | 1 or less | 0.46 | 0.64 | 0.33 | 0.38 | 0.59 |
 | Lowest mu, lowest mu' in high gain | above 1 | 1.0000014, 1.00058 | 1.0000019, 1.00060 | 1.0000011, 1.00058 | 1.0000010, 1.00054 | 1.0000020, 1.00060 |
 | M1 drain-source voltage in high gain (V), for information | | 0.67 | 0.55 | 0.76 | 0.64 | 0.65 |
+| Highest S12 in high gain, 2.400 to 2.4835 GHz (dB), for information | | -29.27 | -30.03 | -28.53 | -28.92 | -29.15 |
+| S21 flatness in high gain, 2.400 to 2.4835 GHz (dB), for information | | 0.27 | 0.50 | 0.10 | 0.10 | 0.58 |
+| Input P1dB in high gain, transistors (dBm), for information | | -13.66 | -14.09 | -14.12 | -14.93 | -14.22 |
 
-Every binding row of the specification is met, both stretch rows too, and so is every project row. High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold), 1.35 to 2.11 dB over normal mode, and the highest S22 over the band is -10.09 dB or lower in normal mode and -10.51 dB or lower in high gain. The 16 dB aim of high gain is met at three corners. What bounds it at ss_cold and ff_hot_rchigh is the coil: in high gain the tank is loaded mostly by L_d's own Q-10 loss (about 1.3 mS at 5.02 nH) and by the 50 ohm load through the tap, and a larger spiral, whose loss would be lower, brings more capacitance to substrate than the tank can take with the tap near the geometric mean of the two modes (doc/design_notes.rst, Coil capacitance left out of the tank). Over 16 mismatch samples at ss_cold the supply current spreads from 2.93 to 4.05 mA with a sigma of 7.3% (3.52 mA nominal, a hand run of the powerup bench with `--samples 16` on both extracted cells), and the guaranteed gain's lowest sample is 13.34 dB there. Wake-up and the mode change were run without mismatch, so their figures are nominal. The supply power away from tt, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s12_db) and sparam/CORNER/run.log (vds_m1), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu 1.05 or more near 4.1 to 4.6 GHz in both modes). The model rows come from the model bench, which fits the real-number model's sets for both modes and power-down at each corner from its own runs of the extracted cells, and judges the model against those same transistor runs in the mode that the row gives: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, IIP3, the states of a run through hg and en, and the time constants (doc/datasheet.rst, Real-number model). The five planted model faults of tests/faults/model each miss at least one of these rows at tt (runs/model_faults.md).
+Every binding row of the specification is met, both stretch rows too, and so is every project row. High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold), 1.35 to 2.11 dB over normal mode, and the highest S22 over the band is -10.09 dB or lower in normal mode and -10.51 dB or lower in high gain. The 16 dB aim of high gain is met at three corners. What bounds it at ss_cold and ff_hot_rchigh is the coil: in high gain the tank is loaded mostly by L_d's own Q-10 loss (about 1.3 mS at 5.02 nH) and by the 50 ohm load through the tap, and a larger spiral, whose loss would be lower, brings more capacitance to substrate than the tank can take with the tap near the geometric mean of the two modes (doc/design_notes.rst, Coil capacitance left out of the tank). Over 16 mismatch samples at ss_cold the supply current spreads from 2.93 to 4.05 mA with a sigma of 7.3% (3.52 mA nominal, a hand run of the powerup bench with `--samples 16` on both extracted cells), and the guaranteed gain's lowest sample is 13.34 dB there. Wake-up and the mode change were run without mismatch, so their figures are nominal. The supply power away from tt, S12 and M1's drain-source voltage are judged by no row. They are the values that the same run's benches print, in build/signoff/partrack_lna/spec/powerup/CORNER/run.log (power_mw), sparam/CORNER/post.log (s12_db, s12_band_db, s21_flatness_db), sparam/CORNER/run.log (vds_m1) and model/CORNER/command.log (transistor_p1db_dbm), with CORNER_hg_1 for high gain. mu reaches its lowest value at 10 MHz, where it tends to 1/|S22|, and mu' at 20 GHz; the lowest minima inside the sweep are printed too (mu 1.05 or more near 4.1 to 4.6 GHz in both modes). The model rows come from the model bench, which fits the real-number model's sets for both modes and power-down at each corner from its own runs of the extracted cells, and judges the model against those same transistor runs in the mode that the row gives: gain, NF, compression to 3 dB, P1dB, band at 2.0 and 2.9 GHz, IIP3, the states of a run through hg and en, and the time constants (doc/datasheet.rst, Real-number model). The five planted model faults of tests/faults/model each miss at least one of these rows at tt (runs/model_faults.md).
 
 The datasheet, doc/datasheet.rst, gives these figures with the records below, the trims, the supply, the model and what was not run. Its corner tables are doc/datasheet_figures.rst, written by `make datasheet-table` from the last `make signoff`, and its plots in doc/plots/ by `make plots`.
 
@@ -196,9 +216,9 @@ The trim and mode pins are CMOS levels on vss, driven by the SoC, and stay stati
 | spice/ | hand-written lna and coil levels, gate_resistance.spice, written by scripts/gate_resistance.py, and load_coil.spice, L_d and its capacitance written by scripts/load_coil.py |
 | benches/ | ngspice decks sparam, noise, tone2, amplify, powerup, mode_settle (hg toggled both ways) and wake (en rising with the supply up), package.spice with the pads' bonds and the trim and mode drivers that they share, supply_bonds.spice with the supply bondwires, core.sp, the bench of lna_core alone, load.sp, the bench of lna_load alone, compress.sp (one-tone sweep of the model bench) and settle_tc.sp (the mode steps with no tone, for the model's time constants), model.py (the model bench, a command), and supply_impedance.sp and sparam_fine.sp of the records |
 | layout/ | lna_core.tcl and lna_load.tcl, the Magic scripts that draw the two cells with the kit's device generators and write their GDS and LEF (`make layout`), and lna_core_png.py for their pictures (`make layout-png`) |
-| scripts/ | record_tables.py, the formatter of the records in runs/, fine_stability.py and s21_peak.py, which post-process the sparam_fine and sparam_peak benches of runs/records.toml, model_curves.py behind the model record and the datasheet's model tables, plots.py and datasheet_table.py for the datasheet's plots (`make plots`) and corner table (`make datasheet-table`), gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`), and load_coil.py, which writes spice/load_coil.spice from the spiral's geometry and the kit's metal figures (`make load-coil`) |
+| scripts/ | record_tables.py, the formatter of the records in runs/, model_curves.py behind the model record and the datasheet's model tables, plots.py and datasheet_table.py for the datasheet's plots (`make plots`) and corner table (`make datasheet-table`), gate_resistance.py, which writes spice/gate_resistance.spice from the drawn fingers (`make gate-resistance`), and load_coil.py, which writes spice/load_coil.spice from the spiral's geometry and the kit's metal figures (`make load-coil`) |
 | runs/ | records made outside CI, failures too, and records.toml, the configuration of their runs |
-| measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model, the band fit of its sections and the time constants of the mode steps |
+| measure/ | Python measurements: S-parameters and mu, two-tone IIP3, one-tone gain, gain in tone bursts around a mode change, noise figure, the compression fit of the model, the band fit of its sections, the time constants of the mode steps, and fine_stability.py and s21_peak.py, the posts of the sparam_fine and sparam_peak benches of runs/records.toml |
 | model/ | lna_model.sv, the real-number model, and lna_model_tb.sv, the testbench that the model bench and the model record run in Icarus |
 | tests/ | tests of the measurements, the model, the records' formatter and readers and the plots' inputs, their inputs in tests/cases/, the planted fault patches of signoff in tests/faults/ and those of the model in tests/faults/model/ |
 | signoff/ | the sign-off configurations (partrack_lna for the whole amplifier, lna_core and lna_load for the drawn cells), the locked limits and the pending list |
