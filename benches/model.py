@@ -60,7 +60,7 @@ VGS_LIMIT_V = 1.8
 S21_TOLERANCE_DB = 0.1
 
 # ngspice runs side by side, one thread each
-WORKERS = 3
+WORKERS = 4
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -92,14 +92,17 @@ def mode_pin(name, default):
     return int(level)
 
 
-def write_deck(source, folder, header, netlist, tail=()):
+def write_deck(source, folder, header, netlist, tail=(), name=None, powers=None):
     """The bench deck with the corner's header and netlist, its includes made absolute.
 
     The lines of tail go just before .end, where they override the deck's own .param lines.
+    A sweep deck can be written under another name with only some of its powers.
     """
     lines = source.read_text(encoding="ascii").splitlines()
     body = []
     for line in lines[1:]:
+        if powers is not None and line.split()[:2] == ["foreach", "below"]:
+            line = "foreach below " + " ".join(powers)
         include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if include and not os.path.isabs(include.group(1)):
             line = f".include {ROOT / include.group(1)}"
@@ -109,7 +112,7 @@ def write_deck(source, folder, header, netlist, tail=()):
         if not ends:
             raise BenchError(f"{source.name}: no .end line")
         body[ends[-1]:ends[-1]] = list(tail)
-    deck = folder / source.name
+    deck = folder / (name or source.name)
     deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n",
                     encoding="ascii")
     return deck
@@ -324,14 +327,21 @@ def transistor_runs(folder, header, netlist, hg):
         place.mkdir(exist_ok=True)
         folders[mode] = place
         tail = [f".param hg={mode_hg} en={mode_en}"]
-        names = ["sparam"] if mode == "off" else ["compress", "sparam", "noise"]
+        names = ["sparam"] if mode == "off" else ["sparam", "noise"]
         if mode != "off" and mode_hg == hg:
             names.append("tone2")
         jobs += [write_deck(BENCHES / f"{name}.sp", place, header, netlist, tail)
                  for name in names]
 
-    # the two sweeps first, as they take longest
-    jobs.sort(key=lambda deck: deck.stem != "compress")
+        # each sweep in two decks of alternate points, which take about as long
+        if mode != "off":
+            _, labels = compression_points(BENCHES / "compress.sp")
+            jobs += [write_deck(BENCHES / "compress.sp", place, header, netlist, tail,
+                                f"compress_{half}.sp", labels[start::2])
+                     for half, start in (("even", 0), ("odd", 1))]
+
+    # the sweeps first, as they take longest
+    jobs.sort(key=lambda deck: not deck.stem.startswith("compress"))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for result in [pool.submit(ngspice, deck) for deck in jobs]:
             result.result()
@@ -365,7 +375,7 @@ def bench():
         freq, s21[mode] = s21_at(place)
         if mode == "off":
             continue
-        record = measure_compression(place, place / "compress.sp")
+        record = measure_compression(place, BENCHES / "compress.sp")
         sweeps[mode] = compression.read_sweep(str(record))
         fits[mode] = compression.fit_saturation(compression.fit(*sweeps[mode]), *sweeps[mode])
         small_db = sweeps[mode][1][0]
@@ -418,8 +428,7 @@ def bench():
     references = [sweeps[row_mode][1][0], sweeps[other_mode][1][0], off_db,
                   sweeps[other_mode][1][0]]
 
-    vgs_limit_dbm, vgs_peak = gate_source_limit_dbm(folders[row_mode],
-                                                    folders[row_mode] / "compress.sp")
+    vgs_limit_dbm, vgs_peak = gate_source_limit_dbm(folders[row_mode], BENCHES / "compress.sp")
     group_delay = band.group_delay_s(freq, s21[row_mode])
     model_delay = band.group_delay_s(freq, bands[row_mode].response(freq))
 

@@ -189,7 +189,7 @@ High gain gives 15.51 dB (ff_hot_rchigh) to 17.10 dB (ff_cold) at the five corne
 
 The de-Q switch MDQ is a PMOS from Rdeq to vdd with its well on vdd. Off, its drain follows the tank, and its drain junction starts to conduct once the tank swings about 0.6 V above vdd. In a one-tone sweep at tt in high gain on the schematic (a hand run of benches/compress.sp with the tank's peak printed, not recorded), the tank's peak passes 0.6 V above vdd near -20 dBm of input, the gain is 0.13 dB down at -20 dBm, 0.43 dB at -16 dBm and 1.15 dB at -13 dBm, so P1dB in high gain is near -13 dBm. A bootstrapped switch (gate and well through 50 and 500 kohm) gave back 0.15 dB at -16 and -13 dBm, so the junction costs little next to the input stage's own compression.
 
-In power-down the supply current is 0.0018 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At ff_hot it is 1.53 uA against an aim of 20 uA, and the highest of the crossings is 4.80 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted). The power-down switches and the replicas grew four times with the bias, and their leakage with them.
+In power-down the supply current is 0.0018 uA at tt after a slow ramp, against 1 uA (row pd_current of ``make signoff``, extracted). At the other corners it is 0.00021 uA (ss_cold), 1.53 uA (ff_hot, against an aim of 20 uA), 0.00024 uA (ff_cold) and 1.48 uA (ff_hot_rchigh), and the highest of the crossings is 4.80 uA (fs, 105 C, 1.9 V), where no row binds (runs/leakage.md, ``make leakage``, extracted). The power-down switches and the replicas grew four times with the bias, and their leakage with them.
 
 .. list-table:: Mode changes, same run
    :header-rows: 1

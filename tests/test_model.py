@@ -351,3 +351,16 @@ def test_gate_source_record_missing(tmp_path):
     (tmp_path / "vgs_30.txt").unlink()
     with pytest.raises(MeasureError):
         bench.gate_source_limit_dbm(tmp_path, deck)
+
+
+def test_sweep_deck_split_by_powers(tmp_path):
+    source = tmp_path / "source" / "compress.sp"
+    source.parent.mkdir()
+    source.write_text("* sweep\n.control\nforeach below 40 30 25 22\nend\n.endc\n.end\n")
+    decks = [bench.write_deck(source, tmp_path, "h", "n", [".param hg=1 en=1"],
+                              f"compress_{half}.sp", ["40", "30", "25", "22"][start::2])
+             for half, start in (("even", 0), ("odd", 1))]
+    assert [deck.name for deck in decks] == ["compress_even.sp", "compress_odd.sp"]
+    assert "foreach below 40 25" in decks[0].read_text()
+    assert "foreach below 30 22" in decks[1].read_text()
+    assert bench.compression_points(decks[1]) == ([-30.0, -22.0], ["30", "22"])
