@@ -176,20 +176,22 @@ The machine must have ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (i
 
 Both start by creating a virtual environment in build/venv with the python3 found on PATH (`make BASE_PYTHON=...` names another) and installing pytest, NumPy and matplotlib into it from PyPI. This is done once, and `make clean` removes it with the rest of build/. A distribution's own python3 refuses installs outside such an environment. Make puts build/venv/bin first on PATH for everything it runs, so the benches' post commands, which call python3, find the packages, while `signoff` keeps its own Python. To run `signoff` by hand, put the environment first on PATH in the same way, for example `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/partrack_lna.toml sparam --corner tt`. `.ci/run` installs the rest that CI uses (python3-venv where the ensurepip module is missing) and calls `make test`.
 
-`make signoff` took 10 min 42 s on 8 cores for the figures above (revision 30120fb): 36 s for lna_core, 4 s for lna_load and 10 min 14 s for partrack_lna, whose benches run side by side. The wall time of one run of each bench, from the first to the last file of its run folder in that run, was:
+`.ci/run` took 23 min 28 s on 8 cores on a clean clone of revision 3e72d8e with an empty HOME: 1 min 50 s for the 243 tests, then `make signoff`, in which the spec check of partrack_lna took 20 min 28 s with its benches side by side. The wall time of one run of each bench, from the first to the last file of its run folder in that CI run, was:
 
 | Bench | Runs | Time a run (s) |
 |---|---|---|
-| sparam | 10 corners and modes, and 48 mismatch samples | 1 to 2 |
+| sparam | 10 corners and modes, and 48 mismatch samples | 1 to 5 |
 | noise | 10 | 1 |
-| tone2 | 10 | 18 to 30 |
-| amplify | 5 | 366 to 386 |
-| powerup | 7, and 16 mismatch samples | 2 to 3 |
-| model | 10 | 105 to 128 |
-| mode_settle | 5 | 81 to 110 |
-| wake | 5 | 64 to 81 |
+| tone2 | 10 | 26 to 44 |
+| amplify | 5 | 918 to 984 |
+| powerup | 7, and 16 mismatch samples | 2 to 5 |
+| model | 10 | 226 to 341 |
+| mode_settle | 5 | 129 to 152 |
+| wake | 5 | 74 to 89 |
 | load | 10 | under 1 |
-| core (lna_core.toml) | 6 | under 7 in all |
+| core (lna_core.toml) | 6 | 8 in all (its spec check) |
+
+The runs share the cores, so each takes longer than alone. The model bench runs its own ngspice decks four at a time, and alone it takes 136 s a run at tt. amplify, a transient of 1.56 us from every node at zero with the supply ramp, is the longest.
 
 ## Ports of lna
 
