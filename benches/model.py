@@ -402,8 +402,8 @@ def bench():
                                pin_dbm=float(pin), hg=hg), pin)
         for pin in powers])
     span = compression.compressed_range(powers, gains)
-    model_p1db = compression.input_p1db_dbm(powers, model_gains)
-    transistor_p1db = compression.input_p1db_dbm(powers, gains)
+    model_p1db = compression.input_compression_dbm(powers, model_gains)
+    transistor_p1db = compression.input_compression_dbm(powers, gains)
 
     band_errors = []
     for tone_hz, window_ns in BAND_TONES:
@@ -445,7 +445,7 @@ def bench():
         ("transistor_gain_db", gains[0]),
         ("transistor_p1db_dbm", transistor_p1db),
         ("model_p1db_dbm", model_p1db),
-        ("transistor_p1db_other_dbm", compression.input_p1db_dbm(*sweeps[other_mode])),
+        ("transistor_p1db_other_dbm", compression.input_compression_dbm(*sweeps[other_mode])),
         ("compression_points", span.stop),
         ("band_error_2g0_db", band_errors[0]),
         ("band_error_2g9_db", band_errors[1]),

@@ -405,3 +405,39 @@ Symptom: the first run of the new pad-sweep target failed at two of its points (
 Cause: the post printed the lowest dip of mu and mu' inside the sweep for information and stopped when there was none. At those points mu falls from end to end between 10 MHz and 20 GHz, so there is no dip to print.
 
 Fix: the post prints the number of inner minima of mu and of mu' (0 or 1), and the lowest one's value and frequency only where there is one. No row reads them.
+
+Two-tone slopes of the new model past -20 dBm per tone
+------------------------------------------------------
+
+Symptom: the first ``make model-curves`` stopped at tt with "record not settled, the tone at 2.44 GHz changes by +0.068 dB" on the two-tone point at -15 dBm per tone.
+
+Cause: the slope sweep had been taken to -10 dBm per tone. There the two tones together drive the model well into its limit, the 20 MHz beat moves the tone's level between the halves of the 50 ns window, and the settling check refuses it, as it would the transistors'.
+
+Fix: the slopes run from -50 to -20 dBm per tone, as the fit of the slopes always did. Compression beyond that is taken from the one-tone curve to +5 dBm.
+
+Model-fault target stopped by the faults it plants
+--------------------------------------------------
+
+Symptom: the first ``make model-faults`` ran all five copies and then stopped with an error before writing its record.
+
+Cause: ``signoff sim`` ends non-zero when a row is missed, which is what every planted fault must do, and the loop's status was the last copy's.
+
+Fix: a missed row (or a failed run) is printed for each copy and the record is written from the runs' tables, where a copy with no table reads failed.
+
+Model bench over its time budget under CI load
+----------------------------------------------
+
+Symptom: in the first CI run with the new bench, the model runs took 301 to 393 s each, above the 6 minutes allowed a corner, although a run alone took 230 s at tt.
+
+Cause: the two 13-point one-tone sweeps, one for each mode, each ran as one ngspice deck of about 160 s and set the bench's wall time.
+
+Fix: each sweep is written as two decks of alternate points, run on four ngspice workers (one thread each). The figures are the same to the last digit, and a run takes 136 s alone at tt and 226 to 341 s in CI.
+
+Model code within Icarus's subset
+---------------------------------
+
+Symptom: the first model, which assigned a whole array of section coefficients at once when the mode changed, did not elaborate in Icarus ("the type of the variable 'normal_sections' doesn't match the context type").
+
+Cause: Icarus does not assign one unpacked array to another. The sections had been written as structs before that and were changed to arrays without being tried, so Icarus's handling of structs of reals was never run.
+
+Fix: each mode's six section coefficients are a real array filled in the initial block, and the set in use is copied element by element.

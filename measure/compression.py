@@ -92,16 +92,17 @@ def compressed_range(pin_dbm, gain_db, depth_db=SATURATION_DEPTH_DB):
     return slice(0, int(beyond[0]) + 1)
 
 
-def input_p1db_dbm(pin_dbm, gain_db):
-    """Available input power at 1 dB of compression, interpolated between sweep points."""
+def input_compression_dbm(pin_dbm, gain_db, depth_db=1.0):
+    """Available input power at depth_db of compression (P1dB by default), interpolated
+    between sweep points."""
     pin_dbm = np.asarray(pin_dbm, dtype=float)
     compression = gain_db[0] - np.asarray(gain_db, dtype=float)
-    beyond = np.flatnonzero(compression >= 1.0)
+    beyond = np.flatnonzero(compression >= depth_db)
     if beyond.size == 0 or beyond[0] == 0:
-        raise MeasureError("the sweep does not cross 1 dB of compression")
+        raise MeasureError(f"the sweep does not cross {depth_db:g} dB of compression")
     upper = int(beyond[0])
     lower = upper - 1
-    share = (1.0 - compression[lower]) / (compression[upper] - compression[lower])
+    share = (depth_db - compression[lower]) / (compression[upper] - compression[lower])
     return float(pin_dbm[lower] + share * (pin_dbm[upper] - pin_dbm[lower]))
 
 
@@ -200,7 +201,7 @@ def measure(argv=None):
         ("limit_v", result.limit_v),
         ("smooth", result.smooth),
         ("saturation_error_db", result.saturation_error_db),
-        ("p1db_dbm", input_p1db_dbm(pin_dbm, gain_db)),
+        ("p1db_dbm", input_compression_dbm(pin_dbm, gain_db)),
         ("fit_iip3_dbm", result.iip3_dbm()),
         ("fit_points", result.points),
         ("fit_residual_db", result.residual_db),

@@ -110,6 +110,19 @@ module lna_model #(
 
   // coefficients in use and the set that they head for
   real a1 = 0.0, a3 = 0.0, noise_v = 0.0, inverse_limit = 0.0, smooth = 1.0;
+  // b0, d1 and d2 of the input section (index 0 to 2), then of the tank (3 to 5)
+  function automatic real coefficient(input integer index, input real input_hz, input real input_q,
+                                      input real tank_hz, input real tank_q);
+    real centre_hz, q;
+    centre_hz = (index < 3) ? input_hz : tank_hz;
+    q = (index < 3) ? input_q : tank_q;
+    case (index % 3)
+      0: return section_b0(centre_hz, q);
+      1: return section_d1(centre_hz, q);
+      default: return section_d2(centre_hz, q);
+    endcase
+  endfunction
+
   // b0, d1 and d2 of the input section, then of the tank
   real normal_sections [0:5], high_sections [0:5], sections [0:5], sections_target [0:5];
   real a1_target, a3_target, noise_target, inverse_limit_target, smooth_target;
@@ -146,18 +159,10 @@ module lna_model #(
       $fatal(1, "lna_model: each centre must lie between 0 and a quarter of SAMPLE_HZ");
     for (int i = 0; i <= DELAY_SAMPLES; i++) line[i] = 0.0;
 
-    normal_sections[0] = section_b0(F_IN_HZ, Q_IN);
-    normal_sections[1] = section_d1(F_IN_HZ, Q_IN);
-    normal_sections[2] = section_d2(F_IN_HZ, Q_IN);
-    normal_sections[3] = section_b0(F_TANK_HZ, Q_TANK);
-    normal_sections[4] = section_d1(F_TANK_HZ, Q_TANK);
-    normal_sections[5] = section_d2(F_TANK_HZ, Q_TANK);
-    high_sections[0] = section_b0(F_IN_HZ_HG, Q_IN_HG);
-    high_sections[1] = section_d1(F_IN_HZ_HG, Q_IN_HG);
-    high_sections[2] = section_d2(F_IN_HZ_HG, Q_IN_HG);
-    high_sections[3] = section_b0(F_TANK_HZ_HG, Q_TANK_HG);
-    high_sections[4] = section_d1(F_TANK_HZ_HG, Q_TANK_HG);
-    high_sections[5] = section_d2(F_TANK_HZ_HG, Q_TANK_HG);
+    for (int i = 0; i < 6; i++) begin
+      normal_sections[i] = coefficient(i, F_IN_HZ, Q_IN, F_TANK_HZ, Q_TANK);
+      high_sections[i] = coefficient(i, F_IN_HZ_HG, Q_IN_HG, F_TANK_HZ_HG, Q_TANK_HG);
+    end
   end
 
   // $dist_normal draws integers, so draw in millionths of a standard deviation

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import twotone  # noqa: E402
+from measure import compression, twotone  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -54,7 +54,8 @@ def read_runs(folder):
         if sweep.is_file():
             figures["sweep"] = np.loadtxt(sweep, ndmin=2)
         runs[match["corner"], int(match["hg"] or 0)] = figures
-    missing = [f"{corner} hg={hg}" for corner in CORNERS for hg in (0, 1) if (corner, hg) not in runs]
+    missing = [f"{corner} hg={hg}" for corner in CORNERS for hg in (0, 1)
+               if (corner, hg) not in runs]
     if missing:
         raise MeasureError(f"{folder}: no model run for {', '.join(missing)}")
     return runs
@@ -73,15 +74,6 @@ def curve(image, hg):
     return np.array([bench.tone_gain_db(bench.run_model(image, "curve", samples=bench.TONE_SAMPLES,
                                                         tones=1, pin_dbm=float(pin), hg=hg), pin)
                      for pin in CURVE_POWERS])
-
-
-def crossing(compression, depth):
-    beyond = np.flatnonzero(compression >= depth)
-    if beyond.size == 0:
-        return math.nan
-    upper = int(beyond[0])
-    share = (depth - compression[upper - 1]) / (compression[upper] - compression[upper - 1])
-    return CURVE_POWERS[upper - 1] + share * (CURVE_POWERS[upper] - CURVE_POWERS[upper - 1])
 
 
 def slopes(image, folder):
@@ -124,16 +116,15 @@ def record(runs, scratch, revision, command):
             np.savetxt(folder / f"curve_{'high' if hg else 'normal'}.csv",
                        np.column_stack([CURVE_POWERS, gains]), delimiter=",",
                        header="pin_dbm,model_gain_db", comments="")
-            compression = gains[0] - gains
             figures = runs[corner, hg]
             if "sweep" not in figures:
                 raise MeasureError(f"{corner} hg={hg}: the transistor sweep is missing")
             powers, measured = figures["sweep"].T
             model_at = np.interp(powers, CURVE_POWERS, gains)
             summary.append([corner, "high gain" if hg else "normal", f"{gains[0]:.2f}",
-                            f"{crossing(compression, 1.0):.2f}",
+                            f"{compression.input_compression_dbm(CURVE_POWERS, gains):.2f}",
                             f"{figures['transistor_p1db_dbm']:.2f}",
-                            f"{crossing(compression, 3.0):.2f}",
+                            f"{compression.input_compression_dbm(CURVE_POWERS, gains, 3.0):.2f}",
                             f"{np.max(np.abs(model_at - measured)):.2f} at "
                             f"{powers[np.argmax(np.abs(model_at - measured))]:g} dBm",
                             f"{gains[-1] + CURVE_POWERS[-1]:.2f}"])
@@ -143,7 +134,8 @@ def record(runs, scratch, revision, command):
     lines += ["## Compression", "",
               f"Each set ran one tone from {CURVE_POWERS[0]:g} to {CURVE_POWERS[-1]:g} dBm in "
               "1 dB steps in Icarus (noise off, 25 ns DFT window after 10 ns). P1dB and P3dB "
-              "are interpolated between steps; the transistor P1dB is the bench's own sweep, which runs "
+              "are interpolated between steps; the transistor P1dB is the bench's own sweep, "
+              "which runs "
               "from -40 dBm to its last point, beyond the 3 dB to which the set is fitted.", ""]
     lines += table(["Corner", "Mode", "Gain (dB)", "Model P1dB (dBm)", "Transistor P1dB (dBm)",
                     "Model P3dB (dBm)", "Largest difference over the transistor sweep (dB)",

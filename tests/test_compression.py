@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from measure.compression import (amplitude_v, fit, fit_saturation, input_p1db_dbm,
+from measure.compression import (amplitude_v, fit, fit_saturation, input_compression_dbm,
                                  model_gain_db, model_stage, read_sweep)
 from measure.wrdata import MeasureError
 
@@ -107,13 +107,16 @@ def test_p1db_by_interpolation():
     # 0.5 dB at -20 dBm and 1.5 dB at -10 dBm cross 1 dB at -15 dBm, 3.5 dB at -10 dBm
     # crosses it a sixth of the way
     powers = np.array([-40.0, -20.0, -10.0])
-    assert input_p1db_dbm(powers, [14.0, 13.5, 12.5]) == pytest.approx(-15.0, abs=1e-9)
-    assert input_p1db_dbm(powers, [14.0, 13.5, 10.5]) == pytest.approx(-18.333333, abs=1e-6)
+    assert input_compression_dbm(powers, [14.0, 13.5, 12.5]) == pytest.approx(-15.0, abs=1e-9)
+    assert input_compression_dbm(powers, [14.0, 13.5, 10.5]) == pytest.approx(-18.333333, abs=1e-6)
+    # 3 dB lies 2.5 of the 3 dB from -20 to -10 dBm in the second sweep
+    assert input_compression_dbm(powers, [14.0, 13.5, 10.5], 3.0) == pytest.approx(-11.666667,
+                                                                                  abs=1e-6)
 
 
 def test_p1db_not_crossed():
     with pytest.raises(MeasureError, match="does not cross 1 dB"):
-        input_p1db_dbm([-40.0, -30.0], [14.0, 13.5])
+        input_compression_dbm([-40.0, -30.0], [14.0, 13.5])
 
 
 def test_missing_sweep(tmp_path):

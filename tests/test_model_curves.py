@@ -49,10 +49,3 @@ def test_missing_log_fails(tmp_path):
     (tmp_path / "model" / "tt" / "command.log").unlink()
     with pytest.raises(MeasureError, match="missing"):
         curves.read_runs(tmp_path)
-
-
-@pytest.mark.parametrize("compression, expected", [([0.0, 0.5, 1.5, 4.0], -38.5),
-                                                   ([0.0, 0.2, 0.9, 1.1], -37.5)])
-def test_crossing(compression, expected):
-    import numpy as np
-    assert curves.crossing(np.array(compression + [5.0] * 42), 1.0) == pytest.approx(expected)
