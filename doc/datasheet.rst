@@ -231,7 +231,7 @@ Absolute maximum ratings
 
 The ratings are the kit's device limits. The core and the load use the kit's 1.8 V devices (nfet_01v8, pfet_01v8), and the specification runs them from 1.7 to 1.9 V. No stress or lifetime simulation was made above 1.9 V, so 1.9 V is the highest supply that this datasheet covers.
 
-At the RF input, M1's gate-source voltage swings with Q_s times the source voltage on top of its bias. The model bench records the peak of v(gate) - v(src) over each point of its one-tone sweep on both extracted cells, and the available input power at which that peak first reaches 1.8 V is the input rating. It is -7.7 dBm at ff_hot in high gain, the lowest of the corners, and -6.3 dBm or more in normal mode (ff_hot), from the sign-off run of the Real-number model's second table. The amplifier is already 3 dB or more into compression there, so the rating lies above any level at which the gain is specified.
+At the RF input, M1's gate-source voltage swings with Q_s times the source voltage on top of its bias. The model bench records the peak of v(gate) - v(src) over each point of its one-tone sweep on both extracted cells, and the available input power at which that peak first reaches 1.8 V is the input rating. It is -7.7 dBm at ff_hot in high gain, the lowest of the corners, and -6.3 dBm or more in normal mode (ff_hot), from the sign-off run of the Real-number model's second table. This rating covers M1's gate-source voltage alone. M2's drain-source voltage carries the tank's swing above vdd and passes 1.8 V at much lower inputs, at or below the input P1dB at most corners (hand runs of the one-tone sweep on both extracted cells with v(tank) - v(d1) printed, not recorded), so no input level is rated for M2.
 
 Stability
 ---------

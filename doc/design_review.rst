@@ -358,3 +358,21 @@ The first high-gain design missed s21_hg by up to 1.3 dB, because the tank's own
      - rows power, power_hg, startup_mismatch and s21_guaranteed_mismatch
 
 The coil's spread for P3 was run by hand on both extracted cells with the sparam bench and cld, the coil's capacitance at each end, moved from its 206 fF (not recorded). With cld 16% high at the high-capacitance corners, S22 in high gain reads -8.40 dB at ss_cold and -8.35 dB at ff_hot_rchigh, and S21 in high gain 15.43 and 15.26 dB. Tank code 2 brings S22 back to -9.65 and -9.53 dB there. With cld 11% low at the low-capacitance corners, normal-mode S22 reads -8.97 dB at ff_cold and -9.14 dB at ff_hot, and code 6 brings it to -9.57 and -9.75 dB. Every row still holds at the default code in these cases, and the trim recovers most of the aim.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - The input rating covered M1's gate-source peak only; M2's drain-source peak passes 1.8 V 4 to 11 dB below it at every corner, both modes.
+     - misstates a rating
+     - Rating limited to M1; none for M2.
+     - hand runs (not recorded)
