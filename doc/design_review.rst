@@ -374,5 +374,5 @@ Review of the datasheet
    * - D1
      - The input rating covered M1's gate-source peak only; M2's drain-source peak passes 1.8 V 4 to 11 dB below it at every corner, both modes.
      - misstates a rating
-     - Rating limited to M1; none for M2.
-     - hand runs (not recorded)
+     - Rating now covers M1 only.
+     - extracted hand runs, not recorded
